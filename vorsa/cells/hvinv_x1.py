@@ -1,0 +1,15 @@
+# ----------------------------------------------------------------------
+# hvinv_x1.py           Inverter circuit table
+# ----------------------------------------------------------------------
+from . import Cell, Device, Pin, Supply
+
+CELL = Cell(
+    name="HVINV_X1",
+    description="inverter",
+    pins=[Pin("A", "input"), Pin("Y", "output", "!A")],
+    supplies=[Supply("VDD", "primary_power"), Supply("VSS", "primary_ground")],
+    devices=[
+        Device("MN1", "sg13_hv_nmos", "Y", "A", "VSS", "VSS", w_um=1.0, l_um=0.45),
+        Device("MP1", "sg13_hv_pmos", "Y", "A", "VDD", "VDD", w_um=2.0, l_um=0.40),
+    ],
+)

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------
+# cli.py                vorsa command line
+# ----------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import click
+
+from . import build as builder
+from . import template as template_module
+from . import tech
+from .errors import VorsaError
+
+
+class Group(click.Group):
+    """Print a VorsaError as one line and exit 1."""
+
+    def invoke(self, context):
+        try:
+            return super().invoke(context)
+        except VorsaError as error:
+            click.echo(f"vorsa: {error}", err=True)
+            sys.exit(1)
+
+
+@click.group(cls=Group)
+@click.option("--template", "template_path", type=click.Path(path_type=Path), default=None,
+              help="row template (default template/hv.toml)")
+@click.option("--kit", default=tech.KIT, show_default=True, help="process kit under $PDK_ROOT")
+@click.pass_context
+def main(context, template_path, kit):
+    """Thick-oxide cells and a power-gated macro on IHP SG13G2."""
+    context.obj = {"template": template_path, "kit": kit}
+
+
+@main.group()
+def template():
+    """The row template."""
+
+
+@template.command("show")
+@click.pass_context
+def template_show(context):
+    """Print the template."""
+    loaded = template_module.load(context.obj["template"])
+    width = max(len(label) for label, _, _ in loaded.rows())
+    click.echo(f"template {loaded.path}")
+    for label, value, unit in loaded.rows():
+        click.echo(f"  {label:<{width}}  {value} {unit}".rstrip())
+
+
+@main.command()
+@click.argument("names", nargs=-1, required=True)
+@click.option("--build", "build_dir", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="output folder")
+@click.pass_context
+def cell(context, names, build_dir):
+    """GDS, CDL, LEF, Verilog and Liberty stub of each named cell."""
+    loaded = template_module.load(context.obj["template"])
+    kit = context.obj["kit"]
+    tech.kit_root(kit)
+    layers = tech.layers(kit=kit)
+    for name in names:
+        builder.layout_module(name)
+    for name in names:
+        gds = builder.build_cell(name, loaded, layers, build_dir, kit)
+        click.echo(f"{name}: {gds}")
+    for path in builder.write_liberty_stubs(build_dir):
+        click.echo(f"liberty: {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------
+# base.py               Cell canvas on the row template
+# ----------------------------------------------------------------------
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import tech
+from ..errors import VorsaError
+from ..files import temporary_beside
+
+DBU = 0.001
+
+# Magic draws these per device; the template draws them per cell
+DEVICE_LAYERS_DROPPED = ("NWell", "pSD")
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+
+
+@dataclass
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    @classmethod
+    def of(cls, dbox):
+        return cls(round(dbox.left, 4), round(dbox.bottom, 4), round(dbox.right, 4), round(dbox.top, 4))
+
+    @property
+    def cx(self):
+        return round((self.x1 + self.x2) / 2, 4)
+
+    @property
+    def cy(self):
+        return round((self.y1 + self.y2) / 2, 4)
+
+
+@dataclass
+class PlacedDevice:
+    activ: Rect
+    gates: list                    # GatPoly over Activ, left to right
+    strips: list                   # Metal1 over Activ, left to right
+    pads: list                     # Metal1 gate contacts, left to right
+
+
+class Canvas:
+    """One cell: template frame, placed devices, wiring, pins."""
+
+    def __init__(self, name, sites, template, layers):
+        self.name = name
+        self.sites = sites
+        self.template = template
+        self.layers = layers
+        self.width = round(sites * template.site_width_um, 6)
+        self.height = template.row_height_um
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in layers.items()}
+
+    # ------------------------------------------------------------------
+    # drawing
+    # ------------------------------------------------------------------
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(box(x1, y1, x2, y2))
+
+    def text(self, layer, label, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(label, db.Trans(nm(x), nm(y))))
+
+    def pin(self, net, x1, y1, x2, y2, layer="Metal1"):
+        """Pin shape, label and the metal under it."""
+        self.rect(layer, x1, y1, x2, y2)
+        self.rect(f"{layer}.pin", x1, y1, x2, y2)
+        self.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    # ------------------------------------------------------------------
+    # template frame
+    # ------------------------------------------------------------------
+    def frame(self, top_net="VDD", bottom_net="VSS"):
+        t = self.template
+        width, height = self.width, self.height
+        rail = t.rails_width_um / 2
+        tie = t.ties_activ_height_um / 2
+        contact = tech.rule("Cnt.a") / 2
+
+        self.rect("prBoundary", 0, 0, width, height)
+
+        # rails and pins
+        self.pin(bottom_net, 0, -rail, width, rail, t.rails_layer)
+        self.pin(top_net, 0, height - rail, width, height + rail, t.rails_layer)
+
+        # ties on both rails
+        for centre in (0.0, height):
+            self.rect("Activ", 0, centre - tie, width, centre + tie)
+            for x in t.site_centres(self.sites):
+                self.rect("Cont", x - contact, centre - contact, x + contact, centre + contact)
+
+        # substrate tie and P+ band implants
+        psd = tie + t.psd_tie_enclosure_um
+        side = t.psd_side_overhang_um
+        self.rect("pSD", -side, -psd, width + side, psd)
+        self.rect("pSD", -side, t.psd_pmos_bottom_um, width + side, t.psd_pmos_top_um)
+
+        # wells and markers
+        side = t.nwell_side_overhang_um
+        self.rect("NWell", -side, t.nwell_bottom_um, width + side, t.nwell_top_um)
+        side, end = t.thickgateox_side_overhang_um, t.thickgateox_end_overhang_um
+        self.rect("ThickGateOx", -side, -end, width + side, height + end)
+        side, end = t.digibnd_side_overhang_um, t.digibnd_end_overhang_um
+        self.rect("DigiBnd", -side, -end, width + side, height + end)
+
+    # ------------------------------------------------------------------
+    # devices
+    # ------------------------------------------------------------------
+    def place(self, gds, gate_x, activ_bottom=None, activ_top=None):
+        """Flatten a device GDS so its first gate is at gate_x and its Activ at the given edge."""
+        source = db.Layout()
+        source.read(str(gds))
+        top = source.top_cell()
+        if top is None:
+            raise VorsaError(f"{gds}: no top cell")
+        scale = source.dbu / DBU
+
+        def region(key):
+            number = source.find_layer(*self.layers[key])
+            if number is None:
+                return db.Region()
+            shapes = db.Region(top.begin_shapes_rec(number))
+            return shapes.transformed(db.ICplxTrans(scale)) if scale != 1 else shapes
+
+        activ = region("Activ").merged()
+        gates = (region("GatPoly") & activ).merged()
+        if activ.is_empty() or gates.is_empty():
+            raise VorsaError(f"{gds}: device has no gate over Activ")
+        first_gate = sorted(gates.each(), key=lambda p: p.bbox().left)[0].bbox()
+        bounds = activ.bbox()
+        if (activ_bottom is None) == (activ_top is None):
+            raise VorsaError("place a device by its Activ bottom or its Activ top")
+        y = nm(activ_bottom) - bounds.bottom if activ_bottom is not None else nm(activ_top) - bounds.top
+        shift = db.Trans(nm(gate_x) - first_gate.center().x, y)
+
+        # the band replaces the device's own wells and implants
+        generator = top.name.rsplit("_", 1)[0]
+        band = self.template.band(generator)
+        placed = bounds.moved(shift.disp)
+        if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
+            raise VorsaError(f"{self.name}: {generator} Activ {placed.bottom * DBU:.3f} to "
+                             f"{placed.top * DBU:.3f} um leaves the {band.name} band")
+
+        for key in self.layers:
+            if key in DEVICE_LAYERS_DROPPED or key.endswith((".pin", ".text")):
+                continue
+            shapes = region(key)
+            if not shapes.is_empty():
+                self.cell.shapes(self.index[key]).insert(shapes.transformed(shift))
+
+        metal = region("Metal1").merged().transformed(shift)
+        activ = activ.transformed(shift)
+        over = metal.interacting(activ)
+        strips = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in over.each()), key=lambda r: r.x1)
+        pads = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in (metal - over).each()), key=lambda r: r.x1)
+        gates = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in gates.transformed(shift).each()), key=lambda r: r.x1)
+        return PlacedDevice(Rect.of(activ.bbox().to_dtype(DBU)), gates, strips, pads)
+
+    # ------------------------------------------------------------------
+    # output
+    # ------------------------------------------------------------------
+    def write(self, path):
+        for number in self.index.values():
+            shapes = self.cell.shapes(number)
+            merged = db.Region(shapes).merged()
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            shapes.clear()
+            shapes.insert(merged)
+            for text in texts:
+                shapes.insert(text)
+        path = Path(path)
+        temporary = temporary_beside(path)
+        try:
+            self.layout.write(str(temporary))
+            temporary.replace(path)
+        except BaseException:
+            temporary.unlink(missing_ok=True)
+            raise
+        return path

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------
+# tech.py               Kit layers and layout rules
+# ----------------------------------------------------------------------
+import json
+import os
+import re
+from pathlib import Path
+
+from .errors import VorsaError
+
+KIT = "ihp-sg13g2"
+
+# ----------------------------------------------------------------------
+# Layout rules used by the generators
+# ----------------------------------------------------------------------
+# Rule names and values from the kit's layout rules. The .dig and
+# .digibnd variants hold inside DigiBnd, which every cell carries.
+RULES = {
+    "Act.b":         0.21,   # Activ space
+    "Cnt.a":         0.16,   # Cont size
+    "Cnt.b":         0.18,   # Cont space
+    "Cnt.c.digibnd": 0.05,   # Activ enclosure of Cont inside DigiBnd
+    "Gat.a3":        0.45,   # 3.3 V NFET length
+    "Gat.a4":        0.40,   # 3.3 V PFET length
+    "M1.a":          0.16,   # Metal1 width
+    "M1.b":          0.18,   # Metal1 space
+    "M1.d":          0.09,   # Metal1 area, um2
+    "NW.b1":         1.80,   # PWell between NWells of different nets
+    "NW.c1.dig":     0.31,   # NWell enclosure of HV P+Activ
+    "NW.d1.dig":     0.31,   # NWell space to HV N+Activ
+    "NW.e1.dig":     0.24,   # NWell enclosure of HV NWell tie
+    "pSD.c":         0.18,   # pSD enclosure of P+Activ
+    "pSD.j1":        0.40,   # pSD space to HV NFET gate
+    "TGO.a":         0.27,   # ThickGateOx extension over Activ
+}
+
+# Layer name in the kit's KLayout properties, and our short name
+LAYER_NAMES = {
+    "Activ":       "Activ.drawing",
+    "GatPoly":     "GatPoly.drawing",
+    "Cont":        "Cont.drawing",
+    "NWell":       "NWell.drawing",
+    "pSD":         "pSD.drawing",
+    "nSD":         "nSD.drawing",
+    "ThickGateOx": "ThickGateOx.drawing",
+    "DigiBnd":     "DigiBnd.drawing",
+    "EXTBlock":    "EXTBlock.drawing",
+    "PolyRes":     "PolyRes.drawing",
+    "SalBlock":    "SalBlock.drawing",
+    "Metal1":      "Metal1.drawing",
+    "Metal1.pin":  "Metal1.pin",
+    "Metal1.text": "Metal1.text",
+    "Via1":        "Via1.drawing",
+    "Metal2":      "Metal2.drawing",
+    "Metal2.pin":  "Metal2.pin",
+    "Metal2.text": "Metal2.text",
+    "Via2":        "Via2.drawing",
+    "Metal3":      "Metal3.drawing",
+    "Metal3.pin":  "Metal3.pin",
+    "Metal3.text": "Metal3.text",
+    "prBoundary":  "prBoundary.boundary",
+}
+
+# DigiBnd is missing from some releases of the layer properties
+FALLBACK = {"DigiBnd.drawing": (16, 0)}
+
+
+def rule(name):
+    try:
+        return RULES[name]
+    except KeyError:
+        raise VorsaError(f"no layout rule {name} in vorsa/tech.py") from None
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise VorsaError(f"kit {kit!r} is not supported; vorsa builds on {KIT} only")
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise VorsaError("PDK_ROOT is not set")
+    root = Path(base) / kit
+    if not root.is_dir():
+        raise VorsaError(f"kit {kit} not found under PDK_ROOT ({base})")
+    return root
+
+
+def kit_file(relative, kit=KIT):
+    path = kit_root(kit) / relative
+    if not path.exists():
+        raise VorsaError(f"kit file {path} not found")
+    return path
+
+
+def layer_properties_path(kit=KIT):
+    return kit_file("libs.tech/klayout/tech/sg13g2.lyp", kit)
+
+
+def read_layer_properties(path):
+    """Map 'Name.purpose' to (layer, datatype) from a KLayout .lyp file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise VorsaError(f"layer properties {path}: {error.strerror}") from None
+    entries = {}
+    blocks = re.findall(r"<properties>(.*?)</properties>", text, re.S)
+    for block in blocks:
+        name = re.search(r"<name>\s*([^<]*?)\s*</name>", block)
+        source = re.search(r"<source>\s*([^<]*?)\s*</source>", block)
+        if not name or not source or not name.group(1):
+            continue
+        numbers = re.fullmatch(r"(\d+)/(\d+)(?:@\d+)?", source.group(1))
+        if not numbers:
+            raise VorsaError(f"layer properties {path}: unreadable source {source.group(1)!r} for {name.group(1)}")
+        entries[name.group(1)] = (int(numbers.group(1)), int(numbers.group(2)))
+    if not entries:
+        raise VorsaError(f"layer properties {path}: no layers found")
+    return entries
+
+
+def layers(path=None, kit=KIT):
+    """Our layer names mapped to (layer, datatype)."""
+    entries = read_layer_properties(path or layer_properties_path(kit))
+    table = {}
+    for short, full in LAYER_NAMES.items():
+        if full in entries:
+            table[short] = entries[full]
+        elif full in FALLBACK:
+            table[short] = FALLBACK[full]
+        else:
+            raise VorsaError(f"layer {full} missing from the kit's layer properties")
+    return table
+
+
+def kit_rule_values(kit=KIT):
+    """Rule values from the kit's technology JSON, keyed like 'NW.c1'."""
+    path = kit_file("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json", kit)
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+    except (ValueError, KeyError) as error:
+        raise VorsaError(f"{path}: unreadable rule table ({error})") from None
+    return {key.replace("_", ".", 1): value for key, value in rules.items()}
