@@ -43,10 +43,11 @@ def template():
 def template_show(context):
     """Print the template."""
     loaded = template_module.load(context.obj["template"])
-    width = max(len(label) for label, _, _ in loaded.rows())
+    rows = loaded.rows()
+    width = max(len(label) for label, _ in rows)
     click.echo(f"template {loaded.path}")
-    for label, value, unit in loaded.rows():
-        click.echo(f"  {label:<{width}}  {value} {unit}".rstrip())
+    for label, value in rows:
+        click.echo(f"  {label:<{width}}  {value}")
 
 
 @main.command()

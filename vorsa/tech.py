@@ -30,6 +30,8 @@ RULES = {
     "NW.d1.dig":     0.31,   # NWell space to HV N+Activ
     "NW.e1.dig":     0.24,   # NWell enclosure of HV NWell tie
     "pSD.c":         0.18,   # pSD enclosure of P+Activ
+    "pSD.d1":        0.03,   # pSD space to N+Activ in NWell
+    "pSD.i1":        0.40,   # pSD enclosure of HV PFET gate
     "pSD.j1":        0.40,   # pSD space to HV NFET gate
     "TGO.a":         0.27,   # ThickGateOx extension over Activ
 }

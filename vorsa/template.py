@@ -94,23 +94,23 @@ class Template:
         raise VorsaError(f"{self.path}: no band for device {device}")
 
     def rows(self):
-        """(label, value, unit) for `vorsa template show`."""
+        """(label, value) pairs for `vorsa template show`."""
         return [
-            ("track pitch", self.grid_track_pitch_um, "um"),
-            ("tracks per row", self.grid_tracks_per_row, ""),
-            ("row height", self.row_height_um, "um"),
-            ("site", f"{self.site_name} {self.site_width_um} x {self.row_height_um}", "um"),
-            ("site symmetry", self.site_symmetry, ""),
-            ("rails", f"{self.rails_layer} {self.rails_width_um}", "um"),
-            ("signal pins", f"{self.pins_layer} over {self.pins_track_layer} tracks at site centres", ""),
-            ("NWell", f"{self.nwell_bottom_um} to {self.nwell_top_um}, sides +{self.nwell_side_overhang_um}", "um"),
-            ("pSD", f"substrate tie +{self.psd_tie_enclosure_um}, P+ band {self.psd_pmos_bottom_um} to {self.psd_pmos_top_um}, sides +{self.psd_side_overhang_um}", "um"),
-            ("ThickGateOx", f"outline, sides +{self.thickgateox_side_overhang_um}, ends +{self.thickgateox_end_overhang_um}", "um"),
-            ("DigiBnd", f"outline, sides +{self.digibnd_side_overhang_um}, ends +{self.digibnd_end_overhang_um}", "um"),
-            ("tie Activ", f"{self.ties_activ_height_um} tall on each rail, contacts on site centres", "um"),
-            ("VDDR track", f"{self.vddr_layer} track {self.vddr_track} (y = {self.vddr_centre_um}), {self.vddr_width_um} wide", "um"),
+            ("track pitch", f"{self.grid_track_pitch_um} um"),
+            ("tracks per row", f"{self.grid_tracks_per_row}"),
+            ("row height", f"{self.row_height_um} um"),
+            ("site", f"{self.site_name}, {self.site_width_um} by {self.row_height_um} um, symmetry {self.site_symmetry}"),
+            ("rails", f"{self.rails_layer}, {self.rails_width_um} um wide on the top and bottom edges"),
+            ("signal pins", f"{self.pins_layer}, over {self.pins_track_layer} tracks on site centres"),
+            ("NWell", f"{self.nwell_bottom_um} to {self.nwell_top_um} um, {self.nwell_side_overhang_um} um past the sides"),
+            ("pSD, substrate tie", f"{self.psd_tie_enclosure_um} um past the tie, {self.psd_side_overhang_um} um past the sides"),
+            ("pSD, P+ band", f"{self.psd_pmos_bottom_um} to {self.psd_pmos_top_um} um, {self.psd_side_overhang_um} um past the sides"),
+            ("ThickGateOx", f"outline, {self.thickgateox_side_overhang_um} um past the sides, {self.thickgateox_end_overhang_um} um past the ends"),
+            ("DigiBnd", f"outline, {self.digibnd_side_overhang_um} um past the sides, {self.digibnd_end_overhang_um} um past the ends"),
+            ("ties", f"Activ {self.ties_activ_height_um} um tall on each rail, contacts on site centres"),
+            ("VDDR track", f"{self.vddr_layer} track {self.vddr_track} (y = {self.vddr_centre_um} um), {self.vddr_width_um} um wide"),
         ] + [
-            (f"{band.name} band", f"{band.bottom_um} to {band.top_um} ({band.height_um})", "um")
+            (f"{band.name} band", f"Activ of {band.device} from {band.bottom_um} to {band.top_um} um ({band.height_um} um)")
             for band in self.bands
         ]
 
