@@ -63,9 +63,6 @@ LAYER_NAMES = {
     "prBoundary":  "prBoundary.boundary",
 }
 
-# DigiBnd is missing from some releases of the layer properties
-FALLBACK = {"DigiBnd.drawing": (16, 0)}
-
 
 def rule(name):
     try:
@@ -100,9 +97,11 @@ def layer_properties_path(kit=KIT):
 def read_layer_properties(path):
     """Map 'Name.purpose' to (layer, datatype) from a KLayout .lyp file."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
     except OSError as error:
         raise VorsaError(f"layer properties {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise VorsaError(f"layer properties {path}: not UTF-8 text") from None
     entries = {}
     blocks = re.findall(r"<properties>(.*?)</properties>", text, re.S)
     for block in blocks:
@@ -124,12 +123,9 @@ def layers(path=None, kit=KIT):
     entries = read_layer_properties(path or layer_properties_path(kit))
     table = {}
     for short, full in LAYER_NAMES.items():
-        if full in entries:
-            table[short] = entries[full]
-        elif full in FALLBACK:
-            table[short] = FALLBACK[full]
-        else:
+        if full not in entries:
             raise VorsaError(f"layer {full} missing from the kit's layer properties")
+        table[short] = entries[full]
     return table
 
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # template.py           Row template loader
 # ----------------------------------------------------------------------
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -115,16 +116,21 @@ class Template:
         ]
 
 
-def _field(data, section, name, kind, path):
-    table = data.get(section)
+def _value(table, name, kind, where, path):
     if not isinstance(table, dict) or name not in table:
-        raise VorsaError(f"{path}: missing {section}.{name}")
+        raise VorsaError(f"{path}: missing {where}.{name}")
     value = table[name]
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise VorsaError(f"{path}: {section}.{name} must be {kind.__name__}, not {value!r}")
+        raise VorsaError(f"{path}: {where}.{name} must be {kind.__name__}, not {value!r}")
+    if kind is float and not math.isfinite(value):
+        raise VorsaError(f"{path}: {where}.{name} must be a finite number, not {value!r}")
     return value
+
+
+def _field(data, section, name, kind, path):
+    return _value(data.get(section), name, kind, section, path)
 
 
 def _bands(data, path):
@@ -133,10 +139,9 @@ def _bands(data, path):
         raise VorsaError(f"{path}: no [[band]] table")
     bands = []
     for row in rows:
-        try:
-            band = Band(str(row["name"]), str(row["device"]), float(row["bottom_um"]), float(row["top_um"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise VorsaError(f"{path}: bad [[band]] entry {row!r} ({error})") from None
+        values = [_value(row, name, kind, "band", path) for name, kind in
+                  (("name", str), ("device", str), ("bottom_um", float), ("top_um", float))]
+        band = Band(*values)
         if band.top_um <= band.bottom_um:
             raise VorsaError(f"{path}: band {band.name} is empty")
         bands.append(band)
@@ -146,11 +151,13 @@ def _bands(data, path):
 def load(path=None):
     path = Path(path) if path else DEFAULT_PATH
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise VorsaError(f"template file {path} not found") from None
     except OSError as error:
         raise VorsaError(f"template file {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise VorsaError(f"template file {path}: not UTF-8 text") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -121,7 +121,7 @@ class Canvas:
     # ------------------------------------------------------------------
     # devices
     # ------------------------------------------------------------------
-    def place(self, gds, gate_x, activ_bottom=None, activ_top=None):
+    def place(self, device, gds, gate_x, activ_bottom=None, activ_top=None):
         """Flatten a device GDS so its first gate is at gate_x and its Activ at the given edge."""
         source = db.Layout()
         source.read(str(gds))
@@ -129,6 +129,14 @@ class Canvas:
         if top is None:
             raise VorsaError(f"{gds}: no top cell")
         scale = source.dbu / DBU
+
+        # a layer that no key names would be lost without a word
+        known = set(self.layers.values())
+        for number in source.layer_indexes():
+            info = source.get_info(number)
+            drawn = not db.Region(top.begin_shapes_rec(number)).is_empty()
+            if drawn and (info.layer, info.datatype) not in known:
+                raise VorsaError(f"{gds}: layer {info.layer}/{info.datatype} has no name in vorsa/tech.py")
 
         def region(key):
             number = source.find_layer(*self.layers[key])
@@ -149,11 +157,10 @@ class Canvas:
         shift = db.Trans(nm(gate_x) - first_gate.center().x, y)
 
         # the band replaces the device's own wells and implants
-        generator = top.name.rsplit("_", 1)[0]
-        band = self.template.band(generator)
+        band = self.template.band(device.generator)
         placed = bounds.moved(shift.disp)
         if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
-            raise VorsaError(f"{self.name}: {generator} Activ {placed.bottom * DBU:.3f} to "
+            raise VorsaError(f"{self.name}: {device.generator} Activ {placed.bottom * DBU:.3f} to "
                              f"{placed.top * DBU:.3f} um leaves the {band.name} band")
 
         for key in self.layers:

@@ -18,8 +18,8 @@ def draw(canvas, gds):
     canvas.frame()
 
     # devices, gate contacts facing each other
-    nmos = canvas.place(gds[NMOS.name], GATE_X, activ_bottom=t.band("sg13_hv_nmos").bottom_um)
-    pmos = canvas.place(gds[PMOS.name], GATE_X, activ_bottom=t.band("sg13_hv_pmos").bottom_um)
+    nmos = canvas.place(NMOS, gds[NMOS.name], GATE_X, activ_bottom=t.band("sg13_hv_nmos").bottom_um)
+    pmos = canvas.place(PMOS, gds[PMOS.name], GATE_X, activ_bottom=t.band("sg13_hv_pmos").bottom_um)
 
     # sources to the rails
     source = nmos.strips[0]

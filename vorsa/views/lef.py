@@ -60,6 +60,10 @@ def shapes(gds, cell_name, layers):
                 touched = region.interacting(probe)
                 if touched.is_empty():
                     raise VorsaError(f"{gds}: label {shape.text.string} is not on {metal}")
+                for other, pieces in pins.items():
+                    for other_metal, other_region in pieces:
+                        if other != shape.text.string and other_metal == metal and not (touched & other_region).is_empty():
+                            raise VorsaError(f"{gds}: labels {other} and {shape.text.string} sit on one piece of {metal}")
                 pins.setdefault(shape.text.string, []).append((metal, touched))
                 used += touched
         rest[metal] = region - used

@@ -1,0 +1,166 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst     Design review findings and their coverage
+.. ----------------------------------------------------------------------
+
+1. Design review
+================
+
+The vorsa plan was examined before any design work, with nothing but the
+requirements and the plan at hand. Each finding was worked as a concrete case
+on the kit's models and rule decks, only faults that could be shown were
+reported, and no requirement was eased.
+
+The table gives findings 1 to 11 and a twelfth found while the first cells
+were drawn (release step 1), each with its fix and the check that covers it or
+the row of ``signoff/pending`` that stands for that check until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 31 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - 1
+     - With EN low, 24 off fingers leak 139 nA into VDDV at tt and 150 C
+       while the block draws 13 to 30 nA. VDDV stays near 3.29 V through the
+       2 us hold, and ``restore_errors`` reads 0 even with a dead balloon
+       latch.
+     - Critical
+     - VDDV is a macro pin, and benches start it at 0 V and pull it to VSS
+       through a bench switch during the hold. ``vddv_start_v`` and
+       ``vddv_hold_max_v`` each have a row limited to 0.1 V.
+     - pending: unbuilt:pgdom:col_start, unbuilt:pgdom:dom_start,
+       unbuilt:pgdom:dom_hold, unbuilt:bench:pgdom_retain_controls,
+       unbuilt:doc:PGDOM
+   * - 2
+     - NW.c1 leaves at most 2.43 um of Activ in the 3.67 um NWell band, but
+       the planned 4.0 um fingers need NWell up to 8.60 um in a 6.72 um cell.
+       Cutting the fingers to fit would have put Ron at 243 ohm at tt_27,
+       over the 240 ohm limit then planned.
+     - Critical
+     - HVHDR_X8 has 16 fingers of 2.0 um (W stays 32 um) and HVHDR_X32 has 64.
+       DigiBnd over every cell applies the 0.31 um digital enclosure, and the
+       template carries its band budget.
+     - ``tests/test_bands.py`` for the template band budget. pending:
+       unbuilt:cell:HVHDR_X8 for drc and abutment beside HVSWDRV.
+   * - 3
+     - After store 1, SAVE, store 0 and RESTORE with CK low, the transistors
+       drive Q to 1 with no clock edge while a plain ``ff`` keeps Q at 0.
+       signoff's ``logic`` and ``liberty`` checks fail, and SAVE = RESTORE = 1
+       is driven because nothing forbids it.
+     - High
+     - The balloon latch is a second state element in Verilog and Liberty,
+       with RESTORE to Q arcs, recovery, removal, pulse widths and a ``legal``
+       expression. A bench of the project checks SAVE and RESTORE timing,
+       because ``vectors`` turns off signoff's constraint runs.
+     - pending: unbuilt:cell:HVRETDFF_X1, unbuilt:bench:retention_timing
+   * - 4
+     - With finger 12's ACK cut, ``.meas t_ack`` fails and signoff voids the
+       run, so the ``faults`` check fails on a correct design. A bridged
+       resistor puts the G and GI labels on one net, and the lost name voids
+       the run again.
+     - High
+     - Figures come from ``post`` scripts that always print a number
+       (``t_ack_ns`` is the 200 ns window end when ACK never rises). Only GI,
+       ACK and VDDV are labelled.
+     - pending: unbuilt:fault:ack_cut_finger12,
+       unbuilt:fault:bridge_finger1, unbuilt:fault:bridge_finger20,
+       unbuilt:bench:post_scripts
+   * - 5
+     - With a 1 um NMOS pulling G down, a bridged finger's GI falls in
+       0.41 ns at tt and 0.57 ns at ss (finger 20), above the 0.35 ns limit.
+       Bridging finger 1 moves the staged peak only from 14.1 to 12.6 mA.
+     - High
+     - The G stage of HVSWDRV has an NMOS of at least 4 um and a PMOS of at
+       least 8 um. A bridged finger then falls in 0.11 to 0.15 ns against
+       about 0.8 ns intact.
+     - pending: unbuilt:bench:column_on_controls,
+       unbuilt:fault:bridge_finger1, unbuilt:fault:bridge_finger20
+   * - 6
+     - Four faults that each rebuilt the macro (8 min each), 14 DRC runs of
+       34 s, about 2,140 characterisation runs for HVRETDFF_X1 and unpriced
+       retention benches came to about 78 min on 2 cores against 60.
+     - High
+     - Faults are planted where rebuilding is cheap, HVRETDFF_X1 has 3 by 3
+       constraint tables refined by regula falsi in at most 6 steps, and the
+       retention hold is 200 ns. The budget is now 47 min on 2 cores.
+     - pending: unbuilt:budget:two_cores, measured under
+       ``taskset -c 0,1`` when the characteriser, the retention flip-flop
+       and the macro land.
+   * - 7
+     - Leakage of 32 um is highest at ff and 3.6 V (56 pA at -40 C, 161 pA
+       at 27 C, 5.4 nA at 125 C, 16 nA at 150 C), but the rows were judged
+       only at tt_27 and ss_125. The stated maxima at -40 C and 27 C lay 3 to
+       6 times below the real worst case.
+     - Medium
+     - The header, column and macro benches run in an ``analog``
+       configuration at tt_27, ss_125 and ff_m40. The leakage limits are set
+       from ff with margin (150 pA, 400 pA, 12 nA and 35 nA).
+     - pending: unbuilt:pgdom:hdr_leak_m40, unbuilt:pgdom:hdr_leak_27,
+       unbuilt:pgdom:hdr_leak_125, unbuilt:pgdom:hdr_leak_150
+   * - 8
+     - ``sg13g2_inv_1`` simulated from the kit's schematic netlist at
+       typ_1p20V_25C reads 12 % fast on fall delay and 14.5 % on fall slew
+       against the kit's Liberty. A 5 % bound would fail on every landing or
+       catch nothing once loosened.
+     - Medium
+     - The comparison runs on the netlists that ``signoff extract`` writes for
+       the kit's cells, with a median bound of 10 %. A second simulation at
+       one grid point with both edges checks the characteriser to 2 %.
+     - pending: unbuilt:char:kit_comparison
+   * - 9
+     - The macro column held only HVHDR_X8, so signoff's ``routed`` check
+       fails once HVHDR_X32 is a listed row cell. The tie cells drove an
+       identification output missing from the pin table.
+     - Medium
+     - ``--wide N`` adds HVHDR_X32 main fingers after the trickle fingers
+       (default 2), and ID[1:0] is a macro pin.
+     - pending: vorsa:routed, unbuilt:test:routed_masters,
+       unbuilt:cell:HVHDR_X32, unbuilt:macro:PGDOM
+   * - 10
+     - The VDDR Metal3 tracks of abutted HVRETDFF_X1 cells join into one line,
+       so tying one bit's VDDR to VDDV in the macro shorts the two nets.
+     - Medium
+     - The fault is planted in the cell's wiring, which feeds the balloon
+       latch from the VDD rail, and LVS of HVRETDFF_X1 must fail.
+     - pending: unbuilt:fault:retention_from_vdd
+   * - 11a
+     - OpenROAD cuts rows by 6 site heights (40 um) around a voltage domain
+       unless a gap is given.
+     - Low
+     - The macro script passes the gap explicitly.
+     - pending: unbuilt:macro:PGDOM
+   * - 11b
+     - The kit's ESD model file holds only pad diodes and offers no supply
+       clamp for the stress study.
+     - Low
+     - The stress study takes the RC-triggered supply clamp of the kit's I/O
+       library as its fixture.
+     - pending: unbuilt:stress
+   * - 11c
+     - With 0.3 ns stages the staged inrush ratio rises to 0.26, above the
+       0.25 limit.
+     - Low
+     - Each HVSWDRV stage takes at least 0.5 ns at the fastest corner.
+     - pending: unbuilt:bench:stage_delay, unbuilt:pgdom:col_peak_ratio
+   * - 11d
+     - The line ``vorsa sweep --temp -40,27,125,150`` fails under argparse.
+     - Low
+     - The command line uses click, which reads the list as one value.
+     - pending: unbuilt:sweep, which stands for a test that runs the line as
+       written.
+   * - 12
+     - The plan's 2.69 um PMOS band ignores pSD.i1 (0.40 um pSD enclosure of
+       an HV PFET gate) and pSD.d1 (0.03 um pSD space to the N+ NWell tie),
+       so a PMOS gate can reach only 6.14 um. The PMOS band is 3.67 to
+       6.14 um (2.47 um), and pSD.j1 against the P+ pSD band at 3.27 um ends
+       the NMOS band at 2.87 um.
+     - Medium
+     - ``template/hv.toml`` carries a full-width P+ pSD band from 3.27 to
+       6.54 um and the corrected bands, and ``vorsa/bands.py`` derives every
+       band edge from the rules. The 2.0 um header fingers still fit.
+     - ``tests/test_bands.py``, and the drc and abutment checks of
+       ``signoff run signoff/vorsa.toml`` on HVINV_X1 and HVTAP.

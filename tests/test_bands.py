@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------
+# test_bands.py         Band budget of the template
+# ----------------------------------------------------------------------
+import pytest
+
+from vorsa import bands, cells, template
+from vorsa.cells import Cell, Device, Supply
+from vorsa.errors import VorsaError
+
+# Edges worked by hand from hv.toml and the rule values
+TIE = 0.30 / 2
+EDGES = {
+    "nmos.bottom_min": TIE + 0.18 + 0.40,                  # tie pSD, pSD.j1
+    "nmos.top_max":    min(3.36 - 0.31, 3.27 - 0.40),      # NW.d1.dig, pSD.j1
+    "pmos.bottom_min": max(3.36 + 0.31, 3.27 + 0.40),      # NW.c1.dig, pSD.i1
+    "pmos.top_max":    min(6.72 - TIE - 0.21, 6.54 - 0.40), # Act.b, pSD.i1
+    "psd.top_max":     6.72 - TIE - 0.03,                  # pSD.d1
+    "nwell.top_min":   6.72 + TIE + 0.24,                  # NW.e1.dig
+}
+NMOS_BOTTOM = EDGES["nmos.bottom_min"]
+PMOS_TOP = EDGES["pmos.top_max"]
+STEP = 0.005
+
+
+def probe_cell(model, width):
+    return Cell(
+        name="PROBE",
+        description="band probe",
+        pins=[],
+        supplies=[Supply("VDD", "primary_power"), Supply("VSS", "primary_ground")],
+        devices=[Device("M1", model, "VDD", "VSS", "VSS", "VSS", w_um=width, l_um=0.45)],
+    )
+
+
+def test_derived_edges_match_hand_calculation():
+    edges = bands.derived_edges(template.load())
+    assert edges == pytest.approx(EDGES, abs=1e-9)
+
+
+def test_template_within_its_bands():
+    assert bands.template_faults(template.load()) == []
+
+
+@pytest.mark.parametrize("cell", cells.built(), ids=lambda cell: cell.name)
+def test_built_cells_within_bands(cell):
+    assert bands.device_faults(cell, template.load()) == []
+
+
+# ----------------------------------------------------------------------
+# Template edges at and past the limit
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("top, faults", [(PMOS_TOP, 0), (PMOS_TOP + STEP, 1)], ids=["at", "past"])
+def test_pmos_band_top(edited_template, top, faults):
+    path = edited_template(r"^top_um\s*=\s*6\.14$", f"top_um = {round(top, 6)}")
+    assert len(bands.template_faults(template.load(path))) == faults
+
+
+@pytest.mark.parametrize("bottom, faults", [(NMOS_BOTTOM, 0), (NMOS_BOTTOM - STEP, 1)], ids=["at", "past"])
+def test_nmos_band_bottom(edited_template, bottom, faults):
+    path = edited_template(r"^bottom_um\s*=\s*0\.73$", f"bottom_um = {round(bottom, 6)}")
+    assert len(bands.template_faults(template.load(path))) == faults
+
+
+def test_nan_band_edge_is_refused(edited_template):
+    path = edited_template(r"^bottom_um\s*=\s*0\.73$", "bottom_um = nan")
+    with pytest.raises(VorsaError):
+        template.load(path)
+
+
+# ----------------------------------------------------------------------
+# Device fingers against the band height
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("extra, faults", [(0.0, 0), (STEP, 1)], ids=["at", "past"])
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+def test_finger_width(model, extra, faults):
+    loaded = template.load()
+    band = loaded.band(model)
+    width = round(band.top_um - band.bottom_um + extra, 6)
+    assert len(bands.device_faults(probe_cell(model, width), loaded)) == faults
+
+
+def test_device_without_band():
+    assert len(bands.device_faults(probe_cell("nomodel", 1.0), template.load())) == 1
