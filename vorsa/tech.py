@@ -34,6 +34,9 @@ RULES = {
     "pSD.i1":        0.40,   # pSD enclosure of HV PFET gate
     "pSD.j1":        0.40,   # pSD space to HV NFET gate
     "TGO.a":         0.27,   # ThickGateOx extension over Activ
+    "V1.a":          0.19,   # Via1 size
+    "V1.c":          0.01,   # Metal1 enclosure of Via1
+    "V1.c1":         0.05,   # Metal1 endcap enclosure of Via1
 }
 
 # Layer name in the kit's KLayout properties, and our short name

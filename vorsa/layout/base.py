@@ -8,6 +8,7 @@ import klayout.db as db
 
 from .. import tech
 from ..errors import VorsaError
+from . import access
 from ..files import temporary_beside
 
 DBU = 0.001
@@ -66,6 +67,8 @@ class Canvas:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in layers.items()}
+        self.signals = []
+        self.rails = []
 
     # ------------------------------------------------------------------
     # drawing
@@ -76,8 +79,9 @@ class Canvas:
     def text(self, layer, label, x, y):
         self.cell.shapes(self.index[layer]).insert(db.Text(label, db.Trans(nm(x), nm(y))))
 
-    def pin(self, net, x1, y1, x2, y2, layer="Metal1"):
+    def pin(self, net, x1, y1, x2, y2, layer="Metal1", supply=False):
         """Pin shape, label and the metal under it."""
+        (self.rails if supply else self.signals).append((net, layer, box(x1, y1, x2, y2)))
         self.rect(layer, x1, y1, x2, y2)
         self.rect(f"{layer}.pin", x1, y1, x2, y2)
         self.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
@@ -95,8 +99,8 @@ class Canvas:
         self.rect("prBoundary", 0, 0, width, height)
 
         # rails and pins
-        self.pin(bottom_net, 0, -rail, width, rail, t.rails_layer)
-        self.pin(top_net, 0, height - rail, width, height + rail, t.rails_layer)
+        self.pin(bottom_net, 0, -rail, width, rail, t.rails_layer, supply=True)
+        self.pin(top_net, 0, height - rail, width, height + rail, t.rails_layer, supply=True)
 
         # ties on both rails
         for centre in (0.0, height):
@@ -181,7 +185,24 @@ class Canvas:
     # ------------------------------------------------------------------
     # output
     # ------------------------------------------------------------------
+    def check(self):
+        """Every signal pin takes an on-track Via1, and no wire but a rail nears a side."""
+        tracks = self.template.site_centres(self.sites)
+        for layer in ("Metal1", "Metal2", "Metal3"):
+            metal = db.Region(self.cell.shapes(self.index[layer])).merged()
+            rails = [shape for _, rail_layer, shape in self.rails if rail_layer == layer]
+            for place in access.side_faults(metal, self.width, self.height, rails, DBU):
+                raise VorsaError(f"{self.name}: {layer} at {place} is within half of M1.b of a side edge")
+        metal = db.Region(self.cell.shapes(self.index["Metal1"])).merged()
+        for net, layer, shape in self.signals:
+            if layer != "Metal1":
+                continue
+            piece = metal.interacting(access.region(shape))
+            if not access.via_tracks(piece, tracks, DBU):
+                raise VorsaError(f"{self.name}: pin {net} takes no Via1 on a {self.template.pins_track_layer} track")
+
     def write(self, path):
+        self.check()
         for number in self.index.values():
             shapes = self.cell.shapes(number)
             merged = db.Region(shapes).merged()
