@@ -7,7 +7,7 @@ from vorsa import bands, cells, template
 from vorsa.cells import Cell, Device, Supply
 from vorsa.errors import VorsaError
 
-# Edges worked by hand from hv.toml and the rule values
+# Edges computed here from hv.toml and the rule values
 TIE = 0.30 / 2
 EDGES = {
     "nmos.bottom_min": TIE + 0.18 + 0.40,                  # tie pSD, pSD.j1

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 import re
 
-import pytest
 from click.testing import CliRunner
 
 from vorsa.cli import main

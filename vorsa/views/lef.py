@@ -16,7 +16,7 @@ def um(value):
 
 def site(template):
     return "\n".join([
-        f"# vorsa_hv_site.lef  written by vorsa cell",
+        "# vorsa_hv_site.lef  written by vorsa cell",
         "VERSION 5.8 ;",
         f"SITE {template.site_name}",
         "  CLASS CORE ;",
