@@ -49,7 +49,8 @@ def test_via_tracks_of_nothing():
 # ----------------------------------------------------------------------
 # Wires near the side edges
 # ----------------------------------------------------------------------
-MARGIN = tech.rule("M1.b") / 2
+SPACE = tech.rule("M1.b")
+MARGIN = SPACE / 2
 WIDTH = 1.92
 
 
@@ -61,14 +62,14 @@ WIDTH = 1.92
 ], ids=["left-at", "left-past", "right-at", "right-past"])
 def test_side_faults(x1, x2, faults):
     wire = box(x1, 1.0, x2, 2.0)
-    assert len(access.side_faults([wire], WIDTH, 6.72, [], DBU)) == faults
+    assert len(access.side_faults([wire], WIDTH, 6.72, [], SPACE, DBU)) == faults
 
 
 def test_side_faults_leave_the_rails():
     rail = box(0.0, -0.22, WIDTH, 0.22)
     strip = box(0.2, 0.22, 0.46, 1.6)
-    assert access.side_faults([rail, strip], WIDTH, 6.72, [rail], DBU) == []
-    assert len(access.side_faults([rail, strip], WIDTH, 6.72, [], DBU)) == 2
+    assert access.side_faults([rail, strip], WIDTH, 6.72, [rail], SPACE, DBU) == []
+    assert len(access.side_faults([rail, strip], WIDTH, 6.72, [], SPACE, DBU)) == 2
 
 
 # ----------------------------------------------------------------------
@@ -92,6 +93,14 @@ def test_canvas_refuses_a_wire_at_the_side(canvas, tmp_path):
     canvas.pin("A", 0.615, 2.0, 0.825, 3.0)
     canvas.rect("Metal1", 1.80, 2.0, 1.92, 3.0)
     with pytest.raises(VorsaError, match="side edge"):
+        canvas.write(tmp_path / "probe.gds")
+
+
+def test_canvas_holds_metal2_to_its_own_space(canvas, tmp_path):
+    canvas.frame()
+    canvas.pin("A", 0.615, 2.0, 0.825, 3.0)
+    canvas.rect("Metal2", 0.10, 2.0, 0.30, 3.0)
+    with pytest.raises(VorsaError, match="M2.b"):
         canvas.write(tmp_path / "probe.gds")
 
 

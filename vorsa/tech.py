@@ -25,6 +25,8 @@ RULES = {
     "M1.a":          0.16,   # Metal1 width
     "M1.b":          0.18,   # Metal1 space
     "M1.d":          0.09,   # Metal1 area, um2
+    "M2.b":          0.21,   # Metal2 space
+    "M3.b":          0.21,   # Metal3 space
     "NW.b1":         1.80,   # PWell between NWells of different nets
     "NW.c1.dig":     0.31,   # NWell enclosure of HV P+Activ
     "NW.d1.dig":     0.31,   # NWell space to HV N+Activ

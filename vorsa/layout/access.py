@@ -46,9 +46,9 @@ def via_tracks(pin, tracks, dbu):
     return found
 
 
-def side_faults(metal, width, height, rails, dbu):
-    """Metal other than the rails that comes nearer a side edge than half of M1.b."""
-    margin = nm(tech.rule("M1.b") / 2, dbu)
+def side_faults(metal, width, height, rails, space, dbu):
+    """Metal other than the rails that comes nearer a side edge than half the layer's space."""
+    margin = nm(space / 2, dbu)
     low = nm(-1.0, dbu)
     high = nm(height + 1.0, dbu)
     edges = region([db.Box(low, low, margin, high),

@@ -8,8 +8,8 @@ import klayout.db as db
 
 from .. import tech
 from ..errors import VorsaError
-from . import access
 from ..files import temporary_beside
+from . import access
 
 DBU = 0.001
 
@@ -188,11 +188,12 @@ class Canvas:
     def check(self):
         """Every signal pin takes an on-track Via1, and no wire but a rail nears a side."""
         tracks = self.template.site_centres(self.sites)
-        for layer in ("Metal1", "Metal2", "Metal3"):
+        for layer, space in (("Metal1", "M1.b"), ("Metal2", "M2.b"), ("Metal3", "M3.b")):
             metal = db.Region(self.cell.shapes(self.index[layer])).merged()
             rails = [shape for _, rail_layer, shape in self.rails if rail_layer == layer]
-            for place in access.side_faults(metal, self.width, self.height, rails, DBU):
-                raise VorsaError(f"{self.name}: {layer} at {place} is within half of M1.b of a side edge")
+            faults = access.side_faults(metal, self.width, self.height, rails, tech.rule(space), DBU)
+            if faults:
+                raise VorsaError(f"{self.name}: {layer} at {faults[0]} is within half of {space} of a side edge")
         metal = db.Region(self.cell.shapes(self.index["Metal1"])).merged()
         for net, layer, shape in self.signals:
             if layer != "Metal1":

@@ -43,7 +43,7 @@ Bad input (an unknown cell, a missing or garbled template, a missing kit file, n
 
 Each cell is built in three steps. Python writes a Tcl script that calls Magic's generators for the devices (vias off, gate contact on the side facing the other device) and runs Magic in batch. klayout.db places the devices on the template and draws the rails, ties, wells, implants, ThickGateOx, DigiBnd, wiring and pin labels. The LEF is read back from that GDS, and the CDL, Verilog and Liberty stub are written from the cell's circuit table in `vorsa/cells/`, which the layout code does not read. LVS therefore holds the drawn wiring to the intended circuit.
 
-Before a cell is written, the generator checks that every signal pin takes a Via1 on a Metal2 track (site centres) with the kit's enclosure (V1.c on two sides, the endcap V1.c1 on the others), and that no wire but a rail comes within half of M1.b of a side edge, so any two cells abut without a Metal1 space fault. The cells built so far are listed below. The area is signoff's `CELL.area_um2`, read from `signoff run signoff/vorsa.toml` on 2026-12-19, and the kit's figure is the area of its `sg13g2_stdcell` LEF.
+Before a cell is written, the generator checks that every signal pin takes a Via1 on a Metal2 track (site centres) with the kit's enclosure (V1.c on two sides, the endcap V1.c1 on the others), and that no wire but a rail comes within half of its layer's space (M1.b, M2.b, M3.b) of a side edge, so any two cells abut without a metal space fault. The cells built so far are listed below. The area is signoff's `CELL.area_um2`, read from `signoff run signoff/vorsa.toml` on 2026-12-19, and the kit's figure is the area of its `sg13g2_stdcell` LEF.
 
 | Cell       | Function                              | Sites | Area (um2) | Kit cell, area (um2)       |
 |------------|---------------------------------------|-------|------------|----------------------------|
