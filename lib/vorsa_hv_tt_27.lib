@@ -19,7 +19,7 @@ library (vorsa_hv_tt_27) {
   voltage_map (VDD, 3.3) ;
   voltage_map (VSS, 0) ;
   cell (HVINV_X1) {
-    area : 12.9024 ;
+    area : 9.6768 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------
 from .. import magic, tech
 
-SITES = 4
-GATE_X = 0.72
-STRIP = 0.26
+SITES = 3
+
+# The gate sits 20 nm left of the middle track, so the Y strap clears the
+# NMOS gate contact by M1.b and still holds a Via1 on the last track.
+GATE_X = 0.70
 
 NMOS = magic.mos("sg13_hv_nmos", w=1.0, l=0.45, gate_contact="top")
 PMOS = magic.mos("sg13_hv_pmos", w=2.0, l=0.40, gate_contact="bottom")
@@ -15,6 +17,8 @@ DEVICES = [NMOS, PMOS]
 def draw(canvas, gds):
     t = canvas.template
     space = tech.rule("M1.b")
+    via = tech.rule("V1.a") / 2 + tech.rule("V1.c")
+    _, a_track, y_track = t.site_centres(SITES)
     canvas.frame()
 
     # devices, gate contacts facing each other
@@ -27,13 +31,14 @@ def draw(canvas, gds):
     source = pmos.strips[0]
     canvas.rect("Metal1", source.x1, source.y1, source.x2, canvas.height)
 
-    # A joins the two gate contacts on a strip under 0.30 um, which keeps
-    # the wide-line space M1.e away from Y
+    # A joins the two gate contacts along its track, on a strip under
+    # 0.30 um wide, so M1.e never applies to it
     low, high = nmos.pads[0], pmos.pads[0]
-    canvas.pin("A", GATE_X - STRIP / 2, low.y1, GATE_X + STRIP / 2, high.y2)
+    canvas.pin("A", a_track - via, low.y1, a_track + via, high.y2)
 
-    # Y joins the drains, clear of both gate contacts
+    # Y joins the drains, clear of both gate contacts. Its right edge
+    # stops at the Via1 enclosure, which keeps the wide part over the
+    # PMOS drain M1.e away from any neighbour.
     drain_low, drain_high = nmos.strips[-1], pmos.strips[-1]
     y_left = max(low.x2, high.x2) + space
-    y_right = max(drain_low.x2, drain_high.x2, y_left + STRIP)
-    canvas.pin("Y", y_left, drain_low.y1, y_right, drain_high.y2)
+    canvas.pin("Y", y_left, drain_low.y1, y_track + via, drain_high.y2)

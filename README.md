@@ -47,10 +47,10 @@ Before a cell is written, the generator checks that every signal pin takes a Via
 
 | Cell       | Function                              | Sites | Area (um2) | Kit cell, area (um2)       |
 |------------|---------------------------------------|-------|------------|----------------------------|
-| HVINV_X1   | inverter, NMOS 1.0/0.45 um, PMOS 2.0/0.40 um | 4 | 12.902 | `sg13g2_inv_1`, 5.44 (1.2 V thin oxide) |
+| HVINV_X1   | inverter, NMOS 1.0/0.45 um, PMOS 2.0/0.40 um | 3 | 9.6768 | `sg13g2_inv_1`, 5.44 (1.2 V thin oxide) |
 | HVTAP      | well and substrate tie, row end cap    | 1     | 3.2256     | none                       |
 
-HVINV_X1 is 2.4 times the kit's inverter, because the 3.3 V devices are longer and wider and the thick-oxide row is 16 tracks tall against the kit's 9.
+HVINV_X1 is as wide as the kit's inverter (3 sites) and 1.78 times its area, which is the ratio of the row heights (16 tracks against the kit's 9). Its gate sits 20 nm left of the middle track, so that the Y strap clears the NMOS gate contact by M1.b and still holds a Via1 on the last track. The Y strap ends at that Via1's enclosure (1.305 um), which keeps the part of Y over the PMOS drain, wider than 0.30 um, 0.225 um from the next cell's metal against the 0.22 um of M1.e.
 
 ## 5. Template
 
