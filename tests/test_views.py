@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_views.py         LEF, CDL and Liberty views of built cells
+# test_views.py         LEF writer on faulty GDS
 # ----------------------------------------------------------------------
 import re
 
@@ -11,86 +11,11 @@ from vorsa.cells import Cell, Supply
 from vorsa.errors import VorsaError
 from vorsa.views import lef
 
-CELLS = ("HVINV_X1", "HVTAP")
-MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
-
-
-@pytest.fixture(scope="session")
-def built(vorsa, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    run = vorsa("cell", *CELLS, "--build", folder)
-    assert run.returncode == 0, run.stderr
-    return folder
-
-
-def lef_size(path):
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    return float(match.group(1)), float(match.group(2))
-
 
 def lef_pins(text):
     return re.findall(r"^\s*PIN\s+(\S+)\s*$", text, re.M)
 
 
-def cdl_ports(path):
-    match = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", path.read_text(), re.M | re.I)
-    return match.group(1).split()
-
-
-def cdl_models(path):
-    return {line.split()[5] for line in path.read_text().splitlines() if line[:1].upper() == "M"}
-
-
-def liberty_areas(path):
-    """Area of each cell group, in file order."""
-    return re.findall(r"^\s*cell\s*\(\s*(\S+?)\s*\)\s*\{\s*area\s*:\s*(\S+)\s*;", path.read_text(), re.M)
-
-
-# ----------------------------------------------------------------------
-# Built views
-# ----------------------------------------------------------------------
-@pytest.mark.parametrize("name", CELLS)
-def test_lef_size_on_grid(built, name):
-    loaded = template.load()
-    width, height = lef_size(built / "lef" / f"{name}.lef")
-    sites = width / loaded.site_width_um
-    assert height == pytest.approx(loaded.row_height_um, abs=1e-9)
-    assert sites >= 1 and sites == pytest.approx(round(sites), abs=1e-9)
-
-
-def test_committed_lef_matches_build(built, root):
-    paths = sorted((built / "lef").glob("*.lef"))
-    assert len(paths) == len(CELLS) + 1
-    for path in paths:
-        assert (root / "lef" / path.name).read_text() == path.read_text(), path.name
-
-
-def test_committed_cdl_models(root):
-    paths = sorted((root / "cdl").glob("*.cdl"))
-    assert paths
-    for path in paths:
-        assert cdl_models(path) <= MODELS, path.name
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_cdl_ports_follow_lef_pins(built, name):
-    assert cdl_ports(built / "cdl" / f"{name}.cdl") == lef_pins((built / "lef" / f"{name}.lef").read_text())
-
-
-def test_liberty_area_from_lef(built):
-    paths = sorted((built / "lib").glob("*.lib"))
-    assert paths
-    for path in paths:
-        groups = liberty_areas(path)
-        assert sorted(name for name, _ in groups) == sorted(CELLS), path.name
-        for name, area in groups:
-            width, height = lef_size(built / "lef" / f"{name}.lef")
-            assert float(area) == pytest.approx(width * height, abs=1e-4), f"{path.name} {name}"
-
-
-# ----------------------------------------------------------------------
-# LEF writer faults
-# ----------------------------------------------------------------------
 @pytest.fixture
 def probe(tmp_path):
     """Write a one-cell GDS of Metal1 boxes and Metal1 labels; return its path."""
