@@ -10,9 +10,10 @@ requirements and the plan at hand. Each finding was worked as a concrete case
 on the kit's models and rule decks, only faults that could be shown were
 reported, and no requirement was eased.
 
-The table gives findings 1 to 11 and a twelfth found while the first cells
-were drawn (release step 1), each with its fix and the check that covers it or
-the row of ``signoff/pending`` that stands for that check until it is built.
+The table gives findings 1 to 11, a twelfth found while the first cells were
+drawn (release step 1), and findings 13 to 17 of a second examination of the
+parts that changed. Each has its fix and the check that covers it, or the row
+of ``signoff/pending`` that stands for that check until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +165,51 @@ the row of ``signoff/pending`` that stands for that check until it is built.
        band edge from the rules. The 2.0 um header fingers still fit.
      - ``tests/test_bands.py``, and the drc and abutment checks of
        ``signoff run signoff/vorsa.toml`` on HVINV_X1 and HVTAP.
+   * - 13
+     - HVSWDRV was to be judged by a bench alone, although G = !EN and
+       ACK = !FB, and HVHDR_X8's GI follows G. A Liberty with its EN to G
+       table twice too slow, or with no FB to ACK arc, would pass.
+     - High
+     - HVSWDRV and HVHDR_X8 are logic cells with characterised arcs (GI as a
+       switch cell's buffered output, ``function : "G"``). The column and
+       header benches stay in ``signoff/pgdom.toml``.
+     - pending: unbuilt:cell:HVHDR_X8, unbuilt:cell:HVSWDRV
+   * - 14
+     - Charge over swing on G reads 48 fF with VDDV at 0 V, but 8.4 fF when
+       integrated for 0.1 ns after a 0.1 ns edge, because the charge arrives
+       through 5 kohm. No listed check would catch that error, and drain
+       capacitance had no second source either.
+     - Medium
+     - G's capacitance is taken with VDDV at 0 V over at least 5 RC of the
+       gate line and compared once with gate area times oxide capacitance
+       plus overlap. Drain capacitance is compared once with drain area and
+       perimeter times the junction capacitances.
+     - pending: unbuilt:cell:HVHDR_X8, unbuilt:method:layout_parameters
+   * - 15
+     - The plan named three configurations but CI ran two, which would have
+       dropped the only check of the characteriser on kit cells. Its cost was
+       not in the budget.
+     - Medium
+     - CI runs ``vorsa.toml``, ``pgdom.toml`` and ``kitref.toml``, and the
+       budget has a row for the kit cells (3 min on 2 cores).
+     - pending: unbuilt:char:kit_comparison, unbuilt:budget:two_cores
+   * - 16
+     - A test that expects one error line for a read-only output file cannot
+       pass as root, because uid 0 writes a mode-444 file and the rename
+       replaces it. CI runs as root.
+     - Medium
+     - The file-system error tests use cases that fail for root too: a build
+       folder under ``/proc``, a plain file where the build folder should be,
+       and an output path that is a folder. The outputs of a run are renamed
+       into place together, so a failed run changes no earlier output.
+     - ``tests/test_cli.py``: ``test_build_folder_under_proc``,
+       ``test_build_folder_is_a_plain_file``, ``test_output_is_a_folder``
+   * - 17
+     - 2.2 x 3 kohm x 43.5 fF is 0.29 ns and the driver adds about 0.06 ns,
+       so a 3 kohm finger's GI falls in about 0.35 ns, on the
+       ``col_gi_fall`` limit.
+     - Low
+     - A second healthy control at the drawn resistor's lowest value (about
+       4.4 kohm) is added, and the 3 kohm case states its measured margin or
+       stays in as a listed miss.
+     - pending: unbuilt:bench:column_on_controls

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------
 # test_cli.py           Failures of vorsa cell
 # ----------------------------------------------------------------------
+import pytest
 
 
 def view_files(folder):
-    """Bytes of every view in a build folder, leaving out Magic's scratch files."""
-    return {path.relative_to(folder): path.read_bytes()
+    """Bytes and change time of every file in a build folder but Magic's scratch files."""
+    return {path.relative_to(folder): (path.read_bytes(), path.stat().st_mtime_ns)
             for path in sorted(folder.rglob("*"))
             if path.is_file() and "devices" not in path.relative_to(folder).parts}
 
@@ -47,4 +48,35 @@ def test_failed_run_keeps_views(vorsa, one_line_failure, tmp_path):
     one_line_failure(vorsa("cell", "HVINV_X1", "--build", build, PATH=str(empty)))
 
     assert lef.read_bytes() == lef_bytes
+    assert view_files(build) == views
+
+
+# ----------------------------------------------------------------------
+# File-system errors, each of which holds for root too
+# ----------------------------------------------------------------------
+def test_build_folder_under_proc(vorsa, one_line_failure):
+    line = one_line_failure(vorsa("cell", "HVINV_X1", "--build", "/proc/vorsa-build"))
+    assert "/proc/vorsa-build" in line
+
+
+def test_build_folder_is_a_plain_file(vorsa, one_line_failure, tmp_path):
+    plain = tmp_path / "build"
+    plain.write_text("not a folder\n")
+    line = one_line_failure(vorsa("cell", "HVINV_X1", "--build", plain))
+    assert str(plain) in line
+    assert plain.read_text() == "not a folder\n"
+
+
+@pytest.mark.parametrize("output", ["gds/HVINV_X1.gds", "lef/HVINV_X1.lef", "lib/vorsa_hv_tt_27.lib"])
+def test_output_is_a_folder(vorsa, one_line_failure, tmp_path, output):
+    build = tmp_path / "build"
+    first = vorsa("cell", "HVTAP", "--build", build)
+    assert first.returncode == 0, first.stderr
+    (build / output).unlink(missing_ok=True)
+    (build / output).mkdir()
+    views = view_files(build)
+
+    line = one_line_failure(vorsa("cell", "HVINV_X1", "HVTAP", "--build", build))
+
+    assert str(build / output) in line
     assert view_files(build) == views

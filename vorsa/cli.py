@@ -10,16 +10,21 @@ from . import build as builder
 from . import template as template_module
 from . import tech
 from .errors import VorsaError
+from .files import Outputs, make_folder
 
 
 class Group(click.Group):
-    """Print a VorsaError as one line and exit 1."""
+    """Print a VorsaError or a file-system error as one line and exit 1."""
 
     def invoke(self, context):
         try:
             return super().invoke(context)
         except VorsaError as error:
             click.echo(f"vorsa: {error}", err=True)
+            sys.exit(1)
+        except OSError as error:
+            path = error.filename2 or error.filename
+            click.echo(f"vorsa: {path}: {error.strerror or error}", err=True)
             sys.exit(1)
 
 
@@ -63,10 +68,15 @@ def cell(context, names, build_dir):
     layers = tech.layers(kit=kit)
     for name in names:
         builder.layout_module(name)
-    for name in names:
-        gds = builder.build_cell(name, loaded, layers, build_dir, kit)
+    make_folder(build_dir)
+
+    # every view of the run lands together, or none does
+    with Outputs() as outputs:
+        written = [(name, builder.build_cell(name, loaded, layers, outputs, build_dir, kit)) for name in names]
+        stubs = builder.write_liberty_stubs(outputs, build_dir)
+    for name, gds in written:
         click.echo(f"{name}: {gds}")
-    for path in builder.write_liberty_stubs(build_dir):
+    for path in stubs:
         click.echo(f"liberty: {path}")
 
 

@@ -1,29 +1,90 @@
 # ----------------------------------------------------------------------
-# files.py              Atomic writes of outputs
+# files.py              Outputs written together or not at all
 # ----------------------------------------------------------------------
 import os
 import tempfile
 from pathlib import Path
 
+from .errors import VorsaError
 
-def write_text(path, text):
-    """Write through a temporary file, so a failed run leaves the old file."""
+
+def reason(error):
+    return error.strerror or str(error)
+
+
+def make_folder(path):
+    """Make a folder and its parents, or fail in one line naming it."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    if path.exists() and not path.is_dir():
+        raise VorsaError(f"{path}: not a folder")
     try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise VorsaError(f"{path}: cannot make folder ({reason(error)})") from None
+    return path
 
 
-def temporary_beside(path):
-    """A temporary path in the folder of path, for tools that write files."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=path.suffix)
-    os.close(handle)
-    return Path(temporary)
+class Outputs:
+    """The files of one run, each written beside its target and renamed into
+    place only when the whole run has succeeded."""
+
+    def __init__(self):
+        self.staged = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.commit()
+        else:
+            self.discard()
+        return False
+
+    def path(self, target):
+        """A temporary path that stands for target until the commit."""
+        target = Path(target)
+        if target in self.staged:
+            return self.staged[target]
+        make_folder(target.parent)
+        if target.is_dir():
+            raise VorsaError(f"{target}: is a folder")
+        try:
+            handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.",
+                                                 suffix=target.suffix)
+            os.close(handle)
+        except OSError as error:
+            raise VorsaError(f"{target}: cannot write ({reason(error)})") from None
+        self.staged[target] = Path(temporary)
+        return self.staged[target]
+
+    def write_text(self, target, text):
+        temporary = self.path(target)
+        try:
+            temporary.write_text(text)
+        except OSError as error:
+            raise VorsaError(f"{target}: cannot write ({reason(error)})") from None
+        return temporary
+
+    def read_text(self, target):
+        """Text of target as this run will leave it."""
+        return Path(self.staged.get(Path(target), target)).read_text()
+
+    def commit(self):
+        # a folder in the way is found before any file is renamed
+        for target in self.staged:
+            if target.is_dir():
+                self.discard()
+                raise VorsaError(f"{target}: is a folder")
+        for target, temporary in list(self.staged.items()):
+            try:
+                os.replace(temporary, target)
+            except OSError as error:
+                self.discard()
+                raise VorsaError(f"{target}: cannot write ({reason(error)})") from None
+            del self.staged[target]
+
+    def discard(self):
+        for temporary in self.staged.values():
+            temporary.unlink(missing_ok=True)
+        self.staged.clear()

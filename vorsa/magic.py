@@ -66,7 +66,6 @@ def generate(devices, folder, kit=tech.KIT):
     """Write one GDS per device into folder; return {name: path}."""
     devices = list(dict.fromkeys(devices))
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     magic = shutil.which("magic")
     if magic is None:
         raise VorsaError("magic not found on PATH")

@@ -8,7 +8,6 @@ import klayout.db as db
 
 from .. import tech
 from ..errors import VorsaError
-from ..files import temporary_beside
 from . import access
 
 DBU = 0.001
@@ -213,11 +212,8 @@ class Canvas:
             for text in texts:
                 shapes.insert(text)
         path = Path(path)
-        temporary = temporary_beside(path)
         try:
-            self.layout.write(str(temporary))
-            temporary.replace(path)
-        except BaseException:
-            temporary.unlink(missing_ok=True)
-            raise
+            self.layout.write(str(path))
+        except RuntimeError as error:
+            raise VorsaError(f"{path}: cannot write ({error})") from None
         return path

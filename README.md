@@ -37,7 +37,7 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | `vorsa template show`    | prints the row template from `template/hv.toml`                 |
 | `vorsa cell NAME ...`    | builds the named cells and the Liberty stubs into `build/`     |
 
-Bad input (an unknown cell, a missing or garbled template, a missing kit file, no `magic` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. Outputs are written to a temporary file and renamed, so a failed run leaves earlier results in place.
+Bad input (an unknown cell, a missing or garbled template, a missing kit file, no `magic` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
 
 ## 4. Cells
 
