@@ -71,11 +71,6 @@ class Outputs:
         return Path(self.staged.get(Path(target), target)).read_text()
 
     def commit(self):
-        # a folder in the way is found before any file is renamed
-        for target in self.staged:
-            if target.is_dir():
-                self.discard()
-                raise VorsaError(f"{target}: is a folder")
         for target, temporary in list(self.staged.items()):
             try:
                 os.replace(temporary, target)
