@@ -119,8 +119,9 @@ of ``signoff/pending`` that stands for that check until it is built.
      - Medium
      - ``--wide N`` adds HVHDR_X32 main fingers after the trickle fingers
        (default 2), and ID[1:0] is a macro pin.
-     - pending: vorsa:routed, unbuilt:test:routed_masters,
-       unbuilt:cell:HVHDR_X32, unbuilt:macro:PGDOM
+     - signoff's ``routed`` check, which holds the routed block to every
+       row cell. pending: vorsa:routed, unbuilt:cell:HVHDR_X32,
+       unbuilt:macro:PGDOM
    * - 10
      - The VDDR Metal3 tracks of abutted HVRETDFF_X1 cells join into one line,
        so tying one bit's VDDR to VDDV in the macro shorts the two nets.
