@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_access.py        Pin access and side margins
 # ----------------------------------------------------------------------
+import re
+
 import klayout.db as db
 import pytest
 
@@ -88,20 +90,17 @@ def test_canvas_refuses_a_narrow_pin(canvas, tmp_path):
     assert not (tmp_path / "probe.gds").exists()
 
 
-def test_canvas_refuses_a_wire_at_the_side(canvas, tmp_path):
+@pytest.mark.parametrize("layer, x1, x2, rule", [
+    ("Metal1", 1.80, 1.92, "M1.b"),
+    ("Metal2", 0.10, 0.30, "M2.b"),
+], ids=["metal1", "metal2"])
+def test_canvas_refuses_a_wire_at_the_side(canvas, tmp_path, layer, x1, x2, rule):
     canvas.frame()
     canvas.pin("A", 0.615, 2.0, 0.825, 3.0)
-    canvas.rect("Metal1", 1.80, 2.0, 1.92, 3.0)
-    with pytest.raises(VorsaError, match="side edge"):
+    canvas.rect(layer, x1, 2.0, x2, 3.0)
+    with pytest.raises(VorsaError, match=rf"{re.escape(rule)} of a side edge"):
         canvas.write(tmp_path / "probe.gds")
-
-
-def test_canvas_holds_metal2_to_its_own_space(canvas, tmp_path):
-    canvas.frame()
-    canvas.pin("A", 0.615, 2.0, 0.825, 3.0)
-    canvas.rect("Metal2", 0.10, 2.0, 0.30, 3.0)
-    with pytest.raises(VorsaError, match="M2.b"):
-        canvas.write(tmp_path / "probe.gds")
+    assert not (tmp_path / "probe.gds").exists()
 
 
 def test_canvas_writes_a_good_cell(canvas, tmp_path):
