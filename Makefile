@@ -1,14 +1,17 @@
 # ----------------------------------------------------------------------
 # Makefile              Build, test and sign off vorsa
 # ----------------------------------------------------------------------
-PYTHON ?= python3
-VORSA  := $(PYTHON) -m vorsa
-CELLS  := HVINV_X1 HVTAP
-VIEWS  := lef cdl verilog lib
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VORSA   := $(PYTHON) -m vorsa
+CELLS   := HVINV_X1 HVTAP
+CORNERS := tt_27 ss_125
+VIEWS   := lef cdl verilog lib
+CONFIGS := vorsa kitref
 
-.PHONY: all install cells views test signoff check clean
+.PHONY: all install cells char kitref views test signoff check clean
 
-all: cells
+all: char kitref
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -21,24 +24,43 @@ build/.installed: pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------
-# Cells
+# Cells and characterisation
 # ----------------------------------------------------------------------
-cells: install
+SOURCES := pyproject.toml $(shell find vorsa template -type f \( -name '*.py' -o -name '*.toml' \))
+
+cells: build/.cells
+char: build/char/run.json
+kitref: build/kitref/run.json
+
+build/.cells: $(SOURCES) | install
 	$(VORSA) cell $(CELLS)
+	touch $@
+
+build/char/run.json: build/.cells signoff/vorsa.limits.toml
+	$(VORSA) char $(addprefix --corner ,$(CORNERS))
+
+build/kitref/run.json: $(SOURCES) signoff/kitref.toml | install
+	$(VORSA) char --kit-cells
 
 # Built views replace the committed ones; signoff's rebuilt check holds
 # the two equal, so run this after a change that moves a view.
-views: cells
+views: char
 	for view in $(VIEWS); do cp build/$$view/* $$view/; done
 
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
-test: install
+test: char
 	$(PYTHON) -m pytest -q
 
-signoff: cells
-	signoff run signoff/vorsa.toml
+# Every configuration runs whole, and any failure fails the target
+signoff: char kitref
+	status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml 2>&1 | tee build/signoff.$$config.out; \
+	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 

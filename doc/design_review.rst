@@ -109,9 +109,11 @@ of ``signoff/pending`` that stands for that check until it is built.
        catch nothing once loosened.
      - Medium
      - The comparison runs on the netlists that ``signoff extract`` writes for
-       the kit's cells, with a median bound of 10 %. A second simulation at
-       one grid point with both edges checks the characteriser to 2 %.
-     - pending: unbuilt:char:kit_comparison
+       the kit's cells, with a median bound of 10 %. signoff's ``arcs`` check
+       re-simulates the characteriser's tables of the kit cells at grid
+       points and between them, so the project runs no second copy of it.
+     - ``signoff run signoff/kitref.toml`` (``reference`` and ``arcs``),
+       which ``.ci/run`` runs whole and whose median it prints.
    * - 9
      - The macro column held only HVHDR_X8, so signoff's ``routed`` check
        fails once HVHDR_X32 is a listed row cell. The tie cells drove an
@@ -193,7 +195,9 @@ of ``signoff/pending`` that stands for that check until it is built.
      - Medium
      - CI runs ``vorsa.toml``, ``pgdom.toml`` and ``kitref.toml``, and the
        budget has a row for the kit cells (3 min on 2 cores).
-     - pending: unbuilt:char:kit_comparison, unbuilt:budget:two_cores
+     - ``.ci/run``, which runs ``vorsa.toml`` and ``kitref.toml`` whole and
+       times the kit cells' stage. pending: unbuilt:cell:HVHDR_X8 for
+       ``pgdom.toml``, unbuilt:budget:two_cores.
    * - 16
      - A test that expects one error line for a read-only output file cannot
        pass as root, because uid 0 writes a mode-444 file and the rename

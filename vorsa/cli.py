@@ -7,8 +7,10 @@ from pathlib import Path
 import click
 
 from . import build as builder
+from . import corners
 from . import template as template_module
 from . import tech
+from .char import flow as characteriser
 from .errors import VorsaError
 from .files import Outputs, make_folder
 
@@ -74,10 +76,39 @@ def cell(context, names, build_dir):
     with Outputs() as outputs:
         written = [(name, builder.build_cell(name, loaded, layers, outputs, build_dir, kit)) for name in names]
         stubs = builder.write_liberty_stubs(outputs, build_dir)
+
+    # the stubs replace characterised Liberty, so the record of that run goes too
+    (build_dir / "char" / "run.json").unlink(missing_ok=True)
     for name, gds in written:
         click.echo(f"{name}: {gds}")
     for path in stubs:
         click.echo(f"liberty: {path}")
+
+
+@main.command()
+@click.option("--corner", "corner_names", multiple=True, metavar="NAME",
+              help="corner of the specification (default: every one)")
+@click.option("--kit-cells", is_flag=True,
+              help="characterise the kit cells of signoff/kitref.toml instead of the library")
+@click.option("--build", "build_dir", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="build folder")
+@click.pass_context
+def char(context, corner_names, kit_cells, build_dir):
+    """Liberty and Verilog delays from ngspice runs on the extracted netlists."""
+    kit = context.obj["kit"]
+    tech.kit_root(kit)
+    command = " ".join(["vorsa char", *(f"--corner {name}" for name in corner_names), "--kit-cells" * kit_cells]).strip()
+    if kit_cells:
+        if corner_names:
+            raise VorsaError("--kit-cells takes the corner of signoff/kitref.toml, so no --corner")
+        path, count = characteriser.reference(build_dir, command, kit)
+        click.echo(f"liberty: {path} ({count} ngspice runs)")
+        return
+    names = corner_names or [corner.name for corner in corners.load("cells")]
+    paths, count = characteriser.library(names, build_dir, command, kit)
+    for path in paths:
+        click.echo(f"liberty: {path}")
+    click.echo(f"{count} ngspice runs")
 
 
 if __name__ == "__main__":

@@ -43,6 +43,8 @@ class Cell:
     pins: list
     supplies: list
     devices: list = field(default_factory=list)
+    slews: tuple = ()              # ns, index of the delay tables
+    loads: tuple = ()              # pF
 
     @property
     def ports(self):

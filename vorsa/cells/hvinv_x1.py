@@ -12,4 +12,6 @@ CELL = Cell(
         Device("MN1", "sg13_hv_nmos", "Y", "A", "VSS", "VSS", w_um=1.0, l_um=0.45),
         Device("MP1", "sg13_hv_pmos", "Y", "A", "VDD", "VDD", w_um=2.0, l_um=0.40),
     ],
+    slews=(0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0),
+    loads=(0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2),
 )

@@ -1,65 +1,192 @@
 # ----------------------------------------------------------------------
-# liberty.py            Liberty stub: pins, functions, area, supplies
+# liberty.py            Liberty libraries, through liberty-parser
 # ----------------------------------------------------------------------
+from liberty.types import Attribute, EscapedString, Group
+
+EDGES = ("rise", "fall")
 
 
-def number(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".")
+def number(value, digits=6):
+    text = f"{value:.{digits}g}"
+    return "0" if text == "-0" else text
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def row(values):
+    return quoted(", ".join(number(value) for value in values))
 
 
 def library_name(corner):
     return f"vorsa_hv_{corner.name}"
 
 
+# ----------------------------------------------------------------------
+# Header
+# ----------------------------------------------------------------------
+def header(name, corner, thresholds=None, grids=()):
+    """The library group with units, conditions, thresholds and table templates."""
+    attributes = [
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", quoted("1ns")),
+        Attribute("voltage_unit", quoted("1V")),
+        Attribute("current_unit", quoted("1mA")),
+        Attribute("pulling_resistance_unit", quoted("1kohm")),
+        Attribute("leakage_power_unit", quoted("1pW")),
+        Attribute("capacitive_load_unit", [1, "pf"]),
+        Attribute("nom_process", 1),
+        Attribute("nom_voltage", number(corner.vdd)),
+        Attribute("nom_temperature", number(corner.temp)),
+        Attribute("default_operating_conditions", corner.name),
+    ]
+    if thresholds:
+        for edge in EDGES:
+            attributes += [
+                Attribute(f"input_threshold_pct_{edge}", number(100 * thresholds.input)),
+                Attribute(f"output_threshold_pct_{edge}", number(100 * thresholds.output)),
+                Attribute(f"slew_lower_threshold_pct_{edge}", number(100 * thresholds.lower)),
+                Attribute(f"slew_upper_threshold_pct_{edge}", number(100 * thresholds.upper)),
+            ]
+        attributes.append(Attribute("slew_derate_from_library", number(thresholds.derate)))
+    groups = [Group("operating_conditions", [corner.name],
+                    [Attribute("process", 1), Attribute("voltage", number(corner.vdd)),
+                     Attribute("temperature", number(corner.temp))])]
+    library = Group("library", [name], attributes, groups)
+    library.attributes += [Attribute("voltage_map", ["VDD", number(corner.vdd)]),
+                           Attribute("voltage_map", ["VSS", 0])]
+    for at, (slews, loads) in enumerate(grids):
+        for kind in ("lu_table_template", "power_lut_template"):
+            library.groups.append(Group(kind, [template_name(kind, slews, loads, at)], [
+                Attribute("variable_1", "input_net_transition"),
+                Attribute("variable_2", "total_output_net_capacitance"),
+                Attribute("index_1", [row(slews)]),
+                Attribute("index_2", [row(loads)]),
+            ]))
+    if thresholds and grids:
+        library.groups += driver_waveform(grids, thresholds)
+    return library
+
+
+def template_name(kind, slews, loads, at):
+    stem = "delay" if kind == "lu_table_template" else "energy"
+    return f"{stem}_{len(slews)}x{len(loads)}_{at + 1}"
+
+
+def driver_waveform(grids, thresholds):
+    """The straight ramp that every table was made with, over every slew of the library."""
+    slews = sorted({slew for slews, _ in grids for slew in slews})
+    shares = [0.0, thresholds.lower, thresholds.input, thresholds.upper, 1.0]
+    indices = [Attribute("index_1", [row(slews)]), Attribute("index_2", [row(shares)])]
+    template = Group("lu_table_template", ["driver_ramp"], [
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "normalized_voltage"),
+        *indices,
+    ])
+    ramp = [row([share * thresholds.ramp(slew) for share in shares]) for slew in slews]
+    return [template, Group("normalized_driver_waveform", ["driver_ramp"], [*indices, Attribute("values", ramp)])]
+
+
+def text(library, first_line):
+    return f"/* {first_line} */\n{library}\n"
+
+
+# ----------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------
+def supplies(cell, power="VDD", ground="VSS"):
+    return [Group("pg_pin", [power], [Attribute("pg_type", "primary_power"), Attribute("voltage_name", power)]),
+            Group("pg_pin", [ground], [Attribute("pg_type", "primary_ground"), Attribute("voltage_name", ground)])]
+
+
+def related(pin_group, power="VDD", ground="VSS"):
+    pin_group.attributes += [Attribute("related_power_pin", power), Attribute("related_ground_pin", ground)]
+    return pin_group
+
+
+def stub_cell(cell, area):
+    """A cell from its circuit table, with no timing."""
+    group = Group("cell", [cell.name], [Attribute("area", number(area))])
+    if not cell.has_logic:
+        group.attributes += [Attribute("dont_touch", "true"), Attribute("dont_use", "true")]
+    group.groups += supplies(cell)
+    for pin in cell.pins:
+        pin_group = related(Group("pin", [pin.name], [Attribute("direction", pin.direction)]))
+        if pin.function:
+            pin_group.attributes.append(Attribute("function", quoted(pin.function)))
+        group.groups.append(pin_group)
+    return group
+
+
 def stub(entries, corner):
     """Liberty without timing for [(cell, area_um2), ...] at one corner."""
     name = library_name(corner)
-    lines = [
-        f"/* {name}.lib  written by vorsa cell (stub without timing) */",
-        f"library ({name}) {{",
-        "  delay_model : table_lookup ;",
-        '  time_unit : "1ns" ;',
-        '  voltage_unit : "1V" ;',
-        '  current_unit : "1mA" ;',
-        '  pulling_resistance_unit : "1kohm" ;',
-        '  leakage_power_unit : "1pW" ;',
-        "  capacitive_load_unit (1, pf) ;",
-        "  nom_process : 1 ;",
-        f"  nom_voltage : {number(corner.vdd)} ;",
-        f"  nom_temperature : {number(corner.temp)} ;",
-        f"  operating_conditions ({corner.name}) {{",
-        "    process : 1 ;",
-        f"    voltage : {number(corner.vdd)} ;",
-        f"    temperature : {number(corner.temp)} ;",
-        "  }",
-        f"  default_operating_conditions : {corner.name} ;",
-        f"  voltage_map (VDD, {number(corner.vdd)}) ;",
-        "  voltage_map (VSS, 0) ;",
-    ]
-    for cell, area in entries:
-        lines += cell_group(cell, area)
-    lines.append("}")
-    return "\n".join(lines) + "\n"
+    library = header(name, corner)
+    library.groups += [stub_cell(cell, area) for cell, area in entries]
+    return text(library, f"{name}.lib  written by vorsa cell (stub without timing)")
 
 
-def cell_group(cell, area):
-    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)} ;"]
-    if not cell.has_logic:
-        lines += ["    dont_touch : true ;", "    dont_use : true ;"]
-    power = [s.name for s in cell.supplies if s.kind != "primary_ground"][0]
-    ground = [s.name for s in cell.supplies if s.kind == "primary_ground"][0]
-    for supply in cell.supplies:
-        lines += [f"    pg_pin ({supply.name}) {{",
-                  f"      pg_type : {supply.kind} ;",
-                  f"      voltage_name : {supply.name} ;",
-                  "    }"]
-    for pin in cell.pins:
-        lines += [f"    pin ({pin.name}) {{",
-                  f"      direction : {pin.direction} ;",
-                  f"      related_power_pin : {power} ;",
-                  f"      related_ground_pin : {ground} ;"]
-        if pin.function:
-            lines.append(f'      function : "{pin.function}" ;')
-        lines.append("    }")
-    lines.append("  }")
-    return lines
+def table(kind, template, slews, loads, values):
+    return Group(kind, [template], [Attribute("index_1", [row(slews)]), Attribute("index_2", [row(loads)]),
+                                    Attribute("values", [row(line) for line in values])])
+
+
+def characterised_cell(result, at):
+    """A cell group from a Result of the characteriser; at is its grid's template number."""
+    target = result.target
+    slews, loads = target.slews, target.loads
+    delay = template_name("lu_table_template", slews, loads, at)
+    energy = template_name("power_lut_template", slews, loads, at)
+    states = result.leakage
+    group = Group("cell", [target.name], [
+        Attribute("area", number(target.area)),
+        Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
+    ])
+    group.groups += supplies(target, target.power, target.ground)
+    for levels, watts in states:
+        condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
+        group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
+                                                        Attribute("when", quoted(condition))]))
+    for pin, function in target.outputs.items():
+        pin_group = related(Group("pin", [pin], [Attribute("direction", "output"),
+                                                 Attribute("function", quoted(function)),
+                                                 Attribute("max_capacitance", number(loads[-1]))]),
+                            target.power, target.ground)
+        for arc, tables in result.arcs.items():
+            if arc.pin != pin:
+                continue
+            pin_group.groups.append(Group("timing", [], [
+                Attribute("related_pin", quoted(arc.related)),
+                Attribute("timing_sense", arc.sense),
+                Attribute("timing_type", "combinational"),
+            ], [table(f"cell_{edge}", delay, slews, loads, tables[f"cell_{edge}"]) for edge in EDGES]
+               + [table(f"{edge}_transition", delay, slews, loads, tables[f"{edge}_transition"]) for edge in EDGES]))
+        for arc, tables in result.arcs.items():
+            if arc.pin != pin:
+                continue
+            pin_group.groups.append(Group("internal_power", [], [Attribute("related_pin", quoted(arc.related))],
+                                          [table(f"{edge}_power", energy, slews, loads, tables[f"{edge}_power"])
+                                           for edge in EDGES]))
+        group.groups.append(pin_group)
+    for pin in target.inputs:
+        rise, fall = result.capacitance[pin]
+        group.groups.append(related(Group("pin", [pin], [
+            Attribute("direction", "input"),
+            Attribute("max_transition", number(slews[-1])),
+            Attribute("capacitance", number((rise + fall) / 2)),
+            Attribute("rise_capacitance", number(rise)),
+            Attribute("fall_capacitance", number(fall)),
+        ]), target.power, target.ground))
+    return group
+
+
+def characterised(name, corner, results, stubs, thresholds, first_line):
+    """A whole library: characterised cells, then cells without timing as [(cell, area)]."""
+    grids = list(dict.fromkeys((result.target.slews, result.target.loads) for result in results))
+    library = header(name, corner, thresholds, grids)
+    for result in results:
+        library.groups.append(characterised_cell(result, grids.index((result.target.slews, result.target.loads))))
+    library.groups += [stub_cell(cell, area) for cell, area in stubs]
+    return text(library, first_line)
+

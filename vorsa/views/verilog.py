@@ -9,9 +9,11 @@ def expression(function):
     return text
 
 
-def write(cell):
+def write(cell, delays=None):
+    """Verilog of a cell; delays {(related, pin): (rise, fall)} in ns become its specify block."""
+    writer = "vorsa char, delays from the tt_27 Liberty" if delays else f"vorsa cell {cell.name}"
     lines = [
-        f"// {cell.name}.v  written by vorsa cell {cell.name}",
+        f"// {cell.name}.v  written by {writer}",
         "`timescale 1ns / 1ps",
         "`celldefine",
         f"module {cell.name} ({', '.join(pin.name for pin in cell.pins)});",
@@ -21,5 +23,10 @@ def write(cell):
     for pin in cell.pins:
         if pin.direction == "output" and pin.function:
             lines.append(f"  assign {pin.name} = {expression(pin.function)};")
+    if delays:
+        lines.append("  specify")
+        for (related, pin), (rise, fall) in sorted(delays.items()):
+            lines.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+        lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,22 @@
+/* ----------------------------------------------------------------------
+ * no_area.lib           Inverter without its area
+ * ---------------------------------------------------------------------- */
+library (no_area) {
+  cell (sg13g2_inv_1) {
+    pin (A) {
+      direction : input ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      timing () {
+        related_pin : "A" ;
+        cell_rise (delay) {
+          index_1 ("0.1, 0.2") ;
+          index_2 ("0.01, 0.02") ;
+          values ("1, 2", "3, 4") ;
+        }
+      }
+    }
+  }
+}

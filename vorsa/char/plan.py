@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------
+# plan.py               ngspice runs of one cell at one corner
+# ----------------------------------------------------------------------
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import VorsaError
+from . import logic, measure, spice
+
+NS, PF = 1e-9, 1e-12
+OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13 vntol=1e-7"
+LEAD = 0.1e-9                   # quiet time before the first input edge
+SETTLE_OHMS = 50e3              # settling allowance per farad of load, well above any driver here
+
+
+@dataclass(frozen=True)
+class Target:
+    """A cell to characterise: its netlist, pins, functions and index grid."""
+    name: str
+    netlist: Path
+    ports: tuple                  # the subcircuit's port order
+    inputs: tuple
+    outputs: dict                 # output pin: Liberty function
+    area: float
+    slews: tuple                  # ns
+    loads: tuple                  # pF
+    power: str = "VDD"
+    ground: str = "VSS"
+
+    def arcs(self):
+        found = logic.arcs(self.inputs, self.outputs)
+        for arc in found:
+            if any(other.sense != arc.sense for other in found if (other.pin, other.related) == (arc.pin, arc.related)):
+                raise VorsaError(f"{self.name}: {arc.related} to {arc.pin} is not unate, which the characteriser does not handle yet")
+        return found
+
+
+@dataclass(frozen=True)
+class Job:
+    """One ngspice run: a table point of one arc in one side state, or one leakage state."""
+    kind: str                     # timing, leakage
+    cell: str
+    corner: str
+    folder: Path
+    text: str
+    vdd: float
+    key: tuple
+    measure: dict = field(default_factory=dict)
+
+
+def node(port):
+    return re.sub(r"\W", "_", port.lower())
+
+
+def subcircuit_ports(path, name):
+    """Port order of .subckt name in a SPICE file."""
+    path = Path(path)
+    if not path.exists():
+        raise VorsaError(f"netlist {path} not found")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
+    if not match:
+        raise VorsaError(f"{path}: no .subckt {name}")
+    words = match.group(1).split()
+    if "params:" in (word.lower() for word in words):
+        words = words[:[word.lower() for word in words].index("params:")]
+    return tuple(word for word in words if "=" not in word)
+
+
+def circuit(target, vdd, levels):
+    """The cell, its supplies and its DC inputs; levels maps an input to 0, 1 or a PWL text."""
+    known = set(target.inputs) | set(target.outputs) | {target.power, target.ground}
+    stray = [port for port in target.ports if port not in known]
+    if stray:
+        raise VorsaError(f"{target.name}: ports {', '.join(stray)} are no pins or supplies")
+    lines = [f"xdut {' '.join(node(port) for port in target.ports)} {target.name}",
+             f"v{node(target.power)} {node(target.power)} 0 {spice.number(vdd)}",
+             f"v{node(target.ground)} {node(target.ground)} 0 0"]
+    for pin in target.inputs:
+        level = levels[pin]
+        source = f"pwl({level})" if isinstance(level, str) else spice.number(level * vdd)
+        lines.append(f"v{node(pin)} {node(pin)} 0 {source}")
+    return lines
+
+
+def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit):
+    """Input rise then fall at one table point, in one side state."""
+    slew, load, vdd = target.slews[slew_at] * NS, target.loads[load_at] * PF, corner.vdd
+    ramp = thresholds.ramp(slew)
+    settle = 2 * ramp + 1 * NS + SETTLE_OHMS * load
+    starts = [LEAD, LEAD + ramp + settle]
+    end = starts[1] + ramp + settle
+    points = [(0, 0), (starts[0], 0), (starts[0] + ramp, vdd), (starts[1], vdd), (starts[1] + ramp, 0)]
+    pwl = " ".join(f"{spice.number(time)} {spice.number(volts)}" for time, volts in points)
+    step = min(max(ramp / 50, 0.5e-12), 5e-12)
+    levels = dict(side) | {arc.related: pwl}
+    body = circuit(target, vdd, levels) + [f"cload {node(arc.pin)} 0 {spice.number(load)}", OPTIONS]
+    probes = f"v({node(arc.related)}) v({node(arc.pin)}) i(v{node(target.power)}) i(v{node(arc.related)})"
+    control = ["set wr_singlescale", f"tran {spice.number(step)} {spice.number(end)} 0 {spice.number(step)}",
+               f"wrdata out.txt {probes}"]
+    state = " ".join(f"{pin}={level}" for pin, level in side)
+    title = (f"{target.name} {arc.related} to {arc.pin} {state} at {corner.name}, slew "
+             f"{target.slews[slew_at]:g} ns, load {target.loads[load_at]:g} pF").replace("  ", " ")
+    text = spice.deck(title, corner, target.netlist, body, control, kit)
+    tag = "_".join(f"{pin}{level}" for pin, level in side)
+    name = f"{arc.related}_{arc.pin}{'_' + tag if tag else ''}_s{slew_at}_l{load_at}"
+    middles = [start + ramp / 2 for start in starts]
+    return Job("timing", target.name, corner.name, folder / name, text, vdd, (arc, side, slew_at, load_at),
+               {"starts": starts, "middles": middles, "end": end, "load": load,
+                "rises": [arc.output_rises(True), arc.output_rises(False)], "thresholds": thresholds})
+
+
+def leakage_job(target, corner, levels, folder, kit):
+    """DC operating point in one input state, at ngspice's default gmin."""
+    body = circuit(target, corner.vdd, levels) + [OPTIONS]
+    sources = [node(target.power), node(target.ground), *(node(pin) for pin in target.inputs)]
+    control = ["op", *(f"print i(v{source})" for source in sources)]
+    state = " ".join(f"{pin}={levels[pin]}" for pin in target.inputs)
+    text = spice.deck(f"{target.name} leakage {state} at {corner.name}", corner, target.netlist, body, control, kit)
+    volts = {source: corner.vdd * levels.get(pin, 0)
+             for source, pin in zip(sources, [None, None, *target.inputs])}
+    volts[node(target.power)] = corner.vdd
+    name = "leak_" + "_".join(f"{pin}{levels[pin]}" for pin in target.inputs)
+    return Job("leakage", target.name, corner.name, folder / name, text, corner.vdd, tuple(levels.items()), {"volts": volts})
+
+
+def jobs(target, corner, folder, thresholds, kit):
+    found = []
+    for arc in target.arcs():
+        for side in arc.sides:
+            for slew_at in range(len(target.slews)):
+                for load_at in range(len(target.loads)):
+                    found.append(timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit))
+    for levels in states(target.inputs):
+        found.append(leakage_job(target, corner, levels, folder, kit))
+    return found
+
+
+def states(inputs):
+    count = len(inputs)
+    return [{pin: (number >> (count - 1 - at)) & 1 for at, pin in enumerate(inputs)} for number in range(2 ** count)]
+
+
+# ----------------------------------------------------------------------
+# Runs and their figures
+# ----------------------------------------------------------------------
+def execute(job, kit):
+    """Run one job; return its figures in SI units."""
+    deck = spice.prepare(job.folder, job.text, kit)
+    log = spice.run(deck, kit)
+    if job.kind == "leakage":
+        return leakage_figures(job, log, deck)
+    return timing_figures(job, deck)
+
+
+def leakage_figures(job, log, deck):
+    names = [f"i(v{source})" for source in job.measure["volts"]]
+    printed = spice.read_printed(log, names, deck)
+    return {"power": sum(-printed[f"i(v{source})"] * volts for source, volts in job.measure["volts"].items())}
+
+
+def timing_figures(job, deck):
+    times, volts_in, volts_out, supply, drive = (np.array(column) for column in
+                                                 spice.read_columns(job.folder / "out.txt", 4, deck))
+    settings, vdd = job.measure, job.vdd
+    thresholds = settings["thresholds"]
+    ends = [settings["starts"][1], settings["end"]]
+    edges = []
+    for at, (start, middle, end, rises) in enumerate(zip(settings["starts"], settings["middles"], ends, settings["rises"])):
+        where = f"{deck}, input edge {at + 1}"
+        crossed = measure.crossing(times, volts_in, thresholds.input * vdd, at == 0, start)
+        if crossed is None or abs(crossed - middle) > 1e-13 + 1e-3 * (middle - start):
+            raise VorsaError(f"{where}: input does not cross its threshold at {middle * 1e9:.4g} ns")
+        output_at, slew = measure.output_edge(times, volts_out, (0.0, vdd), rises, start, thresholds, where)
+        measure.settled(times, volts_out, vdd if rises else 0.0, vdd, end, where)
+        standing = -float(supply[np.searchsorted(times, end) - 1])
+        drawn = vdd * (-measure.charge(times, supply, start, end)) - vdd * standing * (end - start)
+        gate = -measure.charge(times, drive, start, end)
+        edges.append({"rises": rises, "delay": output_at - middle, "slew": slew,
+                      "energy": drawn - (settings["load"] * vdd ** 2 if rises else 0.0),
+                      "input_charge": abs(gate)})
+    return {"edges": edges}

@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------
+# run.py                Characterise cells through a process pool
+# ----------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import click
+
+from .. import tech
+from ..errors import VorsaError
+from . import plan
+from .measure import worst
+
+NS, PF, PJ = 1e-9, 1e-12, 1e-12
+
+
+@dataclass
+class Result:
+    """Liberty figures of one cell at one corner: ns, pF, pJ and W."""
+    target: plan.Target
+    corner: object
+    arcs: dict                    # Arc: {table name: [[value per load] per slew]}
+    capacitance: dict             # input pin: (rise, fall)
+    leakage: list                 # [(((pin, level), ...), watts)]
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def extract(config, names, to, out):
+    """Write CELL.spice for each name with signoff extract."""
+    if shutil.which("signoff") is None:
+        raise VorsaError("signoff not found on the path")
+    command = ["signoff", "extract", str(config), *names, "--to", str(to), "--out", str(out), "-j", str(workers())]
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        last = (done.stderr or done.stdout).strip().splitlines()[-1:] or [f"exit code {done.returncode}"]
+        raise VorsaError(f"signoff extract {' '.join(names)} failed: {last[0][:200]}")
+    paths = {name: Path(to) / f"{name}.spice" for name in names}
+    for name, path in paths.items():
+        if not path.exists():
+            raise VorsaError(f"signoff extract wrote no {path}")
+    return paths
+
+
+def run_jobs(jobs, kit=tech.KIT, count=None, label="ngspice"):
+    """Figures of every job, in order. The first failure stops the pool."""
+    figures = [None] * len(jobs)
+    with ProcessPoolExecutor(max_workers=count or workers()) as pool:
+        pending = {pool.submit(plan.execute, job, kit): at for at, job in enumerate(jobs)}
+        with click.progressbar(length=len(jobs), label=label, file=sys.stderr) as bar:
+            while pending:
+                done, _ = wait(pending, return_when=FIRST_EXCEPTION)
+                for future in done:
+                    at = pending.pop(future)
+                    error = future.exception()
+                    if error is not None:
+                        for other in pending:
+                            other.cancel()
+                        raise error if isinstance(error, VorsaError) else VorsaError(
+                            f"{jobs[at].folder}: {type(error).__name__}: {error}")
+                    figures[at] = future.result()
+                    bar.update(1)
+    return figures
+
+
+def assemble(target, corner, jobs, figures):
+    """Tables of a cell from its jobs' figures. A table takes the slowest side state at each point."""
+    points = {}
+    leakage = []
+    for job, found in zip(jobs, figures):
+        if (job.cell, job.corner) != (target.name, corner.name):
+            continue
+        if job.kind == "leakage":
+            leakage.append((job.key, found["power"]))
+        else:
+            arc, side, slew_at, load_at = job.key
+            points.setdefault(arc, {}).setdefault((slew_at, load_at), []).append((side, found["edges"]))
+    if not leakage:
+        raise VorsaError(f"{target.name} at {corner.name}: no leakage run")
+
+    arcs = {}
+    charges = {pin: ([], []) for pin in target.inputs}
+    for arc, grid in points.items():
+        tables = {name: [[None] * len(target.loads) for _ in target.slews]
+                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for (slew_at, load_at), sides in grid.items():
+            for edge in ("rise", "fall"):
+                figures_ = [found for _, edges in sides for found in edges if found["rises"] == (edge == "rise")]
+                slowest = worst(figures_, key=lambda found: found["delay"])
+                tables[f"cell_{edge}"][slew_at][load_at] = slowest["delay"] / NS
+                tables[f"{edge}_transition"][slew_at][load_at] = slowest["slew"] / NS
+                tables[f"{edge}_power"][slew_at][load_at] = slowest["energy"] / PJ
+            if (slew_at, load_at) == (0, 0):
+                for _, edges in sides:
+                    for at, found in enumerate(edges):
+                        charges[arc.related][at].append(found["input_charge"] / corner.vdd / PF)
+        missing = [name for name, table in tables.items() if any(value is None for line in table for value in line)]
+        if missing:
+            raise VorsaError(f"{target.name} at {corner.name}: {arc.related} to {arc.pin} lacks points of {missing[0]}")
+        arcs[arc] = tables
+    capacitance = {}
+    for pin, (rises, falls) in charges.items():
+        if not rises or not falls:
+            raise VorsaError(f"{target.name} at {corner.name}: no run moves input {pin}")
+        capacitance[pin] = (worst(rises), worst(falls))
+    return Result(target, corner, arcs, capacitance, sorted(leakage))
+
+
+def characterise(targets, corners, folder, thresholds, kit=tech.KIT, label="characterising"):
+    """({corner name: [Result per target]}, run count) from one pool of runs over every corner."""
+    jobs = []
+    for corner in corners:
+        for target in targets:
+            jobs += plan.jobs(target, corner, Path(folder) / target.name / corner.name, thresholds, kit)
+    figures = run_jobs(jobs, kit, label=label)
+    return {corner.name: [assemble(target, corner, jobs, figures) for target in targets] for corner in corners}, len(jobs)

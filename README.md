@@ -8,19 +8,20 @@ Two commands set up a fresh machine and run everything. Both install what they u
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` |
-| `make check` | runs the tests (`python3 -m pytest -q`) and `signoff run signoff/vorsa.toml` |
+| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml` |
+| `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml` and `signoff/kitref.toml`, each whole |
 
-`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. CI runs `.ci/run`, which calls `make` and `make check`, prints `signoff/pending` and the time of each stage.
+`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, `signoff/pending` and the time of each stage.
 
 The tools below must be on the machine. They are not installed by the project.
 
 | Tool              | Used for                                                        |
 |-------------------|-----------------------------------------------------------------|
-| `signoff`         | sign-off of every cell (DRC, LVS, extraction, LEF, Liberty, logic) |
+| `signoff`         | sign-off of every cell (DRC, LVS, extraction, LEF, Liberty, logic, arcs) and the extracted netlists that the characteriser simulates |
 | `magic`           | the kit's device generators for `sg13_hv_nmos` and `sg13_hv_pmos` |
 | KLayout (`klayout.db`) | placement, wiring and the template layers of each cell      |
-| `netgen`, `ngspice` | called by `signoff`                                           |
+| `ngspice`         | every characterisation run                                      |
+| `netgen`          | called by `signoff`                                             |
 
 ## 2. Sign-off
 
@@ -32,12 +33,14 @@ The specification's limits are in `signoff/vorsa.limits.toml` and `signoff/pgdom
 
 The command line is `vorsa` (or `python3 -m vorsa`).
 
-| Command                  | Does                                                           |
-|--------------------------|----------------------------------------------------------------|
-| `vorsa template show`    | prints the row template from `template/hv.toml`                 |
-| `vorsa cell NAME ...`    | builds the named cells and the Liberty stubs into `build/`     |
+| Command                             | Does                                                           |
+|-------------------------------------|----------------------------------------------------------------|
+| `vorsa template show`               | prints the row template from `template/hv.toml`                 |
+| `vorsa cell NAME ...`               | builds the named cells and the Liberty stubs into `build/`     |
+| `vorsa char --corner C ...`         | characterises every built cell at the named corners (default both), writing `build/lib/` and the Verilog delays |
+| `vorsa char --kit-cells`            | characterises the kit cells of `signoff/kitref.toml` into the Liberty that it names |
 
-Bad input (an unknown cell, a missing or garbled template, a missing kit file, no `magic` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
+Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
 
 ## 4. Cells
 
@@ -58,6 +61,33 @@ HVINV_X1 is as wide as the kit's inverter (3 sites) and 1.78 times its area, whi
 
 Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), because the kit's stream map `sg13g2.map` lists only the metals. The rule values that the generators use are in `vorsa/tech.py` under the kit's rule names, and a test compares them with the kit's rule table where it lists them.
 
-## 6. Packages
+## 6. Characterisation
 
-The plan's packages are served as named: click for the command line and klayout for layout. pytest runs the tests.
+`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2`, `set num_threads=1` and a fixed largest time step. The input rises and then falls, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
+
+The table gives the definitions, which the Liberty header also states, so signoff re-simulates with the same ones.
+
+| Figure             | Definition                                                         |
+|--------------------|--------------------------------------------------------------------|
+| Delay              | input at 50 % to output at 50 % of VDD                               |
+| Slew               | 20 % to 80 % of VDD, derate 1.0                                      |
+| Input waveform     | a straight ramp over slew / 0.6 (`normalized_driver_waveform`)       |
+| Table grid         | 7 by 7; HVINV_X1 takes 0.02 to 2.0 ns and 0.001 to 0.2 pF             |
+| Input capacitance  | charge over swing at the first grid point, rise and fall apart       |
+| Internal energy    | energy drawn from VDD over the edge, less C_load VDD^2 when the output rises |
+| Leakage            | power from every source at the DC operating point, at ngspice's default gmin, for each input state; the cell's figure is their mean |
+
+Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries (index 4 of 7 on both axes) of the tt_27 delay tables.
+
+The characteriser is judged on two kit cells as well. `signoff/kitref.toml` lists `sg13g2_inv_1` and `sg13g2_nand2_1` at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them on the kit's own index grid. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and between them. On 2026-12-19, `signoff run signoff/kitref.toml` ended SIGNOFF PASS with a median error of 4.4 %. The points between grid entries that its `arcs` check drew passed on the kit's own grid, so no points were added to it.
+
+The table gives the run counts of `vorsa char` on 2026-12-19 and their times under `taskset -c 0,1` on this machine, to budget later cells against the specification's 10 minutes for both corners of the library on 2 cores.
+
+| Run                               | ngspice runs | Time on 2 cores |
+|-----------------------------------|--------------|-----------------|
+| `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1) | 102 | 39 s       |
+| `vorsa char --kit-cells` (two kit cells)               | 153 | 81 s       |
+
+## 7. Packages
+
+The plan's packages are served as named: click for the command line and klayout for layout. The plan names no Liberty package, so Liberty is written and read through liberty-parser (0.0.29 from PyPI), which is maintained and brings NumPy, SymPy and Lark. pytest runs the tests.
