@@ -88,6 +88,8 @@ The table gives the run counts of `vorsa char` on 2026-12-19 and their times und
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1) | 102 | 39 s       |
 | `vorsa char --kit-cells` (two kit cells)               | 153 | 81 s       |
 
+The project compares what signoff judges only within a factor of 1.35 (capacitance, leakage and energy) with a second source at one point each, in `tests/test_char_second.py`.
+
 ## 7. Packages
 
 The plan's packages are served as named: click for the command line and klayout for layout. The plan names no Liberty package, so Liberty is written and read through liberty-parser (0.0.29 from PyPI), which is maintained and brings NumPy, SymPy and Lark. pytest runs the tests.
