@@ -9,7 +9,7 @@ CORNERS := tt_27 ss_125
 VIEWS   := lef cdl verilog lib
 CONFIGS := vorsa kitref
 
-.PHONY: all install cells char kitref views test signoff check clean
+.PHONY: all install cells char kitref views datasheets test signoff check clean
 
 all: char kitref
 
@@ -46,6 +46,9 @@ build/kitref/run.json: $(SOURCES) signoff/kitref.toml | install
 # the two equal, so run this after a change that moves a view.
 views: char
 	for view in $(VIEWS); do cp build/$$view/* $$view/; done
+
+datasheets: char
+	$(VORSA) datasheet HVINV_X1
 
 # ----------------------------------------------------------------------
 # Checks

@@ -8,6 +8,7 @@ import click
 
 from . import build as builder
 from . import corners
+from . import datasheet as datasheets
 from . import template as template_module
 from . import tech
 from .char import flow as characteriser
@@ -109,6 +110,25 @@ def char(context, corner_names, kit_cells, build_dir):
     for path in paths:
         click.echo(f"liberty: {path}")
     click.echo(f"{count} ngspice runs")
+
+
+@main.command()
+@click.argument("name")
+@click.option("--build", "build_dir", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="build folder")
+@click.option("--output", "output_path", type=click.Path(path_type=Path), default=None,
+              help="datasheet (default doc/cells/NAME.md)")
+@click.pass_context
+def datasheet(context, name, build_dir, output_path):
+    """Datasheet of a characterised cell beside the kit's own cell."""
+    kit = context.obj["kit"]
+    tech.kit_root(kit)
+    command = " ".join(["vorsa datasheet", name,
+                        *([f"--build {build_dir}"] if build_dir != Path("build") else []),
+                        *([f"--output {output_path}"] if output_path else [])])
+    output = output_path or Path("doc") / "cells" / f"{name}.md"
+    path = datasheets.write(name, build_dir, output, command, kit)
+    click.echo(f"datasheet: {path}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ Two commands set up a fresh machine and run everything. Both install what they u
 | `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml` |
 | `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml` and `signoff/kitref.toml`, each whole |
 
-`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, `signoff/pending` and the time of each stage.
+`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them, and `make datasheets` writes `doc/cells/`. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, `signoff/pending` and the time of each stage.
 
 The tools below must be on the machine. They are not installed by the project.
 
@@ -39,6 +39,7 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | `vorsa cell NAME ...`               | builds the named cells and the Liberty stubs into `build/`     |
 | `vorsa char --corner C ...`         | characterises every built cell at the named corners (default both), writing `build/lib/` and the Verilog delays |
 | `vorsa char --kit-cells`            | characterises the kit cells of `signoff/kitref.toml` into the Liberty that it names |
+| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md` from the characterised Liberty       |
 
 Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
 
@@ -88,7 +89,7 @@ The table gives the run counts of `vorsa char` on 2026-12-19 and their times und
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1) | 102 | 39 s       |
 | `vorsa char --kit-cells` (two kit cells)               | 153 | 81 s       |
 
-The project compares what signoff judges only within a factor of 1.35 (capacitance, leakage and energy) with a second source at one point each, in `tests/test_char_second.py`.
+The project compares what signoff judges only within a factor of 1.35 (capacitance, leakage and energy) with a second source at one point each, in `tests/test_char_second.py`. Figures of HVINV_X1 beside the kit's inverter are in `doc/cells/HVINV_X1.md`.
 
 ## 7. Packages
 
