@@ -89,7 +89,16 @@ The table gives the run counts of `vorsa char` on 2026-12-19 and their times und
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1) | 102 | 39 s       |
 | `vorsa char --kit-cells` (two kit cells)               | 153 | 81 s       |
 
-The project compares what signoff judges only within a factor of 1.35 (capacitance, leakage and energy) with a second source at one point each, in `tests/test_char_second.py`. Figures of HVINV_X1 beside the kit's inverter are in `doc/cells/HVINV_X1.md`.
+signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. The table gives the figures of HVINV_X1 at tt_27 from its run on 2026-12-19.
+
+| Figure                                   | Liberty         | Second source   | Second source is                                   | Bound |
+|------------------------------------------|-----------------|-----------------|----------------------------------------------------|-------|
+| capacitance of A                         | 5.662 fF        | 5.661 fF        | AC runs over A's bias, integrated over the swing   | 1 %   |
+| leakage with A = 0                       | 0.4522 pW       | 0.4522 pW       | a DC run of the bare off NMOS                      | 1 %   |
+| Y rising at 0.02 ns and 0.2 pF, with the load's C V^2 | 2.230 pJ | 2.186 pJ   | (C_load + extracted wiring on Y) VDD^2             | 4 %   |
+| rise_power and fall_power at that point  | 0.0520, -0.0083 pJ | 0.0522, -0.0079 pJ | the change of charge on Y and VDD, from AC runs | 5 % of V Q_Y |
+
+A halved rise_power or a doubled fall_power fails the last row, and swapped edges fail the last two. Figures of HVINV_X1 beside the kit's inverter are in `doc/cells/HVINV_X1.md`.
 
 ## 7. Packages
 
