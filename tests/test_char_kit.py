@@ -77,7 +77,7 @@ def test_empty_library(tmp_path, text):
 
 
 def test_library_missing(tmp_path):
-    with pytest.raises(VorsaError, match="none.lib: cannot read"):
+    with pytest.raises(VorsaError, match="none.lib not found"):
         kit.cells(["sg13g2_inv_1"], TYPICAL, path=tmp_path / "none.lib")
 
 

@@ -71,35 +71,25 @@ def test_datasheet(vorsa, build, tmp_path):
     assert row.split("|")[3].strip() == expected
 
 
-def test_missing_liberty(vorsa, one_line_failure, build, tmp_path):
-    missing = build / "lib" / "vorsa_hv_ss_125.lib"
-    missing.unlink()
+def remove(path):
+    path.unlink()
+    return f"{path} not found"
+
+
+def replace(path, case):
+    shutil.copy(case, path)
+    return f"{path.name}: " + ("no cell HVINV_X1" if case.name == "no_cell.lib" else "not Liberty")
+
+
+@pytest.mark.parametrize("damage", [
+    lambda build, cases: remove(build / "lib" / "vorsa_hv_ss_125.lib"),
+    lambda build, cases: replace(build / "lib" / "vorsa_hv_tt_27.lib", cases / "datasheet" / "no_cell.lib"),
+    lambda build, cases: replace(build / "lib" / "vorsa_hv_tt_27.lib", cases / "datasheet" / "garbled.lib"),
+    lambda build, cases: remove(build / "char" / "run.json"),
+], ids=["missing_liberty", "liberty_without_the_cell", "garbled_liberty", "missing_run_record"])
+def test_bad_input(vorsa, one_line_failure, cases, build, tmp_path, damage):
+    expected = damage(build, cases)
     output = tmp_path / "HVINV_X1.md"
     line = one_line_failure(vorsa("datasheet", "HVINV_X1", "--build", build, "--output", output))
-    assert str(missing) in line and "not found" in line
-    assert not output.exists()
-
-
-def test_liberty_without_the_cell(vorsa, one_line_failure, cases, build, tmp_path):
-    shutil.copy(cases / "datasheet" / "no_cell.lib", build / "lib" / "vorsa_hv_tt_27.lib")
-    output = tmp_path / "HVINV_X1.md"
-    line = one_line_failure(vorsa("datasheet", "HVINV_X1", "--build", build, "--output", output))
-    assert "vorsa_hv_tt_27.lib: no cell HVINV_X1" in line
-    assert not output.exists()
-
-
-def test_garbled_liberty(vorsa, one_line_failure, cases, build, tmp_path):
-    shutil.copy(cases / "datasheet" / "garbled.lib", build / "lib" / "vorsa_hv_tt_27.lib")
-    output = tmp_path / "HVINV_X1.md"
-    line = one_line_failure(vorsa("datasheet", "HVINV_X1", "--build", build, "--output", output))
-    assert "vorsa_hv_tt_27.lib: not Liberty" in line
-    assert not output.exists()
-
-
-def test_missing_run_record(vorsa, one_line_failure, build, tmp_path):
-    record = build / "char" / "run.json"
-    record.unlink()
-    output = tmp_path / "HVINV_X1.md"
-    line = one_line_failure(vorsa("datasheet", "HVINV_X1", "--build", build, "--output", output))
-    assert str(record) in line and "not found" in line
+    assert expected in line
     assert not output.exists()

@@ -13,7 +13,7 @@ import numpy as np
 from . import cells, corners, tech
 from .char import kit as kit_library
 from .errors import VorsaError
-from .files import Outputs, reason
+from .files import Outputs, read_text
 from .views import liberty
 
 # Operating point of every timing and energy figure
@@ -102,14 +102,9 @@ class Figures:
 def run_record(build, corner_names, name):
     """The record of the vorsa char run, which must cover every corner and the cell."""
     path = Path(build) / "char" / "run.json"
+    text = read_text(path, "; run vorsa char first")
     try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise VorsaError(f"{path} not found; run vorsa char first") from None
-    except OSError as error:
-        raise VorsaError(f"{path}: cannot read ({reason(error)})") from None
-    except UnicodeDecodeError:
-        raise VorsaError(f"{path}: not text") from None
+        record = json.loads(text)
     except json.JSONDecodeError as error:
         raise VorsaError(f"{path}: not JSON ({error})") from None
     if not isinstance(record, dict):
@@ -128,14 +123,7 @@ def run_record(build, corner_names, name):
 def lef_size(path, name):
     """(width, height, first line) of a cell's LEF, the sizes in um from its SIZE."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise VorsaError(f"{path} not found; run vorsa cell {name} first") from None
-    except OSError as error:
-        raise VorsaError(f"{path}: cannot read ({reason(error)})") from None
-    except UnicodeDecodeError:
-        raise VorsaError(f"{path}: not text") from None
+    text = read_text(path, f"; run vorsa cell {name} first")
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if not match:
         raise VorsaError(f"{path}: no SIZE")

@@ -12,6 +12,19 @@ def reason(error):
     return error.strerror or str(error)
 
 
+def read_text(path, hint=""):
+    """Text of a file, or one line naming it; hint follows 'not found'."""
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise VorsaError(f"{path} not found{hint}") from None
+    except OSError as error:
+        raise VorsaError(f"{path}: cannot read ({reason(error)})") from None
+    except UnicodeDecodeError:
+        raise VorsaError(f"{path}: not UTF-8 text") from None
+
+
 def make_folder(path):
     """Make a folder and its parents, or fail in one line naming it."""
     path = Path(path)

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import VorsaError
+from .files import read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PATH = ROOT / "template" / "hv.toml"
@@ -150,14 +151,7 @@ def _bands(data, path):
 
 def load(path=None):
     path = Path(path) if path else DEFAULT_PATH
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise VorsaError(f"template file {path} not found") from None
-    except OSError as error:
-        raise VorsaError(f"template file {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise VorsaError(f"template file {path}: not UTF-8 text") from None
+    text = read_text(path)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

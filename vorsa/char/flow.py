@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from .. import cells, corners, tech
 from ..build import lef_area
 from ..errors import VorsaError
-from ..files import Outputs
+from ..files import Outputs, read_text
 from ..template import ROOT
 from ..views import liberty, verilog
 from . import kit as kit_library
@@ -103,10 +103,9 @@ def specify_delays(text, path):
 # ----------------------------------------------------------------------
 def reference_setup(config=KIT_CONFIG):
     """(corner, cell names, Liberty path) of the kit-cell configuration."""
+    text = read_text(config)
     try:
-        data = tomllib.loads(Path(config).read_text())
-    except FileNotFoundError:
-        raise VorsaError(f"{config} not found") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise VorsaError(f"{config}: not valid TOML ({error})") from None
     try:

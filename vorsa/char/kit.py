@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 
 from .. import tech
 from ..errors import VorsaError
+from ..files import read_text
 
 LIBRARY = "libs.ref/sg13g2_stdcell/lib"
 PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
@@ -33,10 +34,9 @@ def library_path(corner, kit=tech.KIT):
 
 
 def read(path):
+    text = read_text(path)
     try:
-        return parse_liberty(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise VorsaError(f"{path}: cannot read ({error})") from None
+        return parse_liberty(text)
     except Exception as error:  # liberty-parser raises lark's own errors
         raise VorsaError(f"{path}: not Liberty ({str(error).splitlines()[0][:120]})") from None
 
