@@ -42,11 +42,17 @@ def build_cell(name, template, layers, outputs, build=BUILD, kit=tech.KIT):
     return build / "gds" / f"{name}.gds"
 
 
-def lef_area(path, text):
+def lef_size(path, text):
+    """(width, height) in um from a cell LEF's SIZE."""
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if not match:
         raise VorsaError(f"{path}: no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_area(path, text):
+    width, height = lef_size(path, text)
+    return round(width * height, 6)
 
 
 def write_liberty_stubs(outputs, build=BUILD):

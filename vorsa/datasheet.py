@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, corners, tech
+from . import build, cells, corners, tech
+from .char import flow as kit_reference
 from .char import kit as kit_library
 from .errors import VorsaError
 from .files import Outputs, read_text
@@ -24,7 +25,6 @@ LOAD = 0.025                   # pF
 KIT_CELLS = {
     "HVINV_X1": "sg13g2_inv_1",
 }
-KIT_CORNER = corners.Corner("typ", "tt", 1.2, 25)
 KIT_OXIDE = "thin oxide"
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
@@ -122,12 +122,8 @@ def run_record(build, corner_names, name):
 
 def lef_size(path, name):
     """(width, height, first line) of a cell's LEF, the sizes in um from its SIZE."""
-    path = Path(path)
     text = read_text(path, f"; run vorsa cell {name} first")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
-    if not match:
-        raise VorsaError(f"{path}: no SIZE")
-    return float(match.group(1)), float(match.group(2)), text.splitlines()[0]
+    return (*build.lef_size(path, text), text.splitlines()[0])
 
 
 def read_liberty(path, hint=""):
@@ -298,13 +294,14 @@ def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
         columns.append((Source(corner.name, str(path), f"{corner.process}, {corner.vdd:.1f} V, {corner.temp:g} C",
                                made_by), figures))
 
-    # the kit cell
-    kit_path = kit_library.library_path(KIT_CORNER, kit)
+    # the kit cell, at the corner of the kit-cell configuration
+    kit_corner = kit_reference.reference_setup()[0]
+    kit_path = kit_library.library_path(kit_corner, kit)
     kit_liberty = read_liberty(kit_path)
     kit_figures = cell_figures(kit_liberty, KIT_CELLS[name], kit_path, slew, load)
-    process = kit_library.PROCESS[KIT_CORNER.process]
+    process = kit_library.PROCESS[kit_corner.process]
     columns.append((Source(KIT_CELLS[name], shown(kit_path, kit),
-                           f"{process}, {KIT_CORNER.vdd:.1f} V, {KIT_CORNER.temp:g} C, {KIT_OXIDE}",
+                           f"{process}, {kit_corner.vdd:.1f} V, {kit_corner.temp:g} C, {KIT_OXIDE}",
                            kit_title(kit_liberty)), kit_figures))
 
     # the comparison holds only on like terms
@@ -484,7 +481,7 @@ def characterisation_section(sheet):
         "",
         "The figures of sections 4 to 7 are read from the Liberty files below, one for each column. No simulation "
         f"is run to make the datasheet. The `{sheet.kit_cell}` column holds the tables that the kit ships, not the "
-        f"kit-cell run of `vorsa char --kit-cells`. That cell runs at {KIT_CORNER.vdd:.1f} V on "
+        f"kit-cell run of `vorsa char --kit-cells`. That cell runs at {sheet.columns[-1][1].vdd:.1f} V on "
         f"{KIT_OXIDE.replace(' ', '-')} devices, so its column shows scale rather than a like-for-like comparison.",
         "",
         table(["Column", "Liberty", "Conditions", "Made by"], sources, 4),
