@@ -7,6 +7,9 @@ from pathlib import Path
 
 from .errors import VorsaError
 
+UMASK = os.umask(0)
+os.umask(UMASK)
+
 
 def reason(error):
     return error.strerror or str(error)
@@ -66,6 +69,8 @@ class Outputs:
             handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.",
                                                  suffix=target.suffix)
             os.close(handle)
+            # mkstemp makes the file private; the target gets the usual mode
+            os.chmod(temporary, 0o666 & ~UMASK)
         except OSError as error:
             raise VorsaError(f"{target}: cannot write ({reason(error)})") from None
         self.staged[target] = Path(temporary)
