@@ -12,6 +12,7 @@ from . import datasheet as datasheets
 from . import template as template_module
 from . import tech
 from .char import flow as characteriser
+from .macro import flow as block_flow
 from .errors import VorsaError
 from .files import Outputs, make_folder
 
@@ -110,6 +111,30 @@ def char(context, corner_names, kit_cells, build_dir):
     for path in paths:
         click.echo(f"liberty: {path}")
     click.echo(f"{count} ngspice runs")
+
+
+@main.command()
+@click.option("-o", "--output", "output_dir", type=click.Path(path_type=Path), default=Path("build/block"),
+              show_default=True, help="output folder")
+@click.option("--build", "build_dir", type=click.Path(path_type=Path), default=Path("build"),
+              show_default=True, help="build folder of the cells")
+@click.option("--stages", type=click.IntRange(min=1), default=10, show_default=True,
+              help="cells in the chain between pins A and Y")
+@click.pass_context
+def block(context, output_dir, build_dir, stages):
+    """A chain of the row cells placed and routed by OpenROAD, streamed to GDS."""
+    loaded = template_module.load(context.obj["template"])
+    kit = context.obj["kit"]
+    tech.kit_root(kit)
+    command = " ".join(["vorsa block", f"-o {output_dir}",
+                        *([f"--build {build_dir}"] if build_dir != Path("build") else []),
+                        *([f"--stages {stages}"] if stages != 10 else [])])
+    record, targets = block_flow.build(loaded, build_dir, output_dir, stages, command, kit)
+    for kind in ("odb", "def", "verilog", "gds"):
+        click.echo(f"{kind}: {targets[kind]}")
+    placed = ", ".join(f"{name} {count}" for name, count in record["instances"].items())
+    click.echo(f"{sum(record['instances'].values())} instances ({placed}) on {record['rows']} rows "
+               f"of {record['sites']} sites, {record['seconds']} s on {record['threads']} threads")
 
 
 @main.command()

@@ -22,6 +22,7 @@ RULES = {
     "Cnt.c.digibnd": 0.05,   # Activ enclosure of Cont inside DigiBnd
     "Gat.a3":        0.45,   # 3.3 V NFET length
     "Gat.a4":        0.40,   # 3.3 V PFET length
+    "LU.a":          20.0,   # P+Activ in NWell to an NWell tie, max
     "M1.a":          0.16,   # Metal1 width
     "M1.b":          0.18,   # Metal1 space
     "M1.d":          0.09,   # Metal1 area, um2

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------
+# flow.py               Build a placed and routed block
+# ----------------------------------------------------------------------
+import datetime
+import json
+import time
+from collections import Counter
+from pathlib import Path
+
+from .. import cells, tech
+from ..errors import VorsaError
+from ..files import Outputs, make_folder
+from . import lef, netlist, openroad, stream
+
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+STREAM_MAP = "libs.tech/klayout/tech/sg13g2.map"
+SITE_LEF = "vorsa_hv_site.lef"
+
+
+def inputs(build, names=None):
+    """Cell LEFs read and checked, and the GDS of each, from an earlier vorsa cell."""
+    names = list(names or cells.BUILT)
+    macros = [lef.read(build / "lef" / f"{name}.lef", name) for name in names]
+    site = build / "lef" / SITE_LEF
+    if not site.is_file():
+        raise VorsaError(f"{site} not found (vorsa cell builds it)")
+    gds = [(build / "gds" / f"{name}.gds").resolve() for name in names]
+    return macros, site, gds
+
+
+def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
+    """Run the block flow into output; return the run record."""
+    started = time.monotonic()
+    macros, site, gds = inputs(build)
+    for macro in macros:
+        if macro.site != template.site_name or abs(macro.height_um - template.row_height_um) > 1e-6:
+            raise VorsaError(f"{macro.path}: SITE {macro.site}, {macro.height_um} um tall, "
+                                 f"not the template's {template.site_name} of {template.row_height_um} um")
+    tech_lef = tech.kit_file(TECH_LEF, kit)
+    stream_map = tech.kit_file(STREAM_MAP, kit)
+    plan = netlist.plan(macros, stages, template.site_width_um, template.row_height_um)
+
+    output = make_folder(output)
+    work = make_folder(output / "work")
+    netlist_path = work / "netlist.v"
+    netlist_path.write_text(netlist.verilog(plan, macros))
+    cell_lefs = [site.resolve()] + [Path(macro.path).resolve() for macro in macros]
+
+    with Outputs() as outputs:
+        targets = {kind: output / f"{plan.top}.{kind}" for kind in ("odb", "def", "gds")}
+        targets["verilog"] = output / f"{plan.top}.v"
+        staged = {kind: outputs.path(path).resolve() for kind, path in targets.items()}
+        staged["drc"] = (work / "drc.rpt").resolve()
+        staged["drc"].unlink(missing_ok=True)
+
+        script_path = work / "block.tcl"
+        script_path.write_text(openroad.script(plan, template, tech_lef, cell_lefs, netlist_path.resolve(),
+                                               staged, tech.rule("LU.a")))
+        used = openroad.run(script_path, work / "openroad.log", staged["drc"], cores)
+        try:
+            stream.stream(staged["def"], [tech_lef, *cell_lefs], gds, stream_map, staged["gds"])
+            placed = Counter(stream.components(staged["def"]).values())
+        except VorsaError as error:
+            # name the target, not the staged file, which goes with the run
+            text = str(error)
+            for kind in ("def", "gds"):
+                text = text.replace(str(staged[kind]), f"{targets[kind]} (not kept)")
+            raise VorsaError(text) from None
+
+        record = {
+            "command": command,
+            "date": datetime.date.today().isoformat(),
+            "top": plan.top,
+            "stages": len(plan.chain),
+            "rows": plan.rows,
+            "sites": plan.sites,
+            "threads": used,
+            "seed": openroad.SEED,
+            "instances": dict(sorted(placed.items())),
+            "seconds": round(time.monotonic() - started, 1),
+        }
+        outputs.write_text(output / "run.json", json.dumps(record, indent=2) + "\n")
+    return record, targets
