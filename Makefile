@@ -9,9 +9,9 @@ CORNERS := tt_27 ss_125
 VIEWS   := lef cdl verilog lib
 CONFIGS := vorsa kitref
 
-.PHONY: all install cells char kitref views datasheets test signoff check clean
+.PHONY: all install cells char kitref block views datasheets test signoff check clean
 
-all: char kitref
+all: char kitref block
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -42,6 +42,14 @@ build/char/run.json: build/.cells signoff/vorsa.limits.toml
 build/kitref/run.json: $(SOURCES) signoff/kitref.toml | install
 	$(VORSA) char --kit-cells
 
+# ----------------------------------------------------------------------
+# Routed block of the row cells
+# ----------------------------------------------------------------------
+block: build/block/run.json
+
+build/block/run.json: build/.cells $(wildcard platform/*.tcl)
+	$(VORSA) block -o build/block
+
 # Built views replace the committed ones; signoff's rebuilt check holds
 # the two equal, so run this after a change that moves a view.
 views: char
@@ -53,11 +61,11 @@ datasheets: char
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
-test: char
+test: char block
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs whole, and any failure fails the target
-signoff: char kitref
+signoff: char kitref block
 	status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml 2>&1 | tee build/signoff.$$config.out; \

@@ -122,8 +122,8 @@ of ``signoff/pending`` that stands for that check until it is built.
      - ``--wide N`` adds HVHDR_X32 main fingers after the trickle fingers
        (default 2), and ID[1:0] is a macro pin.
      - signoff's ``routed`` check, which holds the routed block to every
-       row cell. pending: vorsa:routed, unbuilt:cell:HVHDR_X32,
-       unbuilt:macro:PGDOM
+       row cell and passes today on the block of ``vorsa block``. pending:
+       unbuilt:cell:HVHDR_X32, unbuilt:macro:PGDOM
    * - 10
      - The VDDR Metal3 tracks of abutted HVRETDFF_X1 cells join into one line,
        so tying one bit's VDDR to VDDV in the macro shorts the two nets.

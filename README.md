@@ -8,10 +8,10 @@ Two commands set up a fresh machine and run everything. Both install what they u
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml` |
+| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
 | `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml` and `signoff/kitref.toml`, each whole |
 
-`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them, and `make datasheets` writes `doc/cells/`. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, `signoff/pending` and the time of each stage.
+`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them, and `make datasheets` writes `doc/cells/`. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
 
 The tools below must be on the machine. They are not installed by the project.
 
@@ -21,6 +21,7 @@ The tools below must be on the machine. They are not installed by the project.
 | `magic`           | the kit's device generators for `sg13_hv_nmos` and `sg13_hv_pmos` |
 | KLayout (`klayout.db`) | placement, wiring and the template layers of each cell      |
 | `ngspice`         | every characterisation run                                      |
+| `openroad`        | placement and routing of the block                              |
 | `netgen`          | called by `signoff`                                             |
 
 ## 2. Sign-off
@@ -40,6 +41,7 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | `vorsa char --corner C ...`         | characterises every built cell at the named corners (default both), writing `build/lib/` and the Verilog delays |
 | `vorsa char --kit-cells`            | characterises the kit cells of `signoff/kitref.toml` into the Liberty that it names |
 | `vorsa datasheet NAME`              | writes `doc/cells/NAME.md` from the characterised Liberty       |
+| `vorsa block -o DIR`                | places and routes a chain of the row cells in OpenROAD and streams it to `DIR/BLOCK.gds` |
 
 Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
 
@@ -100,6 +102,35 @@ signoff compares capacitance, leakage and energy only within a factor of 1.35, s
 
 A halved rise_power or a doubled fall_power fails the last row, and swapped edges fail the last two. Figures of HVINV_X1 beside the kit's inverter are in `doc/cells/HVINV_X1.md`.
 
-## 7. Packages
+## 7. Routed block
+
+`vorsa block -o build/block` places and routes a chain of the row cells in OpenROAD, so that signoff's `routed` check judges every row cell in a real block. vorsa writes the structural netlist (`work/netlist.v`, ten HVINV_X1 between pins A and Y unless `--stages N` says otherwise) and the Tcl script (`work/block.tcl`). The script reads the kit's technology LEF from `$PDK_ROOT`, the site LEF and the cell LEFs, sets the template's values and sources the platform files that the table lists.
+
+| File in `platform/` | Holds                                                              |
+|---------------------|--------------------------------------------------------------------|
+| `config.tcl`        | ring, stripe and signal pin settings                                |
+| `floorplan.tcl`     | die and core on whole sites and rows, with room for the ring        |
+| `tracks.tcl`        | tracks on Metal1 to Metal5 at x = 0.24 + 0.48 k and y = 0.21 + 0.42 k um, which meet the cells' pin tracks |
+| `tapcell.tcl`       | HVTAP at both ends of each row and at the LU.a distance (20 um)     |
+| `pdn.tcl`           | VDD and VSS: Metal1 followpins on the rails, Metal4 stripes, a Metal4 and Metal5 ring with Metal5 pins |
+
+The stripes join the rails of every row, because without them each rail extracts as a net of its own and LVS of the block fails. After detailed placement every gap is filled with HVTAP, since a gap of two sites leaves the NWells on either side 0.36 um apart against the 0.62 um of NW.b. HVTAP stands in for HVFILL_1 and HVFILL_4 until they are built. OpenROAD runs with one seed (`-or_seed 1`) and as many threads as `nproc` gives. klayout.db then streams the DEF with the cells' GDS into `BLOCK.gds` through the kit's `sg13g2.map`, which puts the pin labels on the text layers of their metals.
+
+The table gives the files that a run leaves in the output folder.
+
+| File         | Holds                                                          |
+|--------------|----------------------------------------------------------------|
+| `BLOCK.odb`  | the routed database, which signoff's `routed` check reads       |
+| `BLOCK.def`  | the routed DEF                                                 |
+| `BLOCK.v`    | the gate-level netlist that OpenROAD writes                    |
+| `BLOCK.gds`  | the block with the cells' GDS and the pin labels                |
+| `run.json`   | instances of each cell, rows, sites, threads, seed and seconds |
+| `work/`      | the script, the netlist, OpenROAD's log and the routing report |
+
+A failed OpenROAD step stops the command with the step's name and the last 15 lines of `work/openroad.log`. Detailed routing that leaves a violation is an error, and so is a DEF that is cut short or places a cell that no GDS holds, because KLayout would otherwise write the block with an empty cell in its place. The products are written beside their targets and renamed only when the whole run succeeds, so a failed run leaves no part of an ODB or GDS and keeps the earlier block.
+
+On 2026-12-19 `vorsa block -o build/block` placed 44 instances (10 HVINV_X1 and 34 HVTAP) on 2 rows of 32 sites in 1.4 s, both on 8 threads and under `taskset -c 0,1` on 2, and the two DEFs were the same. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 20 devices matched in LVS, and both cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
+
+## 8. Packages
 
 The plan's packages are served as named: click for the command line and klayout for layout. The plan names no Liberty package, so Liberty is written and read through liberty-parser (0.0.29 from PyPI), which is maintained and brings NumPy, SymPy and Lark. pytest runs the tests.
