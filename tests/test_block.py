@@ -9,6 +9,7 @@ import shutil
 import klayout.db as db
 import pytest
 
+from vorsa import tech
 from vorsa import template as template_module
 from vorsa.errors import VorsaError
 from vorsa.macro import flow, lef, netlist, openroad, stream
@@ -377,7 +378,6 @@ def cell_gds(folder, name):
 
 @pytest.fixture
 def kit_files():
-    from vorsa import tech
     return tech.kit_file(flow.TECH_LEF), tech.kit_file(flow.STREAM_MAP)
 
 
@@ -386,11 +386,12 @@ def test_stream_block(tmp_path, kit_files):
     gds = [cell_gds(tmp_path, "CELLA"), cell_gds(tmp_path, "CELLB")]
     path = def_file(tmp_path, ["CELLA", "CELLB", "CELLA"])
     output = tmp_path / "top.gds"
-    top = stream.stream(path, [tech_lef, tmp_path / "CELLA.lef", tmp_path / "CELLB.lef"], gds,
-                        stream_map, output)
-    assert top == "TOP"
+    placed = stream.stream(path, [tech_lef, tmp_path / "CELLA.lef", tmp_path / "CELLB.lef"], gds,
+                           stream_map, output)
+    assert placed == {"u0": "CELLA", "u1": "CELLB", "u2": "CELLA"}
     layout = db.Layout()
     layout.read(str(output))
+    assert layout.top_cell().name == "TOP"
     assert sorted(instance.cell.name for instance in layout.top_cell().each_inst()) == ["CELLA", "CELLA", "CELLB"]
     labels = [shape.text_string for shape in layout.top_cell().shapes(layout.layer(30, 25)).each()
               if shape.is_text()]

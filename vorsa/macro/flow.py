@@ -35,7 +35,7 @@ def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
     for macro in macros:
         if macro.site != template.site_name or abs(macro.height_um - template.row_height_um) > 1e-6:
             raise VorsaError(f"{macro.path}: SITE {macro.site}, {macro.height_um} um tall, "
-                                 f"not the template's {template.site_name} of {template.row_height_um} um")
+                             f"not the template's {template.site_name} of {template.row_height_um} um")
     tech_lef = tech.kit_file(TECH_LEF, kit)
     stream_map = tech.kit_file(STREAM_MAP, kit)
     plan = netlist.plan(macros, stages, template.site_width_um, template.row_height_um)
@@ -58,8 +58,8 @@ def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
                                                staged, tech.rule("LU.a")))
         used = openroad.run(script_path, work / "openroad.log", staged["drc"], cores)
         try:
-            stream.stream(staged["def"], [tech_lef, *cell_lefs], gds, stream_map, staged["gds"])
-            placed = Counter(stream.components(staged["def"]).values())
+            placed = Counter(stream.stream(staged["def"], [tech_lef, *cell_lefs], gds, stream_map,
+                                           staged["gds"]).values())
         except VorsaError as error:
             # name the target, not the staged file, which goes with the run
             text = str(error)

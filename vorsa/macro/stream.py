@@ -35,14 +35,16 @@ def cell_names(path):
 
 
 def stream(def_path, lef_paths, gds_paths, map_path, output):
-    """Write output from the DEF, with each master's cell read from its GDS.
+    """Write output from the DEF, with each master's cell read from its GDS,
+    and return the DEF's master of each instance.
 
     A master that no GDS holds is an error, because KLayout would leave an
     empty cell in its place."""
     for path in [def_path, *lef_paths, *gds_paths, map_path]:
         if not Path(path).is_file():
             raise VorsaError(f"{path} not found")
-    masters = sorted(set(components(def_path).values()))
+    placed = components(def_path)
+    masters = sorted(set(placed.values()))
     drawn = set()
     for path in gds_paths:
         drawn |= cell_names(path)
@@ -73,4 +75,4 @@ def stream(def_path, lef_paths, gds_paths, map_path, output):
         if cell is None or cell.bbox().empty():
             raise VorsaError(f"{def_path}: {name} came out empty after the GDS merge")
     layout.write(str(output))
-    return tops[0].name
+    return placed
