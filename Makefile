@@ -4,10 +4,10 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 VORSA   := $(PYTHON) -m vorsa
-CELLS   := HVINV_X1 HVTAP
+CELLS   := HVINV_X1 HVTAP HVHDR_X8
 CORNERS := tt_27 ss_125
 VIEWS   := lef cdl verilog lib
-CONFIGS := vorsa kitref
+CONFIGS := vorsa pgdom kitref
 
 .PHONY: all install cells char kitref block views datasheets test signoff check clean
 

@@ -4,7 +4,7 @@
 import pytest
 
 from vorsa import bands, cells, template
-from vorsa.cells import Cell, Device, Supply
+from vorsa.cells import Cell, Device, Resistor, Supply
 from vorsa.errors import VorsaError
 
 # Edges computed here from hv.toml and the rule values
@@ -14,11 +14,15 @@ EDGES = {
     "nmos.top_max":    min(3.36 - 0.31, 3.27 - 0.40),      # NW.d1.dig, pSD.j1
     "pmos.bottom_min": max(3.36 + 0.31, 3.27 + 0.40),      # NW.c1.dig, pSD.i1
     "pmos.top_max":    min(6.72 - TIE - 0.21, 6.54 - 0.40), # Act.b, pSD.i1
+    "rppd.bottom_min": TIE + 0.18 + 0.31 + 0.18,           # tie pSD, EXTB.c, Rppd.d
+    "rppd.top_max":    3.27 - 0.31 - 0.18,                 # P+ band, EXTB.c, Rppd.d
     "psd.top_max":     6.72 - TIE - 0.03,                  # pSD.d1
     "nwell.top_min":   6.72 + TIE + 0.24,                  # NW.e1.dig
 }
 NMOS_BOTTOM = EDGES["nmos.bottom_min"]
 PMOS_TOP = EDGES["pmos.top_max"]
+RPPD_BOTTOM = EDGES["rppd.bottom_min"]
+RPPD_TOP = EDGES["rppd.top_max"]
 STEP = 0.005
 
 
@@ -61,6 +65,18 @@ def test_nmos_band_bottom(edited_template, bottom, faults):
     assert len(bands.template_faults(template.load(path))) == faults
 
 
+@pytest.mark.parametrize("bottom, faults", [(RPPD_BOTTOM, 0), (RPPD_BOTTOM - STEP, 1)], ids=["at", "past"])
+def test_rppd_band_bottom(edited_template, bottom, faults):
+    path = edited_template(r"^bottom_um\s*=\s*0\.82$", f"bottom_um = {round(bottom, 6)}")
+    assert len(bands.template_faults(template.load(path))) == faults
+
+
+@pytest.mark.parametrize("top, faults", [(RPPD_TOP, 0), (RPPD_TOP + STEP, 1)], ids=["at", "past"])
+def test_rppd_band_top(edited_template, top, faults):
+    path = edited_template(r"^top_um\s*=\s*2\.78$", f"top_um = {round(top, 6)}")
+    assert len(bands.template_faults(template.load(path))) == faults
+
+
 def test_nan_band_edge_is_refused(edited_template):
     path = edited_template(r"^bottom_um\s*=\s*0\.73$", "bottom_um = nan")
     with pytest.raises(VorsaError):
@@ -77,6 +93,23 @@ def test_finger_width(model, extra, faults):
     band = loaded.band(model)
     width = round(band.top_um - band.bottom_um + extra, 6)
     assert len(bands.device_faults(probe_cell(model, width), loaded)) == faults
+
+
+def resistor_cell(width):
+    return Cell(
+        name="PROBE",
+        description="band probe",
+        pins=[],
+        supplies=[Supply("VDD", "primary_power"), Supply("VSS", "primary_ground")],
+        devices=[Resistor("R1", "rppd", "VDD", "VSS", "VSS", w_um=width, l_um=9.57)],
+    )
+
+
+@pytest.mark.parametrize("extra, faults", [(0.0, 0), (STEP, 1)], ids=["at", "past"])
+def test_resistor_width(extra, faults):
+    loaded = template.load()
+    width = round(loaded.band("rppd").height_um + extra, 6)
+    assert len(bands.device_faults(resistor_cell(width), loaded)) == faults
 
 
 def test_device_without_band():

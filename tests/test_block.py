@@ -9,7 +9,9 @@ import shutil
 import klayout.db as db
 import pytest
 
-from vorsa import tech
+from collections import Counter
+
+from vorsa import cells, tech
 from vorsa import template as template_module
 from vorsa.errors import VorsaError
 from vorsa.macro import flow, lef, netlist, openroad, stream
@@ -277,7 +279,7 @@ def test_flow_routing_violations(cell_build, tmp_path, fake_openroad, count):
 
 def test_flow_garbled_def(cell_build, tmp_path, fake_openroad):
     (cell_build / "gds").mkdir()
-    for name in ("HVINV_X1", "HVTAP"):
+    for name in cells.BUILT:
         cell_gds(cell_build / "gds", name)
     fake_openroad()
     output = tmp_path / "block"
@@ -464,6 +466,8 @@ def test_stream_def_garbled(tmp_path, kit_files, old, new, message):
 def test_block_count_from_floorplan():
     """Every site of every row holds a cell, so the taps are the sites the chain leaves."""
     record = json.loads((ROOT / "build" / "block" / "run.json").read_text())
-    chain_sites = record["stages"] * INV.sites(SITE_WIDTH)
-    assert record["instances"] == {"HVINV_X1": record["stages"],
-                                   "HVTAP": record["rows"] * record["sites"] - chain_sites}
+    macros = {name: lef.read(ROOT / "build" / "lef" / f"{name}.lef", name) for name in cells.BUILT}
+    plan = netlist.plan(list(macros.values()), record["stages"], SITE_WIDTH, ROW_HEIGHT)
+    chain = Counter(plan.chain)
+    chain_sites = sum(macros[name].sites(SITE_WIDTH) * count for name, count in chain.items())
+    assert record["instances"] == dict(chain, HVTAP=record["rows"] * record["sites"] - chain_sites)

@@ -12,6 +12,8 @@ def derived_edges(template):
     tie = template.ties_activ_height_um / 2
     height = template.row_height_um
     tie_psd_top = tie + template.psd_tie_enclosure_um
+    # the resistor's pSD and EXTBlock both enclose its GatPoly
+    resistor = max(tech.rule("EXTB.c"), tech.rule("pSD.b")) + max(tech.rule("Rppd.d"), tech.rule("Rppd.b"))
     return {
         "nmos.bottom_min": tie_psd_top + tech.rule("pSD.j1"),
         "nmos.top_max": min(template.nwell_bottom_um - tech.rule("NW.d1.dig"),
@@ -20,6 +22,8 @@ def derived_edges(template):
                                template.psd_pmos_bottom_um + tech.rule("pSD.i1")),
         "pmos.top_max": min(height - tie - tech.rule("Act.b"),
                             template.psd_pmos_top_um - tech.rule("pSD.i1")),
+        "rppd.bottom_min": tie_psd_top + resistor,
+        "rppd.top_max": template.psd_pmos_bottom_um - resistor,
         "psd.top_max": height - tie - tech.rule("pSD.d1"),
         "nwell.top_min": height + tie + tech.rule("NW.e1.dig"),
     }
@@ -46,7 +50,7 @@ def template_faults(template):
 
 
 def device_faults(cell, template):
-    """Devices of a circuit table whose finger is taller than its band."""
+    """Devices of a circuit table whose finger, or resistor width, is taller than its band."""
     faults = []
     for device in cell.devices:
         try:

@@ -19,12 +19,15 @@ def layout_module(name):
     return importlib.import_module(f"vorsa.layout.{cells.BUILT[name]}")
 
 
-def build_layout(name, template, layers, outputs, build=BUILD, kit=tech.KIT):
+def build_layout(name, template, layers, outputs, build=BUILD, kit=tech.KIT, method=None):
+    """Stage the GDS of one cell, drawn with its table's layout method unless another is given."""
     module = layout_module(name)
+    method = method or cells.get(name).method
+    devices = module.devices(method)
     scratch = make_folder(build / "devices")
-    gds = magic.generate(module.DEVICES, scratch, kit) if module.DEVICES else {}
-    canvas = Canvas(name, module.SITES, template, layers)
-    module.draw(canvas, gds)
+    gds = magic.generate(devices, scratch, kit) if devices else {}
+    canvas = Canvas(name, module.sites(method, gds, template, layers), template, layers)
+    module.draw(canvas, gds, method)
     path = canvas.write(outputs.path(build / "gds" / f"{name}.gds"))
     return path, canvas.width
 

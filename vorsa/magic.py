@@ -46,6 +46,12 @@ def mos(generator, w, l, fingers=1, gate_contact="top", **extra):
     return DeviceLayout(generator, tuple(params))
 
 
+def rppd(w, l):
+    """A p+ poly resistor with plain contact heads: no guard ring, no vias, no
+    contact bar (CntB.h1)."""
+    return DeviceLayout("rppd", (("w", float(w)), ("l", float(l)), ("bar", 0), ("guard", 0), ("vias", 0)))
+
+
 def tcl_script(devices, folder):
     lines = ["# written by vorsa", "drc off", "crashbackups stop"]
     for device in devices:

@@ -19,7 +19,11 @@ RULES = {
     "Act.b":         0.21,   # Activ space
     "Cnt.a":         0.16,   # Cont size
     "Cnt.b":         0.18,   # Cont space
+    "Cnt.c":         0.07,   # Activ enclosure of Cont
     "Cnt.c.digibnd": 0.05,   # Activ enclosure of Cont inside DigiBnd
+    "Cnt.f":         0.11,   # Cont on Activ to GatPoly space
+    "EXTB.b":        0.31,   # EXTBlock space
+    "EXTB.c":        0.31,   # EXTBlock space to pSD
     "Gat.a3":        0.45,   # 3.3 V NFET length
     "Gat.a4":        0.40,   # 3.3 V PFET length
     "LU.a":          20.0,   # P+Activ in NWell to an NWell tie, max
@@ -32,15 +36,30 @@ RULES = {
     "NW.c1.dig":     0.31,   # NWell enclosure of HV P+Activ
     "NW.d1.dig":     0.31,   # NWell space to HV N+Activ
     "NW.e1.dig":     0.24,   # NWell enclosure of HV NWell tie
+    "pSD.b":         0.31,   # pSD space
     "pSD.c":         0.18,   # pSD enclosure of P+Activ
     "pSD.d1":        0.03,   # pSD space to N+Activ in NWell
     "pSD.i1":        0.40,   # pSD enclosure of HV PFET gate
     "pSD.j1":        0.40,   # pSD space to HV NFET gate
+    "Rppd.a":        0.50,   # rppd GatPoly width
+    "Rppd.b":        0.18,   # pSD enclosure of rppd GatPoly
+    "Rppd.d":        0.18,   # EXTBlock enclosure of rppd GatPoly
+    "Sal.b":         0.42,   # SalBlock space
     "TGO.a":         0.27,   # ThickGateOx extension over Activ
     "V1.a":          0.19,   # Via1 size
+    "V1.b":          0.22,   # Via1 space
     "V1.c":          0.01,   # Metal1 enclosure of Via1
     "V1.c1":         0.05,   # Metal1 endcap enclosure of Via1
+    "M2.a":          0.20,   # Metal2 width
+    "M2.c":          0.005,  # Metal2 enclosure of Via1
+    "M2.c1":         0.05,   # Metal2 endcap enclosure of Via1
 }
+
+# rppd at typical, from the kit's resistor model: sheet resistance, the
+# width gained in processing, and the two contact heads together
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_BIAS_UM = 0.012
+RPPD_HEADS_OHM_UM = 70.0
 
 # Layer name in the kit's KLayout properties, and our short name
 LAYER_NAMES = {
@@ -53,6 +72,7 @@ LAYER_NAMES = {
     "ThickGateOx": "ThickGateOx.drawing",
     "DigiBnd":     "DigiBnd.drawing",
     "EXTBlock":    "EXTBlock.drawing",
+    "HeatRes":     "HeatRes.drawing",
     "PolyRes":     "PolyRes.drawing",
     "SalBlock":    "SalBlock.drawing",
     "Metal1":      "Metal1.drawing",
@@ -75,6 +95,19 @@ def rule(name):
         return RULES[name]
     except KeyError:
         raise VorsaError(f"no layout rule {name} in vorsa/tech.py") from None
+
+
+def rppd_kohm(w_um, l_um):
+    return (RPPD_SHEET_OHM * l_um / (w_um + RPPD_WIDTH_BIAS_UM) + RPPD_HEADS_OHM_UM / w_um) / 1000
+
+
+def rppd_length_um(kohm, w_um):
+    """Body length of an rppd of w_um for kohm, on the manufacturing grid."""
+    body = 1000 * kohm - RPPD_HEADS_OHM_UM / w_um
+    if body <= 0:
+        raise VorsaError(f"an rppd {w_um} um wide cannot be as low as {kohm} kohm")
+    grid = 0.005
+    return round(round(body * (w_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM / grid) * grid, 6)
 
 
 def kit_root(kit=KIT):

@@ -24,16 +24,45 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w_um: float
+    l_um: float
+
+    @property
+    def finger_w_um(self):
+        return self.w_um
+
+
+@dataclass(frozen=True)
+class Method:
+    """Layout method parameters of a switch device and its gate line."""
+    drain_area_um2: float          # least drawn drain Activ
+    contact_pitch_um: float        # contact centres along each diffusion
+    interleave: bool               # source and drain diffusions alternate
+    drain_contact_gate_um: float   # drain contact edge to gate edge
+    gate_res_kohm: float           # series rppd in the gate line
+
+
+@dataclass(frozen=True)
 class Pin:
     name: str
     direction: str                 # input, output, inout
     function: str = ""             # Liberty function of an output
+    switch: bool = False           # the switch_pin of a power switch
+    passive: bool = False          # an output whose load its input charges through the cell
 
 
 @dataclass(frozen=True)
 class Supply:
     name: str
-    kind: str                      # primary_power, primary_ground, backup_power
+    kind: str                      # primary_power, primary_ground, backup_power, internal_power
+    switch_function: str = ""      # an internal supply: when its switch is off
+    pg_function: str = ""          # an internal supply: the supply it switches
 
 
 @dataclass(frozen=True)
@@ -45,6 +74,10 @@ class Cell:
     devices: list = field(default_factory=list)
     slews: tuple = ()              # ns, index of the delay tables
     loads: tuple = ()              # pF
+    method: Method = None
+    bias: tuple = ()               # ((supply, share of VDD), ...) held by a source in characterisation
+    capacitance_bias: tuple = ()   # the same for input capacitance, where it differs
+    settle_ns: float = 1.0         # after an edge, for the output and the input charge to settle
 
     @property
     def ports(self):
@@ -59,6 +92,7 @@ class Cell:
 BUILT = {
     "HVINV_X1": "hvinv_x1",
     "HVTAP":    "hvtap",
+    "HVHDR_X8": "hvhdr_x8",
 }
 
 PLANNED = [

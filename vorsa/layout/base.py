@@ -78,9 +78,9 @@ class Canvas:
     def text(self, layer, label, x, y):
         self.cell.shapes(self.index[layer]).insert(db.Text(label, db.Trans(nm(x), nm(y))))
 
-    def pin(self, net, x1, y1, x2, y2, layer="Metal1", supply=False):
+    def pin(self, net, x1, y1, x2, y2, layer="Metal1", rail=False):
         """Pin shape, label and the metal under it."""
-        (self.rails if supply else self.signals).append((net, layer, box(x1, y1, x2, y2)))
+        (self.rails if rail else self.signals).append((net, layer, box(x1, y1, x2, y2)))
         self.rect(layer, x1, y1, x2, y2)
         self.rect(f"{layer}.pin", x1, y1, x2, y2)
         self.text(f"{layer}.text", net, (x1 + x2) / 2, (y1 + y2) / 2)
@@ -98,8 +98,8 @@ class Canvas:
         self.rect("prBoundary", 0, 0, width, height)
 
         # rails and pins
-        self.pin(bottom_net, 0, -rail, width, rail, t.rails_layer, supply=True)
-        self.pin(top_net, 0, height - rail, width, height + rail, t.rails_layer, supply=True)
+        self.pin(bottom_net, 0, -rail, width, rail, t.rails_layer, rail=True)
+        self.pin(top_net, 0, height - rail, width, height + rail, t.rails_layer, rail=True)
 
         # ties on both rails
         for centre in (0.0, height):
@@ -124,10 +124,13 @@ class Canvas:
     # ------------------------------------------------------------------
     # devices
     # ------------------------------------------------------------------
-    def place(self, device, gds, gate_x, activ_bottom=None, activ_top=None):
-        """Flatten a device GDS so its first gate is at gate_x and its Activ at the given edge."""
+    def read_device(self, gds):
+        """A function giving each named layer of a device GDS as a region in our units."""
         source = db.Layout()
-        source.read(str(gds))
+        try:
+            source.read(str(gds))
+        except RuntimeError as error:
+            raise VorsaError(f"{gds}: cannot read ({str(error).splitlines()[0]})") from None
         top = source.top_cell()
         if top is None:
             raise VorsaError(f"{gds}: no top cell")
@@ -148,6 +151,12 @@ class Canvas:
             shapes = db.Region(top.begin_shapes_rec(number))
             return shapes.transformed(db.ICplxTrans(scale)) if scale != 1 else shapes
 
+        return region
+
+    def place(self, device, gds, gate_x=None, activ_bottom=None, activ_top=None, activ_centre_x=None):
+        """Flatten a device GDS so its first gate is at gate_x, or its Activ centred on
+        activ_centre_x, and its Activ at the given edge."""
+        region = self.read_device(gds)
         activ = region("Activ").merged()
         gates = (region("GatPoly") & activ).merged()
         if activ.is_empty() or gates.is_empty():
@@ -157,7 +166,10 @@ class Canvas:
         if (activ_bottom is None) == (activ_top is None):
             raise VorsaError("place a device by its Activ bottom or its Activ top")
         y = nm(activ_bottom) - bounds.bottom if activ_bottom is not None else nm(activ_top) - bounds.top
-        shift = db.Trans(nm(gate_x) - first_gate.center().x, y)
+        if (gate_x is None) == (activ_centre_x is None):
+            raise VorsaError("place a device by its first gate or by its Activ centre")
+        x = nm(gate_x) - first_gate.center().x if gate_x is not None else nm(activ_centre_x) - bounds.center().x
+        shift = db.Trans(x, y)
 
         # the band replaces the device's own wells and implants
         band = self.template.band(device.generator)
@@ -180,6 +192,45 @@ class Canvas:
         pads = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in (metal - over).each()), key=lambda r: r.x1)
         gates = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in gates.transformed(shift).each()), key=lambda r: r.x1)
         return PlacedDevice(Rect.of(activ.bbox().to_dtype(DBU)), gates, strips, pads)
+
+    def place_resistor(self, device, gds, centre_x, centre_y):
+        """Flatten a resistor GDS turned to lie along the row, its body centred at
+        (centre_x, centre_y). It keeps its own pSD, and EXTBlock is added over its
+        GatPoly, which Magic leaves out."""
+        region = self.read_device(gds)
+        # Magic draws the heads on GatPoly and the body on PolyRes
+        poly = (region("GatPoly") + region("PolyRes")).merged()
+        if region("GatPoly").is_empty() or region("PolyRes").is_empty():
+            raise VorsaError(f"{gds}: resistor has no GatPoly heads or no PolyRes body")
+        turn = db.Trans(db.Trans.R90)
+        centre = poly.transformed(turn).bbox().center()
+        shift = db.Trans(nm(centre_x) - centre.x, nm(centre_y) - centre.y) * turn
+
+        extension = tech.rule("Rppd.d")
+        block = poly.sized(nm(extension)).transformed(shift)
+        placed = poly.transformed(shift).bbox()
+        band = self.template.band(device.generator)
+        if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
+            raise VorsaError(f"{self.name}: {device.generator} GatPoly {placed.bottom * DBU:.3f} to "
+                             f"{placed.top * DBU:.3f} um leaves the {band.name} band")
+
+        # another cell's resistor may lie beyond either side edge
+        margin = nm(max(tech.rule("EXTB.b"), tech.rule("pSD.b")) / 2)
+        extent = (block + region("pSD").transformed(shift)).bbox()
+        if extent.left < margin or extent.right > nm(self.width) - margin:
+            raise VorsaError(f"{self.name}: the {device.generator} is {extent.width() * DBU:.3f} um long with its "
+                             f"EXTBlock does not fit between the side margins of a cell {self.width:g} um wide")
+
+        for key in self.layers:
+            if key.endswith((".pin", ".text")):
+                continue
+            shapes = region(key)
+            if not shapes.is_empty():
+                self.cell.shapes(self.index[key]).insert(shapes.transformed(shift))
+        self.cell.shapes(self.index["EXTBlock"]).insert(block)
+
+        heads = region("Metal1").merged().transformed(shift)
+        return sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in heads.each()), key=lambda r: r.x1)
 
     # ------------------------------------------------------------------
     # output

@@ -11,10 +11,17 @@ GATE_X = 0.70
 
 NMOS = magic.mos("sg13_hv_nmos", w=1.0, l=0.45, gate_contact="top")
 PMOS = magic.mos("sg13_hv_pmos", w=2.0, l=0.40, gate_contact="bottom")
-DEVICES = [NMOS, PMOS]
 
 
-def draw(canvas, gds):
+def devices(method):
+    return [NMOS, PMOS]
+
+
+def sites(method, gds, template, layers):
+    return SITES
+
+
+def draw(canvas, gds, method):
     t = canvas.template
     space = tech.rule("M1.b")
     via = tech.rule("V1.a") / 2 + tech.rule("V1.c")

@@ -2,8 +2,15 @@
 # hvtap.py              Tie cell and row end cap
 # ----------------------------------------------------------------------
 SITES = 1
-DEVICES = []
 
 
-def draw(canvas, gds):
+def devices(method):
+    return []
+
+
+def sites(method, gds, template, layers):
+    return SITES
+
+
+def draw(canvas, gds, method):
     canvas.frame()

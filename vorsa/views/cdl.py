@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # cdl.py                CDL schematic from a circuit table
 # ----------------------------------------------------------------------
+from ..cells import Resistor
+
 DIRECTIONS = {"input": "I", "output": "O", "inout": "B"}
 
 
@@ -17,6 +19,10 @@ def write(cell):
         f"*.PININFO {' '.join(pininfo)}",
     ]
     for device in cell.devices:
+        if isinstance(device, Resistor):
+            lines.append(f"X{device.name} {device.plus} {device.minus} {device.bulk} {device.model} "
+                         f"w={number(device.w_um)} l={number(device.l_um)} m=1")
+            continue
         lines.append(
             f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
             f"W={number(device.w_um)} L={number(device.l_um)} ng={device.fingers} m=1")

@@ -5,7 +5,8 @@ import klayout.db as db
 
 from ..errors import VorsaError
 
-USES = {"primary_power": "POWER", "backup_power": "POWER", "primary_ground": "GROUND"}
+USES = {"primary_power": "POWER", "backup_power": "POWER", "internal_power": "POWER", "primary_ground": "GROUND"}
+RAILS = ("primary_power", "primary_ground")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 METALS = ("Metal1", "Metal2", "Metal3")
 
@@ -99,7 +100,7 @@ def macro(cell, gds, layers, template, width_um, site_class="CORE"):
         lines.append(f"  END {pin.name}")
     for supply in cell.supplies:
         lines += [f"  PIN {supply.name}", "    DIRECTION INOUT ;", f"    USE {USES[supply.kind]} ;"]
-        if supply.kind != "backup_power":
+        if supply.kind in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
         lines += _port(pins[supply.name], rect_lines)
         lines.append(f"  END {supply.name}")

@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------
+# hvhdr_x8.py           Header finger placement and wiring
+# ----------------------------------------------------------------------
+import math
+
+import klayout.db as db
+
+from .. import magic, tech
+from ..errors import VorsaError
+from .base import DBU, box
+
+FINGERS = 16
+FINGER_W = 2.0
+LENGTH = 0.40
+RESISTOR_W = 0.5
+
+# Diffusion contacts keep the full Cnt.c inside the Activ ends of each
+# strip, as Magic's own do, though DigiBnd would allow less
+CONTACT_END = tech.rule("Cnt.c")
+GRID = 0.005
+
+
+def on_grid(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def grid_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+
+
+def grid_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+
+
+# ----------------------------------------------------------------------
+# Devices from the method parameters
+# ----------------------------------------------------------------------
+def pmos(method):
+    if not method.interleave:
+        raise VorsaError("a header finger is drawn with shared diffusions, so its source and drain "
+                         "always interleave; interleave = False cannot be drawn")
+    if method.drain_contact_gate_um < tech.rule("Cnt.f") - 1e-9:
+        raise VorsaError(f"drain contact to gate of {method.drain_contact_gate_um} um is under Cnt.f "
+                         f"({tech.rule('Cnt.f')} um)")
+    # Magic measures gate_to_diffcont to the contact centre
+    reach = round(method.drain_contact_gate_um + tech.rule("Cnt.a") / 2, 4)
+    return magic.mos("sg13_hv_pmos", w=FINGER_W, l=LENGTH, fingers=FINGERS, gate_contact="bottom",
+                     conn_gates=1, gate_to_diffcont=reach)
+
+
+def resistor(method):
+    return magic.rppd(RESISTOR_W, tech.rppd_length_um(method.gate_res_kohm, RESISTOR_W))
+
+
+def devices(method):
+    return [pmos(method), resistor(method)]
+
+
+def sites(method, gds, template, layers):
+    """Fewest sites that hold the PMOS Activ with half of Act.b at each side."""
+    path = gds[pmos(method).name]
+    layout = db.Layout()
+    layout.read(str(path))
+    activ = layout.find_layer(*layers["Activ"])
+    if activ is None or layout.top_cell() is None:
+        raise VorsaError(f"{path}: no Activ")
+    width = db.Region(layout.top_cell().begin_shapes_rec(activ)).bbox().width() * layout.dbu
+    return math.ceil((width + tech.rule("Act.b")) / template.site_width_um - 1e-6)
+
+
+# ----------------------------------------------------------------------
+# Contacts at the method's pitch
+# ----------------------------------------------------------------------
+def contact_rows(strip, activ, pitch):
+    """Centres of evenly spaced contacts along one diffusion strip."""
+    size = tech.rule("Cnt.a")
+    if pitch < size + tech.rule("Cnt.b") - 1e-9:
+        raise VorsaError(f"contact pitch {pitch} um is under Cnt.a + Cnt.b "
+                         f"({size + tech.rule('Cnt.b'):.2f} um)")
+    if abs(on_grid(pitch) - pitch) > 1e-9:
+        raise VorsaError(f"contact pitch {pitch} um is off the {GRID} um grid")
+    low = max(activ.y1, strip.y1) + CONTACT_END + size / 2
+    high = min(activ.y2, strip.y2) - CONTACT_END - size / 2
+    if high < low:
+        raise VorsaError("no contact fits a diffusion strip")
+    count = int(math.floor((high - low) / pitch + 1e-6)) + 1
+    first = on_grid((low + high - (count - 1) * pitch) / 2)
+    return [round(first + at * pitch, 4) for at in range(count)]
+
+
+def region(rect):
+    return db.Region(box(rect.x1, rect.y1, rect.x2, rect.y2))
+
+
+def drain_area(finger, drains):
+    """Activ area between the gates on each drain strip, in um2."""
+    activ = region(finger.activ)
+    for gate in finger.gates:
+        activ -= region(gate)
+    total = sum(piece.area() for strip in drains for piece in activ.interacting(region(strip)).each())
+    return round(total * DBU * DBU, 6)
+
+
+def draw_contacts(canvas, device, pitch):
+    """Replace the generator's diffusion contacts with rows at the given pitch."""
+    contacts = canvas.cell.shapes(canvas.index["Cont"])
+    keep = db.Region(contacts) - region(device.activ)
+    contacts.clear()
+    contacts.insert(keep)
+    half = tech.rule("Cnt.a") / 2
+    for strip in device.strips:
+        for y in contact_rows(strip, device.activ, pitch):
+            canvas.rect("Cont", strip.cx - half, y - half, strip.cx + half, y + half)
+
+
+# ----------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------
+def via_column(canvas, strip):
+    """Via1 along a Metal1 strip with endcap enclosure at both ends; return the centres."""
+    size, space, end = tech.rule("V1.a"), tech.rule("V1.b"), tech.rule("V1.c1")
+    low, high = grid_up(strip.y1 + end + size / 2), grid_down(strip.y2 - end - size / 2)
+    # with both ends on the grid, snapping the centres between them never
+    # closes a space below V1.b
+    count = int(math.floor((high - low) / (size + space) + 1e-6)) + 1
+    step = (high - low) / (count - 1) if count > 1 else 0
+    centres = [on_grid(low + at * step) for at in range(count)]
+    for y in centres:
+        canvas.rect("Via1", strip.cx - size / 2, y - size / 2, strip.cx + size / 2, y + size / 2)
+    return centres
+
+
+def nearest_track(tracks, x):
+    return min(tracks, key=lambda track: (abs(track - x), track))
+
+
+def draw(canvas, gds, method):
+    t = canvas.template
+    tracks = t.site_centres(canvas.sites)
+    via = tech.rule("V1.a") / 2 + tech.rule("V1.c")
+    canvas.frame()
+
+    # PMOS at the top of its band, gate contacts below
+    device = pmos(method)
+    band = t.band("sg13_hv_pmos")
+    finger = canvas.place(device, gds[device.name], activ_centre_x=canvas.width / 2, activ_top=band.top_um)
+    if len(finger.strips) != FINGERS + 1 or len(finger.pads) != 1:
+        raise VorsaError(f"{canvas.name}: expected {FINGERS + 1} diffusion strips and one gate strap, "
+                         f"found {len(finger.strips)} and {len(finger.pads)}")
+    draw_contacts(canvas, finger, method.contact_pitch_um)
+    sources, drains = finger.strips[0::2], finger.strips[1::2]
+    drawn = drain_area(finger, drains)
+    if drawn < method.drain_area_um2 - 1e-6:
+        raise VorsaError(f"{canvas.name}: {drawn:g} um2 of drain Activ is under the {method.drain_area_um2:g} um2 "
+                         f"asked for; a longer drain contact to gate distance gives more")
+    gate_strap = finger.pads[0]
+
+    # sources to the VDD rail
+    for strip in sources:
+        canvas.rect("Metal1", strip.x1, strip.y1, strip.x2, canvas.height)
+
+    # drains to the VDDV comb in Metal2, its spine one track tall over the drain tops
+    teeth = []
+    for strip in drains:
+        lowest = via_column(canvas, strip)[0]
+        half = max(tech.rule("M2.a"), strip.x2 - strip.x1) / 2
+        teeth.append((strip.cx - half, lowest - tech.rule("V1.a") / 2 - tech.rule("M2.c1"), strip.cx + half, strip.y2))
+        canvas.rect("Metal2", *teeth[-1])
+    top = teeth[0][3]
+    canvas.pin("VDDV", teeth[0][0], top - t.grid_track_pitch_um, teeth[-1][2], top, layer="Metal2")
+
+    # gate resistor on its side in the lower half, G at its left head
+    band = t.band("rppd")
+    heads = canvas.place_resistor(resistor(method), gds[resistor(method).name], canvas.width / 2,
+                                  (band.bottom_um + band.top_um) / 2)
+    if len(heads) != 2:
+        raise VorsaError(f"{canvas.name}: expected two resistor heads, found {len(heads)}")
+    left, right = heads
+    track = nearest_track(tracks, left.cx)
+    canvas.pin("G", min(left.x1, track - via), left.y1, max(left.x2, track + via), left.y2)
+
+    # the right head rises to the gate strap, which is GI
+    track = nearest_track(tracks, right.cx)
+    canvas.pin("GI", min(right.x1, track - via), right.y1, max(right.x2, track + via), gate_strap.y2)
