@@ -22,6 +22,7 @@ library (vorsa_hv_ss_125) {
   slew_derate_from_library : 1;
   voltage_map (VDD, 3);
   voltage_map (VSS, 0);
+  voltage_map (VDDV, 3);
   operating_conditions (ss_125) {
     process : 1;
     voltage : 3;
@@ -45,6 +46,26 @@ library (vorsa_hv_ss_125) {
     );
     index_2 ( \
       "0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2" \
+    );
+  }
+  lu_table_template (delay_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+    );
+    index_2 ( \
+      "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+    );
+  }
+  power_lut_template (energy_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+    );
+    index_2 ( \
+      "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
     );
   }
   lu_table_template (driver_ramp) {
@@ -216,6 +237,161 @@ library (vorsa_hv_ss_125) {
       capacitance : 0.00542736;
       rise_capacitance : 0.00542788;
       fall_capacitance : 0.00542684;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (HVHDR_X8) {
+    area : 112.896;
+    switch_cell_type : coarse_grain;
+    cell_leakage_power : -0.000345156;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDV) {
+      pg_type : internal_power;
+      voltage_name : VDDV;
+      direction : output;
+      switch_function : "G";
+      pg_function : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : -2.15752e-05;
+      when : "!G";
+    }
+    leakage_power () {
+      value : -0.000668736;
+      when : "G";
+    }
+    pin (GI) {
+      direction : output;
+      function : "G";
+      max_capacitance : 0.1;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "G";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.18444, 0.188307, 0.199908, 0.219243, 0.257919, 0.373972, 0.567425", \
+            "0.185338, 0.189186, 0.200737, 0.220003, 0.258572, 0.374426, 0.567726", \
+            "0.18857, 0.192355, 0.203724, 0.222724, 0.260881, 0.376019, 0.568778", \
+            "0.201355, 0.204878, 0.215542, 0.233524, 0.270094, 0.382407, 0.572998", \
+            "0.243188, 0.247507, 0.260281, 0.28098, 0.320406, 0.426344, 0.602326", \
+            "0.2604, 0.265617, 0.281145, 0.306608, 0.355987, 0.49281, 0.69121", \
+            "0.263661, 0.26924, 0.285953, 0.313715, 0.368795, 0.529096, 0.776489" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.151096, 0.154949, 0.166515, 0.185807, 0.22443, 0.340421, 0.53384", \
+            "0.152823, 0.156615, 0.168016, 0.187094, 0.225426, 0.341012, 0.534193", \
+            "0.158362, 0.161997, 0.172974, 0.19146, 0.228908, 0.343118, 0.535449", \
+            "0.176855, 0.180084, 0.189927, 0.206767, 0.241638, 0.351341, 0.540465", \
+            "0.221282, 0.225432, 0.237767, 0.257938, 0.296828, 0.402931, 0.574158", \
+            "0.245105, 0.249992, 0.264581, 0.288652, 0.335846, 0.469393, 0.666982", \
+            "0.256825, 0.262183, 0.278219, 0.304831, 0.357616, 0.512092, 0.754296" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.348695, 0.356434, 0.37965, 0.418345, 0.495733, 0.727889, 1.11482", \
+            "0.348683, 0.356421, 0.379637, 0.418332, 0.495724, 0.727883, 1.11482", \
+            "0.350362, 0.35788, 0.380549, 0.418633, 0.495705, 0.727866, 1.11481", \
+            "0.378107, 0.384831, 0.405169, 0.439619, 0.510214, 0.731009, 1.1148", \
+            "0.55986, 0.564063, 0.577175, 0.600561, 0.651928, 0.829404, 1.16459", \
+            "1.00753, 1.00937, 1.01496, 1.02454, 1.04485, 1.14607, 1.3984", \
+            "1.97467, 1.97564, 1.97866, 1.98404, 1.99607, 2.04098, 2.14452" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.360873, 0.368607, 0.391809, 0.430484, 0.507845, 0.739972, 1.12689", \
+            "0.361196, 0.368814, 0.391822, 0.430477, 0.50784, 0.739967, 1.12689", \
+            "0.372409, 0.379365, 0.400471, 0.436335, 0.510023, 0.739957, 1.12688", \
+            "0.418412, 0.424279, 0.442274, 0.473346, 0.538624, 0.749856, 1.12691", \
+            "0.635743, 0.638927, 0.649075, 0.667867, 0.711328, 0.872665, 1.19386", \
+            "1.11063, 1.11157, 1.11448, 1.11969, 1.13278, 1.21744, 1.45078", \
+            "2.0988, 2.09949, 2.10151, 2.10487, 2.11206, 2.14147, 2.22636" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "G";
+        rise_power (energy_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "-0.359609, -0.35961, -0.359611, -0.359612, -0.359613, -0.359604, -0.359579", \
+            "-0.359602, -0.359602, -0.359603, -0.359607, -0.359612, -0.359607, -0.359585", \
+            "-0.359608, -0.359608, -0.359608, -0.359606, -0.359604, -0.359598, -0.359586", \
+            "-0.359608, -0.359608, -0.359607, -0.359605, -0.359603, -0.359601, -0.35959", \
+            "-0.359608, -0.359609, -0.359609, -0.359609, -0.359606, -0.359604, -0.359601", \
+            "-0.359611, -0.359611, -0.359612, -0.359611, -0.359609, -0.359606, -0.359604", \
+            "-0.359611, -0.359611, -0.359612, -0.359612, -0.35961, -0.359607, -0.359605" \
+          );
+        }
+        fall_power (energy_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.359556, 0.359554, 0.359548, 0.359536, 0.359511, 0.359448, 0.359369", \
+            "0.359566, 0.359564, 0.359558, 0.359548, 0.35953, 0.359473, 0.359395", \
+            "0.359578, 0.359576, 0.359572, 0.359564, 0.359549, 0.359506, 0.359435", \
+            "0.359587, 0.359586, 0.359584, 0.35958, 0.359572, 0.359546, 0.359489", \
+            "0.359594, 0.359593, 0.359593, 0.359591, 0.35959, 0.359586, 0.359566", \
+            "0.359587, 0.359587, 0.359586, 0.359586, 0.359589, 0.359593, 0.359591", \
+            "0.359587, 0.359587, 0.359586, 0.359586, 0.359588, 0.35959, 0.359592" \
+          );
+        }
+      }
+    }
+    pin (G) {
+      direction : input;
+      switch_pin : true;
+      max_transition : 2;
+      capacitance : 0.0355555;
+      rise_capacitance : 0.0355561;
+      fall_capacitance : 0.0355549;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -22,6 +22,7 @@ library (vorsa_hv_tt_27) {
   slew_derate_from_library : 1;
   voltage_map (VDD, 3.3);
   voltage_map (VSS, 0);
+  voltage_map (VDDV, 3.3);
   operating_conditions (tt_27) {
     process : 1;
     voltage : 3.3;
@@ -45,6 +46,26 @@ library (vorsa_hv_tt_27) {
     );
     index_2 ( \
       "0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2" \
+    );
+  }
+  lu_table_template (delay_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+    );
+    index_2 ( \
+      "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+    );
+  }
+  power_lut_template (energy_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+    );
+    index_2 ( \
+      "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
     );
   }
   lu_table_template (driver_ramp) {
@@ -216,6 +237,161 @@ library (vorsa_hv_tt_27) {
       capacitance : 0.00566193;
       rise_capacitance : 0.00566108;
       fall_capacitance : 0.00566279;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (HVHDR_X8) {
+    area : 112.896;
+    switch_cell_type : coarse_grain;
+    cell_leakage_power : -0.000107219;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDV) {
+      pg_type : internal_power;
+      voltage_name : VDDV;
+      direction : output;
+      switch_function : "G";
+      pg_function : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 0.000163384;
+      when : "!G";
+    }
+    leakage_power () {
+      value : -0.000377823;
+      when : "G";
+    }
+    pin (GI) {
+      direction : output;
+      function : "G";
+      max_capacitance : 0.1;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "G";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.171915, 0.175378, 0.185766, 0.203082, 0.23772, 0.341658, 0.514921", \
+            "0.172888, 0.176332, 0.186668, 0.20391, 0.238432, 0.342154, 0.51525", \
+            "0.176367, 0.179742, 0.189888, 0.206854, 0.240945, 0.343908, 0.516417", \
+            "0.190083, 0.193193, 0.202607, 0.218524, 0.250951, 0.350903, 0.521069", \
+            "0.229197, 0.233155, 0.244874, 0.263905, 0.300266, 0.398434, 0.553349", \
+            "0.24386, 0.248583, 0.262657, 0.285786, 0.330804, 0.456508, 0.640495", \
+            "0.246407, 0.251404, 0.26638, 0.29128, 0.340789, 0.485805, 0.712122" \
+          );
+        }
+        cell_fall (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.141827, 0.145276, 0.155625, 0.172894, 0.207473, 0.311344, 0.484575", \
+            "0.14376, 0.14714, 0.157311, 0.17434, 0.208593, 0.312005, 0.484967", \
+            "0.149739, 0.152965, 0.162708, 0.179129, 0.212456, 0.314366, 0.486374", \
+            "0.169244, 0.172079, 0.180721, 0.195514, 0.22624, 0.323452, 0.491973", \
+            "0.211064, 0.214833, 0.226048, 0.24442, 0.279971, 0.377721, 0.529078", \
+            "0.23253, 0.236961, 0.25019, 0.272027, 0.314905, 0.436926, 0.619284", \
+            "0.242097, 0.246941, 0.261442, 0.285506, 0.333248, 0.473237, 0.694244" \
+          );
+        }
+        rise_transition (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.330308, 0.337238, 0.358029, 0.392682, 0.461988, 0.66991, 1.01646", \
+            "0.330297, 0.337227, 0.358019, 0.392673, 0.461982, 0.669906, 1.01646", \
+            "0.332845, 0.339525, 0.359652, 0.393481, 0.462006, 0.66989, 1.01645", \
+            "0.363438, 0.369348, 0.387243, 0.417578, 0.479861, 0.675203, 1.01644", \
+            "0.553871, 0.557352, 0.568261, 0.587865, 0.63138, 0.784282, 1.07733", \
+            "1.00996, 1.01146, 1.01604, 1.02396, 1.04064, 1.1194, 1.33028", \
+            "1.98306, 1.98378, 1.98604, 1.9901, 1.99937, 2.03539, 2.11583" \
+          );
+        }
+        fall_transition (delay_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.338489, 0.345417, 0.3662, 0.400842, 0.470134, 0.678042, 1.02459", \
+            "0.339278, 0.346029, 0.366423, 0.400836, 0.470128, 0.678037, 1.02459", \
+            "0.352315, 0.358438, 0.377029, 0.408655, 0.473754, 0.678026, 1.02458", \
+            "0.401125, 0.406225, 0.42189, 0.448959, 0.506033, 0.691775, 1.0253", \
+            "0.625112, 0.627722, 0.63607, 0.651634, 0.687983, 0.825573, 1.10472", \
+            "1.10429, 1.1052, 1.10794, 1.11267, 1.12308, 1.18753, 1.38074", \
+            "2.0906, 2.09136, 2.09358, 2.09709, 2.10397, 2.12924, 2.19358" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "G";
+        rise_power (energy_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "-0.454609, -0.45461, -0.45461, -0.454612, -0.454613, -0.454609, -0.454597", \
+            "-0.454606, -0.454607, -0.454608, -0.45461, -0.454613, -0.454611, -0.454602", \
+            "-0.454611, -0.454611, -0.454609, -0.454607, -0.454607, -0.454606, -0.454601", \
+            "-0.45461, -0.454611, -0.45461, -0.454608, -0.454605, -0.454603, -0.454599", \
+            "-0.454611, -0.454611, -0.454612, -0.454612, -0.454608, -0.454605, -0.454603", \
+            "-0.454613, -0.454614, -0.454615, -0.454615, -0.45461, -0.454607, -0.454605", \
+            "-0.454612, -0.454612, -0.454612, -0.454613, -0.454611, -0.454608, -0.454606" \
+          );
+        }
+        fall_power (energy_7x7_2) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.5, 1, 2" \
+          );
+          index_2 ( \
+            "0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1" \
+          );
+          values ( \
+            "0.454571, 0.454572, 0.454568, 0.45456, 0.454548, 0.454517, 0.454482", \
+            "0.454575, 0.454574, 0.45457, 0.454564, 0.454553, 0.454531, 0.454494", \
+            "0.454581, 0.454579, 0.454576, 0.454572, 0.454562, 0.45454, 0.454517", \
+            "0.454585, 0.454585, 0.454582, 0.454579, 0.454575, 0.454564, 0.45454", \
+            "0.454587, 0.454586, 0.454585, 0.454585, 0.454587, 0.454586, 0.45458", \
+            "0.454584, 0.454583, 0.454582, 0.454581, 0.454584, 0.454588, 0.454591", \
+            "0.454585, 0.454584, 0.454584, 0.454583, 0.454585, 0.454587, 0.454589" \
+          );
+        }
+      }
+    }
+    pin (G) {
+      direction : input;
+      switch_pin : true;
+      max_transition : 2;
+      capacitance : 0.0368424;
+      rise_capacitance : 0.0368429;
+      fall_capacitance : 0.0368419;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

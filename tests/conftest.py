@@ -8,12 +8,42 @@ import sys
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 # The editable install can point at another checkout, so this one comes first
 sys.path.insert(0, str(ROOT))
+
+
+# ----------------------------------------------------------------------
+# Built files and their figures
+# ----------------------------------------------------------------------
+def built(*parts):
+    path = ROOT.joinpath("build", *parts)
+    assert path.exists(), f"{path} is missing, so the library must be built before these tests"
+    return path
+
+
+def liberty_cell(corner, name):
+    """A cell of the built library at a corner, whose units the tests assume."""
+    library = parse_liberty(built("lib", f"vorsa_hv_{corner}.lib").read_text())
+    assert str(library["leakage_power_unit"].value) == "1pW"
+    assert [str(word) for word in library["capacitive_load_unit"]] == ["1", "pf"]
+    return library.get_group("cell", name)
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    assert match, f"{text!r} is no SPICE number"
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def agrees(value, reference, tolerance):
+    return abs(value - reference) <= tolerance * abs(reference)
 
 
 def run_vorsa(*arguments, **environment):

@@ -5,47 +5,26 @@ import math
 import re
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from vorsa import corners
 from vorsa.char import plan, spice
+
+from conftest import built, liberty_cell, spice_value
 
 CELL = "HVINV_X1"
 CORNER = "tt_27"
 PF = PJ = PW = 1e-12
 STEP = 0.005                    # V between AC bias points
 FREQUENCY = 1e6                 # Hz, far below the output pole at every bias
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 # ----------------------------------------------------------------------
 # Built views
 # ----------------------------------------------------------------------
-def built(root, *parts):
-    path = root.joinpath("build", *parts)
-    assert path.exists(), f"{path} is missing, so the library must be built before these tests"
-    return path
-
-
-def liberty_cell(root):
-    path = built(root, "lib", f"vorsa_hv_{CORNER}.lib")
-    library = parse_liberty(path.read_text())
-    assert str(library["leakage_power_unit"].value) == "1pW"
-    assert [str(word) for word in library["capacitive_load_unit"]] == ["1", "pf"]
-    return library.get_group("cell", CELL)
-
-
-def netlist(root):
-    path = built(root, "extracted", f"{CELL}.spice")
+def netlist():
+    path = built("extracted", f"{CELL}.spice")
     assert plan.subcircuit_ports(path, CELL) == ("A", "Y", "VDD", "VSS")
     return path
-
-
-def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
-    assert match, f"{text!r} is no SPICE number"
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def subcircuit_lines(path):
@@ -60,7 +39,7 @@ def wiring(path, net):
     total = 0.0
     for words in subcircuit_lines(path):
         if words[0][0].lower() == "c" and net.lower() in (words[1].lower(), words[2].lower()):
-            total += value(words[3])
+            total += spice_value(words[3])
     return total
 
 
@@ -105,9 +84,9 @@ def sweep(folder, columns):
 # ----------------------------------------------------------------------
 # Input capacitance
 # ----------------------------------------------------------------------
-def test_input_capacitance(root, cases, tmp_path):
-    cell = liberty_cell(root)
-    folder, _ = simulate(cases, tmp_path, "input_capacitance.sp", netlist=netlist(root))
+def test_input_capacitance(cases, tmp_path):
+    cell = liberty_cell(CORNER, CELL)
+    folder, _ = simulate(cases, tmp_path, "input_capacitance.sp", netlist=netlist())
     bias, (capacitance,) = sweep(folder, 1)
     average = np.trapezoid(capacitance, bias) / corners.get(CORNER).vdd
 
@@ -120,11 +99,11 @@ def test_input_capacitance(root, cases, tmp_path):
 # ----------------------------------------------------------------------
 # Leakage
 # ----------------------------------------------------------------------
-def test_leakage_with_input_low(root, cases, tmp_path):
-    cell = liberty_cell(root)
+def test_leakage_with_input_low(cases, tmp_path):
+    cell = liberty_cell(CORNER, CELL)
     corner = corners.get(CORNER)
     states = {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")}
-    _, log = simulate(cases, tmp_path, "off_nmos.sp", parameters=device_parameters(netlist(root), "sg13_hv_nmos"))
+    _, log = simulate(cases, tmp_path, "off_nmos.sp", parameters=device_parameters(netlist(), "sg13_hv_nmos"))
     drain = spice.read_printed(log, ["i(vdrain)"], "off_nmos.sp")["i(vdrain)"]
 
     # The on PMOS has no drain bias and no gate current in these models, so it adds far less than 1%
@@ -134,24 +113,24 @@ def test_leakage_with_input_low(root, cases, tmp_path):
 # ----------------------------------------------------------------------
 # Switching energy
 # ----------------------------------------------------------------------
-def test_heavy_load_energy_against_wiring(root):
-    cell = liberty_cell(root)
+def test_heavy_load_energy_against_wiring():
+    cell = liberty_cell(CORNER, CELL)
     vdd = corners.get(CORNER).vdd
     rise, load = energy(cell, "rise_power", 0, -1)
     fall, _ = energy(cell, "fall_power", 0, -1)
-    switched = (load + wiring(netlist(root), "Y")) * vdd ** 2
+    switched = (load + wiring(netlist(), "Y")) * vdd ** 2
 
     # Device charge on Y, about 4 fF or 2% here, is not in the wiring sum
     assert math.isclose(rise + load * vdd ** 2, switched, rel_tol=0.04)
     assert abs(fall) < 0.01 * switched
 
 
-def test_heavy_load_energy_per_edge(root, cases, tmp_path):
-    cell = liberty_cell(root)
+def test_heavy_load_energy_per_edge(cases, tmp_path):
+    cell = liberty_cell(CORNER, CELL)
     vdd = corners.get(CORNER).vdd
     rise, _ = energy(cell, "rise_power", 0, -1)
     fall, _ = energy(cell, "fall_power", 0, -1)
-    folder, _ = simulate(cases, tmp_path, "output_charge.sp", netlist=netlist(root))
+    folder, _ = simulate(cases, tmp_path, "output_charge.sp", netlist=netlist())
     bias, (output_from_a, supply_from_a, output_from_y, supply_from_y) = sweep(folder, 4)
 
     # Charge gained by the cell's Y and VDD terminals as A falls and Y rises

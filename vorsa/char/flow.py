@@ -53,7 +53,10 @@ def library(corner_names, build, command, kit=tech.KIT):
     targets = [plan.Target(cell.name, netlists[cell.name], plan.subcircuit_ports(netlists[cell.name], cell.name),
                            tuple(pin.name for pin in cell.pins if pin.direction == "input"),
                            {pin.name: pin.function for pin in cell.pins if pin.direction == "output"},
-                           areas[cell.name], tuple(cell.slews), tuple(cell.loads))
+                           areas[cell.name], tuple(cell.slews), tuple(cell.loads),
+                           bias=tuple(cell.bias), capacitance_bias=tuple(cell.capacitance_bias),
+                           passive=tuple(pin.name for pin in cell.pins if pin.passive),
+                           settle=cell.settle_ns, cell=cell)
                for cell in logic_cells]
     results, count = run.characterise(targets, chosen, build / "char", THRESHOLDS, kit)
 

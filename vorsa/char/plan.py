@@ -2,7 +2,7 @@
 # plan.py               ngspice runs of one cell at one corner
 # ----------------------------------------------------------------------
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +29,11 @@ class Target:
     loads: tuple                  # pF
     power: str = "VDD"
     ground: str = "VSS"
+    bias: tuple = ()              # ((port, share of VDD), ...) of supplies held by a source
+    capacitance_bias: tuple = ()  # the bias of the runs that give input capacitance, where it differs
+    passive: tuple = ()           # outputs whose load the input charges, not the supplies
+    settle: float = 1.0           # ns after an edge for the output and the input charge to settle
+    cell: object = None           # the circuit table, for library cells
 
     def arcs(self):
         found = logic.arcs(self.inputs, self.outputs)
@@ -40,8 +45,9 @@ class Target:
 
 @dataclass(frozen=True)
 class Job:
-    """One ngspice run: a table point of one arc in one side state, or one leakage state."""
-    kind: str                     # timing, leakage
+    """One ngspice run: a table point of one arc in one side state, the input charge
+    of one side state under the capacitance bias, or one leakage state."""
+    kind: str                     # timing, charge, leakage
     cell: str
     corner: str
     folder: Path
@@ -72,13 +78,14 @@ def subcircuit_ports(path, name):
 
 def circuit(target, vdd, levels):
     """The cell, its supplies and its DC inputs; levels maps an input to 0, 1 or a PWL text."""
-    known = set(target.inputs) | set(target.outputs) | {target.power, target.ground}
+    known = set(target.inputs) | set(target.outputs) | {target.power, target.ground} | dict(target.bias).keys()
     stray = [port for port in target.ports if port not in known]
     if stray:
         raise VorsaError(f"{target.name}: ports {', '.join(stray)} are no pins or supplies")
     lines = [f"xdut {' '.join(node(port) for port in target.ports)} {target.name}",
              f"v{node(target.power)} {node(target.power)} 0 {spice.number(vdd)}",
              f"v{node(target.ground)} {node(target.ground)} 0 0"]
+    lines += [f"v{node(port)} {node(port)} 0 {spice.number(share * vdd)}" for port, share in target.bias]
     for pin in target.inputs:
         level = levels[pin]
         source = f"pwl({level})" if isinstance(level, str) else spice.number(level * vdd)
@@ -86,11 +93,12 @@ def circuit(target, vdd, levels):
     return lines
 
 
-def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit):
-    """Input rise then fall at one table point, in one side state."""
-    slew, load, vdd = target.slews[slew_at] * NS, target.loads[load_at] * PF, corner.vdd
+def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit, load=None):
+    """Input rise then fall at one table point, in one side state; load in pF replaces the point's."""
+    slew, vdd = target.slews[slew_at] * NS, corner.vdd
+    load = (target.loads[load_at] if load is None else load) * PF
     ramp = thresholds.ramp(slew)
-    settle = 2 * ramp + 1 * NS + SETTLE_OHMS * load
+    settle = 2 * ramp + target.settle * NS + SETTLE_OHMS * load
     starts = [LEAD, LEAD + ramp + settle]
     end = starts[1] + ramp + settle
     points = [(0, 0), (starts[0], 0), (starts[0] + ramp, vdd), (starts[1], vdd), (starts[1] + ramp, 0)]
@@ -98,31 +106,40 @@ def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, 
     step = min(max(ramp / 50, 0.5e-12), 5e-12)
     levels = dict(side) | {arc.related: pwl}
     body = circuit(target, vdd, levels) + [f"cload {node(arc.pin)} 0 {spice.number(load)}", OPTIONS]
-    probes = f"v({node(arc.related)}) v({node(arc.pin)}) i(v{node(target.power)}) i(v{node(arc.related)})"
+    supplies = supply_volts(target, vdd)
+    probes = " ".join([f"v({node(arc.related)})", f"v({node(arc.pin)})", f"i(v{node(arc.related)})",
+                       *(f"i(v{source})" for source in supplies)])
     control = ["set wr_singlescale", f"tran {spice.number(step)} {spice.number(end)} 0 {spice.number(step)}",
                f"wrdata out.txt {probes}"]
     state = " ".join(f"{pin}={level}" for pin, level in side)
     title = (f"{target.name} {arc.related} to {arc.pin} {state} at {corner.name}, slew "
-             f"{target.slews[slew_at]:g} ns, load {target.loads[load_at]:g} pF").replace("  ", " ")
+             f"{target.slews[slew_at]:g} ns, load {load / PF:g} pF").replace("  ", " ")
     text = spice.deck(title, corner, target.netlist, body, control, kit)
     tag = "_".join(f"{pin}{level}" for pin, level in side)
     name = f"{arc.related}_{arc.pin}{'_' + tag if tag else ''}_s{slew_at}_l{load_at}"
     middles = [start + ramp / 2 for start in starts]
     return Job("timing", target.name, corner.name, folder / name, text, vdd, (arc, side, slew_at, load_at),
-               {"starts": starts, "middles": middles, "end": end, "load": load,
+               {"starts": starts, "middles": middles, "end": end, "supplies": list(supplies.values()),
+                "supplied_load": 0.0 if arc.pin in target.passive else load,
                 "rises": [arc.output_rises(True), arc.output_rises(False)], "thresholds": thresholds})
+
+
+def supply_volts(target, vdd):
+    """{source: volts} of the sources that can deliver energy: the power pin and any biased supply."""
+    found = {node(target.power): vdd}
+    found.update({node(port): share * vdd for port, share in target.bias if share})
+    return found
 
 
 def leakage_job(target, corner, levels, folder, kit):
     """DC operating point in one input state, at ngspice's default gmin."""
     body = circuit(target, corner.vdd, levels) + [OPTIONS]
-    sources = [node(target.power), node(target.ground), *(node(pin) for pin in target.inputs)]
-    control = ["op", *(f"print i(v{source})" for source in sources)]
+    volts = {node(target.power): corner.vdd, node(target.ground): 0.0}
+    volts.update({node(port): share * corner.vdd for port, share in target.bias})
+    volts.update({node(pin): corner.vdd * levels[pin] for pin in target.inputs})
+    control = ["op", *(f"print i(v{source})" for source in volts)]
     state = " ".join(f"{pin}={levels[pin]}" for pin in target.inputs)
     text = spice.deck(f"{target.name} leakage {state} at {corner.name}", corner, target.netlist, body, control, kit)
-    volts = {source: corner.vdd * levels.get(pin, 0)
-             for source, pin in zip(sources, [None, None, *target.inputs])}
-    volts[node(target.power)] = corner.vdd
     name = "leak_" + "_".join(f"{pin}{levels[pin]}" for pin in target.inputs)
     return Job("leakage", target.name, corner.name, folder / name, text, corner.vdd, tuple(levels.items()), {"volts": volts})
 
@@ -134,6 +151,12 @@ def jobs(target, corner, folder, thresholds, kit):
             for slew_at in range(len(target.slews)):
                 for load_at in range(len(target.loads)):
                     found.append(timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit))
+            if target.capacitance_bias:
+                biased = replace(target, bias=target.capacitance_bias)
+                # the input would charge a passive output's load as well
+                load = 0.0 if arc.pin in target.passive else None
+                job = timing_job(biased, corner, arc, side, 0, 0, folder / "capacitance", thresholds, kit, load)
+                found.append(replace(job, kind="charge"))
     for levels in states(target.inputs):
         found.append(leakage_job(target, corner, levels, folder, kit))
     return found
@@ -163,9 +186,11 @@ def leakage_figures(job, log, deck):
 
 
 def timing_figures(job, deck):
-    times, volts_in, volts_out, supply, drive = (np.array(column) for column in
-                                                 spice.read_columns(job.folder / "out.txt", 4, deck))
     settings, vdd = job.measure, job.vdd
+    columns = [np.array(column) for column in
+               spice.read_columns(job.folder / "out.txt", 3 + len(settings["supplies"]), deck)]
+    times, volts_in, volts_out, drive = columns[:4]
+    currents = list(zip(columns[4:], settings["supplies"]))
     thresholds = settings["thresholds"]
     ends = [settings["starts"][1], settings["end"]]
     edges = []
@@ -176,10 +201,12 @@ def timing_figures(job, deck):
             raise VorsaError(f"{where}: input does not cross its threshold at {middle * 1e9:.4g} ns")
         output_at, slew = measure.output_edge(times, volts_out, (0.0, vdd), rises, start, thresholds, where)
         measure.settled(times, volts_out, vdd if rises else 0.0, vdd, end, where)
-        standing = -float(supply[np.searchsorted(times, end) - 1])
-        drawn = vdd * (-measure.charge(times, supply, start, end)) - vdd * standing * (end - start)
+        drawn = 0.0
+        for supply, volts in currents:
+            standing = -float(supply[np.searchsorted(times, end) - 1])
+            drawn += volts * (-measure.charge(times, supply, start, end)) - volts * standing * (end - start)
         gate = -measure.charge(times, drive, start, end)
         edges.append({"rises": rises, "delay": output_at - middle, "slew": slew,
-                      "energy": drawn - (settings["load"] * vdd ** 2 if rises else 0.0),
+                      "energy": drawn - (settings["supplied_load"] * vdd ** 2 if rises else 0.0),
                       "input_charge": abs(gate)})
     return {"edges": edges}

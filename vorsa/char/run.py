@@ -74,11 +74,15 @@ def assemble(target, corner, jobs, figures):
     """Tables of a cell from its jobs' figures. A table takes the slowest side state at each point."""
     points = {}
     leakage = []
+    charged = {pin: ([], []) for pin in target.inputs}
     for job, found in zip(jobs, figures):
         if (job.cell, job.corner) != (target.name, corner.name):
             continue
         if job.kind == "leakage":
             leakage.append((job.key, found["power"]))
+        elif job.kind == "charge":
+            for at, edge in enumerate(found["edges"]):
+                charged[job.key[0].related][at].append(edge["input_charge"] / corner.vdd / PF)
         else:
             arc, side, slew_at, load_at = job.key
             points.setdefault(arc, {}).setdefault((slew_at, load_at), []).append((side, found["edges"]))
@@ -105,6 +109,9 @@ def assemble(target, corner, jobs, figures):
         if missing:
             raise VorsaError(f"{target.name} at {corner.name}: {arc.related} to {arc.pin} lacks points of {missing[0]}")
         arcs[arc] = tables
+    # runs of their own, under another bias, replace the first table point's charge
+    if target.capacitance_bias:
+        charges = charged
     capacitance = {}
     for pin, (rises, falls) in charges.items():
         if not rises or not falls:

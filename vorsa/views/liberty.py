@@ -26,8 +26,9 @@ def library_name(corner):
 # ----------------------------------------------------------------------
 # Header
 # ----------------------------------------------------------------------
-def header(name, corner, thresholds=None, grids=()):
-    """The library group with units, conditions, thresholds and table templates."""
+def header(name, corner, thresholds=None, grids=(), supplies=()):
+    """The library group with units, conditions, thresholds and table templates;
+    supplies [(name, kind)] beyond VDD and VSS get a voltage_map of their own."""
     attributes = [
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", quoted("1ns")),
@@ -56,6 +57,10 @@ def header(name, corner, thresholds=None, grids=()):
     library = Group("library", [name], attributes, groups)
     library.attributes += [Attribute("voltage_map", ["VDD", number(corner.vdd)]),
                            Attribute("voltage_map", ["VSS", 0])]
+    for supply, kind in dict.fromkeys(supplies):
+        if supply not in ("VDD", "VSS"):
+            volts = 0 if kind == "primary_ground" else number(corner.vdd)
+            library.attributes.append(Attribute("voltage_map", [supply, volts]))
     for at, (slews, loads) in enumerate(grids):
         for kind in ("lu_table_template", "power_lut_template"):
             library.groups.append(Group(kind, [template_name(kind, slews, loads, at)], [
@@ -95,9 +100,37 @@ def text(library, first_line):
 # ----------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------
-def supplies(cell, power="VDD", ground="VSS"):
-    return [Group("pg_pin", [power], [Attribute("pg_type", "primary_power"), Attribute("voltage_name", power)]),
-            Group("pg_pin", [ground], [Attribute("pg_type", "primary_ground"), Attribute("voltage_name", ground)])]
+def supply_kinds(cell):
+    """[(name, kind)] of a circuit table, or the power and ground of a kit cell."""
+    found = getattr(cell, "supplies", ())
+    if found:
+        return [(supply.name, supply.kind) for supply in found]
+    return [(cell.power, "primary_power"), (cell.ground, "primary_ground")]
+
+
+def supplies(cell):
+    """pg_pin groups, in the coarse-grain switch form where a supply is switched inside."""
+    groups = []
+    for supply in getattr(cell, "supplies", ()) or ():
+        attributes = [Attribute("pg_type", supply.kind), Attribute("voltage_name", supply.name)]
+        if supply.kind == "internal_power":
+            attributes += [Attribute("direction", "output"),
+                           Attribute("switch_function", quoted(supply.switch_function)),
+                           Attribute("pg_function", quoted(supply.pg_function))]
+        groups.append(Group("pg_pin", [supply.name], attributes))
+    if not groups:
+        groups = [Group("pg_pin", [name], [Attribute("pg_type", kind), Attribute("voltage_name", name)])
+                  for name, kind in supply_kinds(cell)]
+    return groups
+
+
+def switch_attributes(cell):
+    switched = [supply for supply in getattr(cell, "supplies", ()) or () if supply.kind == "internal_power"]
+    return [Attribute("switch_cell_type", "coarse_grain")] if switched else []
+
+
+def switch_pins(cell):
+    return {pin.name for pin in getattr(cell, "pins", ()) if getattr(pin, "switch", False)}
 
 
 def related(pin_group, power="VDD", ground="VSS"):
@@ -107,12 +140,14 @@ def related(pin_group, power="VDD", ground="VSS"):
 
 def stub_cell(cell, area):
     """A cell from its circuit table, with no timing."""
-    group = Group("cell", [cell.name], [Attribute("area", number(area))])
+    group = Group("cell", [cell.name], [Attribute("area", number(area)), *switch_attributes(cell)])
     if not cell.has_logic:
         group.attributes += [Attribute("dont_touch", "true"), Attribute("dont_use", "true")]
     group.groups += supplies(cell)
     for pin in cell.pins:
         pin_group = related(Group("pin", [pin.name], [Attribute("direction", pin.direction)]))
+        if pin.switch:
+            pin_group.attributes.append(Attribute("switch_pin", "true"))
         if pin.function:
             pin_group.attributes.append(Attribute("function", quoted(pin.function)))
         group.groups.append(pin_group)
@@ -122,7 +157,7 @@ def stub_cell(cell, area):
 def stub(entries, corner):
     """Liberty without timing for [(cell, area_um2), ...] at one corner."""
     name = library_name(corner)
-    library = header(name, corner)
+    library = header(name, corner, supplies=[kind for cell, _ in entries for kind in supply_kinds(cell)])
     library.groups += [stub_cell(cell, area) for cell, area in entries]
     return text(library, f"{name}.lib  written by vorsa cell (stub without timing)")
 
@@ -139,11 +174,13 @@ def characterised_cell(result, at):
     delay = template_name("lu_table_template", slews, loads, at)
     energy = template_name("power_lut_template", slews, loads, at)
     states = result.leakage
+    table_cell = target.cell or target
     group = Group("cell", [target.name], [
         Attribute("area", number(target.area)),
+        *switch_attributes(table_cell),
         Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
     ])
-    group.groups += supplies(target, target.power, target.ground)
+    group.groups += supplies(table_cell)
     for levels, watts in states:
         condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
         group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
@@ -173,6 +210,7 @@ def characterised_cell(result, at):
         rise, fall = result.capacitance[pin]
         group.groups.append(related(Group("pin", [pin], [
             Attribute("direction", "input"),
+            *([Attribute("switch_pin", "true")] if pin in switch_pins(table_cell) else []),
             Attribute("max_transition", number(slews[-1])),
             Attribute("capacitance", number((rise + fall) / 2)),
             Attribute("rise_capacitance", number(rise)),
@@ -184,7 +222,9 @@ def characterised_cell(result, at):
 def characterised(name, corner, results, stubs, thresholds, first_line):
     """A whole library: characterised cells, then cells without timing as [(cell, area)]."""
     grids = list(dict.fromkeys((result.target.slews, result.target.loads) for result in results))
-    library = header(name, corner, thresholds, grids)
+    kinds = [kind for result in results for kind in supply_kinds(result.target.cell or result.target)]
+    kinds += [kind for cell, _ in stubs for kind in supply_kinds(cell)]
+    library = header(name, corner, thresholds, grids, kinds)
     for result in results:
         library.groups.append(characterised_cell(result, grids.index((result.target.slews, result.target.loads))))
     library.groups += [stub_cell(cell, area) for cell, area in stubs]

@@ -1,0 +1,254 @@
+# ----------------------------------------------------------------------
+# test_char_plan.py     Decks, figures and tables of the characteriser
+# ----------------------------------------------------------------------
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vorsa import tech
+from vorsa.char import plan, run, spice
+from vorsa.char.logic import Arc
+from vorsa.char.measure import Thresholds
+from vorsa.corners import Corner
+from vorsa.errors import VorsaError
+
+TYPICAL = Corner("typ", "tt", 1.2, 25.0)
+FOLDER = Path("char")
+PF = 1e-12
+
+HEADER = plan.Target("HVHDR_X8", Path("header.spice"), ("G", "GI", "VDD", "VDDV", "VSS"), ("G",), {"GI": "G"},
+                     10.0, (0.1, 0.2), (0.01, 0.02), bias=(("VDDV", 1.0),), capacitance_bias=(("VDDV", 0.0),),
+                     passive=("GI",), settle=3.0)
+
+# Five side states over its three arcs
+GATED = plan.Target("HVOAI21_X1", Path("gated.spice"), ("A1", "A2", "B", "Y", "VDD", "VDDV", "VSS"),
+                    ("A1", "A2", "B"), {"Y": "!((A1|A2)&B)"}, 10.0, (0.1, 0.2), (0.01, 0.02),
+                    bias=(("VDDV", 1.0),), capacitance_bias=(("VDDV", 0.0),))
+
+
+@pytest.fixture(autouse=True)
+def no_models(monkeypatch):
+    """Decks here are only read, so they go without the kit's model lines."""
+    monkeypatch.setattr(spice, "model_lines", lambda corner, kit=tech.KIT: [])
+
+
+def timing(target, slew_at=0, load_at=0):
+    arc = target.arcs()[0]
+    return plan.timing_job(target, TYPICAL, arc, arc.sides[0], slew_at, load_at, FOLDER, Thresholds(), tech.KIT)
+
+
+def probes(job):
+    line, = [line for line in job.text.splitlines() if line.startswith("wrdata")]
+    return line.split()[2:]
+
+
+# ----------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("share, source", [(1.0, "vvddv vddv 0 1.2"), (0.5, "vvddv vddv 0 0.6")])
+def test_bias_source(share, source):
+    assert source in plan.circuit(replace(HEADER, bias=(("VDDV", share),)), 1.2, {"G": 0})
+
+
+def test_stray_port_refused():
+    with pytest.raises(VorsaError, match="HVHDR_X8: ports VDDV are no pins or supplies"):
+        plan.circuit(replace(HEADER, bias=()), 1.2, {"G": 0})
+
+
+# ----------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------
+def test_leakage_volts():
+    job = plan.leakage_job(HEADER, TYPICAL, {"G": 1}, FOLDER, tech.KIT)
+    assert job.measure["volts"] == {"vdd": 1.2, "vss": 0.0, "vddv": 1.2, "g": 1.2}
+    assert "print i(vvddv)" in job.text
+
+
+def test_leakage_power():
+    job = plan.leakage_job(HEADER, TYPICAL, {"G": 1}, FOLDER, tech.KIT)
+    log = "i(vvdd) = -2.0e-09\ni(vvss) = 3.0e-09\ni(vvddv) = -5.0e-10\ni(vg) = 1.0e-12\n"
+    expected = 1.2 * 2.0e-9 + 0.0 * -3.0e-9 + 1.2 * 5.0e-10 + 1.2 * -1.0e-12
+    assert plan.leakage_figures(job, log, "deck.sp")["power"] == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+# ----------------------------------------------------------------------
+# Timing decks
+# ----------------------------------------------------------------------
+def test_unbiased_supply_delivers_nothing():
+    assert plan.supply_volts(HEADER, 1.2) == {"vdd": 1.2, "vddv": 1.2}
+    assert plan.supply_volts(replace(HEADER, bias=(("VDDV", 0.0),)), 1.2) == {"vdd": 1.2}
+
+
+@pytest.mark.parametrize("share, currents, supplies", [
+    (0.5, ["i(vvdd)", "i(vvddv)"], [1.2, 0.6]),
+    (0.0, ["i(vvdd)"],             [1.2]),
+])
+def test_probes_match_supplies(share, currents, supplies):
+    job = timing(replace(HEADER, bias=(("VDDV", share),)))
+    assert probes(job) == ["v(g)", "v(gi)", "i(vg)", *currents]
+    assert job.measure["supplies"] == supplies
+
+
+@pytest.mark.parametrize("passive, supplied", [(("GI",), 0.0), ((), 0.02 * PF)])
+def test_supplied_load(passive, supplied):
+    assert timing(replace(HEADER, passive=passive), load_at=1).measure["supplied_load"] == supplied
+
+
+def test_settle_moves_second_edge():
+    short, long = (timing(replace(HEADER, settle=settle)).measure["starts"] for settle in (1.0, 3.5))
+    assert long[0] == short[0]
+    assert long[1] - short[1] == pytest.approx(2.5e-9, rel=1e-9, abs=0)
+
+
+# ----------------------------------------------------------------------
+# Timing figures
+# ----------------------------------------------------------------------
+# Per supply: standing current, and the peak of a triangular pulse at each edge (A)
+STANDING = (-2.0e-6, -5.0e-7)
+PEAKS = ((-1.0e-3, -2.0e-4), (-3.0e-4, -4.0e-5))
+
+
+def write_waveform(job, second=1.0):
+    """out.txt of a run whose output follows the input one ramp later; second scales the second supply."""
+    starts, end, vdd = job.measure["starts"], job.measure["end"], job.vdd
+    ramp = 2 * (job.measure["middles"][0] - starts[0])
+    first, last = starts
+    breaks = {
+        "input":  ([0, first, first + ramp, last, last + ramp, end], [0, 0, vdd, vdd, 0, 0]),
+        "output": ([0, first + ramp, first + 2 * ramp, last + ramp, last + 2 * ramp, end], [0, 0, vdd, vdd, 0, 0]),
+        "drive":  ([0, end], [0, 0]),
+    }
+    for supply, (standing, peaks) in enumerate(zip(STANDING, PEAKS)):
+        scale = second if supply else 1.0
+        levels = [standing, standing, standing + peaks[0], standing, standing, standing + peaks[1], standing, standing]
+        moments = [0, first, first + ramp, first + 2 * ramp, last, last + ramp, last + 2 * ramp, end]
+        breaks[supply] = (moments, [scale * level for level in levels])
+    times = sorted({time for moments, _ in breaks.values() for time in moments})
+    columns = [times, *(np.interp(times, moments, values) for moments, values in breaks.values())]
+    job.folder.mkdir(parents=True)
+    (job.folder / "out.txt").write_text("".join(" ".join(f"{value:.17g}" for value in row) + "\n"
+                                                for row in zip(*columns)))
+    return ramp
+
+
+@pytest.mark.parametrize("passive", [("GI",), ()])
+def test_energy_of_two_supplies(tmp_path, passive):
+    job = replace(timing(replace(HEADER, bias=(("VDDV", 0.5),), passive=passive)), folder=tmp_path / "run")
+    ramp = write_waveform(job)
+    edges = plan.timing_figures(job, "deck.sp")["edges"]
+
+    ends = [job.measure["starts"][1], job.measure["end"]]
+    for at, (start, end) in enumerate(zip(job.measure["starts"], ends)):
+        window = end - start
+        hand = 0.0
+        for volts, standing, peaks in zip((1.2, 0.6), STANDING, PEAKS):
+            charge = -(standing * window + peaks[at] * ramp)
+            standing_charge = -standing * window
+            hand += volts * (charge - standing_charge)
+        load = 0.0 if passive or at == 1 else 0.01 * PF * 1.2 ** 2
+        assert edges[at]["energy"] == pytest.approx(hand - load, rel=1e-6, abs=0)
+
+
+def test_second_supply_is_read(tmp_path):
+    energies = []
+    for second in (1.0, 0.5):
+        job = replace(timing(HEADER), folder=tmp_path / f"run{second}")
+        ramp = write_waveform(job, second)
+        energies.append(plan.timing_figures(job, "deck.sp")["edges"][0]["energy"])
+    assert energies[0] - energies[1] == pytest.approx(1.2 * 0.5 * -PEAKS[1][0] * ramp, rel=1e-6, abs=0)
+
+
+# ----------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------
+def test_charge_jobs():
+    found = plan.jobs(GATED, TYPICAL, FOLDER, Thresholds(), tech.KIT)
+    charged = [job for job in found if job.kind == "charge"]
+    timed = [job for job in found if job.kind == "timing"]
+    assert len(charged) == 5
+    assert len(timed) == 5 * 2 * 2
+    assert all(job.key[2:] == (0, 0) and job.folder.parent == FOLDER / "capacitance" for job in charged)
+    assert all("vvddv vddv 0 0\n" in job.text for job in charged)
+    assert all("vvddv vddv 0 1.2\n" in job.text for job in timed)
+
+
+@pytest.mark.parametrize("target, load", [(HEADER, "cload gi 0 0\n"), (GATED, "cload y 0 1e-14\n")])
+def test_charge_job_load(target, load):
+    charged = [job for job in plan.jobs(target, TYPICAL, FOLDER, Thresholds(), tech.KIT) if job.kind == "charge"]
+    assert charged and all(load in job.text for job in charged)
+
+
+def test_no_charge_jobs_without_capacitance_bias():
+    found = plan.jobs(replace(GATED, capacitance_bias=()), TYPICAL, FOLDER, Thresholds(), tech.KIT)
+    assert {job.kind for job in found} == {"timing", "leakage"}
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+INVERTER = plan.Target("HVINV_X1", Path("inverter.spice"), ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "!A"},
+                       9.6768, (0.1,), (0.01,))
+
+# Two side states, made up, so that one point holds two runs
+LOW, HIGH = (("S", 0),), (("S", 1),)
+ARC = Arc("Y", "A", "negative_unate", (LOW, HIGH))
+LEAKAGE = (plan.Job("leakage", "HVINV_X1", "typ", FOLDER, "", 1.2, (("A", 0),)), {"power": 1e-9})
+
+
+def ran(kind, side, delay=1e-9, charges=(1.2e-15, 1.2e-15), point=(0, 0)):
+    """A job and its figures: input rise then fall, the output rise twice as slow as its fall."""
+    job = plan.Job(kind, "HVINV_X1", "typ", FOLDER, "", 1.2, (ARC, side, *point))
+    edges = []
+    for rises, charge in zip((False, True), charges):
+        late = delay * (2 if rises else 1)
+        edges.append({"rises": rises, "delay": late, "slew": 2 * late, "energy": late * 1e-3, "input_charge": charge})
+    return job, {"edges": edges}
+
+
+def assemble(target, *runs):
+    jobs, figures = zip(*runs)
+    return run.assemble(target, TYPICAL, list(jobs), list(figures))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_from_charge_runs(order):
+    target = replace(INVERTER, capacitance_bias=(("VDDV", 0.0),))
+    charges = [ran("charge", LOW, charges=(1.2e-15, 3.6e-15)), ran("charge", HIGH, charges=(2.4e-15, 2.4e-15))]
+    result = assemble(target, ran("timing", LOW, charges=(6e-15, 6e-15)), *charges[::order], LEAKAGE)
+    assert result.capacitance["A"] == pytest.approx((0.002, 0.003), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_from_first_point(order):
+    timings = [ran("timing", LOW, charges=(1.2e-15, 3.6e-15)), ran("timing", HIGH, charges=(2.4e-15, 2.4e-15))]
+    result = assemble(INVERTER, *timings[::order], LEAKAGE)
+    assert result.capacitance["A"] == pytest.approx((0.002, 0.003), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_side_state(order):
+    timings = [ran("timing", LOW, delay=1e-9), ran("timing", HIGH, delay=2e-9)]
+    tables = assemble(INVERTER, *timings[::order], LEAKAGE).arcs[ARC]
+    for name, value in [("cell_rise", 4.0), ("cell_fall", 2.0), ("rise_transition", 8.0), ("fall_power", 2.0)]:
+        assert tables[name] == [[pytest.approx(value, rel=1e-9)]]
+
+
+def test_leakage_run_missing():
+    with pytest.raises(VorsaError, match="HVINV_X1 at typ: no leakage run"):
+        assemble(INVERTER, ran("timing", LOW))
+
+
+def test_table_point_missing():
+    with pytest.raises(VorsaError, match="A to Y lacks points of cell_rise"):
+        assemble(replace(INVERTER, loads=(0.01, 0.02)), ran("timing", LOW), LEAKAGE)
+
+
+@pytest.mark.parametrize("target, pin", [
+    (replace(INVERTER, inputs=("A", "B")),                     "B"),
+    (replace(INVERTER, capacitance_bias=(("VDDV", 0.0),)),     "A"),
+])
+def test_input_not_moved(target, pin):
+    with pytest.raises(VorsaError, match=f"no run moves input {pin}$"):
+        assemble(target, ran("timing", LOW), LEAKAGE)
