@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------
+# test_header_second.py Second sources for the header_dc figures
+# ----------------------------------------------------------------------
+import re
+
+import pytest
+
+from vorsa import corners, tech
+from vorsa.char import spice
+
+from conftest import agrees, built, liberty_cell, spice_value
+
+CELL = "HVHDR_X8"
+CORNER = "tt_27"
+FINGERS = 16
+FINGER_W = 2.0                  # um
+LENGTH = 0.40                   # um
+DROP = 0.1                      # V across the on finger, as in header_dc
+EPSILON_0 = 8.8541878e-12       # F/m
+
+
+# ----------------------------------------------------------------------
+# Built files and kit cards
+# ----------------------------------------------------------------------
+def instances(path, model):
+    """Parameters of each instance of model in the extracted netlist, in um."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if model in words:
+            found.append({key: round(spice_value(value) / 1e-6, 6) for key, value in
+                          (word.split("=") for word in words if word.startswith(("w=", "l=")))})
+    assert found, f"{path}: no {model}"
+    return found
+
+
+def corner():
+    return corners.get(CORNER, "analog")
+
+
+def card_number(text, pattern, source):
+    match = re.search(pattern, text, re.M | re.S)
+    assert match, f"{source}: no match for {pattern!r}"
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------
+def case(cases, folder, name, **fields):
+    """Run one deck of tests/cases/header at the corner; return what it printed."""
+    text = (cases / "header" / name).read_text().format(
+        corner=CORNER, models="\n".join(spice.model_lines(corner())),
+        temp=spice.number(corner().temp), vdd=spice.number(corner().vdd), **fields)
+    return spice.run(spice.prepare(folder / name.removesuffix(".sp"), text))
+
+
+@pytest.fixture(scope="module")
+def bench(root, tmp_path_factory):
+    """The header_dc deck on the extracted netlist, with what signoff puts around it."""
+    deck = root / "benches" / "header_dc.sp"
+    assert deck.exists(), f"{deck} is missing"
+    netlist = built("extracted", f"{CELL}.spice")
+    title, _, body = deck.read_text().partition("\n")
+    text = "\n".join([title, *spice.model_lines(corner()), f".temp {spice.number(corner().temp)}",
+                      f".param vdd={spice.number(corner().vdd)}", f'.include "{netlist}"', body])
+    log = spice.run(spice.prepare(tmp_path_factory.mktemp("header") / "header_dc", text))
+    return spice.read_printed(log, ["ron_ohm", "leak_pa", "rg_kohm"], deck)
+
+
+# ----------------------------------------------------------------------
+# On-resistance
+# ----------------------------------------------------------------------
+def test_on_resistance_against_one_finger(cases, bench, tmp_path):
+    fingers = instances(built("extracted", f"{CELL}.spice"), "sg13_hv_pmos")
+    assert [(one["w"], one["l"]) for one in fingers] == [(FINGER_W, LENGTH)] * FINGERS
+
+    log = case(cases, tmp_path, "one_finger.sp", width=FINGER_W, length=LENGTH,
+               drain=spice.number(corner().vdd - DROP))
+    current = spice.read_printed(log, ["i(vdrain)"], "one_finger.sp")["i(vdrain)"]
+    reference = DROP / current / FINGERS
+
+    # The extracted netlist carries no wire resistance (parasitics "c"), so both
+    # read the same 16 fingers to within rounding. 2% would still hold with the
+    # 1% that wire resistance added in the trial, and is far inside a factor of
+    # 2 or a change of sign.
+    ron, tolerance = bench["ron_ohm"], 0.02
+    assert agrees(ron, reference, tolerance), f"{ron:.4g} ohm against {reference:.4g} ohm"
+    for wrong in (2 * ron, ron / 2, -ron):
+        assert not agrees(wrong, reference, tolerance)
+
+
+# ----------------------------------------------------------------------
+# Gate resistance
+# ----------------------------------------------------------------------
+def test_gate_resistance_against_sheet_formula(bench):
+    resistor, = instances(built("extracted", f"{CELL}.spice"), "rppd")
+    reference = tech.rppd_kohm(resistor["w"], resistor["l"])
+
+    # The formula holds the model's own sheet resistance, width gain and heads,
+    # and the deck reads the resistor at 0.1 V, where the model's field and
+    # depletion terms move it by far less than 1%.
+    rg, tolerance = bench["rg_kohm"], 0.01
+    assert agrees(rg, reference, tolerance), f"{rg:.4g} kohm against {reference:.4g} kohm"
+    for wrong in (2 * rg, rg / 2, -rg):
+        assert not agrees(wrong, reference, tolerance)
+
+
+# ----------------------------------------------------------------------
+# Off leakage
+# ----------------------------------------------------------------------
+def test_off_leakage_against_bare_device(cases, bench, tmp_path):
+    log = case(cases, tmp_path, "off_device.sp", width=FINGERS * FINGER_W, length=LENGTH,
+               fingers=FINGERS)
+    reference = 1e12 * spice.read_printed(log, ["i(vdrain)"], "off_device.sp")["i(vdrain)"]
+
+    # The drawn drain diffusion differs from the kit's formula for a bare
+    # device, which moves the junction share of the leakage by about 1%.
+    leak, tolerance = bench["leak_pa"], 0.05
+    assert agrees(leak, reference, tolerance), f"{leak:.4g} pA against {reference:.4g} pA"
+    for wrong in (2 * leak, leak / 2, -leak):
+        assert not agrees(wrong, reference, tolerance)
+
+
+# ----------------------------------------------------------------------
+# Gate capacitance
+# ----------------------------------------------------------------------
+def oxide_estimate():
+    """Gate area times the oxide capacitance, plus overlap at both edges, in F.
+
+    From sg13g2_hv_pmos_psp: toxo and toxovo (times the tt factors
+    sg13g2_hv_pmos_toxo and _toxovo), epsroxo, and lov at pre_layout=0, as
+    extracted.
+    """
+    models = tech.kit_file(spice.MODELS)
+    card_path, corner_path = models / "sg13g2_moshv_parm.lib", models / "cornerMOShv.lib"
+    card = re.search(r"^\.model sg13g2_hv_pmos_psp .*?(?=^\.model)", card_path.read_text(), re.M | re.S)
+    assert card, f"{card_path}: no sg13g2_hv_pmos_psp"
+    card = card.group(0)
+    typical = re.search(r"^\.LIB mos_tt\s*$(.*?)^\.ENDL", corner_path.read_text(), re.M | re.S)
+    assert typical, f"{corner_path}: no mos_tt"
+
+    value = r"\s*=\s*'?([-+0-9.e]+)"
+    toxo = card_number(card, r"\btoxo" + value, card_path)
+    toxo *= card_number(typical.group(1), r"sg13g2_hv_pmos_toxo" + value, corner_path)
+    toxovo = card_number(card, r"\btoxovo" + value, card_path)
+    toxovo *= card_number(typical.group(1), r"sg13g2_hv_pmos_toxovo" + value, corner_path)
+    permittivity = EPSILON_0 * card_number(card, r"\bepsroxo" + value, card_path)
+    lov = card_number(card, r"\blov" + value, card_path)
+    lov -= card_number(card, r"\blov\s*=\s*'[^']*\(1-pre_layout\)\*([-+0-9.e]+)", card_path)
+
+    fingers = instances(built("extracted", f"{CELL}.spice"), "sg13_hv_pmos")
+    area = sum(one["w"] * one["l"] for one in fingers) * 1e-12
+    width = sum(one["w"] for one in fingers) * 1e-6
+    return area * permittivity / toxo + width * 2 * lov * permittivity / toxovo
+
+
+def test_gate_capacitance_against_gate_area():
+    capacitance = liberty_cell(CORNER, CELL).get_group("pin", "G")["capacitance"] * 1e-12
+    estimate = oxide_estimate()
+
+    # With VDDV at 0 V the channel is pinched off at the drain, so it holds
+    # about two thirds of the gate area, and it is cut off over the top |Vt| of
+    # the swing. Charge over swing is then near 0.55 of the estimate (67 fF),
+    # and the GI wiring adds a few percent. The window is narrower than a factor
+    # of 2, so a doubled or a halved figure falls outside it.
+    def within(farads):
+        return 0.45 <= farads / estimate <= 0.85
+
+    assert within(capacitance), f"{capacitance * 1e15:.3g} fF against {estimate * 1e15:.3g} fF"
+    for wrong in (2 * capacitance, capacitance / 2):
+        assert not within(wrong)
