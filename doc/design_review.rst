@@ -33,8 +33,8 @@ of ``signoff/pending`` that stands for that check until it is built.
      - VDDV is a macro pin, and benches start it at 0 V and pull it to VSS
        through a bench switch during the hold. ``vddv_start_v`` and
        ``vddv_hold_max_v`` each have a row limited to 0.1 V.
-     - pending: unbuilt:pgdom:col_start, unbuilt:pgdom:dom_start,
-       unbuilt:pgdom:dom_hold, unbuilt:bench:pgdom_retain_controls,
+     - pending: pgdom:spec:col_start, pgdom:spec:dom_start,
+       pgdom:spec:dom_hold, unbuilt:bench:pgdom_retain_controls,
        unbuilt:doc:PGDOM
    * - 2
      - NW.c1 leaves at most 2.43 um of Activ in the 3.67 um NWell band, but
@@ -45,8 +45,10 @@ of ``signoff/pending`` that stands for that check until it is built.
      - HVHDR_X8 has 16 fingers of 2.0 um (W stays 32 um) and HVHDR_X32 has 64.
        DigiBnd over every cell applies the 0.31 um digital enclosure, and the
        template carries its band budget.
-     - ``tests/test_bands.py`` for the template band budget. pending:
-       unbuilt:cell:HVHDR_X8 for drc and abutment beside HVSWDRV.
+     - ``tests/test_bands.py`` for the template band budget, and the drc and
+       abutment checks of ``signoff run signoff/vorsa.toml``, which pass on
+       HVHDR_X8 in 35 sites beside HVINV_X1 and HVTAP in every flip.
+       pending: unbuilt:cell:HVSWDRV for the pair with HVSWDRV.
    * - 3
      - After store 1, SAVE, store 0 and RESTORE with CK low, the transistors
        drive Q to 1 with no clock edge while a plain ``ff`` keeps Q at 0.
@@ -100,8 +102,10 @@ of ``signoff/pending`` that stands for that check until it is built.
      - The header, column and macro benches run in an ``analog``
        configuration at tt_27, ss_125 and ff_m40. The leakage limits are set
        from ff with margin (150 pA, 400 pA, 12 nA and 35 nA).
-     - pending: unbuilt:pgdom:hdr_leak_m40, unbuilt:pgdom:hdr_leak_27,
-       unbuilt:pgdom:hdr_leak_125, unbuilt:pgdom:hdr_leak_150
+     - ``signoff run signoff/pgdom.toml``, whose rows ``hdr_leak_m40``,
+       ``hdr_leak_27``, ``hdr_leak_125`` and ``hdr_leak_150`` pass on
+       HVHDR_X8 at tt_27, ss_125 and ff_m40. The highest leakage is
+       18.1 nA at ff_m40 and 150 C.
    * - 8
      - ``sg13g2_inv_1`` simulated from the kit's schematic netlist at
        typ_1p20V_25C reads 12 % fast on fall delay and 14.5 % on fall slew
@@ -149,7 +153,7 @@ of ``signoff/pending`` that stands for that check until it is built.
        0.25 limit.
      - Low
      - Each HVSWDRV stage takes at least 0.5 ns at the fastest corner.
-     - pending: unbuilt:bench:stage_delay, unbuilt:pgdom:col_peak_ratio
+     - pending: unbuilt:bench:stage_delay, pgdom:spec:col_peak_ratio
    * - 11d
      - The line ``vorsa sweep --temp -40,27,125,150`` fails under argparse.
      - Low
@@ -176,18 +180,30 @@ of ``signoff/pending`` that stands for that check until it is built.
      - HVSWDRV and HVHDR_X8 are logic cells with characterised arcs (GI as a
        switch cell's buffered output, ``function : "G"``). The column and
        header benches stay in ``signoff/pgdom.toml``.
-     - pending: unbuilt:cell:HVHDR_X8, unbuilt:cell:HVSWDRV
+     - The logic, liberty and arcs checks of ``signoff run
+       signoff/vorsa.toml`` on HVHDR_X8's G to GI arc at tt_27 and ss_125,
+       with two of its items on ``signoff/pending`` as ``tool:`` rows
+       (leakage and energy that are zero within numerical residue, with
+       ``tests/test_header_liberty.py`` standing in). pending:
+       unbuilt:cell:HVSWDRV
    * - 14
-     - Charge over swing on G reads 48 fF with VDDV at 0 V, but 8.4 fF when
-       integrated for 0.1 ns after a 0.1 ns edge, because the charge arrives
-       through 5 kohm. No listed check would catch that error, and drain
-       capacitance had no second source either.
+     - Charge over swing on G reads 48 fF with VDDV at 0 V on a bare device,
+       but 8.4 fF when integrated for 0.1 ns after a 0.1 ns edge, because the
+       charge arrives through 5 kohm. No listed check would catch that
+       error, and drain capacitance had no second source either.
      - Medium
      - G's capacitance is taken with VDDV at 0 V over at least 5 RC of the
        gate line and compared once with gate area times oxide capacitance
        plus overlap. Drain capacitance is compared once with drain area and
        perimeter times the junction capacitances.
-     - pending: unbuilt:cell:HVHDR_X8, unbuilt:method:layout_parameters
+     - ``tests/test_header_second.py``
+       (``test_gate_capacitance_against_gate_area``) and
+       ``tests/test_header_liberty.py`` (AC runs over G's bias) on the
+       extracted cell, where G reads 37.8 fF at tt_27 with VDDV at 0 V over
+       3 ns after the edge. The 48 fF bare-device figure is the kit's
+       pre-layout model. signoff's arcs check compares G's charge over swing
+       within 1.35 times (44.8 fF with VDDV at VDD). pending:
+       unbuilt:method:measurement for the drain capacitance.
    * - 15
      - The plan named three configurations but CI ran two, which would have
        dropped the only check of the characteriser on kit cells. Its cost was
@@ -195,9 +211,9 @@ of ``signoff/pending`` that stands for that check until it is built.
      - Medium
      - CI runs ``vorsa.toml``, ``pgdom.toml`` and ``kitref.toml``, and the
        budget has a row for the kit cells (3 min on 2 cores).
-     - ``.ci/run``, which runs ``vorsa.toml`` and ``kitref.toml`` whole and
-       times the kit cells' stage. pending: unbuilt:cell:HVHDR_X8 for
-       ``pgdom.toml``, unbuilt:budget:two_cores.
+     - ``.ci/run``, which runs ``vorsa.toml``, ``pgdom.toml`` and
+       ``kitref.toml`` whole, fails when any of them fails and times the
+       kit cells' stage. pending: unbuilt:budget:two_cores.
    * - 16
      - A test that expects one error line for a read-only output file cannot
        pass as root, because uid 0 writes a mode-444 file and the rename

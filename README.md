@@ -9,7 +9,7 @@ Two commands set up a fresh machine and run everything. Both install what they u
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
 | `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
-| `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml` and `signoff/kitref.toml`, each whole |
+| `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml` and `signoff/kitref.toml`, each whole, and fails when any of them fails |
 
 `make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them, and `make datasheets` writes `doc/cells/`. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
 
@@ -49,18 +49,35 @@ Bad input (an unknown cell or corner, a missing or garbled template, a missing k
 
 Each cell is built in three steps. Python writes a Tcl script that calls Magic's generators for the devices (vias off, gate contact on the side facing the other device) and runs Magic in batch. klayout.db places the devices on the template and draws the rails, ties, wells, implants, ThickGateOx, DigiBnd, wiring and pin labels. The LEF is read back from that GDS, and the CDL, Verilog and Liberty stub are written from the cell's circuit table in `vorsa/cells/`, which the layout code does not read. LVS therefore holds the drawn wiring to the intended circuit.
 
-Before a cell is written, the generator checks that every signal pin takes a Via1 on a Metal2 track (site centres) with the kit's enclosure (V1.c on two sides, the endcap V1.c1 on the others), and that no wire but a rail comes within half of its layer's space (M1.b, M2.b, M3.b) of a side edge, so any two cells abut without a metal space fault. The cells built so far are listed below. The area is signoff's `CELL.area_um2`, read from `signoff run signoff/vorsa.toml` on 2026-12-19, and the kit's figure is the area of its `sg13g2_stdcell` LEF.
+Before a cell is written, the generator checks that every signal pin takes a Via1 on a Metal2 track (site centres) with the kit's enclosure (V1.c on two sides, the endcap V1.c1 on the others), and that no wire but a rail comes within half of its layer's space (M1.b, M2.b, M3.b) of a side edge, so any two cells abut without a metal space fault. The cells built so far are listed below. The area is signoff's `CELL.area_um2`, read from `signoff run signoff/vorsa.toml` on 2026-12-20, and the kit's figure is the area of its `sg13g2_stdcell` LEF.
 
 | Cell       | Function                              | Sites | Area (um2) | Kit cell, area (um2)       |
 |------------|---------------------------------------|-------|------------|----------------------------|
 | HVINV_X1   | inverter, NMOS 1.0/0.45 um, PMOS 2.0/0.40 um | 3 | 9.6768 | `sg13g2_inv_1`, 5.44 (1.2 V thin oxide) |
 | HVTAP      | well and substrate tie, row end cap    | 1     | 3.2256     | none                       |
+| HVHDR_X8   | header finger, PMOS 32/0.40 um in 16 fingers, 5.0 kohm rppd gate line | 35 | 112.896 | none (the kit has no power switch) |
 
 HVINV_X1 is as wide as the kit's inverter (3 sites) and 1.78 times its area, which is the ratio of the row heights (16 tracks against the kit's 9). Its gate sits 20 nm left of the middle track, so that the Y strap clears the NMOS gate contact by M1.b and still holds a Via1 on the last track. The Y strap ends at that Via1's enclosure (1.305 um), which keeps the part of Y over the PMOS drain, wider than 0.30 um, 0.225 um from the next cell's metal against the 0.22 um of M1.e.
 
+### 4.1 Header finger
+
+HVHDR_X8 switches the domain's rail. Its PMOS sits at the top of the PMOS band in the row's NWell, with its sources strapped up to the VDD rail and its gate contacts joined below the fingers by one Metal1 strap, which is pin GI. Each drain carries a column of Via1 into a Metal2 tooth, and the teeth meet in a Metal2 spine one track tall over the drain tops, which is the VDDV pin (LEF `USE POWER`, reachable from Metal3 above). The rppd lies along the row in the lower half, in a band of its own (section 5), with its left head as pin G and its right head strapped up to GI. Magic draws the resistor without EXTBlock, so klayout.db adds EXTBlock over its GatPoly and PolyRes grown by Rppd.d and keeps the resistor's own pSD. The cell takes the fewest sites that hold the PMOS Activ with half of Act.b at each side.
+
+The generator draws the header from the layout method parameters of the ESD layout notes (CMOS Layout Design Method 4, section 3), which the circuit table `vorsa/cells/hvhdr_x8.py` holds as defaults and `build_layout` takes as an argument. The table gives each parameter, its default and what the generator does with it.
+
+| Parameter               | Default | In the layout                                                        |
+|-------------------------|---------|----------------------------------------------------------------------|
+| `drain_contact_gate_um` | 0.22    | Magic's `gate_to_diffcont` (0.30, measured to the contact centre); under Cnt.f is refused |
+| `contact_pitch_um`      | 0.34    | diffusion contacts redrawn at this pitch, centred on each strip; under Cnt.a + Cnt.b or off the 5 nm grid is refused |
+| `interleave`            | true    | shared diffusions alternate source and drain; false cannot be drawn and is refused |
+| `drain_area_um2`        | 9.6     | the least drain Activ (8 drains of 2.0 by 0.6 um); a layout with less is refused |
+| `gate_res_kohm`         | 5.0     | rppd length from R = 260 l / (w + 0.012) + 70 / w at w = 0.5 um (l = 9.57 um); a resistor that does not fit between the side margins is refused |
+
+The measurement of each parameter on the built GDS and the extracted netlist, the header's datasheet and the variant with the Cnt.f distance come with the second part of release step 4 (`unbuilt:method:measurement` on `signoff/pending`). The header's own figures are judged by `signoff/pgdom.toml` (section 8).
+
 ## 5. Template
 
-`template/hv.toml` holds the template, and every generator, the LEF writer and the tests read it. Rows are 16 tracks of 0.42 um (6.72 um), sites are 0.48 um wide, and the rails are Metal1, 0.44 um wide. Every cell ties NWell to its top rail and the substrate to VSS, and its NWell, pSD, ThickGateOx and DigiBnd run over the whole width, so any two cells abut in any flip. `vorsa/bands.py` derives the band of each device type from the kit's layout rules, and a test holds the template and every circuit table to those bands.
+`template/hv.toml` holds the template, and every generator, the LEF writer and the tests read it. Rows are 16 tracks of 0.42 um (6.72 um), sites are 0.48 um wide, and the rails are Metal1, 0.44 um wide. Every cell ties NWell to its top rail and the substrate to VSS, and its NWell, pSD, ThickGateOx and DigiBnd run over the whole width, so any two cells abut in any flip. `vorsa/bands.py` derives the band of each device type from the kit's layout rules, and a test holds the template and every circuit table to those bands. An rppd lies along the row with its GatPoly from 0.82 to 2.78 um, because its own pSD and EXTBlock enclose the GatPoly by Rppd.b and Rppd.d (0.18 um) and keep EXTB.c and pSD.b (0.31 um) from the tie's pSD below and the P+ band above.
 
 Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), because the kit's stream map `sg13g2.map` lists only the metals. The rule values that the generators use are in `vorsa/tech.py` under the kit's rule names, and a test compares them with the kit's rule table where it lists them.
 
@@ -84,12 +101,17 @@ Where several side states let an input through, each is simulated and the table 
 
 The characteriser is judged on two kit cells as well. `signoff/kitref.toml` lists `sg13g2_inv_1` and `sg13g2_nand2_1` at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them on the kit's own index grid. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and between them. On 2026-12-19, `signoff run signoff/kitref.toml` ended SIGNOFF PASS with a median error of 4.4 %. The points between grid entries that its `arcs` check drew passed on the kit's own grid, so no points were added to it.
 
-The table gives the run counts of `vorsa char` on 2026-12-19 and their times under `taskset -c 0,1` on this machine, to budget later cells against the specification's 10 minutes for both corners of the library on 2 cores.
+HVHDR_X8 is characterised like any other cell, with three settings of its circuit table. VDDV is held by a source at VDD, where the Liberty `voltage_map` puts it, in the timing, energy and leakage runs, and at 0 V, as at turn-on, in two runs of its own that give G's capacitance. Each edge is followed by 3 ns (`settle_ns`), which is more than 5 RC of the gate line at every corner, because G's charge arrives through the resistor. GI is a passive output, whose load G charges through the resistor, so its `rise_power` does not subtract the load's C VDD^2. The Liberty gives the cell the coarse-grain switch form: `switch_cell_type`, `switch_pin` on G, and a `pg_pin` VDDV of type `internal_power` with `switch_function : "G"` and `pg_function : "VDD"`. OpenSTA and Yosys read it with no warning.
+
+With VDDV at VDD no device of the header has a voltage across it, and its supplies only exchange the gate line's displacement charge. Its leakage is therefore numerical residue under 1e-3 pW, and its rise and fall energy cancel. signoff compares both within a factor of 1.35 with no absolute floor, so those items stand on `signoff/pending` as `tool:` rows, and `tests/test_header_liberty.py` stands in for them. The header's off current into a collapsed rail is the leakage of section 8.
+
+The table gives the run counts of `vorsa char` and their times under `taskset -c 0,1` on this machine, to budget later cells against the specification's 10 minutes for both corners of the library on 2 cores.
 
 | Run                               | ngspice runs | Time on 2 cores |
 |-----------------------------------|--------------|-----------------|
-| `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1) | 102 | 39 s       |
-| `vorsa char --kit-cells` (two kit cells)               | 153 | 81 s       |
+| `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1, 2026-12-19) | 102 | 39 s |
+| `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1 and HVHDR_X8, 2026-12-20) | 206 | CHARTIME |
+| `vorsa char --kit-cells` (two kit cells, 2026-12-19)   | 153 | 81 s       |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. The table gives the figures of HVINV_X1 at tt_27 from its run on 2026-12-19.
 
@@ -104,7 +126,7 @@ A halved rise_power or a doubled fall_power fails the last row, and swapped edge
 
 ## 7. Routed block
 
-`vorsa block -o build/block` places and routes a chain of the row cells in OpenROAD, so that signoff's `routed` check judges every row cell in a real block. vorsa writes the structural netlist (`work/netlist.v`, ten HVINV_X1 between pins A and Y unless `--stages N` says otherwise) and the Tcl script (`work/block.tcl`). The script reads the kit's technology LEF from `$PDK_ROOT`, the site LEF and the cell LEFs, sets the template's values and sources the platform files that the table lists.
+`vorsa block -o build/block` places and routes a chain of the row cells in OpenROAD, so that signoff's `routed` check judges every row cell in a real block. vorsa writes the structural netlist (`work/netlist.v`, ten stages between pins A and Y unless `--stages N` says otherwise, taking in turn each row cell with one input and one output) and the Tcl script (`work/block.tcl`). The script reads the kit's technology LEF from `$PDK_ROOT`, the site LEF and the cell LEFs, sets the template's values and sources the platform files that the table lists.
 
 | File in `platform/` | Holds                                                              |
 |---------------------|--------------------------------------------------------------------|
@@ -129,8 +151,47 @@ The table gives the files that a run leaves in the output folder.
 
 A failed OpenROAD step stops the command with the step's name and the last 15 lines of `work/openroad.log`. Detailed routing that leaves a violation is an error, and so is a DEF that is cut short or places a cell that no GDS holds, because KLayout would otherwise write the block with an empty cell in its place. The products are written beside their targets and renamed only when the whole run succeeds, so a failed run leaves no part of an ODB or GDS and keeps the earlier block.
 
-On 2026-12-19 `vorsa block -o build/block` placed 44 instances (10 HVINV_X1 and 34 HVTAP) on 2 rows of 32 sites in 1.4 s, both on 8 threads and under `taskset -c 0,1` on 2, and the two DEFs were the same. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 20 devices matched in LVS, and both cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
+HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. On 2026-12-20 `vorsa block -o build/block` placed 210 instances (5 HVHDR_X8, 5 HVINV_X1 and 200 HVTAP) on 5 rows of 78 sites in 4.9 s on 8 threads. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 20 devices matched in LVS, and all three cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
 
-## 8. Packages
+## 8. Domain specification
+
+`signoff/pgdom.toml` judges the rows of the specification's `pgdom.limits.toml` on the extracted cells. It holds HVHDR_X8 as a row cell (drc, lvs, pex and lef) and the bench `benches/header_dc.sp`, a plain ngspice deck with three copies of the header in one operating point. The table gives its figures.
+
+| Figure    | Condition                                           |
+|-----------|-----------------------------------------------------|
+| `ron_ohm` | G at 0 V, VDDV held 0.1 V below VDD; 0.1 V over the VDDV current |
+| `leak_pa` | G at VDD, VDDV held at 0 V; the current into VDDV   |
+| `rg_kohm` | GI held at 0 V, G 0.1 V above it; the resistor near zero bias |
+
+signoff runs the bench at tt_27, ss_125 and ff_m40 and at each temperature that a row names. The table gives the figures of `signoff run signoff/pgdom.toml` on 2026-12-20, against the specification's limits.
+
+| Row            | Limit             | Least   | Greatest | Nearest the limit at |
+|----------------|-------------------|---------|----------|----------------------|
+| `hdr_ron_typ`  | at most 220 ohm   | 124.4   | 173.9    | tt_27, 150 C         |
+| `hdr_ron`      | at most 300 ohm   | 92.2    | 240.5    | ss_125, 150 C        |
+| `hdr_leak_m40` | at most 150 pA    | 0.049   | 17.5     | ff_m40, -40 C        |
+| `hdr_leak_27`  | at most 400 pA    | 0.63    | 62.4     | ff_m40, 27 C         |
+| `hdr_leak_125` | at most 12000 pA  | 627     | 5847     | ff_m40, 125 C        |
+| `hdr_leak_150` | at most 35000 pA  | 2620    | 18140    | ff_m40, 150 C        |
+| `hdr_gate_res` | 3 to 10 kohm      | 4.48    | 5.58     | ff_m40               |
+
+At tt_27 and 27 C the on-resistance is 141.0 ohm, the off leakage 4.8 pA and the gate resistance 5.00 kohm. The worst leakage, 18.1 nA, is at ff_m40 and 150 C.
+
+The other eleven rows (the column and the macro) stand on `signoff/pending` as `pgdom:spec:ROW` until their benches are built, so the run ends SIGNOFF OPEN.
+
+signoff re-simulates none of the bench figures, and it compares G's capacitance and the header's energy only within a factor of 1.35, so `tests/test_header_second.py` and `tests/test_header_liberty.py` compare each at tt_27 and 27 C with a second source. The table gives the figures of the build of 2026-12-20 (`make`, then the two test files).
+
+| Figure                          | Bench or Liberty | Second source | Second source is                                              | Bound |
+|---------------------------------|------------------|---------------|---------------------------------------------------------------|-------|
+| `ron_ohm`                       | 141.01 ohm       | 141.01 ohm    | a DC run of one bare 2.0/0.40 um finger, divided by 16        | 2 %   |
+| `rg_kohm`                       | 5.000 kohm       | 5.000 kohm    | 260 l / (w + 0.012) + 70 / w on the extracted w and l         | 1 %   |
+| `leak_pa`                       | 4.817 pA         | 4.767 pA      | a DC run of the bare 32 um device with its drain at 0 V       | 5 %   |
+| G's capacitance, VDDV at 0 V    | 36.84 fF         | 36.84 fF      | AC runs over G's bias, integrated over the swing               | 1 %   |
+| G's capacitance, VDDV at 0 V    | 36.84 fF         | 67.05 fF      | gate area (12.8 um2) times the oxide capacitance, plus overlap | ratio 0.45 to 0.85 |
+| `rise_power` at 0.02 ns, 1 fF   | -0.4546 pJ       | -0.4546 pJ    | minus VDD times the charge that G couples into VDD and VDDV, from AC runs | 1 % |
+
+G's capacitance is 0.55 of the oxide estimate, because with VDDV at 0 V the channel is pinched off at the drain, so about two thirds of the gate area is seen, and the channel is cut off over the top |Vt| of the swing. A doubled or a halved figure fails each row. The 48 fF that the plan quotes for G came from a bare device with the kit's pre-layout default, and the extracted cell reads 36.8 fF.
+
+## 9. Packages
 
 The plan's packages are served as named: click for the command line and klayout for layout. The plan names no Liberty package, so Liberty is written and read through liberty-parser (0.0.29 from PyPI), which is maintained and brings NumPy, SymPy and Lark. pytest runs the tests.
