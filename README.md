@@ -110,7 +110,7 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 | Run                               | ngspice runs | Time on 2 cores |
 |-----------------------------------|--------------|-----------------|
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1, 2026-12-19) | 102 | 39 s |
-| `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1 and HVHDR_X8, 2026-12-20) | 206 | CHARTIME |
+| `make char` in `.ci/run` (HVINV_X1 and HVHDR_X8, extraction included, 2026-12-20) | 206 | 177 s |
 | `vorsa char --kit-cells` (two kit cells, 2026-12-19)   | 153 | 81 s       |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. The table gives the figures of HVINV_X1 at tt_27 from its run on 2026-12-19.
