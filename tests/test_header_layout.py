@@ -43,29 +43,30 @@ def header(tmp_path, template, layers, **changes):
 # ----------------------------------------------------------------------
 # Circuit table against the method
 # ----------------------------------------------------------------------
-def test_table_resistor_follows_gate_resistance():
+def test_table_resistor_follows_gate_resistance(template):
     resistor, = [device for device in table.CELL.devices if device.model == "rppd"]
-    assert resistor.l_um == tech.rppd_length_um(METHOD.gate_res_kohm, resistor.w_um)
+    grid = template.grid_manufacturing_um
+    assert resistor.l_um == tech.rppd_length_um(METHOD.gate_res_kohm, resistor.w_um, grid)
     # 260 l / (w + 0.012) + 70 / w at w 0.5 um
     assert 260 * resistor.l_um / 0.512 + 140 == pytest.approx(5000, abs=5)
 
 
 @pytest.mark.parametrize("kohm, length", [(5.0, 9.57), (4.94, 9.45), (3.0, 5.63)])
 def test_rppd_length_by_hand(kohm, length):
-    assert tech.rppd_length_um(kohm, 0.5) == pytest.approx(length, abs=STEP / 2)
+    assert tech.rppd_length_um(kohm, 0.5, STEP) == pytest.approx(length, abs=STEP / 2)
 
 
 def test_rppd_below_its_heads():
     with pytest.raises(VorsaError, match="cannot be as low as 0.1 kohm"):
-        tech.rppd_length_um(0.1, 0.5)
+        tech.rppd_length_um(0.1, 0.5, STEP)
 
 
 # ----------------------------------------------------------------------
 # Layout method parameters
 # ----------------------------------------------------------------------
-def test_interleave_refused():
+def test_interleave_refused(template):
     with pytest.raises(VorsaError, match="interleave = False cannot be drawn") as caught:
-        hvhdr_x8.devices(replace(METHOD, interleave=False))
+        hvhdr_x8.devices(replace(METHOD, interleave=False), template)
     one_line(caught)
 
 
@@ -85,12 +86,12 @@ def strip(y1, y2):
 
 def test_contact_rows_by_hand():
     # 2.0 um strip, Cnt.c and half a contact at each end, 0.34 um pitch: 6 contacts
-    rows = hvhdr_x8.contact_rows(strip(0.0, 2.0), strip(0.0, 2.0), 0.34)
+    rows = hvhdr_x8.contact_rows(strip(0.0, 2.0), strip(0.0, 2.0), 0.34, STEP)
     assert rows == pytest.approx([0.15, 0.49, 0.83, 1.17, 1.51, 1.85])
 
 
 def test_contact_rows_spread_evenly():
-    rows = hvhdr_x8.contact_rows(strip(0.0, 2.0), strip(0.0, 2.0), 0.5)
+    rows = hvhdr_x8.contact_rows(strip(0.0, 2.0), strip(0.0, 2.0), 0.5, STEP)
     assert rows == pytest.approx([0.25, 0.75, 1.25, 1.75])
 
 
@@ -98,13 +99,13 @@ def test_contact_rows_spread_evenly():
                          ids=["past", "off-grid"])
 def test_contact_pitch_refused(pitch, message):
     with pytest.raises(VorsaError, match=message) as caught:
-        hvhdr_x8.contact_rows(strip(0.0, 2.0), strip(0.0, 2.0), pitch)
+        hvhdr_x8.contact_rows(strip(0.0, 2.0), strip(0.0, 2.0), pitch, STEP)
     one_line(caught)
 
 
 def test_contact_rows_no_room():
     with pytest.raises(VorsaError, match="no contact fits"):
-        hvhdr_x8.contact_rows(strip(0.0, 0.25), strip(0.0, 0.25), 0.34)
+        hvhdr_x8.contact_rows(strip(0.0, 0.25), strip(0.0, 0.25), 0.34, STEP)
 
 
 def test_via_column_on_grid_and_spaced(template, layers):
@@ -200,7 +201,7 @@ def test_resistor_side_margin(tmp_path, template, layers, extra, fits):
     canvas = Canvas("PROBE", 35, template, layers)
     # pSD and EXTBlock reach 0.18 um past the GatPoly, and half of EXTB.b must stay free
     length = canvas.width - 2 * 0.155 - 2 * 0.18 + extra
-    device = hvhdr_x8.resistor(METHOD)
+    device = hvhdr_x8.resistor(METHOD, template)
     gds = resistor_gds(tmp_path / "probe.gds", layers, length)
     band = template.band("rppd")
     if fits:
@@ -219,10 +220,10 @@ def test_resistor_band_bottom(tmp_path, template, layers, offset, fits):
     gds = resistor_gds(tmp_path / "probe.gds", layers, 10.0)
     centre = band.bottom_um + 0.25 + offset
     if fits:
-        canvas.place_resistor(hvhdr_x8.resistor(METHOD), gds, canvas.width / 2, centre)
+        canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), gds, canvas.width / 2, centre)
     else:
         with pytest.raises(VorsaError, match="leaves the rppd band"):
-            canvas.place_resistor(hvhdr_x8.resistor(METHOD), gds, canvas.width / 2, centre)
+            canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), gds, canvas.width / 2, centre)
 
 
 def test_resistor_without_body(tmp_path, template, layers):
@@ -232,7 +233,7 @@ def test_resistor_without_body(tmp_path, template, layers):
     layout.write(str(tmp_path / "empty.gds"))
     canvas = Canvas("PROBE", 35, template, layers)
     with pytest.raises(VorsaError, match="no GatPoly heads or no PolyRes body"):
-        canvas.place_resistor(hvhdr_x8.resistor(METHOD), tmp_path / "empty.gds", 8.4, 1.8)
+        canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), tmp_path / "empty.gds", 8.4, 1.8)
 
 
 def test_garbled_device_gds(tmp_path, template, layers):
@@ -240,4 +241,4 @@ def test_garbled_device_gds(tmp_path, template, layers):
     path.write_bytes(b"not a stream file")
     canvas = Canvas("PROBE", 35, template, layers)
     with pytest.raises(VorsaError, match="garbled.gds: cannot read"):
-        canvas.place_resistor(hvhdr_x8.resistor(METHOD), path, 8.4, 1.8)
+        canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), path, 8.4, 1.8)

@@ -23,7 +23,7 @@ def build_layout(name, template, layers, outputs, build=BUILD, kit=tech.KIT, met
     """Stage the GDS of one cell, drawn with its table's layout method unless another is given."""
     module = layout_module(name)
     method = method or cells.get(name).method
-    devices = module.devices(method)
+    devices = module.devices(method, template)
     scratch = make_folder(build / "devices")
     gds = magic.generate(devices, scratch, kit) if devices else {}
     canvas = Canvas(name, module.sites(method, gds, template, layers), template, layers)

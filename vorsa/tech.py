@@ -101,12 +101,11 @@ def rppd_kohm(w_um, l_um):
     return (RPPD_SHEET_OHM * l_um / (w_um + RPPD_WIDTH_BIAS_UM) + RPPD_HEADS_OHM_UM / w_um) / 1000
 
 
-def rppd_length_um(kohm, w_um):
-    """Body length of an rppd of w_um for kohm, on the manufacturing grid."""
+def rppd_length_um(kohm, w_um, grid):
+    """Body length of an rppd of w_um for kohm, on the grid."""
     body = 1000 * kohm - RPPD_HEADS_OHM_UM / w_um
     if body <= 0:
         raise VorsaError(f"an rppd {w_um} um wide cannot be as low as {kohm} kohm")
-    grid = 0.005
     return round(round(body * (w_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM / grid) * grid, 6)
 
 

@@ -17,19 +17,18 @@ RESISTOR_W = 0.5
 # Diffusion contacts keep the full Cnt.c inside the Activ ends of each
 # strip, as Magic's own do, though DigiBnd would allow less
 CONTACT_END = tech.rule("Cnt.c")
-GRID = 0.005
 
 
-def on_grid(value):
-    return round(round(value / GRID) * GRID, 4)
+def on_grid(value, grid):
+    return round(round(value / grid) * grid, 4)
 
 
-def grid_up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+def grid_up(value, grid):
+    return round(math.ceil(value / grid - 1e-6) * grid, 4)
 
 
-def grid_down(value):
-    return round(math.floor(value / GRID + 1e-6) * GRID, 4)
+def grid_down(value, grid):
+    return round(math.floor(value / grid + 1e-6) * grid, 4)
 
 
 # ----------------------------------------------------------------------
@@ -48,12 +47,13 @@ def pmos(method):
                      conn_gates=1, gate_to_diffcont=reach)
 
 
-def resistor(method):
-    return magic.rppd(RESISTOR_W, tech.rppd_length_um(method.gate_res_kohm, RESISTOR_W))
+def resistor(method, template):
+    length = tech.rppd_length_um(method.gate_res_kohm, RESISTOR_W, template.grid_manufacturing_um)
+    return magic.rppd(RESISTOR_W, length)
 
 
-def devices(method):
-    return [pmos(method), resistor(method)]
+def devices(method, template):
+    return [pmos(method), resistor(method, template)]
 
 
 def sites(method, gds, template, layers):
@@ -71,20 +71,20 @@ def sites(method, gds, template, layers):
 # ----------------------------------------------------------------------
 # Contacts at the method's pitch
 # ----------------------------------------------------------------------
-def contact_rows(strip, activ, pitch):
+def contact_rows(strip, activ, pitch, grid):
     """Centres of evenly spaced contacts along one diffusion strip."""
     size = tech.rule("Cnt.a")
     if pitch < size + tech.rule("Cnt.b") - 1e-9:
         raise VorsaError(f"contact pitch {pitch} um is under Cnt.a + Cnt.b "
                          f"({size + tech.rule('Cnt.b'):.2f} um)")
-    if abs(on_grid(pitch) - pitch) > 1e-9:
-        raise VorsaError(f"contact pitch {pitch} um is off the {GRID} um grid")
+    if abs(on_grid(pitch, grid) - pitch) > 1e-9:
+        raise VorsaError(f"contact pitch {pitch} um is off the {grid} um grid")
     low = max(activ.y1, strip.y1) + CONTACT_END + size / 2
     high = min(activ.y2, strip.y2) - CONTACT_END - size / 2
     if high < low:
         raise VorsaError("no contact fits a diffusion strip")
     count = int(math.floor((high - low) / pitch + 1e-6)) + 1
-    first = on_grid((low + high - (count - 1) * pitch) / 2)
+    first = on_grid((low + high - (count - 1) * pitch) / 2, grid)
     return [round(first + at * pitch, 4) for at in range(count)]
 
 
@@ -109,7 +109,7 @@ def draw_contacts(canvas, device, pitch):
     contacts.insert(keep)
     half = tech.rule("Cnt.a") / 2
     for strip in device.strips:
-        for y in contact_rows(strip, device.activ, pitch):
+        for y in contact_rows(strip, device.activ, pitch, canvas.template.grid_manufacturing_um):
             canvas.rect("Cont", strip.cx - half, y - half, strip.cx + half, y + half)
 
 
@@ -119,12 +119,13 @@ def draw_contacts(canvas, device, pitch):
 def via_column(canvas, strip):
     """Via1 along a Metal1 strip with endcap enclosure at both ends; return the centres."""
     size, space, end = tech.rule("V1.a"), tech.rule("V1.b"), tech.rule("V1.c1")
-    low, high = grid_up(strip.y1 + end + size / 2), grid_down(strip.y2 - end - size / 2)
+    grid = canvas.template.grid_manufacturing_um
+    low, high = grid_up(strip.y1 + end + size / 2, grid), grid_down(strip.y2 - end - size / 2, grid)
     # with both ends on the grid, snapping the centres between them never
     # closes a space below V1.b
     count = int(math.floor((high - low) / (size + space) + 1e-6)) + 1
     step = (high - low) / (count - 1) if count > 1 else 0
-    centres = [on_grid(low + at * step) for at in range(count)]
+    centres = [on_grid(low + at * step, grid) for at in range(count)]
     for y in centres:
         canvas.rect("Via1", strip.cx - size / 2, y - size / 2, strip.cx + size / 2, y + size / 2)
     return centres
@@ -171,8 +172,8 @@ def draw(canvas, gds, method):
 
     # gate resistor on its side in the lower half, G at its left head
     band = t.band("rppd")
-    heads = canvas.place_resistor(resistor(method), gds[resistor(method).name], canvas.width / 2,
-                                  (band.bottom_um + band.top_um) / 2)
+    device = resistor(method, t)
+    heads = canvas.place_resistor(device, gds[device.name], canvas.width / 2, (band.bottom_um + band.top_um) / 2)
     if len(heads) != 2:
         raise VorsaError(f"{canvas.name}: expected two resistor heads, found {len(heads)}")
     left, right = heads

@@ -13,7 +13,7 @@ NMOS = magic.mos("sg13_hv_nmos", w=1.0, l=0.45, gate_contact="top")
 PMOS = magic.mos("sg13_hv_pmos", w=2.0, l=0.40, gate_contact="bottom")
 
 
-def devices(method):
+def devices(method, template):
     return [NMOS, PMOS]
 
 

@@ -4,7 +4,7 @@
 SITES = 1
 
 
-def devices(method):
+def devices(method, template):
     return []
 
 
