@@ -42,6 +42,13 @@ def spice_value(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
+def one_line(error):
+    """The text of a caught error, which must be one line."""
+    text = str(error.value)
+    assert "\n" not in text, text
+    return text
+
+
 def agrees(value, reference, tolerance):
     return abs(value - reference) <= tolerance * abs(reference)
 
@@ -63,6 +70,12 @@ def root():
 @pytest.fixture(scope="session")
 def cases():
     return CASES
+
+
+@pytest.fixture(scope="session")
+def layers():
+    from vorsa import tech
+    return tech.layers()
 
 
 @pytest.fixture(scope="session")

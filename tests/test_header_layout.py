@@ -14,19 +14,10 @@ from vorsa.files import Outputs
 from vorsa.layout import hvhdr_x8
 from vorsa.layout.base import Canvas, Rect
 
+from conftest import one_line
+
 METHOD = table.METHOD
 STEP = 0.005
-
-
-def one_line(error):
-    text = str(error.value)
-    assert "\n" not in text, text
-    return text
-
-
-@pytest.fixture(scope="module")
-def layers():
-    return tech.layers()
 
 
 @pytest.fixture(scope="module")

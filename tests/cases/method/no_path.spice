@@ -1,0 +1,6 @@
+* Gate resistor ends short of GI
+.subckt FINGER G GI VDD VDDV VSS
+X0 VDDV GI VDD VDD sg13_hv_pmos ad=0.6p pd=2.6u as=0.6p ps=2.6u w=2u l=0.4u
+X1 G OPEN VSS rppd l=9.57u w=0.5u
+C0 OPEN GI 1f
+.ends FINGER

@@ -1,0 +1,446 @@
+# ----------------------------------------------------------------------
+# test_method.py        Layout method measured on GDS and netlist
+# ----------------------------------------------------------------------
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from vorsa import method, tech
+from vorsa.cells import Cell, Device, Resistor
+from vorsa.cells import hvhdr_x8 as table
+from vorsa.errors import VorsaError
+
+from conftest import agrees, built, one_line, spice_value
+
+SOURCE, DRAIN = "VDD", "VDDV"
+HEIGHT    = 2.0                 # um, Activ strip across the gates
+GATE      = 0.4                 # um, gate length
+DIFFUSION = 0.6                 # um, between gates
+CONTACT   = 0.16                # um, Cnt.a
+ROWS      = (0.3, 0.65, 1.0, 1.35, 1.7)    # contact centres, 0.35 um apart
+
+# Zero-bias junction capacitance of the HV devices at typical, from the
+# kit's sg13g2_moshv_parm.lib (cjorbot, cjorsti, cjorgat) with the factors
+# of 1.0 in section mos_tt of cornerMOShv.lib
+PMOS_BOTTOM = 0.8095            # fF/um2
+PMOS_STI    = 0.042583          # fF/um
+PMOS_GATE   = 0.031             # fF/um
+NMOS_BOTTOM = 0.85856           # fF/um2
+NMOS_STI    = 0.024557          # fF/um
+NMOS_GATE   = 0.013846          # fF/um
+
+
+# ----------------------------------------------------------------------
+# Synthetic layouts
+# ----------------------------------------------------------------------
+def write_gds(path, layers, shapes, labels=(), cell="STRIP"):
+    """A one-cell GDS of boxes [(layer, x1, y1, x2, y2)] and labels [(layer, text, x, y)] in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for name, *corners in shapes:
+        top.shapes(layout.layer(*layers[name])).insert(db.DBox(*corners))
+    for name, text, x, y in labels:
+        top.shapes(layout.layer(*layers[name])).insert(db.DText(text, x, y))
+    layout.write(str(path))
+    return path
+
+
+def diffusion_shapes(left, right, net, rows=ROWS, shift=0.0):
+    """Contacts, Metal1 and its label over one diffusion from left to right."""
+    middle = (left + right) / 2 + shift
+    shapes = [("Cont", middle - CONTACT / 2, y - CONTACT / 2, middle + CONTACT / 2, y + CONTACT / 2) for y in rows]
+    shapes.append(("Metal1", left, 0.0, right, HEIGHT))
+    labels = [("Metal1.text", net, (left + right) / 2, HEIGHT / 2)] if net else []
+    return shapes, labels
+
+
+def strip(path, layers, nets, rows=None, shifts=None, labels=None):
+    """One Activ strip of diffusions on nets with vertical gates between them.
+    rows and shifts map a diffusion's index to its contact centres (y) and to a
+    sideways shift of its contact column; labels maps an index to extra labels."""
+    rows, shifts, labels = rows or {}, shifts or {}, labels or {}
+    shapes, texts, x = [], [], 0.0
+    for at, net in enumerate(nets):
+        if at:
+            shapes.append(("GatPoly", x, -0.3, x + GATE, HEIGHT + 0.3))
+            x += GATE
+        more, words = diffusion_shapes(x, x + DIFFUSION, net, rows.get(at, ROWS), shifts.get(at, 0.0))
+        shapes += more
+        texts += words + [("Metal1.text", extra, x + DIFFUSION / 2, HEIGHT / 4) for extra in labels.get(at, ())]
+        x += DIFFUSION
+    shapes.append(("Activ", 0.0, 0.0, x, HEIGHT))
+    return write_gds(path, layers, shapes, texts)
+
+
+def measured(path, layers, cell="STRIP"):
+    return method.layout(path, cell, DRAIN, SOURCE, layers)
+
+
+def test_strip_by_hand(tmp_path, layers):
+    found = measured(strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE, DRAIN, SOURCE]), layers)
+    assert [drain.x_um for drain in found.drains] == pytest.approx([1.3, 3.3])
+    assert found.area_um2 == pytest.approx(2 * DIFFUSION * HEIGHT)
+    assert found.perimeter_um == pytest.approx(2 * 2 * (DIFFUSION + HEIGHT))
+    assert found.gate_edge_um == pytest.approx(2 * 2 * HEIGHT)
+    assert [drain.contacts for drain in found.drains] == [5, 5]
+    assert found.pitch_um == pytest.approx(0.35)
+    assert found.spread_um == 0 and found.even
+    # contact centred in 0.6 um: (0.6 - 0.16) / 2
+    assert found.contact_gate_um == pytest.approx(0.22)
+    assert found.sequences == ((SOURCE, DRAIN, SOURCE, DRAIN, SOURCE),)
+    assert found.interleaved
+
+
+# ----------------------------------------------------------------------
+# Even spacing
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("extra, even", [(0.004, True), (0.005, True), (0.006, False)],
+                         ids=["inside", "at", "past"])
+def test_spread_at_one_grid_step(tmp_path, layers, extra, even):
+    rows = {1: (0.3, 0.65, 1.0, round(1.35 + extra, 4))}
+    found = measured(strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE], rows), layers)
+    assert found.spread_um == pytest.approx(extra)
+    assert found.pitch_um == pytest.approx((1.05 + extra) / 3)
+    assert found.even is even
+
+
+@pytest.mark.parametrize("uneven", [1, 3], ids=["first", "second"])
+def test_greatest_spread_either_order(tmp_path, layers, uneven):
+    rows = {uneven: (0.3, 0.65, 1.0, 1.356)}
+    found = measured(strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE, DRAIN, SOURCE], rows), layers)
+    assert [drain.spread_um for drain in found.drains] == pytest.approx([0.006, 0.0] if uneven == 1 else [0.0, 0.006])
+    assert found.spread_um == pytest.approx(0.006)
+    assert not found.even
+
+
+# ----------------------------------------------------------------------
+# Drain contact to gate
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("shift", [-0.05, 0.05], ids=["left", "right"])
+def test_nearer_gate_either_side(tmp_path, layers, shift):
+    found = measured(strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE], shifts={1: shift}), layers)
+    assert found.contact_gate_um == pytest.approx(0.22 - 0.05)
+
+
+@pytest.mark.parametrize("nearer", [1, 3], ids=["first", "second"])
+def test_least_distance_either_order(tmp_path, layers, nearer):
+    path = strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE, DRAIN, SOURCE], shifts={nearer: 0.07})
+    found = measured(path, layers)
+    assert sorted(drain.contact_gate_um for drain in found.drains) == pytest.approx([0.15, 0.22])
+    assert found.drains[0 if nearer == 1 else 1].contact_gate_um == pytest.approx(0.15)
+    assert found.contact_gate_um == pytest.approx(0.15)
+
+
+def test_least_distance_is_diagonal(tmp_path, layers):
+    # the drain Activ rises 0.6 um above the gate's end, and one more contact
+    # sits there 0.04 um right of the gate line and 0.17 um above the gate
+    shapes, labels = diffusion_shapes(0.0, 0.6, SOURCE)
+    more, words = diffusion_shapes(1.0, 1.6, DRAIN)
+    shapes += more + [("Cont", 1.04, 2.17, 1.2, 2.33), ("Metal1", 1.0, 2.0, 1.6, 2.6),
+                      ("Activ", 0.0, 0.0, 1.6, HEIGHT), ("Activ", 1.0, HEIGHT, 1.6, 2.6),
+                      ("GatPoly", 0.6, -0.3, 1.0, HEIGHT + 0.3)]
+    found = measured(write_gds(tmp_path / "corner.gds", layers, shapes, labels + words), layers)
+    assert found.contact_gate_um == pytest.approx((0.04 ** 2 + 0.17 ** 2) ** 0.5, abs=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Drains that touch
+# ----------------------------------------------------------------------
+def halves(path, layers, gap):
+    """Two Activ pieces whose drains meet across gap, each with its own gate."""
+    shapes, labels = [], []
+    for left, right, net, rows in ((0.0, 0.5, SOURCE, ROWS), (0.9, 1.4, DRAIN, (0.3, 0.9, 1.5)),
+                                   (1.4 + gap, 1.9 + gap, DRAIN, (0.6, 1.2)), (2.3 + gap, 2.8 + gap, SOURCE, ROWS)):
+        more, words = diffusion_shapes(left, right, net, rows)
+        shapes += more
+        labels += words
+    shapes += [("Activ", 0.0, 0.0, 1.4, HEIGHT), ("Activ", 1.4 + gap, 0.0, 2.8 + gap, HEIGHT),
+               ("GatPoly", 0.5, -0.3, 0.9, HEIGHT + 0.3), ("GatPoly", 1.9 + gap, -0.3, 2.3 + gap, HEIGHT + 0.3)]
+    return write_gds(path, layers, shapes, labels)
+
+
+def test_touching_drains_are_one(tmp_path, layers):
+    found = measured(halves(tmp_path / "touch.gds", layers, 0.0), layers)
+    drain, = found.drains
+    assert drain.area_um2 == pytest.approx(1.0 * HEIGHT)
+    assert drain.contacts == 5
+    assert drain.pitch_um == pytest.approx(0.3) and drain.spread_um == 0
+    assert found.sequences == ((SOURCE, DRAIN, SOURCE),)
+
+
+def test_drains_a_nanometre_apart_are_two(tmp_path, layers):
+    found = measured(halves(tmp_path / "apart.gds", layers, 0.001), layers)
+    assert [drain.area_um2 for drain in found.drains] == pytest.approx([0.5 * HEIGHT, 0.5 * HEIGHT])
+    assert [drain.contacts for drain in found.drains] == [3, 2]
+    assert found.pitch_um == pytest.approx(0.6)
+    assert found.sequences == ((SOURCE, DRAIN), (DRAIN, SOURCE))
+    assert found.interleaved
+
+
+# ----------------------------------------------------------------------
+# Interleaving
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("nets, interleaved", [
+    ([SOURCE, DRAIN, DRAIN, SOURCE], False),
+    ([SOURCE, DRAIN, SOURCE, DRAIN, SOURCE], True),
+    ([DRAIN, SOURCE, DRAIN], True),
+], ids=["sdds", "sdsds", "dsd"])
+def test_interleave(tmp_path, layers, nets, interleaved):
+    found = measured(strip(tmp_path / "strip.gds", layers, nets), layers)
+    assert found.sequences == (tuple(nets),)
+    assert found.interleaved is interleaved
+
+
+def test_interleave_with_two_source_nets(tmp_path, layers):
+    # an output stage whose NMOS and PMOS both drain onto G
+    shapes, labels, x = [], [], 0.0
+    for y, source in ((0.0, "VSS"), (3.0, "VDD")):
+        for at, net in enumerate([source, "G", source]):
+            left = at * (DIFFUSION + GATE)
+            more, words = diffusion_shapes(left, left + DIFFUSION, net)
+            shapes += [(layer, x1, y1 + y, x2, y2 + y) for layer, x1, y1, x2, y2 in more]
+            labels += [(layer, text, tx, ty + y) for layer, text, tx, ty in words]
+        shapes += [("Activ", 0.0, y, 2.6, y + HEIGHT), ("GatPoly", 0.6, y - 0.3, 1.0, y + HEIGHT + 0.3),
+                   ("GatPoly", 1.6, y - 0.3, 2.0, y + HEIGHT + 0.3)]
+    path = write_gds(tmp_path / "stage.gds", layers, shapes, labels)
+    found = method.layout(path, "STRIP", "G", ("VSS", "VDD"), layers)
+    assert found.sequences == (("VSS", "G", "VSS"), ("VDD", "G", "VDD"))
+    assert found.interleaved and len(found.drains) == 2
+
+
+# ----------------------------------------------------------------------
+# GDS that must fail
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("nets, labels, message", [
+    ([SOURCE, DRAIN, None], {}, r"diffusion at \(2\.300, 1\.000\) um is on no labelled net"),
+    ([SOURCE, DRAIN, SOURCE], {2: [DRAIN]}, r"\(2\.300, 1\.000\) um is on a net labelled VDD and VDDV"),
+    ([SOURCE, DRAIN, "OUT"], {}, r"\(2\.300, 1\.000\) um is on OUT, neither the drain net VDDV nor VDD"),
+    ([SOURCE, SOURCE], {}, "no drain net VDDV"),
+], ids=["unlabelled", "two-labels", "other-net", "no-drain"])
+def test_unattributed_diffusion(tmp_path, layers, nets, labels, message):
+    path = strip(tmp_path / "strip.gds", layers, nets, labels=labels)
+    with pytest.raises(VorsaError, match=message) as caught:
+        measured(path, layers)
+    assert str(path) in one_line(caught)
+
+
+def test_unlabelled_diffusion_of_another_device(tmp_path, layers):
+    shapes, labels = [], []
+    for left, net in ((0.0, SOURCE), (1.0, DRAIN), (3.0, None), (4.0, None)):
+        more, words = diffusion_shapes(left, left + DIFFUSION, net)
+        shapes += more
+        labels += words
+    shapes += [("Activ", 0.0, 0.0, 1.6, HEIGHT), ("Activ", 3.0, 0.0, 4.6, HEIGHT),
+               ("GatPoly", 0.6, -0.3, 1.0, 2.3), ("GatPoly", 3.6, -0.3, 4.0, 2.3)]
+    with pytest.raises(VorsaError, match=r"\(3\.300, 1\.000\) um is on no labelled net"):
+        measured(write_gds(tmp_path / "two.gds", layers, shapes, labels), layers)
+
+
+def test_drain_with_one_contact(tmp_path, layers):
+    path = strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE], rows={1: (1.0,)})
+    with pytest.raises(VorsaError, match=r"drain at \(1\.300, 1\.000\) um has 1 contact") as caught:
+        measured(path, layers)
+    one_line(caught)
+
+
+def test_no_gate(tmp_path, layers):
+    shapes, labels = diffusion_shapes(0.0, 0.6, DRAIN)
+    path = write_gds(tmp_path / "bare.gds", layers, shapes + [("Activ", 0.0, 0.0, 0.6, HEIGHT)], labels)
+    with pytest.raises(VorsaError, match="no gate"):
+        measured(path, layers)
+
+
+def test_missing_gds(tmp_path, layers):
+    with pytest.raises(VorsaError, match="not found") as caught:
+        measured(tmp_path / "absent.gds", layers)
+    one_line(caught)
+
+
+@pytest.mark.parametrize("cut", [None, 300], ids=["bytes", "cut-short"])
+def test_garbled_gds(tmp_path, layers, cut):
+    path = tmp_path / "garbled.gds"
+    if cut is None:
+        path.write_bytes(bytes(range(7, 250, 3)) * 4)
+    else:
+        path.write_bytes(built("gds", "HVHDR_X8.gds").read_bytes()[:cut])
+    with pytest.raises(VorsaError, match="not a readable GDS") as caught:
+        measured(path, layers)
+    assert str(path) in one_line(caught)
+
+
+def test_wrong_cell(tmp_path, layers):
+    path = strip(tmp_path / "strip.gds", layers, [SOURCE, DRAIN, SOURCE])
+    with pytest.raises(VorsaError, match="no cell OTHER") as caught:
+        measured(path, layers, cell="OTHER")
+    one_line(caught)
+
+
+# ----------------------------------------------------------------------
+# Netlists by hand
+# ----------------------------------------------------------------------
+def read(cases, name, cell="FINGER", drain=DRAIN, gates=("G", "GI")):
+    return method.netlist(cases / "method" / name, cell, drain, gates)
+
+
+def test_swapped_sides_counted_once_each(cases):
+    found = read(cases, "swapped.spice")
+    # X0 drains with its d (ad, pd), X1 with its s (as, ps)
+    assert found.junction_area_um2 == pytest.approx(0.25 + 0.35)
+    assert found.junction_perimeter_um == pytest.approx(1.1 + 1.3)
+    assert found.gate_edge_um == pytest.approx(2.0 + 1.0)
+    assert found.junction_fF == pytest.approx(0.6 * PMOS_BOTTOM + 2.4 * PMOS_STI + 3.0 * PMOS_GATE, rel=1e-4)
+    # C0 and C1 only, as C2 is off VDDV and C3 has both ends on it
+    assert found.wiring_fF == pytest.approx(1.0 + 2.5)
+
+
+def test_each_model_its_own_junction(cases):
+    found = read(cases, "mixed.spice", cell="DRIVER", drain="G", gates=None)
+    nmos = 0.5 * NMOS_BOTTOM + 3 * NMOS_STI + 4 * NMOS_GATE
+    pmos = 1.0 * PMOS_BOTTOM + 6 * PMOS_STI + 8 * PMOS_GATE
+    assert found.junction_fF == pytest.approx(nmos + pmos, rel=1e-4)
+    assert found.junction_area_um2 == pytest.approx(1.5)
+    assert found.wiring_fF == pytest.approx(0.75)
+    assert found.gate_res_kohm is None
+
+
+def test_series_gate_line_by_hand(cases):
+    # rppd 0.5 by 4 um, 500 ohm written as 0.0005meg, rppd 1 by 2 um
+    reference = (260 * 4 / (0.5 + 0.012) + 70 / 0.5) + 500 + (260 * 2 / (1.0 + 0.012) + 70 / 1.0)
+    assert read(cases, "series.spice").gate_res_kohm == pytest.approx(reference / 1000, rel=1e-6)
+
+
+def test_parallel_gate_line_by_hand(cases):
+    # rppd 0.5 by 4 um beside two rppd 1 by 2 um (m=2)
+    first = 260 * 4 / (0.5 + 0.012) + 70 / 0.5
+    second = (260 * 2 / (1.0 + 0.012) + 70 / 1.0) / 2
+    reference = first * second / (first + second)
+    assert read(cases, "parallel.spice").gate_res_kohm == pytest.approx(reference / 1000, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.spice", r"line 5: '1\.5\.2f' is not a number"),
+    ("unknown_element.spice", "line 5: element D0"),
+    ("unknown_model.spice", "line 4: X1 is a sg13_lv_pmos"),
+    ("missing_ends.spice", "line 2 has no .ends"),
+    ("no_drain.spice", "no drain net VDDV"),
+    ("no_path.spice", "no resistive path between G and GI"),
+], ids=["garbled", "unknown-element", "unknown-model", "missing-ends", "no-drain", "no-path"])
+def test_netlist_refused(cases, name, message):
+    with pytest.raises(VorsaError, match=message) as caught:
+        read(cases, name)
+    assert name in one_line(caught)
+
+
+def test_netlist_missing(tmp_path):
+    with pytest.raises(VorsaError, match="not found") as caught:
+        method.netlist(tmp_path / "absent.spice", "FINGER", DRAIN, ("G", "GI"))
+    one_line(caught)
+
+
+def test_netlist_wrong_cell(cases):
+    with pytest.raises(VorsaError, match="no .subckt OTHER"):
+        read(cases, "swapped.spice", cell="OTHER")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cjorbot = 1e-3 cjorgat = 3e-11", "has no cjorsti"),
+    ("cjorbot = '1e-3*unknown_factor' cjorsti = 1 cjorgat = 1", "cannot read"),
+], ids=["missing", "unknown-factor"])
+def test_kit_card_refused(text, message):
+    with pytest.raises(VorsaError, match=message):
+        method.card_values(f".model card psp103va type = -1\n+ {text}\n", "card", {}, "parm.lib")
+
+
+# ----------------------------------------------------------------------
+# Circuit table
+# ----------------------------------------------------------------------
+def test_two_drain_nets_must_be_named(tmp_path, layers):
+    cell = Cell("STRIP", "probe", [], [], devices=[
+        Device("MN", "sg13_hv_nmos", "G", "EN", "VSS", "VSS", 4.0, 0.45),
+        Device("MP", "sg13_hv_pmos", "ACK", "FB", "VDD", "VDD", 8.0, 0.4)])
+    with pytest.raises(VorsaError, match="drain onto ACK, G, so the drain net must be named"):
+        method.measure(cell, tmp_path / "a.gds", tmp_path / "a.spice", layers)
+
+
+def test_one_gate_resistor(tmp_path, layers):
+    resistor = Resistor("R1", "rppd", "G", "GI", "VSS", 0.5, 9.57)
+    cell = replace(table.CELL, devices=table.CELL.devices + [replace(resistor, name="R2")])
+    with pytest.raises(VorsaError, match="2 resistors"):
+        method.measure(cell, tmp_path / "a.gds", tmp_path / "a.spice", layers)
+
+
+# ----------------------------------------------------------------------
+# HVHDR_X8 by hand
+# ----------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def header(layers):
+    return method.measure(table.CELL, built("gds", "HVHDR_X8.gds"), built("extracted", "HVHDR_X8.spice"), layers)
+
+
+def test_header_drain_area(header):
+    drawn, _ = header
+    # 8 drains of 2.0 um fingers, each 0.22 um either side of a 0.16 um contact
+    reference = 8 * 2.0 * (2 * 0.22 + 0.16)
+    assert agrees(drawn.area_um2, reference, 0.01), f"{drawn.area_um2} um2 against {reference} um2"
+    for wrong in (2 * drawn.area_um2, drawn.area_um2 / 2):
+        assert not agrees(wrong, reference, 0.01)
+    assert len(drawn.drains) == 8
+
+
+def test_header_contact_pitch(header):
+    drawn, _ = header
+    assert drawn.pitch_um == pytest.approx(0.34, abs=0.005)
+    assert drawn.spread_um <= method.EVEN_SPREAD_UM and drawn.even
+
+
+def test_header_contact_to_gate(header):
+    drawn, _ = header
+    # Magic's gate_to_diffcont 0.30 reaches the contact centre
+    assert drawn.contact_gate_um == pytest.approx(0.30 - 0.16 / 2, abs=0.001)
+    assert drawn.contact_gate_um >= tech.rule("Cnt.f")
+
+
+def test_header_interleaved(header):
+    drawn, _ = header
+    sequence, = drawn.sequences
+    assert sequence == tuple([SOURCE, DRAIN] * 8 + [SOURCE])
+    assert drawn.interleaved
+
+
+def test_header_gate_resistance(header):
+    _, extracted = header
+    reference = (260 * 9.57 / (0.5 + 0.012) + 70 / 0.5) / 1000
+    assert agrees(extracted.gate_res_kohm, reference, 0.02), f"{extracted.gate_res_kohm} kohm against {reference}"
+    for wrong in (2 * extracted.gate_res_kohm, extracted.gate_res_kohm / 2):
+        assert not agrees(wrong, reference, 0.02)
+
+
+def test_header_junction_against_gds(header):
+    drawn, extracted = header
+    # Magic splits each shared drain between its two fingers, so both sides add up
+    assert agrees(extracted.junction_area_um2, drawn.area_um2, 0.02)
+    assert agrees(extracted.junction_perimeter_um, drawn.perimeter_um, 0.02)
+    assert agrees(extracted.gate_edge_um, drawn.gate_edge_um, 0.02)
+    for wrong in (2 * extracted.junction_area_um2, extracted.junction_area_um2 / 2):
+        assert not agrees(wrong, drawn.area_um2, 0.02)
+
+
+def test_header_junction_capacitance(header):
+    drawn, extracted = header
+    reference = drawn.area_um2 * PMOS_BOTTOM + drawn.perimeter_um * PMOS_STI + drawn.gate_edge_um * PMOS_GATE
+    assert agrees(extracted.junction_fF, reference, 0.25), f"{extracted.junction_fF} fF against {reference:.4g} fF"
+    for wrong in (2 * extracted.junction_fF, extracted.junction_fF / 2):
+        assert not agrees(wrong, reference, 0.25)
+
+
+def test_header_wiring(header):
+    _, extracted = header
+    total = 0.0
+    for line in built("extracted", "HVHDR_X8.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and words[1:3].count(DRAIN) == 1:
+            total += spice_value(words[3])
+    assert extracted.wiring_fF == pytest.approx(total * 1e15, rel=1e-6)
+    assert extracted.wiring_fF > 0
