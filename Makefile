@@ -5,13 +5,14 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 VORSA   := $(PYTHON) -m vorsa
 CELLS   := HVINV_X1 HVTAP HVHDR_X8
+VARIANTS:= HVHDR_X8_MIN
 CORNERS := tt_27 ss_125
 VIEWS   := lef cdl verilog lib
-CONFIGS := vorsa pgdom kitref
+CONFIGS := vorsa pgdom hdr_min kitref
 
-.PHONY: all install cells char kitref block views datasheets test signoff check clean
+.PHONY: all install cells variants char kitref block views datasheets test signoff check clean
 
-all: char kitref block
+all: char kitref block variants
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -42,6 +43,15 @@ build/char/run.json: build/.cells signoff/vorsa.limits.toml
 build/kitref/run.json: $(SOURCES) signoff/kitref.toml | install
 	$(VORSA) char --kit-cells
 
+# Variants of a library cell with another layout method, and header_dc
+# with the variant's name in each instance
+variants: build/variants/.cells
+
+build/variants/.cells: $(SOURCES) benches/header_dc.sp | install
+	$(VORSA) cell $(VARIANTS)
+	sed 's/ HVHDR_X8$$/ HVHDR_X8_MIN/; 1s/^HVHDR_X8 /HVHDR_X8_MIN /' benches/header_dc.sp > build/variants/header_dc.sp
+	touch $@
+
 # ----------------------------------------------------------------------
 # Routed block of the row cells
 # ----------------------------------------------------------------------
@@ -55,17 +65,24 @@ build/block/run.json: build/.cells $(wildcard platform/*.tcl)
 views: char
 	for view in $(VIEWS); do cp build/$$view/* $$view/; done
 
-datasheets: char
-	$(VORSA) datasheet HVINV_X1
+# The header datasheet reads the spec figures of signoff/pgdom.toml and
+# signoff/hdr_min.toml, so it runs after make signoff
+DOC    ?= doc/cells
+OUTPUT  = $(if $(filter doc/cells,$(DOC)),,--output $(DOC)/$(1).md)
+
+datasheets: char variants
+	mkdir -p $(DOC)
+	$(VORSA) datasheet HVINV_X1 $(call OUTPUT,HVINV_X1)
+	$(VORSA) datasheet HVHDR_X8 $(call OUTPUT,HVHDR_X8)
 
 # ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
-test: char block
+test: char block variants
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs whole, and any failure fails the target
-signoff: char kitref block
+signoff: char kitref block variants
 	status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml 2>&1 | tee build/signoff.$$config.out; \

@@ -16,7 +16,13 @@ BUILD = Path("build")
 
 def layout_module(name):
     cells.get(name)
-    return importlib.import_module(f"vorsa.layout.{cells.BUILT[name]}")
+    return importlib.import_module(f"vorsa.layout.{cells.module_name(name)}")
+
+
+def folder(name, build=BUILD):
+    """Where a cell's views are built: a variant's apart from the library's."""
+    cells.get(name)
+    return build / "variants" if name in cells.VARIANTS else build
 
 
 def build_layout(name, template, layers, outputs, build=BUILD, kit=tech.KIT, method=None):

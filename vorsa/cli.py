@@ -7,8 +7,10 @@ from pathlib import Path
 import click
 
 from . import build as builder
+from . import cells
 from . import corners
 from . import datasheet as datasheets
+from . import header_sheet as header_sheets
 from . import template as template_module
 from . import tech
 from .char import flow as characteriser
@@ -65,7 +67,10 @@ def template_show(context):
               show_default=True, help="output folder")
 @click.pass_context
 def cell(context, names, build_dir):
-    """GDS, CDL, LEF, Verilog and Liberty stub of each named cell."""
+    """GDS, CDL, LEF, Verilog and Liberty stub of each named cell.
+
+    A variant's views go to the variants folder of the build folder.
+    """
     loaded = template_module.load(context.obj["template"])
     kit = context.obj["kit"]
     tech.kit_root(kit)
@@ -74,13 +79,17 @@ def cell(context, names, build_dir):
         builder.layout_module(name)
     make_folder(build_dir)
 
-    # every view of the run lands together, or none does
+    # every view of the run lands together, or none does; a variant has no
+    # Liberty, so a run of variants alone leaves the library's as it is
+    library = any(name in cells.BUILT for name in names)
     with Outputs() as outputs:
-        written = [(name, builder.build_cell(name, loaded, layers, outputs, build_dir, kit)) for name in names]
-        stubs = builder.write_liberty_stubs(outputs, build_dir)
+        written = [(name, builder.build_cell(name, loaded, layers, outputs, builder.folder(name, build_dir), kit))
+                   for name in names]
+        stubs = builder.write_liberty_stubs(outputs, build_dir) if library else []
 
     # the stubs replace characterised Liberty, so the record of that run goes too
-    (build_dir / "char" / "run.json").unlink(missing_ok=True)
+    if library:
+        (build_dir / "char" / "run.json").unlink(missing_ok=True)
     for name, gds in written:
         click.echo(f"{name}: {gds}")
     for path in stubs:
@@ -145,14 +154,16 @@ def block(context, output_dir, build_dir, stages):
               help="datasheet (default doc/cells/NAME.md)")
 @click.pass_context
 def datasheet(context, name, build_dir, output_path):
-    """Datasheet of a characterised cell beside the kit's own cell."""
+    """Datasheet of a characterised cell beside the kit's own cell, or of a
+    header finger with its layout method measured."""
     kit = context.obj["kit"]
     tech.kit_root(kit)
     command = " ".join(["vorsa datasheet", name,
                         *([f"--build {build_dir}"] if build_dir != Path("build") else []),
                         *([f"--output {output_path}"] if output_path else [])])
     output = output_path or Path("doc") / "cells" / f"{name}.md"
-    path = datasheets.write(name, build_dir, output, command, kit)
+    writer = header_sheets if name in header_sheets.CONFIGS else datasheets
+    path = writer.write(name, build_dir, output, command, kit)
     click.echo(f"datasheet: {path}")
 
 

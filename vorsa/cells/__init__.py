@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # __init__.py           Circuit tables of the row cells
 # ----------------------------------------------------------------------
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..errors import VorsaError
 
@@ -46,6 +46,7 @@ class Method:
     interleave: bool               # source and drain diffusions alternate
     drain_contact_gate_um: float   # drain contact edge to gate edge
     gate_res_kohm: float           # series rppd in the gate line
+    description: str = ""          # a variant's, in its cell description
 
 
 @dataclass(frozen=True)
@@ -95,17 +96,35 @@ BUILT = {
     "HVHDR_X8": "hvhdr_x8",
 }
 
+# Variants with another layout method, built on request and judged in a
+# configuration of their own: name: (library cell, method attribute)
+VARIANTS = {
+    "HVHDR_X8_MIN": ("HVHDR_X8", "METHOD_MIN"),
+}
+
 PLANNED = [
     "HVINV_X1", "HVTAP", "HVHDR_X8", "HVSWDRV", "HVRETDFF_X1",
     "HVBUF_X2", "HVTIEHI", "HVTIELO", "HVFILL_1", "HVFILL_4", "HVHDR_X32",
 ]
 
 
+def module_name(name):
+    """The module of a library cell or of a variant's library cell."""
+    return BUILT[VARIANTS[name][0]] if name in VARIANTS else BUILT[name]
+
+
 def get(name):
+    if name in VARIANTS:
+        base, attribute = VARIANTS[name]
+        module = __import__(f"{__name__}.{BUILT[base]}", fromlist=[attribute])
+        method = getattr(module, attribute)
+        return replace(module.CELL, name=name, method=method,
+                       description=f"{module.CELL.description}, {method.description}")
     if name not in BUILT:
         if name in PLANNED:
             raise VorsaError(f"cell {name} is planned but not built yet")
-        raise VorsaError(f"unknown cell {name!r}; built cells are {', '.join(BUILT)}")
+        raise VorsaError(f"unknown cell {name!r}; built cells are {', '.join(BUILT)}, "
+                         f"variants {', '.join(VARIANTS)}")
     module = __import__(f"{__name__}.{BUILT[name]}", fromlist=["CELL"])
     return module.CELL
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # hvhdr_x8.py           Header finger circuit table
 # ----------------------------------------------------------------------
+from dataclasses import replace
+
 from . import Cell, Device, Method, Pin, Resistor, Supply
 
 # Layout method of the ESD layout notes, with the longer drain contact
@@ -12,6 +14,11 @@ METHOD = Method(
     drain_contact_gate_um=0.22,
     gate_res_kohm=5.0,
 )
+
+# The kit's least drain contact to gate distance (Cnt.f), for the variant
+# HVHDR_X8_MIN that the stress study sets beside the default
+METHOD_MIN = replace(METHOD, drain_area_um2=6.08, drain_contact_gate_um=0.11,
+                     description="drain contacts at Cnt.f from the gate")
 
 # VDDV is held at VDD, where Liberty's voltage_map puts it, but at 0 V for
 # G's capacitance, as at turn-on. The window after each edge is over 5 RC

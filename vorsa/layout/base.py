@@ -262,9 +262,13 @@ class Canvas:
             shapes.insert(merged)
             for text in texts:
                 shapes.insert(text)
+        # no timestamps, so the same drawing gives the same bytes and a
+        # signoff run's record of its input still names this file
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
         path = Path(path)
         try:
-            self.layout.write(str(path))
+            self.layout.write(str(path), options)
         except RuntimeError as error:
             raise VorsaError(f"{path}: cannot write ({error})") from None
         return path
