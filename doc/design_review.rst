@@ -202,8 +202,11 @@ of ``signoff/pending`` that stands for that check until it is built.
        extracted cell, where G reads 37.8 fF at tt_27 with VDDV at 0 V over
        3 ns after the edge. The 48 fF bare-device figure is the kit's
        pre-layout model. signoff's arcs check compares G's charge over swing
-       within 1.35 times (44.8 fF with VDDV at VDD). pending:
-       unbuilt:method:measurement for the drain capacitance.
+       within 1.35 times (44.8 fF with VDDV at VDD).
+       ``tests/test_method.py`` compares the drain junction capacitance
+       that ``vorsa/method.py`` reads from the extracted netlist (10.53 fF
+       at zero bias) with the GDS drain area, perimeter and gate edge times
+       the kit's cjorbot, cjorsti and cjorgat, within 25 %.
    * - 15
      - The plan named three configurations but CI ran two, which would have
        dropped the only check of the characteriser on kit cells. Its cost was
@@ -211,9 +214,10 @@ of ``signoff/pending`` that stands for that check until it is built.
      - Medium
      - CI runs ``vorsa.toml``, ``pgdom.toml`` and ``kitref.toml``, and the
        budget has a row for the kit cells (3 min on 2 cores).
-     - ``.ci/run``, which runs ``vorsa.toml``, ``pgdom.toml`` and
-       ``kitref.toml`` whole, fails when any of them fails and times the
-       kit cells' stage. pending: unbuilt:budget:two_cores.
+     - ``.ci/run``, which runs ``vorsa.toml``, ``pgdom.toml``,
+       ``hdr_min.toml`` (the header variant at Cnt.f) and ``kitref.toml``
+       whole, fails when any of them fails and times the kit cells' stage.
+       pending: unbuilt:budget:two_cores.
    * - 16
      - A test that expects one error line for a read-only output file cannot
        pass as root, because uid 0 writes a mode-444 file and the rename

@@ -8,10 +8,10 @@ Two commands set up a fresh machine and run everything. Both install what they u
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
-| `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml` and `signoff/kitref.toml`, each whole, and fails when any of them fails |
+| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
+| `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml`, `signoff/hdr_min.toml` and `signoff/kitref.toml`, each whole, and fails when any of them fails |
 
-`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them, and `make datasheets` writes `doc/cells/`. CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
+`make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. `make datasheets` writes `doc/cells/`, and must follow `make check`, because the header's datasheet reads the figures of its signoff runs (`DOC=folder` writes elsewhere, as CI does into `build/doc`). CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
 
 The tools below must be on the machine. They are not installed by the project.
 
@@ -37,10 +37,10 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | Command                             | Does                                                           |
 |-------------------------------------|----------------------------------------------------------------|
 | `vorsa template show`               | prints the row template from `template/hv.toml`                 |
-| `vorsa cell NAME ...`               | builds the named cells and the Liberty stubs into `build/`     |
+| `vorsa cell NAME ...`               | builds the named cells and the Liberty stubs into `build/`, and a variant (HVHDR_X8_MIN) into `build/variants/` with no Liberty |
 | `vorsa char --corner C ...`         | characterises every built cell at the named corners (default both), writing `build/lib/` and the Verilog delays |
 | `vorsa char --kit-cells`            | characterises the kit cells of `signoff/kitref.toml` into the Liberty that it names |
-| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md` from the characterised Liberty       |
+| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md` from the characterised Liberty, and for HVHDR_X8 from its layout method measured and its signoff figures |
 | `vorsa block -o DIR`                | places and routes a chain of the row cells in OpenROAD and streams it to `DIR/BLOCK.gds` |
 
 Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
@@ -73,7 +73,32 @@ The generator draws the header from the layout method parameters of the ESD layo
 | `drain_area_um2`        | 9.6     | the least drain Activ (8 drains of 2.0 by 0.6 um); a layout with less is refused |
 | `gate_res_kohm`         | 5.0     | rppd length from R = 260 l / (w + 0.012) + 70 / w at w = 0.5 um (l = 9.57 um); a resistor that does not fit between the side margins is refused |
 
-The measurement of each parameter on the built GDS and the extracted netlist, the header's datasheet and the variant with the Cnt.f distance come with the second part of release step 4 (`unbuilt:method:measurement` on `signoff/pending`). The header's own figures are judged by `signoff/pgdom.toml` (section 8).
+`vorsa/method.py` measures each parameter on the built GDS and on the netlist that `signoff extract` writes, never on the generator's values. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with no label or two, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
+
+| Parameter               | Measured as                                                   | Decided on                                |
+|-------------------------|---------------------------------------------------------------|-------------------------------------------|
+| `drain_area_um2`        | area of the diffusions on the drain net                       | diffusions that touch are one drain, 1 nm apart are two |
+| `contact_pitch_um`      | mean spacing of contact centres along each drain              | even where the spread of spacings is at most 5 nm, one grid step |
+| `interleave`            | nets of the diffusions in order along each device             | no two neighbours on one net, and one source net |
+| `drain_contact_gate_um` | least edge distance from a drain contact to a gate (GatPoly over Activ) | every contact against every gate |
+| `gate_res_kohm`         | the rppd and wire resistors between G and GI in the netlist, solved as a network | no path between them is an error |
+
+From the netlist it also reads the drain junction (ad or as, pd or ps and w of every terminal on the drain net, since Magic swaps drain and source on shared diffusions), which with the kit's typical cjorbot, cjorsti and cjorgat gives the zero-bias drain capacitance, and the extracted wire capacitance on the drain net. `tests/test_method.py` compares each kind of figure once with a hand calculation on the built HVHDR_X8 (8 drains of 2.0 by 0.60 um, the 0.34 um pitch, 0.30 less half of Cnt.a from `gate_to_diffcont`, 260 l / (w + 0.012) + 70 / w, and area and perimeter times the junction capacitances), each within a bound that a factor of 2 breaks.
+
+The variant HVHDR_X8_MIN is the same circuit drawn with the kit's least drain contact to gate distance (Cnt.f, 0.11 um), so it takes 28 sites. It is no library cell. `vorsa cell HVHDR_X8_MIN` builds it into `build/variants/`, and `signoff/hdr_min.toml` judges it (section 8). `vorsa datasheet HVHDR_X8` measures both sets and writes `doc/cells/HVHDR_X8.md`. The table gives the figures of the run of 2026-12-20 that wrote the committed datasheet.
+
+| Figure                         | HVHDR_X8 | HVHDR_X8_MIN |
+|--------------------------------|---------:|-------------:|
+| Sites, area (um2)              | 35, 112.896 | 28, 90.3168 |
+| Drain area, measured (um2)     | 9.60     | 6.08         |
+| Contact pitch, spread (um)     | 0.340, 0.000 | 0.340, 0.000 |
+| Drain contact to gate (um)     | 0.220    | 0.110        |
+| Gate resistance (kohm)         | 5.000    | 5.000        |
+| On-resistance, tt_27, 27 C (ohm) | 141.0  | 141.0        |
+| Drain junction, zero bias (fF) | 10.53    | 7.54         |
+| Drain wiring (fF)              | 4.56     | 4.71         |
+
+The header's own figures are judged by `signoff/pgdom.toml` (section 8).
 
 ## 5. Template
 
@@ -178,6 +203,8 @@ signoff runs the bench at tt_27, ss_125 and ff_m40 and at each temperature that 
 At tt_27 and 27 C the on-resistance is 141.0 ohm, the off leakage 4.8 pA and the gate resistance 5.00 kohm. The worst leakage, 18.1 nA, is at ff_m40 and 150 C.
 
 The other eleven rows (the column and the macro) stand on `signoff/pending` as `pgdom:spec:ROW` until their benches are built, so the run ends SIGNOFF OPEN.
+
+`signoff/hdr_min.toml` judges the variant HVHDR_X8_MIN in the same way (drc, lvs, pex, lef and the header rows). The variant has no locked limits, so the configuration holds the corners and the seven header rows of `pgdom.limits.toml` with the variant's name, and `tests/test_header_min.py` holds the two equal. Its deck is `benches/header_dc.sp` with the variant's name in each instance, written by `make variants` into `build/variants/header_dc.sp`. `signoff run signoff/hdr_min.toml` ended SIGNOFF PASS on 2026-12-20. Its on-resistance and gate resistance equal HVHDR_X8's to eight figures, because the extracted netlist carries capacitance only and the model's channel does not see the contact distance, and its off leakage is up to 0.12 % lower, from the smaller drain junction.
 
 signoff re-simulates none of the bench figures, and it compares G's capacitance and the header's energy only within a factor of 1.35, so `tests/test_header_second.py` and `tests/test_header_liberty.py` compare each at tt_27 and 27 C with a second source. The table gives the figures of the build of 2026-12-20 (`make`, then the two test files).
 
