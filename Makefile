@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------
 # Makefile              Build, test and sign off vorsa
 # ----------------------------------------------------------------------
-SHELL   := /bin/bash
-PYTHON  ?= python3
-VORSA   := $(PYTHON) -m vorsa
-CELLS   := HVINV_X1 HVTAP HVHDR_X8
-VARIANTS:= HVHDR_X8_MIN
-CORNERS := tt_27 ss_125
-VIEWS   := lef cdl verilog lib
-CONFIGS := vorsa pgdom hdr_min kitref
+SHELL    := /bin/bash
+PYTHON   ?= python3
+VORSA    := $(PYTHON) -m vorsa
+CELLS    := HVINV_X1 HVTAP HVHDR_X8
+VARIANTS := HVHDR_X8_MIN
+VIEWS    := lef cdl verilog lib
+CONFIGS  := vorsa pgdom hdr_min kitref
 
 .PHONY: all install cells variants char kitref block views datasheets test signoff check clean
 
@@ -38,7 +37,7 @@ build/.cells: $(SOURCES) | install
 	touch $@
 
 build/char/run.json: build/.cells signoff/vorsa.limits.toml
-	$(VORSA) char $(addprefix --corner ,$(CORNERS))
+	$(VORSA) char
 
 build/kitref/run.json: $(SOURCES) signoff/kitref.toml | install
 	$(VORSA) char --kit-cells

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -42,6 +43,23 @@ def spice_value(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
+def subcircuit_lines(path, cell):
+    """The element lines of a subcircuit in a netlist, split into words."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text, re.I | re.M | re.S)
+    assert body, f"{path}: no .subckt {cell}"
+    return [line.split() for line in body.group(1).splitlines() if line.strip() and not line.startswith("*")]
+
+
+def wiring(path, cell, net):
+    """Sum of the extracted capacitors with exactly one plate on net, in F."""
+    total = 0.0
+    for words in subcircuit_lines(path, cell):
+        if words[0][0].lower() == "c" and [word.lower() for word in words[1:3]].count(net.lower()) == 1:
+            total += spice_value(words[3])
+    return total
+
+
 def one_line(error):
     """The text of a caught error, which must be one line."""
     text = str(error.value)
@@ -51,6 +69,27 @@ def one_line(error):
 
 def agrees(value, reference, tolerance):
     return abs(value - reference) <= tolerance * abs(reference)
+
+
+# ----------------------------------------------------------------------
+# Case decks
+# ----------------------------------------------------------------------
+def run_case(deck_path, folder, corner, **fields):
+    """Run a deck of the cases, filled in for the corner, in its own folder; return the log."""
+    from vorsa.char import spice
+    text = Path(deck_path).read_text().format(
+        corner=corner.name, models="\n".join(spice.model_lines(corner)), temp=spice.number(corner.temp),
+        vdd=spice.number(corner.vdd), **fields)
+    return spice.run(spice.prepare(folder, text))
+
+
+def ac_points(folder, count, step, columns):
+    """Rows of an AC sweep deck: the bias at count + 1 points, then its columns."""
+    # The deck writes its points to a file, because stderr notes of gmin stepping can split lines of the log
+    rows = np.loadtxt(Path(folder) / "points.txt", ndmin=2)
+    assert rows.shape == (count + 1, columns + 1)
+    assert np.allclose(rows[:, 0], np.arange(count + 1) * step, atol=1e-9)
+    return rows
 
 
 def run_vorsa(*arguments, **environment):
@@ -99,13 +138,13 @@ def one_line_failure():
 
 @pytest.fixture
 def edited_template(tmp_path):
-    """Copy of template/hv.toml with one line replaced."""
+    """Copy of a TOML file, template/hv.toml unless told, with one line replaced."""
 
-    def edit(pattern, replacement, name="hv.toml"):
-        text = (ROOT / "template" / "hv.toml").read_text()
+    def edit(pattern, replacement, name=None, source=ROOT / "template" / "hv.toml"):
+        text = Path(source).read_text()
         text, count = re.subn(pattern, replacement, text, flags=re.M)
         assert count == 1, f"{pattern} matched {count} lines"
-        path = tmp_path / name
+        path = tmp_path / (name or Path(source).name)
         path.write_text(text)
         return path
 

@@ -26,13 +26,13 @@ RPPD_TOP = EDGES["rppd.top_max"]
 STEP = 0.005
 
 
-def probe_cell(model, width):
+def probe_cell(device):
     return Cell(
         name="PROBE",
         description="band probe",
         pins=[],
         supplies=[Supply("VDD", "primary_power"), Supply("VSS", "primary_ground")],
-        devices=[Device("M1", model, "VDD", "VSS", "VSS", "VSS", w_um=width, l_um=0.45)],
+        devices=[device],
     )
 
 
@@ -92,25 +92,18 @@ def test_finger_width(model, extra, faults):
     loaded = template.load()
     band = loaded.band(model)
     width = round(band.top_um - band.bottom_um + extra, 6)
-    assert len(bands.device_faults(probe_cell(model, width), loaded)) == faults
-
-
-def resistor_cell(width):
-    return Cell(
-        name="PROBE",
-        description="band probe",
-        pins=[],
-        supplies=[Supply("VDD", "primary_power"), Supply("VSS", "primary_ground")],
-        devices=[Resistor("R1", "rppd", "VDD", "VSS", "VSS", w_um=width, l_um=9.57)],
-    )
+    finger = Device("M1", model, "VDD", "VSS", "VSS", "VSS", w_um=width, l_um=0.45)
+    assert len(bands.device_faults(probe_cell(finger), loaded)) == faults
 
 
 @pytest.mark.parametrize("extra, faults", [(0.0, 0), (STEP, 1)], ids=["at", "past"])
 def test_resistor_width(extra, faults):
     loaded = template.load()
     width = round(loaded.band("rppd").height_um + extra, 6)
-    assert len(bands.device_faults(resistor_cell(width), loaded)) == faults
+    resistor = Resistor("R1", "rppd", "VDD", "VSS", "VSS", w_um=width, l_um=9.57)
+    assert len(bands.device_faults(probe_cell(resistor), loaded)) == faults
 
 
 def test_device_without_band():
-    assert len(bands.device_faults(probe_cell("nomodel", 1.0), template.load())) == 1
+    device = Device("M1", "nomodel", "VDD", "VSS", "VSS", "VSS", w_um=1.0, l_um=0.45)
+    assert len(bands.device_faults(probe_cell(device), template.load())) == 1

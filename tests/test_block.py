@@ -283,7 +283,7 @@ def test_flow_garbled_def(cell_build, tmp_path, fake_openroad):
         cell_gds(cell_build / "gds", name)
     fake_openroad()
     output = tmp_path / "block"
-    with pytest.raises(VorsaError, match=r"block/BLOCK.def \(not kept\): no END DESIGN"):
+    with pytest.raises(VorsaError, match=r"block/work/BLOCK\.def: no END DESIGN"):
         run_flow(cell_build, output)
     assert not (output / "BLOCK.odb").exists()
     assert leftovers(output) == []
@@ -429,7 +429,7 @@ def test_stream_garbled_gds(tmp_path, kit_files):
     garbled = tmp_path / "CELLA.gds"
     garbled.write_bytes(b"not a GDS file")
     path = def_file(tmp_path, ["CELLA"])
-    with pytest.raises(VorsaError, match="cannot read GDS"):
+    with pytest.raises(VorsaError, match=r"top\.def: KLayout cannot read it \(.*CELLA\.gds"):
         stream.stream(path, [tech_lef], [garbled], stream_map, tmp_path / "top.gds")
 
 

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------
 # test_char_kit.py      Kit Liberty and the kit-cell configuration
 # ----------------------------------------------------------------------
-import re
-
 import pytest
 
 from vorsa.char import flow, kit
@@ -17,21 +15,6 @@ LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 @pytest.fixture(scope="module")
 def kit_cells():
     return kit.cells(["sg13g2_inv_1", "sg13g2_nand2_1"], TYPICAL)
-
-
-@pytest.fixture
-def edited_kitref(root, tmp_path):
-    """Copy of signoff/kitref.toml with one line replaced."""
-
-    def edit(pattern, replacement):
-        text = (root / "signoff" / "kitref.toml").read_text()
-        text, count = re.subn(pattern, replacement, text, flags=re.M)
-        assert count == 1, f"{pattern} matched {count} lines"
-        path = tmp_path / "kitref.toml"
-        path.write_text(text)
-        return path
-
-    return edit
 
 
 # ----------------------------------------------------------------------
@@ -111,8 +94,8 @@ def test_reference_setup(root):
     (r"^cells .*$", "cells = []", "cells must be a list"),
     (r"^cells .*$", 'cells = "sg13g2_inv_1"', "cells must be a list"),
 ])
-def test_reference_setup_faulty(edited_kitref, pattern, replacement, message):
-    path = edited_kitref(pattern, replacement)
+def test_reference_setup_faulty(edited_template, root, pattern, replacement, message):
+    path = edited_template(pattern, replacement, source=root / "signoff" / "kitref.toml")
     with pytest.raises(VorsaError, match=f"kitref.toml: .*{message}"):
         flow.reference_setup(path)
 

@@ -252,3 +252,8 @@ def test_table_point_missing():
 def test_input_not_moved(target, pin):
     with pytest.raises(VorsaError, match=f"no run moves input {pin}$"):
         assemble(target, ran("timing", LOW), LEAKAGE)
+
+
+def test_run_of_unknown_kind():
+    with pytest.raises(VorsaError, match="HVINV_X1 at typ: a run of unknown kind noise"):
+        assemble(INVERTER, ran("timing", LOW), ran("noise", LOW), LEAKAGE)

@@ -2,14 +2,13 @@
 # test_char_second.py   Second sources for HVINV_X1 power and capacitance
 # ----------------------------------------------------------------------
 import math
-import re
 
 import numpy as np
 
 from vorsa import corners
 from vorsa.char import plan, spice
 
-from conftest import built, liberty_cell, spice_value
+from conftest import ac_points, built, liberty_cell, run_case, subcircuit_lines, wiring
 
 CELL = "HVINV_X1"
 CORNER = "tt_27"
@@ -27,24 +26,8 @@ def netlist():
     return path
 
 
-def subcircuit_lines(path):
-    text = re.sub(r"\n\+", " ", path.read_text())
-    body = re.search(rf"^\.subckt\s+{CELL}\b.*?$(.*?)^\.ends", text, re.I | re.M | re.S)
-    assert body, f"{path}: no .subckt {CELL}"
-    return [line.split() for line in body.group(1).splitlines() if line.strip() and not line.startswith("*")]
-
-
-def wiring(path, net):
-    """Sum of the extracted capacitors with one plate on net."""
-    total = 0.0
-    for words in subcircuit_lines(path):
-        if words[0][0].lower() == "c" and net.lower() in (words[1].lower(), words[2].lower()):
-            total += spice_value(words[3])
-    return total
-
-
 def device_parameters(path, model):
-    found = [words for words in subcircuit_lines(path) if model in words]
+    found = [words for words in subcircuit_lines(path, CELL) if model in words]
     assert len(found) == 1, f"{path}: {len(found)} instances of {model}"
     return " ".join(word for word in found[0] if "=" in word)
 
@@ -64,20 +47,14 @@ def simulate(cases, tmp_path, name, **fields):
     """Run one deck of the cases in its own folder; return the folder and the log."""
     corner = corners.get(CORNER)
     folder = tmp_path / name.removesuffix(".sp")
-    deck = (cases / "char_second" / name).read_text().format(
-        corner=CORNER, models="\n".join(spice.model_lines(corner)), temp=spice.number(corner.temp),
-        vdd=spice.number(corner.vdd), count=round(corner.vdd / STEP), step=STEP,
-        frequency=spice.number(FREQUENCY), **fields)
-    return folder, spice.run(spice.prepare(folder, deck))
+    log = run_case(cases / "char_second" / name, folder, corner, count=round(corner.vdd / STEP), step=STEP,
+                   frequency=spice.number(FREQUENCY), **fields)
+    return folder, log
 
 
 def sweep(folder, columns):
     """Bias and the capacitances (F) that the deck wrote, one row per bias point."""
-    # The deck writes its points to a file, because stderr notes of gmin stepping can split lines of the log
-    rows = np.loadtxt(folder / "points.txt", ndmin=2)
-    vdd = corners.get(CORNER).vdd
-    assert rows.shape == (round(vdd / STEP) + 1, columns + 1)
-    assert np.allclose(rows[:, 0], np.arange(len(rows)) * STEP, atol=1e-9)
+    rows = ac_points(folder, round(corners.get(CORNER).vdd / STEP), STEP, columns)
     return rows[:, 0], -rows[:, 1:].T / (2 * math.pi * FREQUENCY)
 
 
@@ -118,7 +95,7 @@ def test_heavy_load_energy_against_wiring():
     vdd = corners.get(CORNER).vdd
     rise, load = energy(cell, "rise_power", 0, -1)
     fall, _ = energy(cell, "fall_power", 0, -1)
-    switched = (load + wiring(netlist(), "Y")) * vdd ** 2
+    switched = (load + wiring(netlist(), CELL, "Y")) * vdd ** 2
 
     # Device charge on Y, about 4 fF or 2% here, is not in the wiring sum
     assert math.isclose(rise + load * vdd ** 2, switched, rel_tol=0.04)

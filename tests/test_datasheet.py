@@ -9,6 +9,8 @@ from liberty.parser import parse_liberty
 from vorsa.datasheet import bilinear
 from vorsa.errors import VorsaError
 
+from conftest import built
+
 SLEWS = (0.1, 0.3, 0.7)
 LOADS = (0.01, 0.05)
 VALUES = [[1.0, 2.0],
@@ -20,14 +22,12 @@ INPUTS = ["lib/vorsa_hv_tt_27.lib", "lib/vorsa_hv_ss_125.lib", "lef/HVINV_X1.lef
 
 
 @pytest.fixture
-def build(root, tmp_path):
+def build(tmp_path):
     """Copy of the inputs of the HVINV_X1 datasheet from the checkout's build folder."""
     copy = tmp_path / "build"
     for name in INPUTS:
-        source = root / "build" / name
-        assert source.exists(), f"{source} is missing; run make char first"
         (copy / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(source, copy / name)
+        shutil.copy(built(*name.split("/")), copy / name)
     return copy
 
 

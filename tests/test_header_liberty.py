@@ -9,7 +9,7 @@ import pytest
 from vorsa import corners
 from vorsa.char import plan, spice
 
-from conftest import agrees, built, liberty_cell
+from conftest import ac_points, agrees, built, liberty_cell, run_case
 
 CELL = "HVHDR_X8"
 CORNERS = ("tt_27", "ss_125")
@@ -47,20 +47,15 @@ def sweep(cases, tmp_path, vddv, load):
     corner = corners.get(SWEPT)
     count = round(corner.vdd / STEP)
     folder = tmp_path / f"gate_sweep_vddv_{vddv:g}"
-    deck = (cases / "header" / "gate_sweep.sp").read_text().format(
-        corner=SWEPT, models="\n".join(spice.model_lines(corner)), temp=spice.number(corner.temp),
-        netlist=netlist(), vdd=spice.number(corner.vdd), vddv=spice.number(vddv),
-        load=spice.number(load), ac=spice.number(AC_VOLTS), count=count, step=STEP,
-        frequency=spice.number(FREQUENCY))
 
     # The resistor body floats but for signoff's 1e15 ohm to ground. An operating point
     # that fails leaves a singular matrix or an aborted run in the log, and spice.run
     # raises on either.
-    spice.run(spice.prepare(folder, deck))
+    run_case(cases / "header" / "gate_sweep.sp", folder, corner, netlist=netlist(), vddv=spice.number(vddv),
+             load=spice.number(load), ac=spice.number(AC_VOLTS), count=count, step=STEP,
+             frequency=spice.number(FREQUENCY))
 
-    rows = np.loadtxt(folder / "points.txt", ndmin=2)
-    assert rows.shape == (count + 1, 3)
-    assert np.allclose(rows[:, 0], np.arange(count + 1) * STEP, atol=1e-9)
+    rows = ac_points(folder, count, STEP, 2)
     gate, supplies = rows[:, 1:].T / (2 * math.pi * FREQUENCY * AC_VOLTS)
 
     # ngspice counts a source's current from its + node through the source, so

@@ -8,7 +8,7 @@ import pytest
 from vorsa import corners, tech
 from vorsa.char import spice
 
-from conftest import agrees, built, liberty_cell, spice_value
+from conftest import agrees, built, liberty_cell, run_case, spice_value
 
 CELL = "HVHDR_X8"
 CORNER = "tt_27"
@@ -49,10 +49,7 @@ def card_number(text, pattern, source):
 # ----------------------------------------------------------------------
 def case(cases, folder, name, **fields):
     """Run one deck of tests/cases/header at the corner; return what it printed."""
-    text = (cases / "header" / name).read_text().format(
-        corner=CORNER, models="\n".join(spice.model_lines(corner())),
-        temp=spice.number(corner().temp), vdd=spice.number(corner().vdd), **fields)
-    return spice.run(spice.prepare(folder / name.removesuffix(".sp"), text))
+    return run_case(cases / "header" / name, folder / name.removesuffix(".sp"), corner(), **fields)
 
 
 @pytest.fixture(scope="module")

@@ -11,7 +11,7 @@ from vorsa.cells import Cell, Device, Resistor
 from vorsa.cells import hvhdr_x8 as table
 from vorsa.errors import VorsaError
 
-from conftest import agrees, built, one_line, spice_value
+from conftest import agrees, built, one_line, wiring
 
 SOURCE, DRAIN = "VDD", "VDDV"
 HEIGHT    = 2.0                 # um, Activ strip across the gates
@@ -278,7 +278,7 @@ def test_wrong_cell(tmp_path, layers):
 
 
 # ----------------------------------------------------------------------
-# Netlists by hand
+# Netlist cases
 # ----------------------------------------------------------------------
 def read(cases, name, cell="FINGER", drain=DRAIN, gates=("G", "GI")):
     return method.netlist(cases / "method" / name, cell, drain, gates)
@@ -372,7 +372,7 @@ def test_one_gate_resistor(tmp_path, layers):
 
 
 # ----------------------------------------------------------------------
-# HVHDR_X8 by hand
+# HVHDR_X8 against hand calculations
 # ----------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def header(layers):
@@ -437,10 +437,6 @@ def test_header_junction_capacitance(header):
 
 def test_header_wiring(header):
     _, extracted = header
-    total = 0.0
-    for line in built("extracted", "HVHDR_X8.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("C") and words[1:3].count(DRAIN) == 1:
-            total += spice_value(words[3])
+    total = wiring(built("extracted", "HVHDR_X8.spice"), "HVHDR_X8", DRAIN)
     assert extracted.wiring_fF == pytest.approx(total * 1e15, rel=1e-6)
     assert extracted.wiring_fF > 0

@@ -23,6 +23,11 @@ class Corner:
     cap: str = "typ"
 
 
+def from_row(row):
+    return Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
+                  row.get("res", "typ"), row.get("cap", "typ"))
+
+
 def load(kind="cells"):
     path = LIMITS[kind]
     try:
@@ -34,8 +39,7 @@ def load(kind="cells"):
     corners = []
     for row in data.get("corner", []):
         try:
-            corners.append(Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
-                                  row.get("res", "typ"), row.get("cap", "typ")))
+            corners.append(from_row(row))
         except (KeyError, TypeError, ValueError) as error:
             raise VorsaError(f"{path}: bad corner {row!r} ({error})") from None
     if not corners:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import os
 import tempfile
+import tomllib
 from pathlib import Path
 
 from .errors import VorsaError
@@ -26,6 +27,14 @@ def read_text(path, hint=""):
         raise VorsaError(f"{path}: cannot read ({reason(error)})") from None
     except UnicodeDecodeError:
         raise VorsaError(f"{path}: not UTF-8 text") from None
+
+
+def read_toml(path, hint=""):
+    """Tables of a TOML file, or one line naming it."""
+    try:
+        return tomllib.loads(read_text(path, hint))
+    except tomllib.TOMLDecodeError as error:
+        raise VorsaError(f"{path}: not valid TOML ({error})") from None
 
 
 def make_folder(path):

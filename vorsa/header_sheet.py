@@ -12,18 +12,16 @@ from pathlib import Path
 from . import build as builder
 from . import cells, corners, method, tech
 from .char import run as char_run
-from .datasheet import (attribute, fixed, joined, lef_size, number_words, read_liberty, run_record,
-                        significant, table)
+from .datasheet import (attribute, characterised, fixed, joined, lef_size, number_words, render,
+                        significant, table, write_text)
 from .errors import VorsaError
-from .files import Outputs, read_text
-from .views import liberty
+from .files import read_text
 
 # Configuration whose header_dc rows judge each parameter set
 CONFIGS = {
     "HVHDR_X8":     "pgdom",
     "HVHDR_X8_MIN": "hdr_min",
 }
-TEMPS = (-40, 27, 125, 150)
 TYPICAL = "tt_27"
 
 # Rule of the ESD layout notes behind each parameter, and what it is
@@ -145,15 +143,14 @@ def parameter_set(name, build, layers, kit):
     folder = builder.folder(name, Path(build))
     gds = folder / "gds" / f"{name}.gds"
     lef_path = folder / "lef" / f"{name}.lef"
-    width, height, first = lef_size(lef_path, name)
-    writer = re.search(r"written by (.+?)\s*$", first)
+    width, height, writer = lef_size(lef_path, name)
 
     # the netlist of the layout as signoff extracts it
     config = Path("signoff") / f"{CONFIGS[name]}.toml"
     scratch = Path(build) / "datasheet"
     netlist_path = char_run.extract(config, [name], scratch / "extracted", scratch / "extract")[name]
     layout, netlist = method.measure(cell, gds, netlist_path, layers, kit)
-    return Set(cell, str(gds), str(lef_path), writer.group(1) if writer else "", width, height,
+    return Set(cell, str(gds), str(lef_path), writer, width, height,
                layout, netlist, signoff_figures(name, gds, build))
 
 
@@ -179,21 +176,18 @@ def gather(name, build, command, kit=tech.KIT):
     sets = [parameter_set(each, build, layers, kit) for each in names]
 
     # G capacitance of the characterised library cell
-    chosen = corners.load("cells")
-    record = run_record(build, [corner.name for corner in chosen], name)
+    record, libraries = characterised(name, build)
     capacitance = {}
-    for corner in chosen:
-        path = build / "lib" / f"{liberty.library_name(corner)}.lib"
-        library = read_liberty(path, "; run vorsa char first")
+    for corner, path, library in libraries:
         groups = library.get_groups("cell", name)
         pins = groups[0].get_groups("pin", "G") if groups else []
         if not pins:
             raise VorsaError(f"{path}: no pin G of {name}")
         capacitance[corner.name] = attribute(pins[0], "capacitance", path, f"pin G of {name}")
-    characterised = Run(record["command"], record["date"], f"{record['runs']} ngspice runs")
+    made_by = Run(record["command"], record["date"], f"{record['runs']} ngspice runs")
     measured = Run(command, datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
                    "GDS and extracted netlist")
-    return Sheet(sets, measured, characterised, capacitance, [corner.name for corner in corners.load("analog")])
+    return Sheet(sets, measured, made_by, capacitance, [corner.name for corner in corners.load("analog")])
 
 
 # ----------------------------------------------------------------------
@@ -286,7 +280,7 @@ def method_section(sheet):
         "diffusions along the device alternate between the source and drain nets. The distance is the least, "
         "edge to edge, from a drain contact to a gate (GatPoly over Activ). The gate resistance is that of the "
         "network of rppd and wire resistors between G and GI in the extracted netlist, each rppd taken as the "
-        "kit's 260 l / (w + 0.012) + 70 / w ohm.",
+        f"kit's {tech.RPPD_SHEET_OHM:g} l / (w + {tech.RPPD_WIDTH_BIAS_UM:g}) + {tech.RPPD_HEADS_OHM_UM:g} / w ohm.",
     ]
 
 
@@ -315,10 +309,12 @@ def compare_section(sheet):
 
 
 def corner_table(sheet, reader, digits):
+    """Figures by corner and by each temperature of the hdr_ron rows."""
     spec = sheet.sets[0].spec
-    rows = [[corner, *(significant(reader(spec, corner, temp), digits) for temp in TEMPS)]
+    temps = sorted({temp for (row, _, temp) in spec.values if row == "hdr_ron"})
+    rows = [[corner, *(significant(reader(spec, corner, temp), digits) for temp in temps)]
             for corner in sheet.corner_names]
-    return table(["Corner", *(f"{temp} C" for temp in TEMPS)], rows, 1)
+    return table(["Corner", *(f"{temp:g} C" for temp in temps)], rows, 1)
 
 
 def resistance_section(sheet):
@@ -357,7 +353,7 @@ def gate_section(sheet):
         f"The gate resistance from G to GI, in kohm, is read from `{first.spec.run.command}` of "
         f"{first.spec.run.date} with G 0.1 V above GI. The capacitance of G, in fF, is the Liberty `capacitance` "
         f"from `{sheet.characterised.command}` of {sheet.characterised.date}, measured with VDDV at 0 V, as at "
-        "turn-on. The library is characterised at tt_27 and ss_125 only.",
+        f"turn-on. The library is characterised at {joined(sheet.capacitance)} only.",
         "",
         table(["Corner", "Gate resistance", "G capacitance"], rows, 1),
     ]
@@ -384,17 +380,9 @@ def runs_section(sheet):
     ]
 
 
-def render(sheet, command):
-    name = sheet.sets[0].cell.name
-    lines = [f"<!-- Generated by {command}. A new run replaces this file. -->", "", f"# {name}", ""]
-    for section in (design_section, method_section, compare_section, resistance_section, leakage_section,
-                    gate_section, runs_section):
-        lines += section(sheet) + [""]
-    return "\n".join(lines)
+SECTIONS = (design_section, method_section, compare_section, resistance_section, leakage_section,
+            gate_section, runs_section)
 
 
 def write(name, build, output, command, kit=tech.KIT):
-    text = render(gather(name, build, command, kit), command)
-    with Outputs() as outputs:
-        outputs.write_text(output, text)
-    return Path(output)
+    return write_text(output, render(gather(name, build, command, kit), command, name, SECTIONS))

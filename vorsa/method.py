@@ -10,6 +10,7 @@ import klayout.db as db
 import numpy as np
 
 from . import tech
+from .char import spice
 from .cells import Device, Resistor
 from .errors import VorsaError
 from .files import read_text
@@ -18,7 +19,6 @@ from .files import read_text
 # step of spread is all that rounding can leave on an even row
 EVEN_SPREAD_UM = 0.005
 
-MODELS       = "libs.tech/ngspice/models"
 MOS_CARDS    = "sg13g2_moshv_mod.lib"
 PSP_CARDS    = "sg13g2_moshv_parm.lib"
 CORNERS      = "cornerMOShv.lib"
@@ -318,9 +318,6 @@ def cards(text, path):
 
 
 def subcircuit(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise VorsaError(f"netlist {path} not found")
     body, start = None, None
     for number, words in cards(read_text(path), path):
         keyword = words[0].lower()
@@ -439,7 +436,7 @@ def card_values(text, card, factors, path):
 
 def junction_cards(models, kit=tech.KIT):
     """{model: (cjorbot F/m2, cjorsti F/m, cjorgat F/m)} at typical."""
-    paths = {name: tech.kit_file(f"{MODELS}/{name}", kit) for name in (MOS_CARDS, PSP_CARDS, CORNERS)}
+    paths = {name: tech.kit_file(f"{spice.MODELS}/{name}", kit) for name in (MOS_CARDS, PSP_CARDS, CORNERS)}
     texts = {name: read_text(path) for name, path in paths.items()}
     factors = section(texts[CORNERS], TYPICAL, paths[CORNERS])
     found = {}

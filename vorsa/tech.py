@@ -30,7 +30,9 @@ RULES = {
     "M1.a":          0.16,   # Metal1 width
     "M1.b":          0.18,   # Metal1 space
     "M1.d":          0.09,   # Metal1 area, um2
+    "M2.a":          0.20,   # Metal2 width
     "M2.b":          0.21,   # Metal2 space
+    "M2.c1":         0.05,   # Metal2 endcap enclosure of Via1
     "M3.b":          0.21,   # Metal3 space
     "NW.b1":         1.80,   # PWell between NWells of different nets
     "NW.c1.dig":     0.31,   # NWell enclosure of HV P+Activ
@@ -41,18 +43,13 @@ RULES = {
     "pSD.d1":        0.03,   # pSD space to N+Activ in NWell
     "pSD.i1":        0.40,   # pSD enclosure of HV PFET gate
     "pSD.j1":        0.40,   # pSD space to HV NFET gate
-    "Rppd.a":        0.50,   # rppd GatPoly width
     "Rppd.b":        0.18,   # pSD enclosure of rppd GatPoly
     "Rppd.d":        0.18,   # EXTBlock enclosure of rppd GatPoly
-    "Sal.b":         0.42,   # SalBlock space
     "TGO.a":         0.27,   # ThickGateOx extension over Activ
     "V1.a":          0.19,   # Via1 size
     "V1.b":          0.22,   # Via1 space
     "V1.c":          0.01,   # Metal1 enclosure of Via1
     "V1.c1":         0.05,   # Metal1 endcap enclosure of Via1
-    "M2.a":          0.20,   # Metal2 width
-    "M2.c":          0.005,  # Metal2 enclosure of Via1
-    "M2.c1":         0.05,   # Metal2 endcap enclosure of Via1
 }
 
 # rppd at typical, from the kit's resistor model: sheet resistance, the

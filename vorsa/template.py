@@ -2,12 +2,11 @@
 # template.py           Row template loader
 # ----------------------------------------------------------------------
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import VorsaError
-from .files import read_text
+from .files import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PATH = ROOT / "template" / "hv.toml"
@@ -151,9 +150,4 @@ def _bands(data, path):
 
 def load(path=None):
     path = Path(path) if path else DEFAULT_PATH
-    text = read_text(path)
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise VorsaError(f"{path}: not valid TOML ({error})") from None
-    return Template(data, path)
+    return Template(read_toml(path), path)

@@ -3,15 +3,12 @@
 # ----------------------------------------------------------------------
 import datetime
 import json
-import tomllib
 from pathlib import Path
-
-from liberty.parser import parse_liberty
 
 from .. import cells, corners, tech
 from ..build import lef_area
 from ..errors import VorsaError
-from ..files import Outputs, read_text
+from ..files import Outputs, read_text, read_toml
 from ..template import ROOT
 from ..views import liberty, verilog
 from . import kit as kit_library
@@ -41,9 +38,7 @@ def library(corner_names, build, command, kit=tech.KIT):
     areas = {}
     for cell in cells.built():
         path = build / "lef" / f"{cell.name}.lef"
-        if not path.exists():
-            raise VorsaError(f"{path} not found; run vorsa cell {cell.name} first")
-        areas[cell.name] = lef_area(path, path.read_text())
+        areas[cell.name] = lef_area(path, read_text(path, f"; run vorsa cell {cell.name} first"))
     for cell in logic_cells:
         if not cell.slews or not cell.loads:
             raise VorsaError(f"{cell.name} has no index grid in its circuit table")
@@ -70,10 +65,10 @@ def library(corner_names, build, command, kit=tech.KIT):
                                          f"{name}.lib  written by vorsa char")
             outputs.write_text(path, text)
             paths.append(path)
-        typical = build / "lib" / f"vorsa_hv_{SPECIFY_CORNER}.lib"
+        typical = build / "lib" / f"{liberty.library_name(corners.get(SPECIFY_CORNER))}.lib"
         delays = specify_delays(outputs.read_text(typical), typical) if typical in outputs.staged or typical.exists() else {}
         for cell in cells.built():
-            outputs.write_text(build / "verilog" / f"{cell.name}.v", verilog.write(cell, delays.get(cell.name, {})))
+            outputs.write_text(build / "verilog" / f"{cell.name}.v", verilog.write(cell, delays.get(cell.name, {}), SPECIFY_CORNER))
         record = stamp(command, count, [corner.name for corner in chosen], names)
         outputs.write_text(build / "char" / "run.json", json.dumps(record, indent=2) + "\n")
     return paths, count
@@ -81,10 +76,7 @@ def library(corner_names, build, command, kit=tech.KIT):
 
 def specify_delays(text, path):
     """{cell: {(related, pin): (rise, fall)}} from the middle entry of each delay table."""
-    try:
-        library = parse_liberty(text)
-    except Exception as error:  # liberty-parser raises lark's own errors
-        raise VorsaError(f"{path}: not Liberty ({str(error).splitlines()[0][:120]})") from None
+    library = kit_library.parse(text, path)
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
@@ -106,15 +98,10 @@ def specify_delays(text, path):
 # ----------------------------------------------------------------------
 def reference_setup(config=KIT_CONFIG):
     """(corner, cell names, Liberty path) of the kit-cell configuration."""
-    text = read_text(config)
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise VorsaError(f"{config}: not valid TOML ({error})") from None
+    data = read_toml(config)
     try:
         entry, = data["corner"]
-        corner = corners.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ"))
+        corner = corners.from_row(entry)
         path, = entry["lib"]
         names = data["library"]["cells"]
     except (KeyError, TypeError, ValueError) as error:

@@ -33,12 +33,15 @@ def library_path(corner, kit=tech.KIT):
     return tech.kit_file(f"{LIBRARY}/sg13g2_stdcell_{PROCESS[corner.process]}_{volts}V_{temp}C.lib", kit)
 
 
-def read(path):
-    text = read_text(path)
+def parse(text, path):
     try:
         return parse_liberty(text)
     except Exception as error:  # liberty-parser raises lark's own errors
         raise VorsaError(f"{path}: not Liberty ({str(error).splitlines()[0][:120]})") from None
+
+
+def read(path, hint=""):
+    return parse(read_text(path, hint), path)
 
 
 def value(attribute):

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # plan.py               ngspice runs of one cell at one corner
 # ----------------------------------------------------------------------
+import itertools
 import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import VorsaError
+from ..files import read_text
 from . import logic, measure, spice
 
 NS, PF = 1e-9, 1e-12
@@ -63,10 +65,7 @@ def node(port):
 
 def subcircuit_ports(path, name):
     """Port order of .subckt name in a SPICE file."""
-    path = Path(path)
-    if not path.exists():
-        raise VorsaError(f"netlist {path} not found")
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    text = re.sub(r"\n\+", " ", read_text(path))
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.I | re.M)
     if not match:
         raise VorsaError(f"{path}: no .subckt {name}")
@@ -163,8 +162,7 @@ def jobs(target, corner, folder, thresholds, kit):
 
 
 def states(inputs):
-    count = len(inputs)
-    return [{pin: (number >> (count - 1 - at)) & 1 for at, pin in enumerate(inputs)} for number in range(2 ** count)]
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
 
 
 # ----------------------------------------------------------------------

@@ -15,8 +15,9 @@ from .. import tech
 from ..errors import VorsaError
 from . import plan
 from .measure import worst
+from .plan import NS, PF
 
-NS, PF, PJ = 1e-9, 1e-12, 1e-12
+PJ = 1e-12
 
 
 @dataclass
@@ -72,25 +73,29 @@ def run_jobs(jobs, kit=tech.KIT, count=None, label="ngspice"):
 
 def assemble(target, corner, jobs, figures):
     """Tables of a cell from its jobs' figures. A table takes the slowest side state at each point."""
+    # input charge of the first table point, or of runs of its own under the capacitance bias
+    charging = "charge" if target.capacitance_bias else "timing"
     points = {}
     leakage = []
-    charged = {pin: ([], []) for pin in target.inputs}
+    charges = {pin: ([], []) for pin in target.inputs}
     for job, found in zip(jobs, figures):
         if (job.cell, job.corner) != (target.name, corner.name):
             continue
         if job.kind == "leakage":
             leakage.append((job.key, found["power"]))
-        elif job.kind == "charge":
-            for at, edge in enumerate(found["edges"]):
-                charged[job.key[0].related][at].append(edge["input_charge"] / corner.vdd / PF)
-        else:
+            continue
+        if job.kind not in ("timing", "charge"):
+            raise VorsaError(f"{target.name} at {corner.name}: a run of unknown kind {job.kind}")
+        if job.kind == "timing":
             arc, side, slew_at, load_at = job.key
             points.setdefault(arc, {}).setdefault((slew_at, load_at), []).append((side, found["edges"]))
+        if job.kind == charging and job.key[2:] == (0, 0):
+            for at, edge in enumerate(found["edges"]):
+                charges[job.key[0].related][at].append(edge["input_charge"] / corner.vdd / PF)
     if not leakage:
         raise VorsaError(f"{target.name} at {corner.name}: no leakage run")
 
     arcs = {}
-    charges = {pin: ([], []) for pin in target.inputs}
     for arc, grid in points.items():
         tables = {name: [[None] * len(target.loads) for _ in target.slews]
                   for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
@@ -101,17 +106,10 @@ def assemble(target, corner, jobs, figures):
                 tables[f"cell_{edge}"][slew_at][load_at] = slowest["delay"] / NS
                 tables[f"{edge}_transition"][slew_at][load_at] = slowest["slew"] / NS
                 tables[f"{edge}_power"][slew_at][load_at] = slowest["energy"] / PJ
-            if (slew_at, load_at) == (0, 0):
-                for _, edges in sides:
-                    for at, found in enumerate(edges):
-                        charges[arc.related][at].append(found["input_charge"] / corner.vdd / PF)
         missing = [name for name, table in tables.items() if any(value is None for line in table for value in line)]
         if missing:
             raise VorsaError(f"{target.name} at {corner.name}: {arc.related} to {arc.pin} lacks points of {missing[0]}")
         arcs[arc] = tables
-    # runs of their own, under another bias, replace the first table point's charge
-    if target.capacitance_bias:
-        charges = charged
     capacitance = {}
     for pin, (rises, falls) in charges.items():
         if not rises or not falls:

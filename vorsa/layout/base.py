@@ -24,6 +24,47 @@ def box(x1, y1, x2, y2):
     return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
 
 
+def table_device(cell, model):
+    """The one device of a model in a cell's circuit table."""
+    found = [device for device in cell.devices if device.model == model]
+    if len(found) != 1:
+        raise VorsaError(f"{cell.name}: {len(found)} {model} devices in the circuit table, not one")
+    return found[0]
+
+
+def device_regions(gds, layers):
+    """A function giving each named layer of a device GDS as a region in our units.
+
+    Its regions point into the device layout, which the function holds, so
+    the function must be kept for as long as they are used."""
+    source = db.Layout()
+    try:
+        source.read(str(gds))
+    except RuntimeError as error:
+        raise VorsaError(f"{gds}: cannot read ({str(error).splitlines()[0]})") from None
+    top = source.top_cell()
+    if top is None:
+        raise VorsaError(f"{gds}: no top cell")
+    scale = source.dbu / DBU
+
+    # a layer that no key names would be lost without a word
+    known = set(layers.values())
+    for number in source.layer_indexes():
+        info = source.get_info(number)
+        drawn = not db.Region(top.begin_shapes_rec(number)).is_empty()
+        if drawn and (info.layer, info.datatype) not in known:
+            raise VorsaError(f"{gds}: layer {info.layer}/{info.datatype} has no name in vorsa/tech.py")
+
+    def region(key):
+        number = source.find_layer(*layers[key])
+        if number is None:
+            return db.Region()
+        shapes = db.Region(top.begin_shapes_rec(number))
+        return shapes.transformed(db.ICplxTrans(scale)) if scale != 1 else shapes
+
+    return region
+
+
 @dataclass
 class Rect:
     x1: float
@@ -124,39 +165,26 @@ class Canvas:
     # ------------------------------------------------------------------
     # devices
     # ------------------------------------------------------------------
-    def read_device(self, gds):
-        """A function giving each named layer of a device GDS as a region in our units."""
-        source = db.Layout()
-        try:
-            source.read(str(gds))
-        except RuntimeError as error:
-            raise VorsaError(f"{gds}: cannot read ({str(error).splitlines()[0]})") from None
-        top = source.top_cell()
-        if top is None:
-            raise VorsaError(f"{gds}: no top cell")
-        scale = source.dbu / DBU
+    def check_band(self, device, layer, placed):
+        """The placed extent of a device's layer lies inside its band."""
+        band = self.template.band(device.generator)
+        if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
+            raise VorsaError(f"{self.name}: {device.generator} {layer} {placed.bottom * DBU:.3f} to "
+                             f"{placed.top * DBU:.3f} um leaves the {band.name} band")
 
-        # a layer that no key names would be lost without a word
-        known = set(self.layers.values())
-        for number in source.layer_indexes():
-            info = source.get_info(number)
-            drawn = not db.Region(top.begin_shapes_rec(number)).is_empty()
-            if drawn and (info.layer, info.datatype) not in known:
-                raise VorsaError(f"{gds}: layer {info.layer}/{info.datatype} has no name in vorsa/tech.py")
-
-        def region(key):
-            number = source.find_layer(*self.layers[key])
-            if number is None:
-                return db.Region()
-            shapes = db.Region(top.begin_shapes_rec(number))
-            return shapes.transformed(db.ICplxTrans(scale)) if scale != 1 else shapes
-
-        return region
+    def copy_layers(self, region, shift, dropped=()):
+        """Every named drawing layer of a device, shifted into the cell."""
+        for key in self.layers:
+            if key in dropped or key.endswith((".pin", ".text")):
+                continue
+            shapes = region(key)
+            if not shapes.is_empty():
+                self.cell.shapes(self.index[key]).insert(shapes.transformed(shift))
 
     def place(self, device, gds, gate_x=None, activ_bottom=None, activ_top=None, activ_centre_x=None):
         """Flatten a device GDS so its first gate is at gate_x, or its Activ centred on
         activ_centre_x, and its Activ at the given edge."""
-        region = self.read_device(gds)
+        region = device_regions(gds, self.layers)
         activ = region("Activ").merged()
         gates = (region("GatPoly") & activ).merged()
         if activ.is_empty() or gates.is_empty():
@@ -172,18 +200,8 @@ class Canvas:
         shift = db.Trans(x, y)
 
         # the band replaces the device's own wells and implants
-        band = self.template.band(device.generator)
-        placed = bounds.moved(shift.disp)
-        if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
-            raise VorsaError(f"{self.name}: {device.generator} Activ {placed.bottom * DBU:.3f} to "
-                             f"{placed.top * DBU:.3f} um leaves the {band.name} band")
-
-        for key in self.layers:
-            if key in DEVICE_LAYERS_DROPPED or key.endswith((".pin", ".text")):
-                continue
-            shapes = region(key)
-            if not shapes.is_empty():
-                self.cell.shapes(self.index[key]).insert(shapes.transformed(shift))
+        self.check_band(device, "Activ", bounds.moved(shift.disp))
+        self.copy_layers(region, shift, DEVICE_LAYERS_DROPPED)
 
         metal = region("Metal1").merged().transformed(shift)
         activ = activ.transformed(shift)
@@ -197,7 +215,7 @@ class Canvas:
         """Flatten a resistor GDS turned to lie along the row, its body centred at
         (centre_x, centre_y). It keeps its own pSD, and EXTBlock is added over its
         GatPoly, which Magic leaves out."""
-        region = self.read_device(gds)
+        region = device_regions(gds, self.layers)
         # Magic draws the heads on GatPoly and the body on PolyRes
         poly = (region("GatPoly") + region("PolyRes")).merged()
         if region("GatPoly").is_empty() or region("PolyRes").is_empty():
@@ -208,11 +226,7 @@ class Canvas:
 
         extension = tech.rule("Rppd.d")
         block = poly.sized(nm(extension)).transformed(shift)
-        placed = poly.transformed(shift).bbox()
-        band = self.template.band(device.generator)
-        if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
-            raise VorsaError(f"{self.name}: {device.generator} GatPoly {placed.bottom * DBU:.3f} to "
-                             f"{placed.top * DBU:.3f} um leaves the {band.name} band")
+        self.check_band(device, "GatPoly", poly.transformed(shift).bbox())
 
         # another cell's resistor may lie beyond either side edge
         margin = nm(max(tech.rule("EXTB.b"), tech.rule("pSD.b")) / 2)
@@ -221,12 +235,7 @@ class Canvas:
             raise VorsaError(f"{self.name}: the {device.generator} is {extent.width() * DBU:.3f} um long with its "
                              f"EXTBlock does not fit between the side margins of a cell {self.width:g} um wide")
 
-        for key in self.layers:
-            if key.endswith((".pin", ".text")):
-                continue
-            shapes = region(key)
-            if not shapes.is_empty():
-                self.cell.shapes(self.index[key]).insert(shapes.transformed(shift))
+        self.copy_layers(region, shift)
         self.cell.shapes(self.index["EXTBlock"]).insert(block)
 
         heads = region("Metal1").merged().transformed(shift)

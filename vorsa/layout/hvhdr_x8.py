@@ -6,13 +6,9 @@ import math
 import klayout.db as db
 
 from .. import magic, tech
+from ..cells import hvhdr_x8 as table
 from ..errors import VorsaError
-from .base import DBU, box
-
-FINGERS = 16
-FINGER_W = 2.0
-LENGTH = 0.40
-RESISTOR_W = 0.5
+from .base import DBU, box, device_regions, table_device
 
 # Diffusion contacts keep the full Cnt.c inside the Activ ends of each
 # strip, as Magic's own do, though DigiBnd would allow less
@@ -43,13 +39,15 @@ def pmos(method):
                          f"({tech.rule('Cnt.f')} um)")
     # Magic measures gate_to_diffcont to the contact centre
     reach = round(method.drain_contact_gate_um + tech.rule("Cnt.a") / 2, 4)
-    return magic.mos("sg13_hv_pmos", w=FINGER_W, l=LENGTH, fingers=FINGERS, gate_contact="bottom",
-                     conn_gates=1, gate_to_diffcont=reach)
+    switch = table_device(table.CELL, "sg13_hv_pmos")
+    return magic.mos(switch.model, w=switch.finger_w_um, l=switch.l_um, fingers=switch.fingers,
+                     gate_contact="bottom", conn_gates=1, gate_to_diffcont=reach)
 
 
 def resistor(method, template):
-    length = tech.rppd_length_um(method.gate_res_kohm, RESISTOR_W, template.grid_manufacturing_um)
-    return magic.rppd(RESISTOR_W, length)
+    width = table_device(table.CELL, "rppd").w_um
+    length = tech.rppd_length_um(method.gate_res_kohm, width, template.grid_manufacturing_um)
+    return magic.rppd(width, length)
 
 
 def devices(method, template):
@@ -59,12 +57,11 @@ def devices(method, template):
 def sites(method, gds, template, layers):
     """Fewest sites that hold the PMOS Activ with half of Act.b at each side."""
     path = gds[pmos(method).name]
-    layout = db.Layout()
-    layout.read(str(path))
-    activ = layout.find_layer(*layers["Activ"])
-    if activ is None or layout.top_cell() is None:
+    device = device_regions(path, layers)
+    activ = device("Activ")
+    if activ.is_empty():
         raise VorsaError(f"{path}: no Activ")
-    width = db.Region(layout.top_cell().begin_shapes_rec(activ)).bbox().width() * layout.dbu
+    width = activ.bbox().width() * DBU
     return math.ceil((width + tech.rule("Act.b")) / template.site_width_um - 1e-6)
 
 
@@ -145,8 +142,9 @@ def draw(canvas, gds, method):
     device = pmos(method)
     band = t.band("sg13_hv_pmos")
     finger = canvas.place(device, gds[device.name], activ_centre_x=canvas.width / 2, activ_top=band.top_um)
-    if len(finger.strips) != FINGERS + 1 or len(finger.pads) != 1:
-        raise VorsaError(f"{canvas.name}: expected {FINGERS + 1} diffusion strips and one gate strap, "
+    strips = table_device(table.CELL, "sg13_hv_pmos").fingers + 1
+    if len(finger.strips) != strips or len(finger.pads) != 1:
+        raise VorsaError(f"{canvas.name}: expected {strips} diffusion strips and one gate strap, "
                          f"found {len(finger.strips)} and {len(finger.pads)}")
     draw_contacts(canvas, finger, method.contact_pitch_um)
     sources, drains = finger.strips[0::2], finger.strips[1::2]

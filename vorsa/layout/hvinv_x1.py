@@ -2,6 +2,8 @@
 # hvinv_x1.py           Inverter placement and wiring
 # ----------------------------------------------------------------------
 from .. import magic, tech
+from ..cells import hvinv_x1 as table
+from .base import table_device
 
 SITES = 3
 
@@ -9,12 +11,15 @@ SITES = 3
 # NMOS gate contact by M1.b and still holds a Via1 on the last track.
 GATE_X = 0.70
 
-NMOS = magic.mos("sg13_hv_nmos", w=1.0, l=0.45, gate_contact="top")
-PMOS = magic.mos("sg13_hv_pmos", w=2.0, l=0.40, gate_contact="bottom")
+
+def mos(model, gate_contact):
+    device = table_device(table.CELL, model)
+    return magic.mos(model, w=device.finger_w_um, l=device.l_um, fingers=device.fingers,
+                     gate_contact=gate_contact)
 
 
 def devices(method, template):
-    return [NMOS, PMOS]
+    return [mos("sg13_hv_nmos", "top"), mos("sg13_hv_pmos", "bottom")]
 
 
 def sites(method, gds, template, layers):
@@ -29,8 +34,8 @@ def draw(canvas, gds, method):
     canvas.frame()
 
     # devices, gate contacts facing each other
-    nmos = canvas.place(NMOS, gds[NMOS.name], GATE_X, activ_bottom=t.band("sg13_hv_nmos").bottom_um)
-    pmos = canvas.place(PMOS, gds[PMOS.name], GATE_X, activ_bottom=t.band("sg13_hv_pmos").bottom_um)
+    nmos, pmos = [canvas.place(device, gds[device.name], GATE_X, activ_bottom=t.band(device.generator).bottom_um)
+                  for device in devices(method, t)]
 
     # sources to the rails
     source = nmos.strips[0]

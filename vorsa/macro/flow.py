@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 import datetime
 import json
+import shutil
 import time
 from collections import Counter
 from pathlib import Path
 
 from .. import cells, tech
 from ..errors import VorsaError
-from ..files import Outputs, make_folder
+from ..files import Outputs, make_folder, reason
 from . import lef, netlist, openroad, stream
 
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -17,14 +18,13 @@ STREAM_MAP = "libs.tech/klayout/tech/sg13g2.map"
 SITE_LEF = "vorsa_hv_site.lef"
 
 
-def inputs(build, names=None):
+def inputs(build):
     """Cell LEFs read and checked, and the GDS of each, from an earlier vorsa cell."""
-    names = list(names or cells.BUILT)
-    macros = [lef.read(build / "lef" / f"{name}.lef", name) for name in names]
+    macros = [lef.read(build / "lef" / f"{name}.lef", name) for name in cells.BUILT]
     site = build / "lef" / SITE_LEF
     if not site.is_file():
         raise VorsaError(f"{site} not found (vorsa cell builds it)")
-    gds = [(build / "gds" / f"{name}.gds").resolve() for name in names]
+    gds = [(build / "gds" / f"{name}.gds").resolve() for name in cells.BUILT]
     return macros, site, gds
 
 
@@ -49,23 +49,24 @@ def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
     with Outputs() as outputs:
         targets = {kind: output / f"{plan.top}.{kind}" for kind in ("odb", "def", "gds")}
         targets["verilog"] = output / f"{plan.top}.v"
-        staged = {kind: outputs.path(path).resolve() for kind, path in targets.items()}
-        staged["drc"] = (work / "drc.rpt").resolve()
-        staged["drc"].unlink(missing_ok=True)
+
+        # OpenROAD products in work, copied out once streamed
+        written = {kind: (work / targets[kind].name).resolve() for kind in ("odb", "def", "verilog")}
+        written["drc"] = (work / "drc.rpt").resolve()
+        for path in written.values():
+            path.unlink(missing_ok=True)
 
         script_path = work / "block.tcl"
         script_path.write_text(openroad.script(plan, template, tech_lef, cell_lefs, netlist_path.resolve(),
-                                               staged, tech.rule("LU.a")))
-        used = openroad.run(script_path, work / "openroad.log", staged["drc"], cores)
-        try:
-            placed = Counter(stream.stream(staged["def"], [tech_lef, *cell_lefs], gds, stream_map,
-                                           staged["gds"]).values())
-        except VorsaError as error:
-            # name the target, not the staged file, which goes with the run
-            text = str(error)
-            for kind in ("def", "gds"):
-                text = text.replace(str(staged[kind]), f"{targets[kind]} (not kept)")
-            raise VorsaError(text) from None
+                                               written, tech.rule("LU.a")))
+        used = openroad.run(script_path, work / "openroad.log", written["drc"], cores)
+        placed = Counter(stream.stream(written["def"], [tech_lef, *cell_lefs], gds, stream_map,
+                                       outputs.path(targets["gds"])).values())
+        for kind in ("odb", "def", "verilog"):
+            try:
+                shutil.copyfile(written[kind], outputs.path(targets[kind]))
+            except OSError as error:
+                raise VorsaError(f"{written[kind]}: cannot copy to {targets[kind]} ({reason(error)})") from None
 
         record = {
             "command": command,

@@ -13,7 +13,6 @@ from ..files import read_text
 PLATFORM = Path(__file__).resolve().parents[2] / "platform"
 SEED = 1
 TAIL = 15
-ROUTING_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 STEP = "vorsa step:"
 
 
@@ -37,7 +36,6 @@ def script(plan, template, tech_lef, cell_lefs, netlist, outputs, tap_distance_u
         ("site_width",   template.site_width_um),
         ("row_height",   template.row_height_um),
         ("track_pitch",  template.grid_track_pitch_um),
-        ("track_layers", "{" + " ".join(ROUTING_LAYERS) + "}"),
         ("rail_layer",   quote(template.rails_layer)),
         ("rail_width",   template.rails_width_um),
         ("rows",         plan.rows),

@@ -24,16 +24,6 @@ def components(path):
     return {instance: master for instance, master in masters}
 
 
-def cell_names(path):
-    """Names of the cells a GDS file holds."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise VorsaError(f"{path}: cannot read GDS ({str(error).splitlines()[0]})") from None
-    return {cell.name for cell in layout.each_cell() if not cell.bbox().empty()}
-
-
 def stream(def_path, lef_paths, gds_paths, map_path, output):
     """Write output from the DEF, with each master's cell read from its GDS,
     and return the DEF's master of each instance.
@@ -44,14 +34,6 @@ def stream(def_path, lef_paths, gds_paths, map_path, output):
         if not Path(path).is_file():
             raise VorsaError(f"{path} not found")
     placed = components(def_path)
-    masters = sorted(set(placed.values()))
-    drawn = set()
-    for path in gds_paths:
-        drawn |= cell_names(path)
-    missing = [name for name in masters if name not in drawn]
-    if missing:
-        raise VorsaError(f"{def_path}: {', '.join(missing)} placed, but no cell GDS holds "
-                         f"{'it' if len(missing) == 1 else 'them'} ({', '.join(map(str, gds_paths))})")
 
     config = db.LEFDEFReaderConfiguration()
     config.lef_files = [str(path) for path in lef_paths]
@@ -70,9 +52,10 @@ def stream(def_path, lef_paths, gds_paths, map_path, output):
     tops = list(layout.top_cells())
     if len(tops) != 1:
         raise VorsaError(f"{def_path}: read as {len(tops)} top cells, not one")
-    for name in masters:
-        cell = layout.cell(name)
-        if cell is None or cell.bbox().empty():
-            raise VorsaError(f"{def_path}: {name} came out empty after the GDS merge")
+    missing = [name for name in sorted(set(placed.values()))
+               if layout.cell(name) is None or layout.cell(name).bbox().empty()]
+    if missing:
+        raise VorsaError(f"{def_path}: {', '.join(missing)} placed, but no cell GDS holds "
+                         f"{'it' if len(missing) == 1 else 'them'} ({', '.join(map(str, gds_paths))})")
     layout.write(str(output))
     return placed

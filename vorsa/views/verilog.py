@@ -9,9 +9,10 @@ def expression(function):
     return text
 
 
-def write(cell, delays=None):
-    """Verilog of a cell; delays {(related, pin): (rise, fall)} in ns become its specify block."""
-    writer = "vorsa char, delays from the tt_27 Liberty" if delays else f"vorsa cell {cell.name}"
+def write(cell, delays=None, corner=None):
+    """Verilog of a cell; delays {(related, pin): (rise, fall)} in ns, read from the
+    Liberty of the named corner, become its specify block."""
+    writer = f"vorsa char, delays from the {corner} Liberty" if delays else f"vorsa cell {cell.name}"
     lines = [
         f"// {cell.name}.v  written by {writer}",
         "`timescale 1ns / 1ps",
