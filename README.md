@@ -155,7 +155,7 @@ A halved rise_power or a doubled fall_power fails the last row, and swapped edge
 
 | File in `platform/` | Holds                                                              |
 |---------------------|--------------------------------------------------------------------|
-| `config.tcl`        | ring, stripe and signal pin settings                                |
+| `config.tcl`        | ring, stripe, track layer and signal pin settings                   |
 | `floorplan.tcl`     | die and core on whole sites and rows, with room for the ring        |
 | `tracks.tcl`        | tracks on Metal1 to Metal5 at x = 0.24 + 0.48 k and y = 0.21 + 0.42 k um, which meet the cells' pin tracks |
 | `tapcell.tcl`       | HVTAP at both ends of each row and at the LU.a distance (20 um)     |
@@ -172,9 +172,9 @@ The table gives the files that a run leaves in the output folder.
 | `BLOCK.v`    | the gate-level netlist that OpenROAD writes                    |
 | `BLOCK.gds`  | the block with the cells' GDS and the pin labels                |
 | `run.json`   | instances of each cell, rows, sites, threads, seed and seconds |
-| `work/`      | the script, the netlist, OpenROAD's log and the routing report |
+| `work/`      | the script, the netlist, OpenROAD's log, the routing report and OpenROAD's own ODB, DEF and netlist |
 
-A failed OpenROAD step stops the command with the step's name and the last 15 lines of `work/openroad.log`. Detailed routing that leaves a violation is an error, and so is a DEF that is cut short or places a cell that no GDS holds, because KLayout would otherwise write the block with an empty cell in its place. The products are written beside their targets and renamed only when the whole run succeeds, so a failed run leaves no part of an ODB or GDS and keeps the earlier block.
+A failed OpenROAD step stops the command with the step's name and the last 15 lines of `work/openroad.log`. Detailed routing that leaves a violation is an error, and so is a DEF that is cut short or places a cell that no GDS holds, because KLayout would otherwise write the block with an empty cell in its place. OpenROAD writes its ODB, DEF and netlist into `work/`, where they stay for inspection when a step fails. The products are copied from there, or streamed, beside their targets and renamed only when the whole run succeeds, so a failed run leaves no part of an ODB or GDS in the output folder and keeps the earlier block.
 
 HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. On 2026-12-20 `vorsa block -o build/block` placed 210 instances (5 HVHDR_X8, 5 HVINV_X1 and 200 HVTAP) on 5 rows of 78 sites in 4.9 s on 8 threads. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 20 devices matched in LVS, and all three cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
 
