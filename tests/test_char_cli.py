@@ -1,14 +1,19 @@
 # ----------------------------------------------------------------------
 # test_char_cli.py      Failures of vorsa char and its process pool
 # ----------------------------------------------------------------------
+import re
 import shutil
 from pathlib import Path
 
 import pytest
+from click.testing import CliRunner
 
-from vorsa import corners
-from vorsa.char import measure, plan, run
+from conftest import built as conftest_built
+from conftest import one_line
+from vorsa import cells, cli, corners
+from vorsa.char import flow, kit, measure, plan, run
 from vorsa.errors import VorsaError
+from vorsa.views import liberty
 
 
 @pytest.fixture
@@ -81,3 +86,164 @@ def test_missing_netlist_is_named(tmp_path):
     with pytest.raises(VorsaError, match=r"deck\.sp"):
         run.run_jobs(jobs[:1], count=1)
 
+
+
+# ----------------------------------------------------------------------
+# Build folder
+# ----------------------------------------------------------------------
+class Stop(Exception):
+    pass
+
+
+def stop_at_characterise(found):
+    def characterise(targets, *arguments, **options):
+        found.extend(target.netlist for target in targets)
+        raise Stop
+    return characterise
+
+
+@pytest.fixture
+def gds_build(built):
+    """The build folder with the layouts of the logic cells."""
+    (built / "gds").mkdir()
+    for cell in cells.built():
+        if cell.has_logic:
+            shutil.copy(conftest_built("gds", f"{cell.name}.gds"), built / "gds")
+    return built
+
+
+def test_build_folder_layouts_are_extracted(gds_build, monkeypatch):
+    netlists = []
+    monkeypatch.setattr(run, "characterise", stop_at_characterise(netlists))
+    with pytest.raises(Stop):
+        flow.library(["tt_27"], gds_build, "vorsa char")
+    assert netlists and all(path.parent == gds_build / "extracted" and path.exists() for path in netlists)
+
+
+def test_build_folder_layout_garbled(gds_build, monkeypatch):
+    # the checkout's build/gds holds a good layout of the same cell, which must not be read
+    (gds_build / "gds" / "HVHDR_X8.gds").write_bytes(b"not a layout\n")
+    monkeypatch.setattr(run, "characterise", stop_at_characterise([]))
+    with pytest.raises(VorsaError, match="signoff extract .*failed"):
+        flow.library(["tt_27"], gds_build, "vorsa char")
+
+
+def test_kit_cells_written_into_build_folder(root, tmp_path, monkeypatch):
+    build = tmp_path / "elsewhere"
+    checkout = root / "build" / "kitref" / "vorsa_kitref_typ.lib"
+    before = checkout.stat().st_mtime_ns if checkout.exists() else None
+    indices = {}
+
+    def characterise(targets, chosen, *rest, **options):
+        indices.update({target.name: (target.slews, target.loads) for target in targets})
+        return {chosen[0].name: []}, 0
+    monkeypatch.setattr(run, "characterise", characterise)
+    monkeypatch.setattr(liberty, "characterised", lambda *arguments: "library (kitref) { }\n")
+    path, _ = flow.reference(build, "vorsa char --kit-cells")
+    corner, names = flow.reference_setup()[:2]
+    assert indices == {name: (flow.refined(cell.slews), flow.refined(cell.loads))
+                       for name, cell in kit.cells(names, corner).items()}
+    assert path == build.resolve() / "kitref" / "vorsa_kitref_typ.lib"
+    assert path.read_text() == "library (kitref) { }\n"
+    assert (build / "kitref" / "run.json").exists()
+    assert sorted(item.name for item in (build / "kitref" / "extracted").glob("*.spice")) == \
+        sorted(f"{name}.spice" for name in flow.reference_setup()[1])
+    assert (checkout.stat().st_mtime_ns if checkout.exists() else None) == before
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^\[vars\]\nbuild .*$", "", r"no \[vars\] build"),
+    (r"^lib .*$", 'lib     = ["build/kitref/vorsa_kitref_typ.lib"]', r"does not lie under \$build"),
+])
+def test_kit_configuration_outside_build(edited_template, root, pattern, replacement, message):
+    path = edited_template(pattern, replacement, source=root / "signoff" / "kitref.toml")
+    with pytest.raises(VorsaError, match=f"kitref.toml: .*{message}") as caught:
+        flow.reference_setup(path, Path("elsewhere"))
+    one_line(caught)
+
+
+@pytest.mark.parametrize("data, message", [
+    ({"library": {"layout": "$build/gds/{cell}.gds"}}, r"no \[vars\] build"),
+    ({"vars": {"build": "build"}, "library": {"layout": "build/gds/{cell}.gds"}}, r"does not lie under \$build"),
+    ({"vars": {"build": "build"}, "library": {}}, r"None does not lie under \$build"),
+])
+def test_library_configuration_outside_build(data, message):
+    with pytest.raises(VorsaError, match=message):
+        flow.build_variable("vorsa.toml", data, Path("elsewhere"), [data["library"].get("layout")])
+
+
+def test_build_variable_is_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    data = {"vars": {"build": "build"}}
+    assert flow.build_variable("vorsa.toml", data, Path("here"), ["$build/gds/{cell}.gds"]) == \
+        f"build={tmp_path / 'here'}"
+
+
+# ----------------------------------------------------------------------
+# Verilog delays
+# ----------------------------------------------------------------------
+def numbered_tables(text):
+    """A Liberty whose every table entry is distinct: table t, row i, column j gives t.ij."""
+    counter = iter(range(1, 10_000))
+
+    def numbered(match):
+        table = next(counter)
+        rows = re.findall(r'"([^"]*)"', match.group(1))
+        lines = ", ".join('"' + ", ".join(f"{table}.{at}{column}" for column in range(len(row.split(",")))) + '"'
+                          for at, row in enumerate(rows))
+        return f"values ({lines});"
+    return re.sub(r"values \(((?:\s*\\?\s*\"[^\"]*\"\s*,?)+)\s*\\?\s*\);", numbered, text)
+
+
+def test_specify_takes_fourth_of_seven(root):
+    text = numbered_tables((root / "lib" / "vorsa_hv_tt_27.lib").read_text())
+    delays = flow.specify_delays(text, "numbered.lib")
+    rise, fall = delays["HVINV_X1"][("A", "Y")]
+    assert str(rise).endswith(".33") and str(fall).endswith(".33")
+    assert float(str(rise).split(".")[0]) != float(str(fall).split(".")[0])
+
+
+def fake_run(monkeypatch, text):
+    monkeypatch.setattr(run, "extract", lambda config, names, *rest:
+                        {name: conftest_built("extracted", f"{name}.spice") for name in names})
+    monkeypatch.setattr(run, "characterise", lambda targets, chosen, *rest, **options:
+                        ({corner.name: [] for corner in chosen}, 0))
+    monkeypatch.setattr(liberty, "characterised", lambda *arguments: text)
+
+
+def test_slow_corner_alone_keeps_verilog(built, monkeypatch, root):
+    fake_run(monkeypatch, (root / "lib" / "vorsa_hv_ss_125.lib").read_text())
+    earlier = built / "verilog" / "HVINV_X1.v"
+    earlier.parent.mkdir()
+    earlier.write_text("earlier\n")
+    flow.library(["ss_125"], built, "vorsa char --corner ss_125")
+    assert earlier.read_text() == "earlier\n"
+    assert sorted(path.name for path in (built / "verilog").iterdir()) == ["HVINV_X1.v"]
+
+
+def test_slow_corner_alone_says_so(built, monkeypatch, root):
+    fake_run(monkeypatch, (root / "lib" / "vorsa_hv_ss_125.lib").read_text())
+    done = CliRunner().invoke(cli.main, ["char", "--corner", "ss_125", "--build", str(built)])
+    assert done.exit_code == 0, done.output
+    assert "verilog: left as it was, since its delays come from tt_27" in done.output
+    assert not (built / "verilog").exists()
+
+
+def test_typical_corner_writes_specify(built, monkeypatch, root):
+    text = numbered_tables((root / "lib" / "vorsa_hv_tt_27.lib").read_text())
+    fake_run(monkeypatch, text)
+    flow.library(["tt_27"], built, "vorsa char --corner tt_27")
+    written = (built / "verilog" / "HVINV_X1.v").read_text().splitlines()
+    assert written[0] == "// HVINV_X1.v  written by vorsa char, delays from the tt_27 Liberty"
+    rise, fall = flow.specify_delays(text, "numbered.lib")["HVINV_X1"][("A", "Y")]
+    assert f"    (A => Y) = ({rise:.4f}, {fall:.4f});" in written
+    logic = sorted(f"{cell.name}.v" for cell in cells.built() if cell.has_logic)
+    assert sorted(path.name for path in (built / "verilog").iterdir()) == logic
+
+
+def test_typical_corner_without_a_table(built, monkeypatch, root):
+    text = (root / "lib" / "vorsa_hv_tt_27.lib").read_text().replace("cell (HVINV_X1)", "cell (HVINV_X9)")
+    fake_run(monkeypatch, text)
+    with pytest.raises(VorsaError, match="no delay table of HVINV_X1"):
+        flow.library(["tt_27"], built, "vorsa char --corner tt_27")
+    assert not (built / "verilog").exists()

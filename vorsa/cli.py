@@ -119,6 +119,8 @@ def char(context, corner_names, kit_cells, build_dir):
     paths, count = characteriser.library(names, build_dir, command, kit)
     for path in paths:
         click.echo(f"liberty: {path}")
+    if characteriser.SPECIFY_CORNER not in names:
+        click.echo(f"verilog: left as it was, since its delays come from {characteriser.SPECIFY_CORNER}")
     click.echo(f"{count} ngspice runs")
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import datetime
 import json
+import math
 from pathlib import Path
 
 from .. import cells, corners, tech
@@ -17,6 +18,7 @@ from .measure import Thresholds
 
 THRESHOLDS = Thresholds(input=0.5, output=0.5, lower=0.2, upper=0.8, derate=1.0)
 SPECIFY_CORNER = "tt_27"
+INDEX_RATIO = 3.0                # largest step between kit index entries
 LIBRARY_CONFIG = ROOT / "signoff" / "vorsa.toml"
 KIT_CONFIG = ROOT / "signoff" / "kitref.toml"
 
@@ -24,6 +26,20 @@ KIT_CONFIG = ROOT / "signoff" / "kitref.toml"
 def stamp(command, count, corner_names, cell_names):
     return {"command": command, "date": datetime.date.today().isoformat(), "runs": count,
             "workers": run.workers(), "corners": list(corner_names), "cells": list(cell_names)}
+
+
+def build_variable(config, data, build, paths):
+    """The -D entry that moves a configuration's paths into the build folder.
+
+    A path the configuration names outside $build would be read or written in
+    the checkout whatever --build says, so such a configuration is refused."""
+    variables = data.get("vars")
+    if not isinstance(variables, dict) or "build" not in variables:
+        raise VorsaError(f"{config}: has no [vars] build, so --build cannot reach its paths")
+    for path in paths:
+        if not isinstance(path, str) or not path.startswith("$build/"):
+            raise VorsaError(f"{config}: {path!r} does not lie under $build, so --build cannot reach it")
+    return f"build={Path(build).resolve()}"
 
 
 # ----------------------------------------------------------------------
@@ -44,7 +60,10 @@ def library(corner_names, build, command, kit=tech.KIT):
             raise VorsaError(f"{cell.name} has no index grid in its circuit table")
 
     names = [cell.name for cell in logic_cells]
-    netlists = run.extract(LIBRARY_CONFIG, names, build / "extracted", build / "char" / "extract")
+    data = read_toml(LIBRARY_CONFIG)
+    layout = data.get("library", {}).get("layout") if isinstance(data.get("library"), dict) else None
+    variable = build_variable(LIBRARY_CONFIG, data, build, [layout])
+    netlists = run.extract(LIBRARY_CONFIG, names, build / "extracted", build / "char" / "extract", [variable])
     targets = [plan.Target(cell.name, netlists[cell.name], plan.subcircuit_ports(netlists[cell.name], cell.name),
                            tuple(pin.name for pin in cell.pins if pin.direction == "input"),
                            {pin.name: pin.function for pin in cell.pins if pin.direction == "output"},
@@ -65,17 +84,25 @@ def library(corner_names, build, command, kit=tech.KIT):
                                          f"{name}.lib  written by vorsa char")
             outputs.write_text(path, text)
             paths.append(path)
-        typical = build / "lib" / f"{liberty.library_name(corners.get(SPECIFY_CORNER))}.lib"
-        delays = specify_delays(outputs.read_text(typical), typical) if typical in outputs.staged or typical.exists() else {}
-        for cell in cells.built():
-            outputs.write_text(build / "verilog" / f"{cell.name}.v", verilog.write(cell, delays.get(cell.name, {}), SPECIFY_CORNER))
+
+        # Verilog takes its delays from this run's typical Liberty; a run without
+        # that corner leaves the Verilog of the last full run in place
+        if SPECIFY_CORNER in [corner.name for corner in chosen]:
+            typical = build / "lib" / f"{liberty.library_name(corners.get(SPECIFY_CORNER))}.lib"
+            delays = specify_delays(outputs.read_text(typical), typical)
+            for cell in logic_cells:
+                if cell.name not in delays:
+                    raise VorsaError(f"{typical}: no delay table of {cell.name} for its Verilog")
+                outputs.write_text(build / "verilog" / f"{cell.name}.v",
+                                   verilog.write(cell, delays[cell.name], SPECIFY_CORNER))
         record = stamp(command, count, [corner.name for corner in chosen], names)
         outputs.write_text(build / "char" / "run.json", json.dumps(record, indent=2) + "\n")
     return paths, count
 
 
 def specify_delays(text, path):
-    """{cell: {(related, pin): (rise, fall)}} from the middle entry of each delay table."""
+    """{cell: {(related, pin): (rise, fall)}} from the middle entry of each delay table,
+    the fourth of seven on each axis."""
     library = kit_library.parse(text, path)
     found = {}
     for cell in library.get_groups("cell"):
@@ -96,8 +123,8 @@ def specify_delays(text, path):
 # ----------------------------------------------------------------------
 # The kit cells
 # ----------------------------------------------------------------------
-def reference_setup(config=KIT_CONFIG):
-    """(corner, cell names, Liberty path) of the kit-cell configuration."""
+def reference_setup(config=KIT_CONFIG, build=Path("build")):
+    """(corner, cell names, Liberty path, -D entry) of the kit-cell configuration."""
     data = read_toml(config)
     try:
         entry, = data["corner"]
@@ -108,17 +135,35 @@ def reference_setup(config=KIT_CONFIG):
         raise VorsaError(f"{config}: needs one [[corner]] with one lib, and [library] cells ({error})") from None
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
         raise VorsaError(f"{config}: [library] cells must be a list of cell names")
-    return corner, names, ROOT / path
+    variable = build_variable(config, data, build, [path])
+    return corner, names, Path(build).resolve() / path.removeprefix("$build/"), variable
+
+
+def refined(index, ratio=INDEX_RATIO):
+    """The kit's index with geometric entries added wherever neighbours differ by more than ratio.
+
+    Delay and slew bend sharply over the kit's first load step (1 to 23.4 fF)
+    at slow input slews, so linear interpolation there reads up to 16 % fast
+    on cells with series stacks."""
+    if not index or any(value <= 0 for value in index) or list(index) != sorted(set(index)):
+        raise VorsaError(f"index {index} is not rising and positive")
+    entries = [index[0]]
+    for value in index[1:]:
+        steps = math.ceil(math.log(value / entries[-1]) / math.log(ratio) - 1e-9)
+        low = entries[-1]
+        entries += [round(low * (value / low) ** (step / steps), 6) for step in range(1, steps)]
+        entries.append(value)
+    return tuple(entries)
 
 
 def reference(build, command, kit=tech.KIT, config=KIT_CONFIG):
-    """Liberty of the kit cells of the kit-cell configuration, on the kit's own index grid."""
+    """Liberty of the kit cells of the kit-cell configuration, on the kit's index refined by refined()."""
     build = Path(build)
-    corner, names, path = reference_setup(config)
+    corner, names, path, variable = reference_setup(config, build)
     found = kit_library.cells(names, corner, kit)
-    netlists = run.extract(config, names, build / "kitref" / "extracted", build / "kitref" / "extract")
+    netlists = run.extract(config, names, build / "kitref" / "extracted", build / "kitref" / "extract", [variable])
     targets = [plan.Target(name, netlists[name], plan.subcircuit_ports(netlists[name], name), cell.inputs,
-                           cell.outputs, cell.area, cell.slews, cell.loads)
+                           cell.outputs, cell.area, refined(cell.slews), refined(cell.loads))
                for name, cell in found.items()]
     results, count = run.characterise(targets, [corner], build / "kitref" / "char", THRESHOLDS, kit)
     name = f"vorsa_kitref_{corner.name}"

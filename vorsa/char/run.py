@@ -13,6 +13,7 @@ import click
 
 from .. import tech
 from ..errors import VorsaError
+from ..template import ROOT
 from . import plan
 from .measure import worst
 from .plan import NS, PF
@@ -34,12 +35,17 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def extract(config, names, to, out):
-    """Write CELL.spice for each name with signoff extract."""
+def extract(config, names, to, out, variables=()):
+    """Write CELL.spice for each name with signoff extract; variables are NAME=VALUE entries of [vars]."""
     if shutil.which("signoff") is None:
         raise VorsaError("signoff not found on the path")
-    command = ["signoff", "extract", str(config), *names, "--to", str(to), "--out", str(out), "-j", str(workers())]
-    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    command = ["signoff", "extract", str(config), *names, "--to", str(Path(to).resolve()),
+               "--out", str(Path(out).resolve()), "-j", str(workers())]
+    for variable in variables:
+        command += ["-D", variable]
+
+    # signoff reads a configuration's paths from the folder it runs in
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
     if done.returncode != 0:
         last = (done.stderr or done.stdout).strip().splitlines()[-1:] or [f"exit code {done.returncode}"]
         raise VorsaError(f"signoff extract {' '.join(names)} failed: {last[0][:200]}")
