@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------
 # test_char_kit.py      Kit Liberty and the kit-cell configuration
 # ----------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
-from vorsa.char import flow, kit
+from conftest import one_line
+from vorsa.char import flow, kit, plan
 from vorsa.corners import Corner
 from vorsa.errors import VorsaError
 
@@ -77,11 +80,13 @@ def test_process_without_library():
 # ----------------------------------------------------------------------
 # Kit-cell configuration
 # ----------------------------------------------------------------------
-def test_reference_setup(root):
-    corner, names, path = flow.reference_setup()
+def test_reference_setup(root, monkeypatch):
+    monkeypatch.chdir(root)
+    corner, names, path, variable = flow.reference_setup()
     assert corner == TYPICAL
-    assert names == ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    assert names == ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_nand3_1"]
     assert path == root / "build" / "kitref" / "vorsa_kitref_typ.lib"
+    assert variable == f"build={root / 'build'}"
 
 
 @pytest.mark.parametrize("pattern, replacement, message", [
@@ -108,3 +113,57 @@ def test_reference_setup_garbled(cases):
 def test_reference_setup_missing(tmp_path):
     with pytest.raises(VorsaError, match="none.toml not found"):
         flow.reference_setup(tmp_path / "none.toml")
+
+
+# ----------------------------------------------------------------------
+# Index refined between the kit's entries
+# ----------------------------------------------------------------------
+def test_refined_kit_index():
+    # 23.4 needs two entries at 23.4^(1/3) = 2.86 apart; 5.19 needs one at its square root
+    assert flow.refined(LOADS) == (0.001, 0.00286, 0.008181) + LOADS[1:]
+    assert flow.refined(SLEWS) == (0.0186, 0.042388) + SLEWS[1:]
+
+
+def test_refined_keeps_kit_entries():
+    for index in (LOADS, SLEWS):
+        refined = flow.refined(index)
+        assert set(index) <= set(refined) and list(refined) == sorted(refined)
+        assert max(high / low for low, high in zip(refined, refined[1:])) <= flow.INDEX_RATIO + 1e-6
+
+
+@pytest.mark.parametrize("index, length", [
+    ((1.0, 3.0), 2),          # at the ratio
+    ((1.0, 3.001), 3),        # just past it
+    ((1.0, 2.999), 2),
+    ((1.0, 9.0), 3),
+    ((1.0, 9.01), 4),
+])
+def test_refined_at_and_past_ratio(index, length):
+    assert len(flow.refined(index)) == length
+
+
+@pytest.mark.parametrize("index", [(), (0.0, 1.0), (1.0, 0.5), (1.0, 1.0), (-1.0, 1.0)],
+                         ids=["empty", "zero", "falling", "repeated", "negative"])
+def test_refined_refuses(index):
+    with pytest.raises(VorsaError, match="not rising and positive"):
+        flow.refined(index)
+
+
+# ----------------------------------------------------------------------
+# Kit cells the characteriser cannot take
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("name, message", [
+    ("sg13g2_dfrbpq_1", "sg13g2_dfrbpq_1: function of Q names IQ, which are no inputs (a state of the cell"),
+    ("sg13g2_dlhq_1", "sg13g2_dlhq_1: function of Q names IQ, which are no inputs (a state of the cell"),
+    ("sg13g2_xor2_1", "sg13g2_xor2_1: A to X is not unate"),
+    ("sg13g2_mux2_1", "sg13g2_mux2_1: S to X is not unate"),
+    ("sg13g2_ebufn_2", "sg13g2_ebufn_2: output Z is three-state"),
+])
+def test_cell_it_cannot_take_is_named(name, message):
+    def targets():
+        cell = kit.cells([name], TYPICAL)[name]
+        return plan.Target(name, Path("none.spice"), (), cell.inputs, cell.outputs, cell.area,
+                           cell.slews, cell.loads).arcs()
+    with pytest.raises(VorsaError) as caught:
+        targets()
+    assert one_line(caught).startswith(message)

@@ -74,6 +74,9 @@ def cells(names, corner, kit=tech.KIT, path=None):
                 function = pin.get("function")
                 if function is None:
                     raise VorsaError(f"{path}: output {pin.args[0]} of {name} has no function")
+                if pin.get("three_state") is not None:
+                    raise VorsaError(f"{name}: output {pin.args[0]} is three-state, "
+                                     f"which the characteriser does not handle yet")
                 outputs[pin.args[0]] = str(value(function))
             else:
                 raise VorsaError(f"{path}: pin {pin.args[0]} of {name} is {direction or 'of no direction'}")

@@ -119,7 +119,8 @@ def arcs(inputs, outputs):
         function = Function(text)
         unknown = [name for name in function.names if name not in inputs]
         if unknown:
-            raise VorsaError(f"function of {pin} names {', '.join(unknown)}, which are no inputs")
+            raise VorsaError(f"function of {pin} names {', '.join(unknown)}, which are no inputs "
+                             f"(a state of the cell, which the characteriser does not handle yet)")
         for related in inputs:
             others = [name for name in inputs if name != related]
             states = {"positive_unate": [], "negative_unate": []}

@@ -38,7 +38,10 @@ class Target:
     cell: object = None           # the circuit table, for library cells
 
     def arcs(self):
-        found = logic.arcs(self.inputs, self.outputs)
+        try:
+            found = logic.arcs(self.inputs, self.outputs)
+        except VorsaError as error:
+            raise VorsaError(f"{self.name}: {error}") from None
         for arc in found:
             if any(other.sense != arc.sense for other in found if (other.pin, other.related) == (arc.pin, arc.related)):
                 raise VorsaError(f"{self.name}: {arc.related} to {arc.pin} is not unate, which the characteriser does not handle yet")

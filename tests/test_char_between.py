@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------
+# test_char_between.py  Library tables between their index entries
+# ----------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import built
+from vorsa import cells, corners
+from vorsa.char import flow, plan, run
+from vorsa.datasheet import bilinear
+
+NS = 1e-9
+
+
+def between(name, corner_name, related, pin, kind, slew, load, folder):
+    """(table, ngspice) delay in ns of an arc at a point between the entries of the built Liberty."""
+    corner = corners.get(corner_name)
+    library = parse_liberty(built("lib", f"vorsa_hv_{corner_name}.lib").read_text())
+    cell = library.get_group("cell", name)
+    timing, = [group for group in cell.get_group("pin", pin).get_groups("timing")
+               if group["related_pin"].value == related]
+    table = timing.get_group(kind)
+    slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
+    value = bilinear(list(slews), list(loads), table.get_array("values"), slew, load)
+
+    circuit, = [entry for entry in cells.built() if entry.name == name]
+    netlist = built("extracted", f"{name}.spice")
+    target = plan.Target(name, netlist, plan.subcircuit_ports(netlist, name),
+                         tuple(entry.name for entry in circuit.pins if entry.direction == "input"),
+                         {entry.name: entry.function for entry in circuit.pins if entry.direction == "output"},
+                         1.0, (slew,), (load,), cell=circuit, settle=circuit.settle_ns)
+    results, _ = run.characterise([target], [corner], Path(folder), flow.THRESHOLDS, label="between")
+    arc, = [arc for arc in results[corner_name][0].arcs if (arc.related, arc.pin) == (related, pin)]
+    return value, results[corner_name][0].arcs[arc][kind][0][0]
+
+
+# A falling output at a slow input and a light load, in the first load step of the index,
+# where signoff's arcs check draws its one point between entries only by chance
+@pytest.mark.xfail(strict=True, reason="listed miss: HVINV_X1 at tt_27 reads 16 % fast at 1.5 ns and 2 fF "
+                                       "(signoff/pending unmet:index:HVINV_X1)")
+def test_inverter_fall_between_entries(tmp_path):
+    table, simulated = between("HVINV_X1", "tt_27", "A", "Y", "cell_fall", 1.5, 0.002, tmp_path)
+    assert abs(table - simulated) <= max(0.05 * abs(simulated), 0.002), (table, simulated)
+
+
+def test_inverter_rise_between_entries(tmp_path):
+    table, simulated = between("HVINV_X1", "tt_27", "A", "Y", "cell_rise", 1.5, 0.002, tmp_path)
+    assert abs(table - simulated) <= max(0.05 * abs(simulated), 0.002), (table, simulated)
