@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from .errors import VorsaError
+from .files import read_text
 
 KIT = "ihp-sg13g2"
 
@@ -164,11 +165,30 @@ def layers(path=None, kit=KIT):
     return table
 
 
-def kit_rule_values(kit=KIT):
-    """Rule values from the kit's technology JSON, keyed like 'NW.c1'."""
-    path = kit_file("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json", kit)
+RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+RULE_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
+METAL_RULE = re.compile(r"^M[2-5]\.")
+DECK_RULE = re.compile(r'output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)"\)')
+
+
+def kit_rule_values(kit=KIT, table=None, deck=None):
+    """Rule values of the kit's DRC deck, keyed like 'NW.c1.dig'.
+
+    The deck's table holds most of them; Metal2 to Metal5 share its Mn rules, and
+    the thick-oxide rules inside DigiBnd are stated only in the messages of the
+    maximal deck, whose value follows the last '='."""
+    table = Path(table) if table else kit_file(RULE_TABLE, kit)
+    deck = Path(deck) if deck else kit_file(RULE_DECK, kit)
     try:
-        rules = json.loads(path.read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
-        raise VorsaError(f"{path}: unreadable rule table ({error})") from None
-    return {key.replace("_", ".", 1): value for key, value in rules.items()}
+        rules = json.loads(read_text(table))["drc_rules"]
+        values = {key.replace("_", "."): float(value) for key, value in rules.items()
+                  if isinstance(value, (int, float))}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise VorsaError(f"{table}: unreadable rule table ({error})") from None
+    for key in list(values):
+        if key.startswith("Mn."):
+            for metal in range(2, 6):
+                values.setdefault(f"M{metal}.{key[3:]}", values[key])
+    for name, value in DECK_RULE.findall(read_text(deck)):
+        values.setdefault(name, float(value))
+    return values
