@@ -53,11 +53,11 @@ def subcircuit_lines(path, cell):
 
 def wiring(path, cell, net):
     """Sum of the extracted capacitors with exactly one plate on net, in F."""
-    total = 0.0
-    for words in subcircuit_lines(path, cell):
-        if words[0][0].lower() == "c" and [word.lower() for word in words[1:3]].count(net.lower()) == 1:
-            total += spice_value(words[3])
-    return total
+    values = [spice_value(words[3]) for words in subcircuit_lines(path, cell)
+              if words[0][0].lower() == "c" and [word.lower() for word in words[1:3]].count(net.lower()) == 1]
+    if not values:
+        pytest.fail(f"{path}: no capacitor of {cell} has a plate on {net}, so its wiring is not extracted")
+    return sum(values)
 
 
 def one_line(error):

@@ -23,6 +23,8 @@ NMOS_BOTTOM = EDGES["nmos.bottom_min"]
 PMOS_TOP = EDGES["pmos.top_max"]
 RPPD_BOTTOM = EDGES["rppd.bottom_min"]
 RPPD_TOP = EDGES["rppd.top_max"]
+PSD_TOP = EDGES["psd.top_max"]
+NWELL_OVERHANG = EDGES["nwell.top_min"] - 6.72
 STEP = 0.005
 
 
@@ -75,6 +77,22 @@ def test_rppd_band_bottom(edited_template, bottom, faults):
 def test_rppd_band_top(edited_template, top, faults):
     path = edited_template(r"^top_um\s*=\s*2\.78$", f"top_um = {round(top, 6)}")
     assert len(bands.template_faults(template.load(path))) == faults
+
+
+@pytest.mark.parametrize("top, faults", [(PSD_TOP, 0), (PSD_TOP + STEP, 1)], ids=["at", "past"])
+def test_psd_band_top(edited_template, top, faults):
+    path = edited_template(r"^pmos_top_um\s*=\s*6\.54$", f"pmos_top_um = {round(top, 6)}")
+    found = bands.template_faults(template.load(path))
+    assert len(found) == faults
+    assert all(fault.startswith("P+ pSD band ends at") for fault in found)
+
+
+@pytest.mark.parametrize("overhang, faults", [(NWELL_OVERHANG, 0), (NWELL_OVERHANG - STEP, 1)], ids=["at", "past"])
+def test_nwell_top(edited_template, overhang, faults):
+    path = edited_template(r"^top_overhang_um\s*=\s*0\.39$", f"top_overhang_um = {round(overhang, 6)}")
+    found = bands.template_faults(template.load(path))
+    assert len(found) == faults
+    assert all(fault.startswith("NWell ends at") for fault in found)
 
 
 def test_nan_band_edge_is_refused(edited_template):

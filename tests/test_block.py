@@ -16,7 +16,7 @@ from vorsa import template as template_module
 from vorsa.errors import VorsaError
 from vorsa.macro import flow, lef, netlist, openroad, stream
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, one_line
 
 FAKE = CASES / "block"
 SITE_WIDTH = 0.48
@@ -98,6 +98,19 @@ def test_lef_whole_sites(width, sites):
 def test_lef_part_sites(width):
     with pytest.raises(VorsaError, match="not whole sites"):
         macro("X", width, {}).sites(SITE_WIDTH)
+
+
+# The tolerance is 1e-6 of a site, which is 0.48e-6 um here
+@pytest.mark.parametrize("offset", [0.4e-6, -0.4e-6])
+def test_lef_sites_within_tolerance(offset):
+    assert macro("X", 1.44 + offset, {}).sites(SITE_WIDTH) == 3
+
+
+@pytest.mark.parametrize("offset", [0.6e-6, -0.6e-6, 2e-6, -2e-6])
+def test_lef_sites_past_tolerance(offset):
+    with pytest.raises(VorsaError) as caught:
+        macro("X", 1.44 + offset, {}).sites(SITE_WIDTH)
+    assert "is not whole sites of 0.48 um" in one_line(caught)
 
 
 # ----------------------------------------------------------------------

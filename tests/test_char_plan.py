@@ -222,17 +222,43 @@ def test_capacitance_from_charge_runs(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_capacitance_from_first_point(order):
-    timings = [ran("timing", LOW, charges=(1.2e-15, 3.6e-15)), ran("timing", HIGH, charges=(2.4e-15, 2.4e-15))]
-    result = assemble(INVERTER, *timings[::order], LEAKAGE)
+    # the second point draws more charge than either side state of the first, and is not taken
+    target = replace(INVERTER, slews=(0.1, 0.2))
+    timings = [ran("timing", LOW, charges=(1.2e-15, 3.6e-15)), ran("timing", HIGH, charges=(2.4e-15, 2.4e-15)),
+               ran("timing", LOW, charges=(9.6e-15, 9.6e-15), point=(1, 0))]
+    result = assemble(target, *timings[::order], LEAKAGE)
     assert result.capacitance["A"] == pytest.approx((0.002, 0.003), rel=1e-9)
+
+
+# Output rise then fall as (delay ns, slew ns, energy pJ), per side state and point. The slower
+# side state has the faster slew and the smaller energy, and which side is slower changes with
+# the edge and the point.
+SLOW = ((3.0, 0.5, 0.2), (1.5, 0.3, 0.1))
+FAST = ((2.0, 0.7, 0.6), (1.0, 4.0, 0.9))
+CROSSED = {
+    (LOW, (0, 0)):  (SLOW[0], FAST[1]),
+    (HIGH, (0, 0)): (FAST[0], SLOW[1]),
+    (LOW, (1, 0)):  (FAST[0], SLOW[1]),
+    (HIGH, (1, 0)): (SLOW[0], FAST[1]),
+}
+
+
+def crossed(side, point):
+    job = plan.Job("timing", "HVINV_X1", "typ", FOLDER, "", 1.2, (ARC, side, *point))
+    rise, fall = CROSSED[side, point]
+    edges = [{"rises": rises, "delay": delay * 1e-9, "slew": slew * 1e-9, "energy": energy * 1e-12,
+              "input_charge": 1.2e-15}
+             for rises, (delay, slew, energy) in ((False, fall), (True, rise))]
+    return job, {"edges": edges}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_slowest_side_state(order):
-    timings = [ran("timing", LOW, delay=1e-9), ran("timing", HIGH, delay=2e-9)]
-    tables = assemble(INVERTER, *timings[::order], LEAKAGE).arcs[ARC]
-    for name, value in [("cell_rise", 4.0), ("cell_fall", 2.0), ("rise_transition", 8.0), ("fall_power", 2.0)]:
-        assert tables[name] == [[pytest.approx(value, rel=1e-9)]]
+    timings = [crossed(side, point) for side, point in CROSSED]
+    tables = assemble(replace(INVERTER, slews=(0.1, 0.2)), *timings[::order], LEAKAGE).arcs[ARC]
+    for edge, (delay, slew, energy) in zip(("rise", "fall"), SLOW):
+        for name, value in [(f"cell_{edge}", delay), (f"{edge}_transition", slew), (f"{edge}_power", energy)]:
+            assert tables[name] == [[pytest.approx(value, rel=1e-9)]] * 2, name
 
 
 def test_leakage_run_missing():

@@ -2,8 +2,10 @@
 # test_char_second.py   Second sources for HVINV_X1 power and capacitance
 # ----------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
+import pytest
 
 from vorsa import corners
 from vorsa.char import plan, spice
@@ -30,6 +32,11 @@ def device_parameters(path, model):
     found = [words for words in subcircuit_lines(path, CELL) if model in words]
     assert len(found) == 1, f"{path}: {len(found)} instances of {model}"
     return " ".join(word for word in found[0] if "=" in word)
+
+
+def report(figure, table, second):
+    """A line of the figures that the README quotes; pytest -rP prints it."""
+    print(f"second source: {CELL} {CORNER} {figure}: Liberty {table}, second source {second}")
 
 
 def energy(cell, kind, slew_at, load_at):
@@ -69,6 +76,7 @@ def test_input_capacitance(cases, tmp_path):
 
     # The transient and the AC sweep agree to 0.1%, the rest is margin
     pin = cell.get_group("pin", "A")
+    report("capacitance of A", f"{pin['capacitance'] * 1e3:.3f} fF", f"{average / PF * 1e3:.3f} fF")
     for kind in ("rise_capacitance", "fall_capacitance", "capacitance"):
         assert math.isclose(pin[kind] * PF, average, rel_tol=0.01), kind
 
@@ -84,39 +92,66 @@ def test_leakage_with_input_low(cases, tmp_path):
     drain = spice.read_printed(log, ["i(vdrain)"], "off_nmos.sp")["i(vdrain)"]
 
     # The on PMOS has no drain bias and no gate current in these models, so it adds far less than 1%
+    report("leakage with A = 0", f"{states['!A']:.4f} pW", f"{-drain * corner.vdd / PW:.4f} pW")
     assert math.isclose(states["!A"] * PW, -drain * corner.vdd, rel_tol=0.01)
 
 
 # ----------------------------------------------------------------------
 # Switching energy
 # ----------------------------------------------------------------------
-def test_heavy_load_energy_against_wiring():
+@pytest.fixture(scope="module")
+def heavy_load(cases, tmp_path_factory):
+    """Liberty energies at the fastest slew into the largest load, with the charges of the AC sweep."""
     cell = liberty_cell(CORNER, CELL)
     vdd = corners.get(CORNER).vdd
     rise, load = energy(cell, "rise_power", 0, -1)
     fall, _ = energy(cell, "fall_power", 0, -1)
-    switched = (load + wiring(netlist(), CELL, "Y")) * vdd ** 2
-
-    # Device charge on Y, about 4 fF or 2% here, is not in the wiring sum
-    assert math.isclose(rise + load * vdd ** 2, switched, rel_tol=0.04)
-    assert abs(fall) < 0.01 * switched
-
-
-def test_heavy_load_energy_per_edge(cases, tmp_path):
-    cell = liberty_cell(CORNER, CELL)
-    vdd = corners.get(CORNER).vdd
-    rise, _ = energy(cell, "rise_power", 0, -1)
-    fall, _ = energy(cell, "fall_power", 0, -1)
-    folder, _ = simulate(cases, tmp_path, "output_charge.sp", netlist=netlist())
+    folder, _ = simulate(cases, tmp_path_factory.mktemp("heavy_load"), "output_charge.sp", netlist=netlist())
     bias, (output_from_a, supply_from_a, output_from_y, supply_from_y) = sweep(folder, 4)
 
     # Charge gained by the cell's Y and VDD terminals as A falls and Y rises
     output = np.trapezoid(output_from_y, bias) - np.trapezoid(output_from_a, bias)
     supply = np.trapezoid(supply_from_y, bias) - np.trapezoid(supply_from_a, bias)
+    return {"rise": rise, "fall": fall, "load": load, "wired": wiring(netlist(), CELL, "Y"),
+            "output": output, "supply": supply, "vdd": vdd}
 
+
+def energy_misses(rise, fall, load, wired, output, supply, vdd):
+    """Names of the failing checks of the edge energies; load and wired are in F."""
     # A fast edge into 0.2 pF leaves almost no crowbar current or overshoot of Y, so each edge
-    # draws just its change of stored charge from VDD. Both edges agree within 1% of V times the
-    # charge on Y.
+    # draws just its change of stored charge from VDD. Both edges must agree within 5% of V times
+    # the charge on Y, which is about 2 fJ against the 52 fJ of the rise.
     allowance = 0.05 * output * vdd
-    assert abs(rise - (output + supply) * vdd) < allowance
-    assert abs(fall + supply * vdd) < allowance
+
+    # Device charge on Y, about 4 fF or 2% of the switched energy, is not in the wiring sum
+    switched = (load + wired) * vdd ** 2
+    checks = {
+        "rise":                        abs(rise - (output + supply) * vdd) < allowance,
+        "fall":                        abs(fall + supply * vdd) < allowance,
+        "rise beside load and wiring": math.isclose(rise + load * vdd ** 2, switched, rel_tol=0.04),
+        "fall beside load and wiring": abs(fall) < 0.01 * switched,
+    }
+    return [name for name, passed in checks.items() if not passed]
+
+
+def test_heavy_load_energy_per_edge(heavy_load):
+    figures = heavy_load
+    vdd = figures["vdd"]
+    report("Y rising at the first slew into the last load, with the load's C V^2",
+           f"{(figures['rise'] + figures['load'] * vdd ** 2) / PJ:.3f} pJ",
+           f"{(figures['load'] + figures['wired']) * vdd ** 2 / PJ:.3f} pJ")
+    report("rise_power and fall_power there", f"{figures['rise'] / PJ:.4f}, {figures['fall'] / PJ:.4f} pJ",
+           f"{(figures['output'] + figures['supply']) * vdd / PJ:.4f}, {-figures['supply'] * vdd / PJ:.4f} pJ")
+    assert energy_misses(**heavy_load) == []
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("factor", [0.0, 0.5, 2.0])
+def test_scaled_energy_refused(heavy_load, edge, factor):
+    assert edge in energy_misses(**(heavy_load | {edge: factor * heavy_load[edge]}))
+
+
+def test_wiring_without_capacitor(cases):
+    path = cases / "char_second" / "no_wiring_on_y.spice"
+    with pytest.raises(pytest.fail.Exception, match=re.escape(f"{path}: no capacitor of {CELL} has a plate on Y,")):
+        wiring(path, CELL, "Y")

@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------
 # test_datasheet.py     Table lookup and failures of vorsa datasheet
 # ----------------------------------------------------------------------
+import re
 import shutil
 
 import pytest
 from liberty.parser import parse_liberty
 
-from vorsa.datasheet import bilinear
+from vorsa import cells, datasheet
+from vorsa.datasheet import Figures, Sheet, Source, bilinear
 from vorsa.errors import VorsaError
 
-from conftest import built
+from conftest import built, one_line
 
 SLEWS = (0.1, 0.3, 0.7)
 LOADS = (0.01, 0.05)
@@ -93,3 +95,85 @@ def test_bad_input(vorsa, one_line_failure, cases, build, tmp_path, damage):
     line = one_line_failure(vorsa("datasheet", "HVINV_X1", "--build", build, "--output", output))
     assert expected in line
     assert not output.exists()
+
+
+# ----------------------------------------------------------------------
+# Columns on like terms
+# ----------------------------------------------------------------------
+TYPICAL, SLOW = "vorsa_hv_tt_27.lib", "vorsa_hv_ss_125.lib"
+
+
+def edit(build, name, pattern, replacement):
+    """Replace the one line of a copied Liberty that matches pattern."""
+    path = build / "lib" / name
+    text, count = re.subn(pattern, replacement, path.read_text(), flags=re.M)
+    assert count == 1, f"{pattern} matched {count} lines"
+    path.write_text(text)
+    return path
+
+
+# The expected lines name the copied build as {build}
+@pytest.mark.parametrize("name, pattern, replacement, expected", [
+    (TYPICAL, r'^  time_unit : "1ns";', '  time_unit : "1ps";',
+     f'{{build}}/lib/{TYPICAL}: time_unit is "1ps", not 1ns'),
+    (SLOW, r"^  voltage_unit : .*\n", "",
+     f"{{build}}/lib/{SLOW}: voltage_unit is missing, not 1V"),
+    (SLOW, r'^  leakage_power_unit : "1pW";', '  leakage_power_unit : "1nW";',
+     f'{{build}}/lib/{SLOW}: leakage_power_unit is "1nW", not 1pW'),
+    (TYPICAL, r"^  capacitive_load_unit \(1, pf\);", "  capacitive_load_unit (1, ff);",
+     f"{{build}}/lib/{TYPICAL}: capacitive_load_unit is not (1, pf)"),
+    (SLOW, r"^  capacitive_load_unit \(1, pf\);", "  capacitive_load_unit (10, pf);",
+     f"{{build}}/lib/{SLOW}: capacitive_load_unit is not (1, pf)"),
+    (TYPICAL, r"^    area : 9\.6768;", "    area : 9.676802;",
+     f"{{build}}/lib/{TYPICAL}: area 9.676802 of HVINV_X1 differs from the 9.6768 um2 of "
+     "{build}/lef/HVINV_X1.lef; run vorsa char again"),
+    (SLOW, r"^  nom_voltage : 3;", "  nom_voltage : 3.000000002;",
+     f"{{build}}/lib/{SLOW}: nom_voltage 3.000000002 is not the 3 V of ss_125"),
+    (SLOW, r"^  nom_voltage : 3;", "  nom_voltage : 3.3;",
+     f"{{build}}/lib/{SLOW}: nom_voltage 3.3 is not the 3 V of ss_125"),
+    (SLOW, r"^  slew_upper_threshold_pct_fall : 80;", "  slew_upper_threshold_pct_fall : 70;",
+     f"{{build}}/lib/{SLOW}: thresholds differ from those of {{build}}/lib/{TYPICAL}"),
+    (TYPICAL, r"^  input_threshold_pct_rise : 50;", "  input_threshold_pct_rise : 40;",
+     f"{{build}}/lib/{SLOW}: thresholds differ from those of {{build}}/lib/{TYPICAL}"),
+    (SLOW, r"^  slew_derate_from_library : 1;", "  slew_derate_from_library : 0.5;",
+     f"{{build}}/lib/{SLOW}: slew_derate_from_library 0.5 differs from the 1 of {{build}}/lib/{TYPICAL}"),
+    (TYPICAL, r"^  slew_derate_from_library : 1;", "  slew_derate_from_library : 0.5;",
+     f"{{build}}/lib/{SLOW}: slew_derate_from_library 1 differs from the 0.5 of {{build}}/lib/{TYPICAL}"),
+    (TYPICAL, r"^  slew_derate_from_library : .*\n", "",
+     f"{{build}}/lib/{TYPICAL}: the library has no readable slew_derate_from_library"),
+], ids=["time_unit", "voltage_unit_missing", "leakage_power_unit", "load_unit", "load_scale", "area",
+        "nom_voltage_just_past", "nom_voltage", "thresholds_second", "thresholds_first",
+        "derate_second", "derate_first", "derate_missing"])
+def test_columns_disagree(build, name, pattern, replacement, expected):
+    edit(build, name, pattern, replacement)
+    with pytest.raises(VorsaError) as error:
+        datasheet.gather("HVINV_X1", build)
+    assert one_line(error) == expected.format(build=build)
+
+
+@pytest.mark.parametrize("name, pattern, replacement", [
+    (TYPICAL, r"^    area : 9\.6768;", "    area : 9.6768009;"),
+    (SLOW,    r"^  nom_voltage : 3;", "  nom_voltage : 3.0000000009;"),
+], ids=["area", "nom_voltage"])
+def test_columns_agree_within_rounding(build, name, pattern, replacement):
+    edit(build, name, pattern, replacement)
+    assert len(datasheet.gather("HVINV_X1", build).columns) == 3
+
+
+# ----------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------
+def column(heading, capacitance):
+    figures = Figures(10.0, 3.3, (50.0,) * 4 + (20.0,) * 2 + (80.0,) * 2, 1.0, capacitance, {}, {}, 1.0, frozenset())
+    return Source(heading, f"{heading}.lib", "", ""), figures
+
+
+# A load of 25 fF is four inputs of 6 fF but six of 4 fF, and eight of 3 fF but twelve of 2 fF
+@pytest.mark.parametrize("own", [{"A": 0.004, "B": 0.006}, {"A": 0.006, "B": 0.004}])
+@pytest.mark.parametrize("kit", [{"A": 0.002, "B": 0.003}, {"A": 0.003, "B": 0.002}])
+def test_fanout_from_largest_input(own, kit):
+    sheet = Sheet(cells.get("HVINV_X1"), "", "", "", 1.0, 1.0, "sg13g2_inv_1",
+                  [column("tt_27", own), column("sg13g2_inv_1", kit)], 0.1, 0.025)
+    largest = max(own, key=own.get)
+    assert (f"The load is about four inputs of HVINV_X1, whose {largest} input takes 6.00 fF at tt_27, "
+            "and about eight of `sg13g2_inv_1`.") in datasheet.operating_point(sheet)

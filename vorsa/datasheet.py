@@ -92,6 +92,7 @@ class Figures:
     area: float                    # um2
     vdd: float                     # V
     thresholds: tuple              # percent, in the order of THRESHOLDS
+    derate: float                  # slew_derate_from_library
     capacitance: dict              # input pin: pF
     arcs: dict                     # (related, pin): {table kind: ns or pJ}
     leakage: dict                  # ((pin, level), ...): pW
@@ -236,6 +237,7 @@ def cell_figures(library, name, path, slew=SLEW, load=LOAD):
     thresholds = tuple(library.get(key) for key in THRESHOLDS)
     return Figures(attribute(cell, "area", path, name), attribute(library, "nom_voltage", path, "the library"),
                    tuple(None if value is None else float(kit_library.value(value)) for value in thresholds),
+                   attribute(library, "slew_derate_from_library", path, "the library"),
                    capacitance, arcs, leakage, attribute(cell, "cell_leakage_power", path, name), frozenset(between))
 
 
@@ -295,10 +297,10 @@ def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
     for corner, path, library in libraries:
         figures = cell_figures(library, name, path, slew, load)
         if abs(figures.area - area) > 1e-6:
-            raise VorsaError(f"{path}: area {figures.area:g} of {name} differs from the {area:g} um2 of {lef_path}; "
-                             "run vorsa char again")
+            raise VorsaError(f"{path}: area {figures.area:.10g} of {name} differs from the {area:.10g} um2 of "
+                             f"{lef_path}; run vorsa char again")
         if abs(figures.vdd - corner.vdd) > 1e-9:
-            raise VorsaError(f"{path}: nom_voltage {figures.vdd:g} is not the {corner.vdd:g} V of {corner.name}")
+            raise VorsaError(f"{path}: nom_voltage {figures.vdd:.10g} is not the {corner.vdd:.10g} V of {corner.name}")
         columns.append((Source(corner.name, str(path), f"{corner.process}, {corner.vdd:.1f} V, {corner.temp:g} C",
                                made_by), figures))
 
@@ -317,6 +319,9 @@ def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
     for source, figures in columns[1:]:
         if figures.thresholds != first.thresholds:
             raise VorsaError(f"{source.shown_path}: thresholds differ from those of {first_source.shown_path}")
+        if figures.derate != first.derate:
+            raise VorsaError(f"{source.shown_path}: slew_derate_from_library {figures.derate:g} differs from the "
+                             f"{first.derate:g} of {first_source.shown_path}")
         for arc in first.arcs:
             if arc not in figures.arcs:
                 raise VorsaError(f"{source.shown_path}: {source.heading} has no arc {arc[0]} to {arc[1]}")
