@@ -11,8 +11,9 @@ on the kit's models and rule decks, only faults that could be shown were
 reported, and no requirement was eased.
 
 The table gives findings 1 to 11, a twelfth found while the first cells were
-drawn (release step 1), and findings 13 to 17 of a second examination of the
-parts that changed. Each has its fix and the check that covers it, or the row
+drawn (release step 1), findings 13 to 17 of a second examination of the
+parts that changed, and findings 18 and 19 of held-out runs on the landed
+cells and characteriser. Each has its fix and the check that covers it, or the row
 of ``signoff/pending`` that stands for that check until it is built.
 
 .. list-table::
@@ -170,8 +171,10 @@ of ``signoff/pending`` that stands for that check until it is built.
      - ``template/hv.toml`` carries a full-width P+ pSD band from 3.27 to
        6.54 um and the corrected bands, and ``vorsa/bands.py`` derives every
        band edge from the rules. The 2.0 um header fingers still fit.
-     - ``tests/test_bands.py``, and the drc and abutment checks of
-       ``signoff run signoff/vorsa.toml`` on HVINV_X1 and HVTAP.
+     - ``tests/test_bands.py``, where ``test_psd_band_top`` puts the P+
+       pSD band's top at 6.545 um and ``test_nwell_top`` the NWell top
+       overhang at 0.385 um, each one fault past its limit, and the drc and
+       abutment checks of ``signoff run signoff/vorsa.toml`` on every cell.
    * - 13
      - HVSWDRV was to be judged by a bench alone, although G = !EN and
        ACK = !FB, and HVHDR_X8's GI follows G. A Liberty with its EN to G
@@ -212,12 +215,14 @@ of ``signoff/pending`` that stands for that check until it is built.
        dropped the only check of the characteriser on kit cells. Its cost was
        not in the budget.
      - Medium
-     - CI runs ``vorsa.toml``, ``pgdom.toml`` and ``kitref.toml``, and the
-       budget has a row for the kit cells (3 min on 2 cores).
-     - ``.ci/run``, which runs ``vorsa.toml``, ``pgdom.toml``,
-       ``hdr_min.toml`` (the header variant at Cnt.f) and ``kitref.toml``
-       whole, fails when any of them fails and times the kit cells' stage.
-       pending: unbuilt:budget:two_cores.
+     - CI runs every configuration whole, the kit cells' among them, and
+       times each stage against the budget.
+     - ``.ci/run``, which runs ``vorsa.toml``, ``pgdom.toml`` (HVHDR_X8 and
+       its ``header_dc`` bench today; the column and domain benches come
+       with HVSWDRV and the macro), ``hdr_min.toml`` (the header variant at
+       Cnt.f) and ``kitref.toml`` whole, fails when any of them fails or
+       the kit comparison reports no median, and times the kit cells'
+       stage. pending: unbuilt:budget:two_cores.
    * - 16
      - A test that expects one error line for a read-only output file cannot
        pass as root, because uid 0 writes a mode-444 file and the rename
@@ -226,7 +231,8 @@ of ``signoff/pending`` that stands for that check until it is built.
      - The file-system error tests use cases that fail for root too: a build
        folder under ``/proc``, a plain file where the build folder should be,
        and an output path that is a folder. The outputs of a run are renamed
-       into place together, so a failed run changes no earlier output.
+       into place only after the whole run has succeeded, so a run that
+       fails before then changes no earlier output.
      - ``tests/test_cli.py``: ``test_build_folder_under_proc``,
        ``test_build_folder_is_a_plain_file``, ``test_output_is_a_folder``
    * - 17
@@ -238,3 +244,36 @@ of ``signoff/pending`` that stands for that check until it is built.
        4.4 kohm) is added, and the 3 kohm case states its measured margin or
        stays in as a listed miss.
      - pending: unbuilt:bench:column_on_controls
+   * - 18
+     - HVTAP with its NWell bottom edge at 3.46 um instead of 3.36 um passed
+       every check, because the tap has no device for the NWell to enclose
+       and the abutment array places cells in pairs. Two taps between two
+       inverters, as the block's gap fill places them, leave a notch
+       0.36 um wide and 0.1 um deep in the NWell against NW.b (0.62 um).
+     - Medium
+     - ``vorsa cell`` holds every layer that the template runs over the
+       whole width (NWell, both pSD bands, ThickGateOx, DigiBnd, the tie
+       Activ and the Metal1 rails) to the template's extent at both side
+       edges of each cell before the cell is written.
+     - ``tests/test_edges.py``: every band edge of every layer moved 5 nm
+       up and down at each side, a layer cut away at one side, and the
+       HVTAP mutation itself. pending: ``abutment:sequences`` (``tool:``),
+       with this check standing in.
+   * - 19
+     - On kit cells with two or three devices in series, a falling output
+       at the slowest slews of the kit's index was 7 to 10 % fast between
+       entries against a fresh ngspice run while every entry agreed, so
+       signoff's arcs check failed 3 of 159 items.
+     - Medium
+     - ``signoff/kitref.toml`` lists ``sg13g2_inv_4``, ``sg13g2_nor2_1``
+       and ``sg13g2_nand3_1`` beside ``sg13g2_inv_1`` and
+       ``sg13g2_nand2_1``. ``vorsa char --kit-cells`` adds geometric
+       entries wherever neighbouring kit index entries differ by more than
+       a factor of 3, which gives 8 by 9 tables holding every kit entry. A
+       one-off sweep of ``sg13g2_nor2_1`` and ``sg13g2_nand3_1`` between
+       the entries put the worst interpolation error at 3.7 % on that
+       index, against 16 % on the kit's.
+     - ``signoff run signoff/kitref.toml`` on the five cells (SIGNOFF PASS
+       on 2026-12-20, every arcs item within 3.2 %, reference median
+       4.48 %), and ``tests/test_char_kit.py`` (``test_refined_*``) for the
+       refined index.

@@ -8,7 +8,7 @@ Two commands set up a fresh machine and run everything. Both install what they u
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the two kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
+| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the five kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
 | `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml`, `signoff/hdr_min.toml` and `signoff/kitref.toml`, each whole, and fails when any of them fails |
 
 `make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. `make datasheets` writes `doc/cells/`, and must follow `make check`, because the header's datasheet reads the figures of its signoff runs (`DOC=folder` writes elsewhere, as CI does into `build/doc`). CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
@@ -43,7 +43,7 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | `vorsa datasheet NAME`              | writes `doc/cells/NAME.md` from the characterised Liberty, and for HVHDR_X8 from its layout method measured and its signoff figures |
 | `vorsa block -o DIR`                | places and routes a chain of the row cells in OpenROAD and streams it to `DIR/BLOCK.gds` |
 
-Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place only when the whole run has succeeded, so a failed run leaves earlier results as they were.
+Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place one after another only when the whole run has succeeded, so a run that fails before then leaves earlier results as they were. A rename can still fail (a full disk, or a target made read-only meanwhile). The command then stops with one line naming that file and deletes the temporary files left, and the files renamed before it stay replaced.
 
 ## 4. Cells
 
@@ -102,9 +102,9 @@ The header's own figures are judged by `signoff/pgdom.toml` (section 8).
 
 ## 5. Template
 
-`template/hv.toml` holds the template, and every generator, the LEF writer and the tests read it. Rows are 16 tracks of 0.42 um (6.72 um), sites are 0.48 um wide, and the rails are Metal1, 0.44 um wide. Every cell ties NWell to its top rail and the substrate to VSS, and its NWell, pSD, ThickGateOx and DigiBnd run over the whole width, so any two cells abut in any flip. `vorsa/bands.py` derives the band of each device type from the kit's layout rules, and a test holds the template and every circuit table to those bands. An rppd lies along the row with its GatPoly from 0.82 to 2.78 um, because its own pSD and EXTBlock enclose the GatPoly by Rppd.b and Rppd.d (0.18 um) and keep EXTB.c and pSD.b (0.31 um) from the tie's pSD below and the P+ band above.
+`template/hv.toml` holds the template, and every generator, the LEF writer and the tests read it. Rows are 16 tracks of 0.42 um (6.72 um), sites are 0.48 um wide, and the rails are Metal1, 0.44 um wide. Every cell ties NWell to its top rail and the substrate to VSS, and its NWell, pSD, ThickGateOx and DigiBnd run over the whole width, so any two cells abut in any flip. signoff's abutment check places cells in pairs only, so `vorsa cell` also refuses, before it writes a cell, any of those layers (and the tie Activ and rails) that does not meet both side edges at exactly the template's extent (`vorsa/layout/edges.py`). Otherwise a tap with its NWell 0.1 um high would be clean in every pair and notch the NWell where two taps sit between two inverters. `vorsa/bands.py` derives the band of each device type from the kit's layout rules, and a test holds the template and every circuit table to those bands. An rppd lies along the row with its GatPoly from 0.82 to 2.78 um, because its own pSD and EXTBlock enclose the GatPoly by Rppd.b and Rppd.d (0.18 um) and keep EXTB.c and pSD.b (0.31 um) from the tie's pSD below and the P+ band above.
 
-Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), because the kit's stream map `sg13g2.map` lists only the metals. The rule values that the generators use are in `vorsa/tech.py` under the kit's rule names, and a test compares them with the kit's rule table where it lists them.
+Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), because the kit's stream map `sg13g2.map` lists only the metals. The rule values that the generators use are in `vorsa/tech.py` under the kit's rule names, and `tests/test_tech.py` compares every one with the kit's KLayout DRC deck. Most come from the deck's rule table (`sg13g2_tech_default.json`). The Metal2 and Metal3 rules are its `Mn` rules, which the deck applies to Metal2 to Metal5, and the thick-oxide NWell rules inside DigiBnd (`NW.c1.dig`, `NW.d1.dig`, `NW.e1.dig`) are stated only in the messages of `sg13g2_maximal.drc`, from which the value after the last `=` is read.
 
 ## 6. Characterisation
 
@@ -122,9 +122,13 @@ The table gives the definitions, which the Liberty header also states, so signof
 | Internal energy    | energy drawn from VDD over the edge, less C_load VDD^2 when the output rises |
 | Leakage            | power from every source at the DC operating point, at ngspice's default gmin, for each input state; the cell's figure is their mean |
 
-Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries (index 4 of 7 on both axes) of the tt_27 delay tables.
+Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries of the tt_27 delay tables, the fourth of seven on each axis counted from one (0.2 ns input slew, and 0.025 pF for HVINV_X1 or 0.01 pF for HVHDR_X8). Only a run that includes tt_27 writes Verilog, and only for the cells it characterised, whose first line then names `vorsa char`. A run of other corners alone leaves the Verilog as it was and says so.
 
-The characteriser is judged on two kit cells as well. `signoff/kitref.toml` lists `sg13g2_inv_1` and `sg13g2_nand2_1` at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them on the kit's own index grid. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and between them. On 2026-12-19, `signoff run signoff/kitref.toml` ended SIGNOFF PASS with a median error of 4.4 %. The points between grid entries that its `arcs` check drew passed on the kit's own grid, so no points were added to it.
+The characteriser is judged on five kit cells as well. `signoff/kitref.toml` lists `sg13g2_inv_1`, `sg13g2_inv_4`, `sg13g2_nand2_1`, `sg13g2_nor2_1` (two PMOS in series) and `sg13g2_nand3_1` (three NMOS in series) at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and at one point between them for each arc.
+
+On the kit's own 7 by 7 index, the arcs check failed 3 of 147 items on these cells and `sg13g2_nor3_1`, each a falling output of `sg13g2_nor2_1` or `sg13g2_nand3_1` at 0.95 ns input slew and 12.2 fF, where the table read 7 to 10 % fast. The kit's first load step (1 to 23.4 fF) is too long there, because at slow input slews the delay bends sharply at light loads. A one-off sweep on 2026-12-20 of `sg13g2_nor2_1` and `sg13g2_nand3_1` through the characteriser's own decks (five slews from 0.64 to 2.51 ns by nine loads from 1 to 23.4 fF, for every arc, not committed) put the worst interpolation error on that index at 16 %. The characteriser therefore adds geometric entries wherever neighbouring kit entries differ by more than a factor of 3 (`INDEX_RATIO` in `vorsa/char/flow.py`). The load index gains 2.86 and 8.18 fF and the slew index gains 0.0424 ns, so each table is 8 by 9 and keeps every kit entry. The same sweep puts the worst error between the refined entries at 3.7 %. signoff's `reference` check takes such a table and reads the kit's tables at the added entries by interpolation.
+
+On 2026-12-20 a run of `vorsa char --kit-cells` under `taskset -c 0,1`, then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. Every arcs item passed, with the largest between-entry error at 3.2 %. The reference median was 4.48 % over 2656 entries, and `sg13g2_inv_4` lay furthest at 7.54 %. Over the 1820 entries that lie on the kit's own index the median is 4.12 %, and 5.14 % over the 836 added ones, where the kit's own interpolation error adds to the comparison. Over all entries every cell reads slightly fast against the kit (median signed error -1.7 to -2.5 %). `.ci/run` prints the median of its own run.
 
 HVHDR_X8 is characterised like any other cell, with three settings of its circuit table. VDDV is held by a source at VDD, where the Liberty `voltage_map` puts it, in the timing, energy and leakage runs, and at 0 V, as at turn-on, in two runs of its own that give G's capacitance. Each edge is followed by 3 ns (`settle_ns`), which is more than 5 RC of the gate line at every corner, because G's charge arrives through the resistor. GI is a passive output, whose load G charges through the resistor, so its `rise_power` does not subtract the load's C VDD^2. The Liberty gives the cell the coarse-grain switch form: `switch_cell_type`, `switch_pin` on G, and a `pg_pin` VDDV of type `internal_power` with `switch_function : "G"` and `pg_function : "VDD"`. OpenSTA and Yosys read it with no warning.
 
@@ -136,18 +140,18 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 |-----------------------------------|--------------|-----------------|
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1, 2026-12-19) | 102 | 39 s |
 | `make char` in `.ci/run` (HVINV_X1 and HVHDR_X8, extraction included, 2026-12-20) | 206 | 177 s |
-| `vorsa char --kit-cells` (two kit cells, 2026-12-19)   | 153 | 81 s       |
+| `vorsa char --kit-cells` (five kit cells on the refined index, 2026-12-20) | 684 | 402 s |
 
-signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. The table gives the figures of HVINV_X1 at tt_27 from its run on 2026-12-19.
+signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
 
 | Figure                                   | Liberty         | Second source   | Second source is                                   | Bound |
 |------------------------------------------|-----------------|-----------------|----------------------------------------------------|-------|
 | capacitance of A                         | 5.662 fF        | 5.661 fF        | AC runs over A's bias, integrated over the swing   | 1 %   |
 | leakage with A = 0                       | 0.4522 pW       | 0.4522 pW       | a DC run of the bare off NMOS                      | 1 %   |
 | Y rising at 0.02 ns and 0.2 pF, with the load's C V^2 | 2.230 pJ | 2.186 pJ   | (C_load + extracted wiring on Y) VDD^2             | 4 %   |
-| rise_power and fall_power at that point  | 0.0520, -0.0083 pJ | 0.0522, -0.0079 pJ | the change of charge on Y and VDD, from AC runs | 5 % of V Q_Y |
+| rise_power and fall_power at that point  | 0.0520, -0.0083 pJ | 0.0522, -0.0078 pJ | the change of charge on Y and VDD, from AC runs | 5 % of V Q_Y |
 
-A halved rise_power or a doubled fall_power fails the last row, and swapped edges fail the last two. Figures of HVINV_X1 beside the kit's inverter are in `doc/cells/HVINV_X1.md`.
+The last bound is 2.2 fJ against a rise_power of 52 fJ, so a zeroed, halved or doubled rise_power or fall_power fails it (`test_scaled_energy_refused`), and swapped edges fail the last two rows. The third row alone could not see a zeroed rise_power, because 4 % of the switched energy is 87 fJ. Figures of HVINV_X1 beside the kit's inverter are in the HVINV_X1 datasheet, sections 4 to 7.
 
 ## 7. Routed block
 
