@@ -205,13 +205,13 @@ def test_overhang_holds_every_band_or_none(tap, tmp_path, template, layers):
 def test_garbled_gds(template, layers):
     with pytest.raises(VorsaError) as caught:
         edges.gds_faults(CASES / "edges" / "garbled.gds", template, layers)
-    assert one_line(caught).startswith(f"{CASES / 'edges' / 'garbled.gds'}: cannot read (")
+    assert one_line(caught).startswith(f"{CASES / 'edges' / 'garbled.gds'}: not a readable GDS (")
 
 
 def test_missing_gds(tmp_path, template, layers):
     with pytest.raises(VorsaError) as caught:
         edges.gds_faults(tmp_path / "none.gds", template, layers)
-    assert one_line(caught).startswith(f"{tmp_path / 'none.gds'}: cannot read (")
+    assert one_line(caught) == f"GDS {tmp_path / 'none.gds'} not found"
 
 
 def test_truncated_gds(tap, tmp_path, template, layers):
@@ -220,7 +220,7 @@ def test_truncated_gds(tap, tmp_path, template, layers):
     path.write_bytes(data[:len(data) // 2])
     with pytest.raises(VorsaError) as caught:
         edges.gds_faults(path, template, layers)
-    assert one_line(caught).startswith(f"{path}: cannot read (")
+    assert one_line(caught).startswith(f"{path}: not a readable GDS (")
 
 
 def test_rails_on_a_layer_without_a_number(tap, layers, edited_template):

@@ -231,5 +231,5 @@ def test_garbled_device_gds(tmp_path, template, layers):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a stream file")
     canvas = Canvas("PROBE", 35, template, layers)
-    with pytest.raises(VorsaError, match="garbled.gds: cannot read"):
+    with pytest.raises(VorsaError, match="garbled.gds: not a readable GDS"):
         canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), path, 8.4, 1.8)

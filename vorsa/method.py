@@ -4,7 +4,6 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
@@ -13,6 +12,7 @@ from . import tech
 from .char import spice
 from .cells import Device, Resistor
 from .errors import VorsaError
+from .layout import base
 from .files import read_text
 
 # Contact centres are snapped to the 5 nm manufacturing grid, so one grid
@@ -101,16 +101,7 @@ def measure(cell, gds_path, netlist_path, layers, kit=tech.KIT, drain_net=None):
 # GDS
 # ----------------------------------------------------------------------
 def read_gds(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise VorsaError(f"GDS {path} not found")
-    gds = db.Layout()
-    try:
-        gds.read(str(path))
-    except RuntimeError as error:
-        # KLayout repeats the file name after its reason
-        reason = re.sub(r"[\s,:]*(in file)?[\s:]*$", "", str(error).split(str(path))[0].splitlines()[0])
-        raise VorsaError(f"{path}: not a readable GDS ({reason})") from None
+    gds = base.read_gds(path)
     if not gds.has_cell(cell_name):
         raise VorsaError(f"{path}: no cell {cell_name}")
     top = gds.cell(cell_name)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # base.py               Cell canvas on the row template
 # ----------------------------------------------------------------------
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,16 +33,27 @@ def table_device(cell, model):
     return found[0]
 
 
+def read_gds(path):
+    """The layout of a GDS file, or one line naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise VorsaError(f"GDS {path} not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        # KLayout repeats the file name after its reason
+        reason = re.sub(r"[\s,:]*(in file)?[\s:]*$", "", str(error).split(str(path))[0].splitlines()[0])
+        raise VorsaError(f"{path}: not a readable GDS ({reason})") from None
+    return layout
+
+
 def device_regions(gds, layers):
     """A function giving each named layer of a device GDS as a region in our units.
 
     Its regions point into the device layout, which the function holds, so
     the function must be kept for as long as they are used."""
-    source = db.Layout()
-    try:
-        source.read(str(gds))
-    except RuntimeError as error:
-        raise VorsaError(f"{gds}: cannot read ({str(error).splitlines()[0]})") from None
+    source = read_gds(gds)
     top = source.top_cell()
     if top is None:
         raise VorsaError(f"{gds}: no top cell")

@@ -5,6 +5,7 @@ import klayout.db as db
 
 from ..errors import VorsaError
 from .access import nm
+from .base import read_gds
 
 
 def bands(template):
@@ -88,11 +89,7 @@ def canvas_faults(canvas):
 
 def gds_faults(path, template, layers):
     """Edge faults of the top cell of a GDS, whose prBoundary gives its width."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise VorsaError(f"{path}: cannot read ({str(error).splitlines()[0]})") from None
+    layout = read_gds(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise VorsaError(f"{path}: {len(tops)} top cells, not one")

@@ -4,6 +4,7 @@
 import klayout.db as db
 
 from ..errors import VorsaError
+from ..layout.base import read_gds
 
 USES = {"primary_power": "POWER", "backup_power": "POWER", "internal_power": "POWER", "primary_ground": "GROUND"}
 RAILS = ("primary_power", "primary_ground")
@@ -41,8 +42,7 @@ def rectangles(region):
 
 def shapes(gds, cell_name, layers):
     """Metal per pin label and the rest, from the built GDS."""
-    layout = db.Layout()
-    layout.read(str(gds))
+    layout = read_gds(gds)
     cell = layout.cell(cell_name)
     if cell is None:
         raise VorsaError(f"{gds}: no cell {cell_name}")
