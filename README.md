@@ -139,8 +139,8 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 | Run                               | ngspice runs | Time on 2 cores |
 |-----------------------------------|--------------|-----------------|
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1, 2026-12-19) | 102 | 39 s |
-| `make char` in `.ci/run` (HVINV_X1 and HVHDR_X8, extraction included, 2026-12-20) | 206 | 177 s |
-| `vorsa char --kit-cells` (five kit cells on the refined index, 2026-12-20) | 684 | 402 s |
+| `make char` in a clean-clone `.ci/run` (HVINV_X1 and HVHDR_X8, extraction included, 2026-12-20) | 206 | 110 s |
+| `vorsa char --kit-cells` (five kit cells on the refined index, extraction included, 2026-12-20) | 684 | 402 s |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
 
