@@ -17,7 +17,7 @@ STEP = 0.005
 UNIT = 0.001
 FAR = 1.0
 
-# The bands of hv.toml on the side edges, worked out by hand
+# The bands of hv.toml on the side edges, computed here from its values
 BANDS = [
     ("Metal1",       -0.22,  0.22),    # VSS rail
     ("Metal1",        6.50,  6.94),    # VDD rail
