@@ -9,7 +9,7 @@ VARIANTS := HVHDR_X8_MIN
 VIEWS    := lef cdl verilog lib
 CONFIGS  := vorsa pgdom hdr_min kitref
 
-.PHONY: all install cells variants char kitref block views datasheets test signoff check clean
+.PHONY: all install cells variants char kitref block views datasheets test signoff check configs clean
 
 all: char kitref block variants
 
@@ -66,13 +66,12 @@ views: char
 
 # The header datasheet reads the spec figures of signoff/pgdom.toml and
 # signoff/hdr_min.toml, so it runs after make signoff
-DOC    ?= doc/cells
-OUTPUT  = $(if $(filter doc/cells,$(DOC)),,--output $(DOC)/$(1).md)
+DOC ?= doc/cells
 
 datasheets: char variants
 	mkdir -p $(DOC)
-	$(VORSA) datasheet HVINV_X1 $(call OUTPUT,HVINV_X1)
-	$(VORSA) datasheet HVHDR_X8 $(call OUTPUT,HVHDR_X8)
+	$(VORSA) datasheet HVINV_X1 --output $(DOC)/HVINV_X1.md
+	$(VORSA) datasheet HVHDR_X8 --output $(DOC)/HVHDR_X8.md
 
 # ----------------------------------------------------------------------
 # Checks
@@ -90,6 +89,10 @@ signoff: char kitref block variants
 	exit $$status
 
 check: test signoff
+
+# The signoff configurations, one line, for .ci/run
+configs:
+	@echo $(CONFIGS)
 
 clean:
 	rm -rf build

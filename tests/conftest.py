@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -18,6 +19,18 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 
 # The editable install can point at another checkout, so this one comes first
 sys.path.insert(0, str(ROOT))
+
+from vorsa.char import plan
+from vorsa.corners import Corner
+
+# The kit's typical conditions, as signoff/kitref.toml gives them
+TYPICAL = Corner("typ", "tt", 1.2, 25.0)
+
+
+def inverter(netlist="inverter.spice"):
+    """A target of HVINV_X1 on a one-point index."""
+    return plan.Target("HVINV_X1", Path(netlist), ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "!A"},
+                       9.6768, (0.1,), (0.01,))
 
 
 # ----------------------------------------------------------------------
@@ -69,6 +82,19 @@ def one_line(error):
 
 def agrees(value, reference, tolerance):
     return abs(value - reference) <= tolerance * abs(reference)
+
+
+def write_gds(path, layers, shapes, labels=(), cell="STRIP"):
+    """A one-cell GDS of boxes [(layer, x1, y1, x2, y2)] and labels [(layer, text, x, y)] in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for name, *corners in shapes:
+        top.shapes(layout.layer(*layers[name])).insert(db.DBox(*corners))
+    for name, text, x, y in labels:
+        top.shapes(layout.layer(*layers[name])).insert(db.DText(text, x, y))
+    layout.write(str(path))
+    return path
 
 
 # ----------------------------------------------------------------------

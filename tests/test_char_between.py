@@ -4,21 +4,17 @@
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
-from conftest import built
+from conftest import built, liberty_cell
 from vorsa import cells, corners
-from vorsa.char import flow, plan, run
+from vorsa.char import flow, run
 from vorsa.datasheet import bilinear
-
-NS = 1e-9
 
 
 def between(name, corner_name, related, pin, kind, slew, load, folder):
     """(table, ngspice) delay in ns of an arc at a point between the entries of the built Liberty."""
     corner = corners.get(corner_name)
-    library = parse_liberty(built("lib", f"vorsa_hv_{corner_name}.lib").read_text())
-    cell = library.get_group("cell", name)
+    cell = liberty_cell(corner_name, name)
     timing, = [group for group in cell.get_group("pin", pin).get_groups("timing")
                if group["related_pin"].value == related]
     table = timing.get_group(kind)
@@ -26,11 +22,7 @@ def between(name, corner_name, related, pin, kind, slew, load, folder):
     value = bilinear(list(slews), list(loads), table.get_array("values"), slew, load)
 
     circuit, = [entry for entry in cells.built() if entry.name == name]
-    netlist = built("extracted", f"{name}.spice")
-    target = plan.Target(name, netlist, plan.subcircuit_ports(netlist, name),
-                         tuple(entry.name for entry in circuit.pins if entry.direction == "input"),
-                         {entry.name: entry.function for entry in circuit.pins if entry.direction == "output"},
-                         1.0, (slew,), (load,), cell=circuit, settle=circuit.settle_ns)
+    target = flow.target(circuit, built("extracted", f"{name}.spice"), 1.0, (slew,), (load,))
     results, _ = run.characterise([target], [corner], Path(folder), flow.THRESHOLDS, label="between")
     arc, = [arc for arc in results[corner_name][0].arcs if (arc.related, arc.pin) == (related, pin)]
     return value, results[corner_name][0].arcs[arc][kind][0][0]

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_char_cli.py      Failures of vorsa char and its process pool
 # ----------------------------------------------------------------------
+import json
 import re
 import shutil
 from pathlib import Path
@@ -8,8 +9,7 @@ from pathlib import Path
 import pytest
 from click.testing import CliRunner
 
-from conftest import built as conftest_built
-from conftest import one_line
+from conftest import built, inverter, one_line
 from vorsa import cells, cli, corners
 from vorsa.char import flow, kit, measure, plan, run
 from vorsa.errors import VorsaError
@@ -17,25 +17,25 @@ from vorsa.views import liberty
 
 
 @pytest.fixture
-def built(root, tmp_path):
+def lef_build(root, tmp_path):
     """A build folder holding only the committed LEF views."""
     build = tmp_path / "build"
     shutil.copytree(root / "lef", build / "lef")
     return build
 
 
-def test_unknown_corner(vorsa, one_line_failure, built):
-    line = one_line_failure(vorsa("char", "--corner", "nocorner", "--build", built))
+def test_unknown_corner(vorsa, one_line_failure, lef_build):
+    line = one_line_failure(vorsa("char", "--corner", "nocorner", "--build", lef_build))
     assert "nocorner" in line
 
 
-def test_unknown_kit(vorsa, one_line_failure, built):
-    line = one_line_failure(vorsa("--kit", "nokit", "char", "--build", built))
+def test_unknown_kit(vorsa, one_line_failure, lef_build):
+    line = one_line_failure(vorsa("--kit", "nokit", "char", "--build", lef_build))
     assert "nokit" in line
 
 
-def test_kit_cells_take_no_corner(vorsa, one_line_failure, built):
-    line = one_line_failure(vorsa("char", "--kit-cells", "--corner", "tt_27", "--build", built))
+def test_kit_cells_take_no_corner(vorsa, one_line_failure, lef_build):
+    line = one_line_failure(vorsa("char", "--kit-cells", "--corner", "tt_27", "--build", lef_build))
     assert "--corner" in line
 
 
@@ -44,16 +44,16 @@ def test_cell_not_built(vorsa, one_line_failure, tmp_path):
     assert "vorsa cell" in line and "HVINV_X1.lef" in line
 
 
-def test_signoff_missing_keeps_views(vorsa, one_line_failure, built, tmp_path):
+def test_signoff_missing_keeps_views(vorsa, one_line_failure, lef_build, tmp_path):
     empty = tmp_path / "bin"
     empty.mkdir()
-    earlier = built / "lib" / "vorsa_hv_tt_27.lib"
+    earlier = lef_build / "lib" / "vorsa_hv_tt_27.lib"
     earlier.parent.mkdir()
     earlier.write_text("earlier\n")
-    line = one_line_failure(vorsa("char", "--build", built, PATH=str(empty)))
+    line = one_line_failure(vorsa("char", "--build", lef_build, PATH=str(empty)))
     assert "signoff not found" in line
     assert earlier.read_text() == "earlier\n"
-    assert not (built / "char" / "run.json").exists()
+    assert not (lef_build / "char" / "run.json").exists()
 
 
 def test_cell_drops_char_record(vorsa, tmp_path):
@@ -68,11 +68,6 @@ def test_cell_drops_char_record(vorsa, tmp_path):
 # ----------------------------------------------------------------------
 # Pool
 # ----------------------------------------------------------------------
-def inverter(netlist):
-    return plan.Target("HVINV_X1", Path(netlist), ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "!A"},
-                       9.6768, (0.1,), (0.01,))
-
-
 def test_failed_deck_is_named(cases, tmp_path):
     target = inverter(cases / "char_cli" / "garbled_inverter.spice")
     jobs = plan.jobs(target, corners.get("tt_27"), tmp_path, measure.Thresholds(), "ihp-sg13g2")
@@ -103,13 +98,13 @@ def stop_at_characterise(found):
 
 
 @pytest.fixture
-def gds_build(built):
+def gds_build(lef_build):
     """The build folder with the layouts of the logic cells."""
-    (built / "gds").mkdir()
+    (lef_build / "gds").mkdir()
     for cell in cells.built():
         if cell.has_logic:
-            shutil.copy(conftest_built("gds", f"{cell.name}.gds"), built / "gds")
-    return built
+            shutil.copy(built("gds", f"{cell.name}.gds"), lef_build / "gds")
+    return lef_build
 
 
 def test_build_folder_layouts_are_extracted(gds_build, monkeypatch):
@@ -147,7 +142,7 @@ def test_kit_cells_written_into_build_folder(root, tmp_path, monkeypatch):
     assert path.read_text() == "library (kitref) { }\n"
     assert (build / "kitref" / "run.json").exists()
     assert sorted(item.name for item in (build / "kitref" / "extracted").glob("*.spice")) == \
-        sorted(f"{name}.spice" for name in flow.reference_setup()[1])
+        sorted(f"{name}.spice" for name in names)
     assert (checkout.stat().st_mtime_ns if checkout.exists() else None) == before
 
 
@@ -205,45 +200,95 @@ def test_specify_takes_fourth_of_seven(root):
 
 def fake_run(monkeypatch, text):
     monkeypatch.setattr(run, "extract", lambda config, names, *rest:
-                        {name: conftest_built("extracted", f"{name}.spice") for name in names})
+                        {name: built("extracted", f"{name}.spice") for name in names})
     monkeypatch.setattr(run, "characterise", lambda targets, chosen, *rest, **options:
                         ({corner.name: [] for corner in chosen}, 0))
     monkeypatch.setattr(liberty, "characterised", lambda *arguments: text)
 
 
-def test_slow_corner_alone_keeps_verilog(built, monkeypatch, root):
+def test_slow_corner_alone_keeps_verilog(lef_build, monkeypatch, root):
     fake_run(monkeypatch, (root / "lib" / "vorsa_hv_ss_125.lib").read_text())
-    earlier = built / "verilog" / "HVINV_X1.v"
+    earlier = lef_build / "verilog" / "HVINV_X1.v"
     earlier.parent.mkdir()
     earlier.write_text("earlier\n")
-    flow.library(["ss_125"], built, "vorsa char --corner ss_125")
+    flow.library(["ss_125"], lef_build, "vorsa char --corner ss_125")
     assert earlier.read_text() == "earlier\n"
-    assert sorted(path.name for path in (built / "verilog").iterdir()) == ["HVINV_X1.v"]
+    assert sorted(path.name for path in (lef_build / "verilog").iterdir()) == ["HVINV_X1.v"]
 
 
-def test_slow_corner_alone_says_so(built, monkeypatch, root):
+def test_slow_corner_alone_says_so(lef_build, monkeypatch, root):
     fake_run(monkeypatch, (root / "lib" / "vorsa_hv_ss_125.lib").read_text())
-    done = CliRunner().invoke(cli.main, ["char", "--corner", "ss_125", "--build", str(built)])
+    done = CliRunner().invoke(cli.main, ["char", "--corner", "ss_125", "--build", str(lef_build)])
     assert done.exit_code == 0, done.output
     assert "verilog: left as it was, since its delays come from tt_27" in done.output
-    assert not (built / "verilog").exists()
+    assert not (lef_build / "verilog").exists()
 
 
-def test_typical_corner_writes_specify(built, monkeypatch, root):
+def test_typical_corner_writes_specify(lef_build, monkeypatch, root):
     text = numbered_tables((root / "lib" / "vorsa_hv_tt_27.lib").read_text())
     fake_run(monkeypatch, text)
-    flow.library(["tt_27"], built, "vorsa char --corner tt_27")
-    written = (built / "verilog" / "HVINV_X1.v").read_text().splitlines()
+    flow.library(["tt_27"], lef_build, "vorsa char --corner tt_27")
+    written = (lef_build / "verilog" / "HVINV_X1.v").read_text().splitlines()
     assert written[0] == "// HVINV_X1.v  written by vorsa char, delays from the tt_27 Liberty"
     rise, fall = flow.specify_delays(text, "numbered.lib")["HVINV_X1"][("A", "Y")]
     assert f"    (A => Y) = ({rise:.4f}, {fall:.4f});" in written
     logic = sorted(f"{cell.name}.v" for cell in cells.built() if cell.has_logic)
-    assert sorted(path.name for path in (built / "verilog").iterdir()) == logic
+    assert sorted(path.name for path in (lef_build / "verilog").iterdir()) == logic
 
 
-def test_typical_corner_without_a_table(built, monkeypatch, root):
+def test_typical_corner_without_a_table(lef_build, monkeypatch, root):
     text = (root / "lib" / "vorsa_hv_tt_27.lib").read_text().replace("cell (HVINV_X1)", "cell (HVINV_X9)")
     fake_run(monkeypatch, text)
     with pytest.raises(VorsaError, match="no delay table of HVINV_X1"):
-        flow.library(["tt_27"], built, "vorsa char --corner tt_27")
-    assert not (built / "verilog").exists()
+        flow.library(["tt_27"], lef_build, "vorsa char --corner tt_27")
+    assert not (lef_build / "verilog").exists()
+
+
+def test_every_corner_by_default(lef_build, monkeypatch, root):
+    fake_run(monkeypatch, numbered_tables((root / "lib" / "vorsa_hv_tt_27.lib").read_text()))
+    done = CliRunner().invoke(cli.main, ["char", "--build", str(lef_build)])
+    assert done.exit_code == 0, done.output
+    libraries = [f"liberty: {lef_build / 'lib' / f'vorsa_hv_{corner.name}.lib'}" for corner in corners.load()]
+    verilogs = [f"verilog: {lef_build / 'verilog' / f'{cell.name}.v'}" for cell in cells.built() if cell.has_logic]
+    assert done.output.splitlines() == libraries + verilogs + ["0 ngspice runs"]
+
+
+# ----------------------------------------------------------------------
+# Recorded command
+# ----------------------------------------------------------------------
+def test_char_records_build_folder(lef_build, monkeypatch, root):
+    fake_run(monkeypatch, (root / "lib" / "vorsa_hv_ss_125.lib").read_text())
+    done = CliRunner().invoke(cli.main, ["char", "--corner", "ss_125", "--build", str(lef_build)])
+    assert done.exit_code == 0, done.output
+    record = json.loads((lef_build / "char" / "run.json").read_text())
+    assert record["command"] == f"vorsa char --corner ss_125 --build {lef_build}"
+
+
+@pytest.mark.parametrize("arguments, command", [
+    (["char", "--kit-cells"], "vorsa char --kit-cells"),
+    (["char", "--kit-cells", "--build", "build"], "vorsa char --kit-cells"),
+    (["block", "-o", "build/block", "--build", "build", "--stages", "10"], "vorsa block"),
+    (["block", "-o", "elsewhere", "--build", "cells", "--stages", "4"],
+     "vorsa block --output elsewhere --build cells --stages 4"),
+    (["datasheet", "HVINV_X1"], "vorsa datasheet HVINV_X1"),
+    (["datasheet", "HVINV_X1", "--output", "doc/cells/HVINV_X1.md"], "vorsa datasheet HVINV_X1"),
+    (["datasheet", "HVINV_X1", "--output", "doc/cells/HVHDR_X8.md"],
+     "vorsa datasheet HVINV_X1 --output doc/cells/HVHDR_X8.md"),
+    (["datasheet", "HVINV_X1", "--build", "elsewhere", "--output", "build/doc/HVINV_X1.md"],
+     "vorsa datasheet HVINV_X1 --build elsewhere --output build/doc/HVINV_X1.md"),
+], ids=["kit-cells", "kit-cells-default-build", "block-defaults", "block", "datasheet-no-output",
+        "datasheet-default-output",
+        "datasheet-other-cell", "datasheet"])
+def test_command_leaves_out_defaults(monkeypatch, arguments, command):
+    found = []
+
+    def record(*values):
+        found.extend(value for value in values if isinstance(value, str) and value.startswith("vorsa "))
+        raise Stop
+    monkeypatch.setattr(flow, "reference", record)
+    monkeypatch.setattr(cli.block_flow, "build", record)
+    monkeypatch.setattr(cli.template_module, "load", lambda path: None)
+    monkeypatch.setattr(cli.datasheets, "write", record)
+    done = CliRunner().invoke(cli.main, arguments)
+    assert isinstance(done.exception, Stop), done.output
+    assert found == [command]

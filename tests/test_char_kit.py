@@ -5,12 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import one_line
+from conftest import TYPICAL, one_line
 from vorsa.char import flow, kit, plan
 from vorsa.corners import Corner
 from vorsa.errors import VorsaError
 
-TYPICAL = Corner("typ", "tt", 1.2, 25.0)
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
@@ -95,7 +94,7 @@ def test_reference_setup(root, monkeypatch):
                        'lib = ["build/kitref/slow.lib"]\n\n[library]', "needs one"),
     (r"^lib .*$", 'lib = ["build/kitref/one.lib", "build/kitref/two.lib"]', "needs one"),
     (r"^lib .*$", "lib = []", "needs one"),
-    (r"^vdd .*$", 'vdd = "high"', "needs one"),
+    (r"^vdd .*$", 'vdd = "high"', r"\[\[corner\]\] 1: vdd must be a finite number, not 'high'"),
     (r"^cells .*$", "cells = []", "cells must be a list"),
     (r"^cells .*$", 'cells = "sg13g2_inv_1"', "cells must be a list"),
 ])

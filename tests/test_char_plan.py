@@ -7,14 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import TYPICAL, inverter
 from vorsa import tech
 from vorsa.char import plan, run, spice
 from vorsa.char.logic import Arc
 from vorsa.char.measure import Thresholds
-from vorsa.corners import Corner
 from vorsa.errors import VorsaError
 
-TYPICAL = Corner("typ", "tt", 1.2, 25.0)
 FOLDER = Path("char")
 PF = 1e-12
 
@@ -188,8 +187,7 @@ def test_no_charge_jobs_without_capacitance_bias():
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
-INVERTER = plan.Target("HVINV_X1", Path("inverter.spice"), ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "!A"},
-                       9.6768, (0.1,), (0.01,))
+INVERTER = inverter()
 
 # Two side states, made up, so that one point holds two runs
 LOW, HIGH = (("S", 0),), (("S", 1),)

@@ -5,11 +5,9 @@ import re
 
 import pytest
 
+from conftest import TYPICAL
 from vorsa.char import plan, spice
-from vorsa.corners import Corner
 from vorsa.errors import VorsaError
-
-TYPICAL = Corner("typ", "tt", 1.2, 25.0)
 
 
 @pytest.fixture

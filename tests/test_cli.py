@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_cli.py           Failures of vorsa cell
+# test_cli.py           Failures and rebuilds of vorsa cell
 # ----------------------------------------------------------------------
 import pytest
 
@@ -49,6 +49,15 @@ def test_failed_run_keeps_views(vorsa, one_line_failure, tmp_path):
 
     assert lef.read_bytes() == lef_bytes
     assert view_files(build) == views
+
+
+def test_same_drawing_same_bytes(vorsa, tmp_path):
+    """A rebuilt cell keeps its digest, so the signoff record still names it."""
+    for folder in ("first", "second"):
+        run = vorsa("cell", "HVTAP", "--build", tmp_path / folder)
+        assert run.returncode == 0, run.stderr
+    first, second = (tmp_path / folder / "gds" / "HVTAP.gds" for folder in ("first", "second"))
+    assert first.read_bytes() == second.read_bytes()
 
 
 # ----------------------------------------------------------------------

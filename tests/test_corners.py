@@ -6,9 +6,9 @@ import pytest
 from vorsa import corners
 from vorsa.errors import VorsaError
 
-from conftest import ROOT, one_line
+from conftest import one_line
 
-CELLS = ROOT / "signoff" / "vorsa.limits.toml"
+CELLS = corners.LIMITS["cells"]
 
 
 @pytest.fixture
@@ -38,6 +38,8 @@ def test_cell_corners():
         corners.Corner("tt_27", "tt", 3.3, 27.0),
         corners.Corner("ss_125", "ss", 3.0, 125.0, "wcs", "wcs"),
     ]
+    # the file gives temp as an integer
+    assert {type(corner.temp) for corner in corners.load("cells")} == {float}
 
 
 def test_analog_corners():
@@ -84,7 +86,7 @@ def test_no_corners(limits, tmp_path, text):
 @pytest.mark.parametrize("text, message", [
     ("corner = 5\n", "corner must be [[corner]] tables"),
     ('corner = "tt_27"\n', "corner must be [[corner]] tables"),
-    ("corner = [1, 2]\n", "[[corner]] 1: a corner must be a table"),
+    ("corner = [1, 2]\n", "[[corner]] 1 must be a table, not 1"),
 ], ids=["number", "string", "numbers"])
 def test_corner_not_tables(limits, tmp_path, text, message):
     path = tmp_path / "vorsa.limits.toml"
@@ -100,7 +102,7 @@ def test_corner_not_tables(limits, tmp_path, text, message):
 ])
 def test_missing_key(limits, edited_template, key, pattern):
     path = limits(edited_template(pattern, "", source=CELLS))
-    assert f"has no {key}" in failure(path)
+    assert f"[[corner]] 2 has no {key}" in failure(path)
 
 
 GARBLED = ['"abc"', "[3.3]", '"3.3"', "true", "nan", "inf", "{volts = 3.3}", '"""3.3\nV"""']
@@ -113,12 +115,12 @@ def test_garbled_vdd(limits, edited_template, value):
 
 
 @pytest.mark.parametrize("pattern, replacement, message", [
-    (r'^name\s*=\s*"tt_27"$', "name = 27", "name must be a name"),
-    (r'^name\s*=\s*"tt_27"$', 'name = ""', "name must be a name"),
-    (r'^name\s*=\s*"tt_27"$', r'name = "tt\\n27"', "name must be a name"),
-    (r'^process\s*=\s*"tt"$', "process = ['tt']", "process must be a name"),
-    (r'^temp\s*=\s*27$', 'temp = "27"', "temp must be a finite number"),
-    (r'^res\s*=\s*"wcs"$', "res = 1", "res must be a name"),
+    (r'^name\s*=\s*"tt_27"$', "name = 27", "[[corner]] 1: name must be a string, not 27"),
+    (r'^name\s*=\s*"tt_27"$', 'name = ""', "[[corner]] 1: name must be a name, not ''"),
+    (r'^name\s*=\s*"tt_27"$', r'name = "tt\\n27"', "[[corner]] 1: name must be a name, not 'tt\\n27'"),
+    (r'^process\s*=\s*"tt"$', "process = ['tt']", "[[corner]] 1: process must be a string, not ['tt']"),
+    (r'^temp\s*=\s*27$', 'temp = "27"', "[[corner]] 1: temp must be a finite number, not '27'"),
+    (r'^res\s*=\s*"wcs"$', "res = 1", "[[corner]] 2: res must be a string, not 1"),
     (r'^name\s*=\s*"ss_125"$', 'name = "tt_27"', "corner tt_27 is given twice"),
 ], ids=["name-number", "name-empty", "name-newline", "process-list", "temp-string", "res-number", "name-twice"])
 def test_garbled_row(limits, edited_template, pattern, replacement, message):

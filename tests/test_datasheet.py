@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # test_datasheet.py     Table lookup and failures of vorsa datasheet
 # ----------------------------------------------------------------------
-import re
 import shutil
 
 import pytest
@@ -103,16 +102,8 @@ def test_bad_input(vorsa, one_line_failure, cases, build, tmp_path, damage):
 TYPICAL, SLOW = "vorsa_hv_tt_27.lib", "vorsa_hv_ss_125.lib"
 
 
-def edit(build, name, pattern, replacement):
-    """Replace the one line of a copied Liberty that matches pattern."""
-    path = build / "lib" / name
-    text, count = re.subn(pattern, replacement, path.read_text(), flags=re.M)
-    assert count == 1, f"{pattern} matched {count} lines"
-    path.write_text(text)
-    return path
-
-
-# The expected lines name the copied build as {build}
+# The expected lines name the copied build as {build}. edited_template keeps
+# an absolute name as it is, so each case edits the copied Liberty in place.
 @pytest.mark.parametrize("name, pattern, replacement, expected", [
     (TYPICAL, r'^  time_unit : "1ns";', '  time_unit : "1ps";',
      f'{{build}}/lib/{TYPICAL}: time_unit is "1ps", not 1ns'),
@@ -144,8 +135,9 @@ def edit(build, name, pattern, replacement):
 ], ids=["time_unit", "voltage_unit_missing", "leakage_power_unit", "load_unit", "load_scale", "area",
         "nom_voltage_just_past", "nom_voltage", "thresholds_second", "thresholds_first",
         "derate_second", "derate_first", "derate_missing"])
-def test_columns_disagree(build, name, pattern, replacement, expected):
-    edit(build, name, pattern, replacement)
+def test_columns_disagree(build, edited_template, name, pattern, replacement, expected):
+    copy = build / "lib" / name
+    edited_template(pattern, replacement, copy, source=copy)
     with pytest.raises(VorsaError) as error:
         datasheet.gather("HVINV_X1", build)
     assert one_line(error) == expected.format(build=build)
@@ -155,8 +147,9 @@ def test_columns_disagree(build, name, pattern, replacement, expected):
     (TYPICAL, r"^    area : 9\.6768;", "    area : 9.6768009;"),
     (SLOW,    r"^  nom_voltage : 3;", "  nom_voltage : 3.0000000009;"),
 ], ids=["area", "nom_voltage"])
-def test_columns_agree_within_rounding(build, name, pattern, replacement):
-    edit(build, name, pattern, replacement)
+def test_columns_agree_within_rounding(build, edited_template, name, pattern, replacement):
+    copy = build / "lib" / name
+    edited_template(pattern, replacement, copy, source=copy)
     assert len(datasheet.gather("HVINV_X1", build).columns) == 3
 
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_edges.py         Template bands at the side edges of a cell
 # ----------------------------------------------------------------------
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -9,9 +11,9 @@ from vorsa import template as template_module
 from vorsa.errors import VorsaError
 from vorsa.files import Outputs
 from vorsa.layout import edges, hvtap
-from vorsa.layout.base import Canvas
+from vorsa.layout.base import Canvas, read_gds
 
-from conftest import CASES, ROOT, built, one_line
+from conftest import CASES, built, one_line
 
 STEP = 0.005
 UNIT = 0.001
@@ -72,6 +74,20 @@ def span(source, layers, layer, side):
     return (bounds.left, middle) if side == "left" else (middle, bounds.right)
 
 
+def gds_faults(path, template, layers):
+    """Edge faults of the one top cell of a GDS, whose prBoundary from x = 0 gives its width."""
+    layout = read_gds(path)
+    top, = layout.top_cells()
+
+    def shapes(key):
+        number = layout.find_layer(*layers[key])
+        return db.Region() if number is None else db.Region(top.begin_shapes_rec(number))
+
+    bounds = shapes("prBoundary").bbox()
+    assert bounds.left == 0 < bounds.right, f"{path}: no prBoundary from x = 0"
+    return edges.faults(top.name, shapes, bounds.right * layout.dbu, template, layout.dbu)
+
+
 # ----------------------------------------------------------------------
 # Bands and built cells
 # ----------------------------------------------------------------------
@@ -81,14 +97,13 @@ def test_bands_of_the_template(template):
 
 @pytest.mark.parametrize("name", [*cells.BUILT, *cells.VARIANTS])
 def test_built_cell_meets_the_template(template, layers, name):
-    path = build.folder(name, ROOT / "build") / "gds" / f"{name}.gds"
-    assert path.exists(), f"{path} is missing, so the library must be built before these tests"
-    assert edges.gds_faults(path, template, layers) == []
+    path = built(*build.folder(name, Path()).parts, "gds", f"{name}.gds")
+    assert gds_faults(path, template, layers) == []
 
 
 def test_bands_follow_the_template(tap, layers, edited_template):
     moved = template_module.load(edited_template(r"^bottom_um\s*=\s*3\.36$", "bottom_um            = 3.46"))
-    assert edges.gds_faults(tap, moved, layers) == [
+    assert gds_faults(tap, moved, layers) == [
         f"HVTAP: NWell at the left edge covers {NWELL}, not 3.460 to 7.110 um",
         f"HVTAP: NWell at the right edge covers {NWELL}, not 3.460 to 7.110 um",
     ]
@@ -110,7 +125,7 @@ def moved_edge(tap, folder, layers, layer, y, end, side, shift):
 @pytest.mark.parametrize("layer, y, end", EDGES, ids=[f"{layer}-{y}-{end}" for layer, y, end in EDGES])
 def test_edge_moved(tap, tmp_path, template, layers, layer, y, end, side, shift):
     path, moved = moved_edge(tap, tmp_path, layers, layer, y, end, side, shift)
-    found = edges.gds_faults(path, template, layers)
+    found = gds_faults(path, template, layers)
     assert len(found) == 1, found
     have = found[0].split(", not ")[0]
     assert have.startswith(f"HVTAP: {layer} at the {side} edge covers ")
@@ -121,13 +136,13 @@ def test_edge_moved(tap, tmp_path, template, layers, layer, y, end, side, shift)
 @pytest.mark.parametrize("shift", [UNIT, -UNIT], ids=["up", "down"])
 def test_nwell_bottom_moved_one_unit(tap, tmp_path, template, layers, side, shift):
     path, moved = moved_edge(tap, tmp_path, layers, "NWell", 3.36, "bottom", side, shift)
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         f"HVTAP: NWell at the {side} edge covers {moved:.3f} to 7.110 um, not {NWELL}"]
 
 
 def test_tap_pair_notch(tap, tmp_path, template, layers):
     path = edited(tap, tmp_path, layers, "NWell", cut=[(-FAR, 3.36, 0.48 + FAR, 3.46)])
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         f"HVTAP: NWell at the left edge covers 3.460 to 7.110 um, not {NWELL}",
         f"HVTAP: NWell at the right edge covers 3.460 to 7.110 um, not {NWELL}",
     ]
@@ -141,14 +156,14 @@ def test_tap_pair_notch(tap, tmp_path, template, layers):
 def test_layer_missing_at_one_side(tap, tmp_path, template, layers, layer, side):
     x1, x2 = span(tap, layers, layer, side)
     path = edited(tap, tmp_path, layers, layer, cut=[(x1, -FAR, x2, 6.72 + FAR)])
-    found = edges.gds_faults(path, template, layers)
+    found = gds_faults(path, template, layers)
     assert len(found) == 1, found
     assert found[0].startswith(f"HVTAP: {layer} at the {side} edge covers nothing, not ")
 
 
 def test_layer_missing_from_the_cell(tap, tmp_path, template, layers):
     path = edited(tap, tmp_path, layers, "NWell", cut=[(-FAR, -FAR, 0.48 + FAR, 6.72 + FAR)])
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         f"HVTAP: NWell at the left edge covers nothing, not {NWELL}",
         f"HVTAP: NWell at the right edge covers nothing, not {NWELL}",
     ]
@@ -156,26 +171,26 @@ def test_layer_missing_from_the_cell(tap, tmp_path, template, layers):
 
 def test_layer_one_unit_short_of_the_edge(tap, tmp_path, template, layers):
     path = edited(tap, tmp_path, layers, "DigiBnd", cut=[(-FAR, -FAR, UNIT, 6.72 + FAR)])
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         "HVTAP: DigiBnd at the left edge covers nothing, not 0.000 to 6.720 um"]
 
 
 def test_gap_in_a_band(tap, tmp_path, template, layers):
     path = edited(tap, tmp_path, layers, "NWell", cut=[(-FAR, 5.0, 0.24, 5.1)])
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         f"HVTAP: NWell at the left edge covers 3.360 to 5.000 and 5.100 to 7.110 um, not {NWELL}"]
 
 
 def test_stray_shape_at_the_edge(tap, tmp_path, template, layers):
     path = edited(tap, tmp_path, layers, "pSD", add=[(0.40, 1.0, 0.48, 1.2)])
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         "HVTAP: pSD at the right edge covers -0.330 to 0.330 and 1.000 to 1.200 and 3.270 to 6.540 um, "
         "not -0.330 to 0.330 and 3.270 to 6.540 um"]
 
 
 def test_stray_shape_one_unit_from_the_edge(tap, tmp_path, template, layers):
     path = edited(tap, tmp_path, layers, "pSD", add=[(0.40, 1.0, 0.48 - UNIT, 1.2)])
-    assert edges.gds_faults(path, template, layers) == []
+    assert gds_faults(path, template, layers) == []
 
 
 # The body of the cell at its edge decides the abutment, so a notch under
@@ -187,72 +202,34 @@ def test_stray_shape_one_unit_from_the_edge(tap, tmp_path, template, layers):
 ], ids=["body-cut", "overhang-cut", "overhang-grown"])
 def test_overhang_and_body_apart(tap, tmp_path, template, layers, add, cut, fault):
     path = edited(tap, tmp_path, layers, "NWell", add=add, cut=cut)
-    assert edges.gds_faults(path, template, layers) == [f"HVTAP: {fault}"]
+    assert gds_faults(path, template, layers) == [f"HVTAP: {fault}"]
 
 
 def test_overhang_holds_every_band_or_none(tap, tmp_path, template, layers):
     vss = (-0.2, -0.22, 0.0, 0.22)
     path = edited(tap, tmp_path, layers, "Metal1", add=[vss])
-    assert edges.gds_faults(path, template, layers) == [
+    assert gds_faults(path, template, layers) == [
         "HVTAP: Metal1 just past the left edge covers -0.220 to 0.220 um, not -0.220 to 0.220 and 6.500 to 6.940 um"]
     path = edited(tap, tmp_path, layers, "Metal1", add=[vss, (-0.2, 6.50, 0.0, 6.94)])
-    assert edges.gds_faults(path, template, layers) == []
+    assert gds_faults(path, template, layers) == []
 
 
 # ----------------------------------------------------------------------
 # Unreadable cells
 # ----------------------------------------------------------------------
-def test_garbled_gds(template, layers):
+def test_unreadable_gds(tap, tmp_path):
+    missing = tmp_path / "none.gds"
     with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(CASES / "edges" / "garbled.gds", template, layers)
-    assert one_line(caught).startswith(f"{CASES / 'edges' / 'garbled.gds'}: not a readable GDS (")
+        read_gds(missing)
+    assert one_line(caught) == f"GDS {missing} not found"
 
-
-def test_missing_gds(tmp_path, template, layers):
-    with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(tmp_path / "none.gds", template, layers)
-    assert one_line(caught) == f"GDS {tmp_path / 'none.gds'} not found"
-
-
-def test_truncated_gds(tap, tmp_path, template, layers):
-    path = tmp_path / "HVTAP.gds"
     data = tap.read_bytes()
-    path.write_bytes(data[:len(data) // 2])
-    with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(path, template, layers)
-    assert one_line(caught).startswith(f"{path}: not a readable GDS (")
-
-
-def test_rails_on_a_layer_without_a_number(tap, layers, edited_template):
-    path = edited_template(r'^layer\s*=\s*"Metal1"$(?=\nwidth_um\s*=\s*0\.44$)', 'layer = "Metal9"')
-    with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(tap, template_module.load(path), layers)
-    assert one_line(caught) == "layer Metal9 has no number in vorsa/tech.py"
-
-
-def test_gds_without_boundary(tap, tmp_path, template, layers):
-    path = edited(tap, tmp_path, layers, "prBoundary", cut=[(-FAR, -FAR, 0.48 + FAR, 6.72 + FAR)])
-    with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(path, template, layers)
-    assert one_line(caught) == f"{path}: no prBoundary"
-
-
-def test_gds_off_origin(tap, tmp_path, template, layers):
-    path = edited(tap, tmp_path, layers, "prBoundary", cut=[(-FAR, -FAR, 0.01, 6.72 + FAR)])
-    with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(path, template, layers)
-    assert one_line(caught) == f"{path}: prBoundary starts at x = 0.010 um, not 0"
-
-
-def test_gds_with_two_top_cells(tap, tmp_path, template, layers):
-    layout = db.Layout()
-    layout.read(str(tap))
-    layout.create_cell("STRAY")
-    path = tmp_path / "HVTAP.gds"
-    layout.write(str(path))
-    with pytest.raises(VorsaError) as caught:
-        edges.gds_faults(path, template, layers)
-    assert one_line(caught) == f"{path}: 2 top cells, not one"
+    truncated = tmp_path / "HVTAP.gds"
+    truncated.write_bytes(data[:len(data) // 2])
+    for path in (CASES / "edges" / "garbled.gds", truncated):
+        with pytest.raises(VorsaError) as caught:
+            read_gds(path)
+        assert one_line(caught).startswith(f"{path}: not a readable GDS (")
 
 
 # ----------------------------------------------------------------------
@@ -261,10 +238,11 @@ def test_gds_with_two_top_cells(tap, tmp_path, template, layers):
 def test_canvas_frame_meets_the_template(template, layers):
     canvas = Canvas("PROBE", 4, template, layers)
     canvas.frame()
-    assert edges.canvas_faults(canvas) == []
+    canvas.check()
     canvas.rect("ThickGateOx", 1.0, 7.17, 1.92, 7.175)
-    assert edges.canvas_faults(canvas) == [
-        "PROBE: ThickGateOx at the right edge covers -0.450 to 7.175 um, not -0.450 to 7.170 um"]
+    with pytest.raises(VorsaError) as caught:
+        canvas.check()
+    assert one_line(caught) == "PROBE: ThickGateOx at the right edge covers -0.450 to 7.175 um, not -0.450 to 7.170 um"
 
 
 def notched_tap(canvas, gds, method):
@@ -278,7 +256,7 @@ def notched_tap(canvas, gds, method):
 def test_build_writes_a_tap(tmp_path, template, layers):
     with Outputs() as outputs:
         build.build_layout("HVTAP", template, layers, outputs, tmp_path)
-    assert edges.gds_faults(tmp_path / "gds" / "HVTAP.gds", template, layers) == []
+    assert gds_faults(tmp_path / "gds" / "HVTAP.gds", template, layers) == []
 
 
 def test_build_refuses_a_notched_tap(tmp_path, monkeypatch, template, layers):

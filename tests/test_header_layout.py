@@ -14,7 +14,7 @@ from vorsa.files import Outputs
 from vorsa.layout import hvhdr_x8
 from vorsa.layout.base import Canvas, Rect
 
-from conftest import one_line
+from conftest import one_line, write_gds
 
 METHOD = table.METHOD
 STEP = 0.005
@@ -168,23 +168,16 @@ def test_resistor_too_long_for_the_cell(tmp_path, template, layers):
 # ----------------------------------------------------------------------
 def resistor_gds(path, layers, length):
     """A resistor as Magic draws it, standing: GatPoly heads, PolyRes body, pSD over all."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("rppd_probe")
-    half = int(round(length * 500))
-    head = 430
-
-    def put(key, x1, y1, x2, y2):
-        cell.shapes(layout.layer(*layers[key])).insert(db.Box(x1, y1, x2, y2))
-
-    put("GatPoly", -250, -half, 250, -half + head)
-    put("GatPoly", -250, half - head, 250, half)
-    put("PolyRes", -250, -half + head, 250, half - head)
-    put("pSD", -430, -half - 180, 430, half + 180)
-    put("Metal1", -80, -half + 70, 80, -half + 230)
-    put("Metal1", -80, half - 230, 80, half - 70)
-    layout.write(str(path))
-    return path
+    half = round(length * 500) / 1000
+    head = 0.43
+    return write_gds(path, layers, [
+        ("GatPoly",  -0.25,  -half,          0.25,  -half + head),
+        ("GatPoly",  -0.25,  half - head,    0.25,  half),
+        ("PolyRes",  -0.25,  -half + head,   0.25,  half - head),
+        ("pSD",      -0.43,  -half - 0.18,   0.43,  half + 0.18),
+        ("Metal1",   -0.08,  -half + 0.07,   0.08,  -half + 0.23),
+        ("Metal1",   -0.08,  half - 0.23,    0.08,  half - 0.07),
+    ], cell="rppd_probe")
 
 
 @pytest.mark.parametrize("extra, fits", [(0.0, True), (STEP, False)], ids=["at", "past"])
@@ -218,18 +211,7 @@ def test_resistor_band_bottom(tmp_path, template, layers, offset, fits):
 
 
 def test_resistor_without_body(tmp_path, template, layers):
-    layout = db.Layout()
-    cell = layout.create_cell("empty")
-    cell.shapes(layout.layer(*layers["GatPoly"])).insert(db.Box(0, 0, 500, 500))
-    layout.write(str(tmp_path / "empty.gds"))
+    gds = write_gds(tmp_path / "empty.gds", layers, [("GatPoly", 0.0, 0.0, 0.5, 0.5)], cell="empty")
     canvas = Canvas("PROBE", 35, template, layers)
     with pytest.raises(VorsaError, match="no GatPoly heads or no PolyRes body"):
-        canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), tmp_path / "empty.gds", 8.4, 1.8)
-
-
-def test_garbled_device_gds(tmp_path, template, layers):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"not a stream file")
-    canvas = Canvas("PROBE", 35, template, layers)
-    with pytest.raises(VorsaError, match="garbled.gds: not a readable GDS"):
-        canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), path, 8.4, 1.8)
+        canvas.place_resistor(hvhdr_x8.resistor(METHOD, template), gds, 8.4, 1.8)

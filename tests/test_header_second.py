@@ -5,10 +5,10 @@ import re
 
 import pytest
 
-from vorsa import corners, tech
+from vorsa import corners, method, tech
 from vorsa.char import spice
 
-from conftest import agrees, built, liberty_cell, run_case, spice_value
+from conftest import agrees, built, liberty_cell, run_case, spice_value, subcircuit_lines
 
 CELL = "HVHDR_X8"
 CORNER = "tt_27"
@@ -22,15 +22,17 @@ EPSILON_0 = 8.8541878e-12       # F/m
 # ----------------------------------------------------------------------
 # Built files and kit cards
 # ----------------------------------------------------------------------
-def instances(path, model):
-    """Parameters of each instance of model in the extracted netlist, in um."""
-    found = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if model in words:
-            found.append({key: round(spice_value(value) / 1e-6, 6) for key, value in
-                          (word.split("=") for word in words if word.startswith(("w=", "l=")))})
-    assert found, f"{path}: no {model}"
+@pytest.fixture(scope="module")
+def devices():
+    """w and l in um of each instance in the extracted netlist, by model."""
+    path = built("extracted", f"{CELL}.spice")
+    lines = subcircuit_lines(path, CELL)
+    found = {}
+    for model in ("sg13_hv_pmos", "rppd"):
+        found[model] = [{key: round(spice_value(value) / 1e-6, 6) for key, value in
+                         (word.split("=") for word in words if word.startswith(("w=", "l=")))}
+                        for words in lines if model in words]
+        assert found[model], f"{path}: no {model}"
     return found
 
 
@@ -68,8 +70,8 @@ def bench(root, tmp_path_factory):
 # ----------------------------------------------------------------------
 # On-resistance
 # ----------------------------------------------------------------------
-def test_on_resistance_against_one_finger(cases, bench, tmp_path):
-    fingers = instances(built("extracted", f"{CELL}.spice"), "sg13_hv_pmos")
+def test_on_resistance_against_one_finger(cases, bench, devices, tmp_path):
+    fingers = devices["sg13_hv_pmos"]
     assert [(one["w"], one["l"]) for one in fingers] == [(FINGER_W, LENGTH)] * FINGERS
 
     log = case(cases, tmp_path, "one_finger.sp", width=FINGER_W, length=LENGTH,
@@ -90,8 +92,8 @@ def test_on_resistance_against_one_finger(cases, bench, tmp_path):
 # ----------------------------------------------------------------------
 # Gate resistance
 # ----------------------------------------------------------------------
-def test_gate_resistance_against_sheet_formula(bench):
-    resistor, = instances(built("extracted", f"{CELL}.spice"), "rppd")
+def test_gate_resistance_against_sheet_formula(bench, devices):
+    resistor, = devices["rppd"]
     reference = tech.rppd_kohm(resistor["w"], resistor["l"])
 
     # The formula holds the model's own sheet resistance, width gain and heads,
@@ -122,7 +124,7 @@ def test_off_leakage_against_bare_device(cases, bench, tmp_path):
 # ----------------------------------------------------------------------
 # Gate capacitance
 # ----------------------------------------------------------------------
-def oxide_estimate():
+def oxide_estimate(fingers):
     """Gate area times the oxide capacitance, plus overlap at both edges, in F.
 
     From sg13g2_hv_pmos_psp: toxo and toxovo (times the tt factors
@@ -130,31 +132,25 @@ def oxide_estimate():
     extracted.
     """
     models = tech.kit_file(spice.MODELS)
-    card_path, corner_path = models / "sg13g2_moshv_parm.lib", models / "cornerMOShv.lib"
-    card = re.search(r"^\.model sg13g2_hv_pmos_psp .*?(?=^\.model)", card_path.read_text(), re.M | re.S)
-    assert card, f"{card_path}: no sg13g2_hv_pmos_psp"
-    card = card.group(0)
-    typical = re.search(r"^\.LIB mos_tt\s*$(.*?)^\.ENDL", corner_path.read_text(), re.M | re.S)
-    assert typical, f"{corner_path}: no mos_tt"
+    card_path, corner_path = models / method.PSP_CARDS, models / method.CORNERS
+    cards = card_path.read_text()
+    typical = method.section(corner_path.read_text(), method.TYPICAL, corner_path)
+    oxide = method.card_values(cards, "sg13g2_hv_pmos_psp", typical, card_path, keys=("toxo", "toxovo", "epsroxo"))
+    permittivity = EPSILON_0 * oxide["epsroxo"]
 
-    value = r"\s*=\s*'?([-+0-9.e]+)"
-    toxo = card_number(card, r"\btoxo" + value, card_path)
-    toxo *= card_number(typical.group(1), r"sg13g2_hv_pmos_toxo" + value, corner_path)
-    toxovo = card_number(card, r"\btoxovo" + value, card_path)
-    toxovo *= card_number(typical.group(1), r"sg13g2_hv_pmos_toxovo" + value, corner_path)
-    permittivity = EPSILON_0 * card_number(card, r"\bepsroxo" + value, card_path)
-    lov = card_number(card, r"\blov" + value, card_path)
-    lov -= card_number(card, r"\blov\s*=\s*'[^']*\(1-pre_layout\)\*([-+0-9.e]+)", card_path)
+    # lov holds a pre_layout term that card_values does not read
+    card = r"^\.model sg13g2_hv_pmos_psp\b(?:(?!^\.model).)*?\blov\s*=\s*'"
+    lov = card_number(cards, card + r"([-+0-9.e]+)", card_path)
+    lov -= card_number(cards, card + r"[^']*\(1-pre_layout\)\*([-+0-9.e]+)", card_path)
 
-    fingers = instances(built("extracted", f"{CELL}.spice"), "sg13_hv_pmos")
     area = sum(one["w"] * one["l"] for one in fingers) * 1e-12
     width = sum(one["w"] for one in fingers) * 1e-6
-    return area * permittivity / toxo + width * 2 * lov * permittivity / toxovo
+    return area * permittivity / oxide["toxo"] + width * 2 * lov * permittivity / oxide["toxovo"]
 
 
-def test_gate_capacitance_against_gate_area():
+def test_gate_capacitance_against_gate_area(devices):
     capacitance = liberty_cell(CORNER, CELL).get_group("pin", "G")["capacitance"] * 1e-12
-    estimate = oxide_estimate()
+    estimate = oxide_estimate(devices["sg13_hv_pmos"])
 
     # With VDDV at 0 V the channel is pinched off at the drain, so it holds
     # about two thirds of the gate area, and it is cut off over the top |Vt| of

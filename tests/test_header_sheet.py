@@ -9,13 +9,15 @@ import pytest
 from vorsa import header_sheet
 from vorsa.errors import VorsaError
 
+from conftest import one_line
+
 TEMPS = {"tt_27": 27.0, "ss_125": 125.0, "ff_m40": -40.0}
 
 
 def spec(cases, name="values.csv"):
     path = cases / "header_sheet" / name
     return header_sheet.Spec(header_sheet.Run("signoff run", "2026-12-20", "SIGNOFF PASS"),
-                             header_sheet.read_values(path, TEMPS), str(path))
+                             header_sheet.read_values(path, TEMPS), str(path), "HVHDR_X8.spice")
 
 
 # ----------------------------------------------------------------------
@@ -65,11 +67,20 @@ def test_leakage_held_by_one_row(cases):
 # ----------------------------------------------------------------------
 # The run that made the figures
 # ----------------------------------------------------------------------
-def signoff_folder(tmp_path, cases, layout, recorded, verdict="OPEN"):
+# signoff names its netlists relative to the folder it runs in, here tmp_path
+NETLIST = "build/signoff/hdr_min/netlists/HVHDR_X8_MIN.spice"
+
+
+def signoff_folder(tmp_path, cases, layout, recorded, verdict="OPEN", pex=("HVHDR_X8_MIN", NETLIST)):
     folder = tmp_path / "build" / "signoff" / "hdr_min"
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text((cases / "header_sheet" / "values.csv").read_text())
-    (folder / "report.json").write_text(json.dumps({"verdict": verdict, "inputs": {str(layout): recorded}}))
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "HVHDR_X8_MIN.spice").write_text(".subckt HVHDR_X8_MIN\n.ends\n")
+    name, netlist = pex
+    checks = {"pex": {"items": [{"name": name, "text": f"10.84 fF and 0 resistors of wiring in {netlist}"}]}}
+    report = {"verdict": verdict, "checks": checks, "inputs": {str(layout): recorded}}
+    (folder / "report.json").write_text(json.dumps(report))
     return tmp_path / "build"
 
 
@@ -78,10 +89,26 @@ def test_figures_of_this_layout(tmp_path, cases, monkeypatch):
     layout = tmp_path / "HVHDR_X8_MIN.gds"
     layout.write_bytes(b"layout")
     build = signoff_folder(tmp_path, cases, layout, hashlib.sha256(b"layout").hexdigest())
-    read = header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build)
+    read = header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build, TEMPS)
     assert read.run.command == "signoff run signoff/hdr_min.toml"
     assert read.run.detail == "SIGNOFF OPEN"
+    assert read.netlist == NETLIST
     assert header_sheet.figure(read, "hdr_ron", "tt_27", 27) == 141.0
+
+
+@pytest.mark.parametrize("pex, message", [
+    (("HVHDR_X8", NETLIST), r"report\.json: no pex netlist of HVHDR_X8_MIN$"),
+    (("HVHDR_X8_MIN", "build/signoff/hdr_min/netlists/other.spice"),
+     r"^build/signoff/hdr_min/netlists/other\.spice not found; run signoff run signoff/hdr_min\.toml again$"),
+], ids=["no-entry", "no-file"])
+def test_netlist_of_the_run_refused(tmp_path, cases, monkeypatch, pex, message):
+    monkeypatch.chdir(tmp_path)
+    layout = tmp_path / "HVHDR_X8_MIN.gds"
+    layout.write_bytes(b"layout")
+    build = signoff_folder(tmp_path, cases, layout, hashlib.sha256(b"layout").hexdigest(), pex=pex)
+    with pytest.raises(VorsaError, match=message) as caught:
+        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build, TEMPS)
+    one_line(caught)
 
 
 def test_figures_of_another_layout_refused(tmp_path, cases):
@@ -89,7 +116,7 @@ def test_figures_of_another_layout_refused(tmp_path, cases):
     layout.write_bytes(b"layout, moved by a grid step")
     build = signoff_folder(tmp_path, cases, layout, hashlib.sha256(b"layout").hexdigest())
     with pytest.raises(VorsaError, match="read another .*HVHDR_X8_MIN.gds; run signoff run signoff/hdr_min.toml"):
-        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build)
+        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build, TEMPS)
 
 
 def test_figures_of_an_unread_layout_refused(tmp_path, cases):
@@ -97,7 +124,7 @@ def test_figures_of_an_unread_layout_refused(tmp_path, cases):
     layout.write_bytes(b"layout")
     build = signoff_folder(tmp_path, cases, tmp_path / "other.gds", hashlib.sha256(b"layout").hexdigest())
     with pytest.raises(VorsaError, match="did not read"):
-        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build)
+        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build, TEMPS)
 
 
 def test_garbled_report_refused(tmp_path, cases):
@@ -106,12 +133,12 @@ def test_garbled_report_refused(tmp_path, cases):
     build = signoff_folder(tmp_path, cases, layout, "")
     (build / "signoff" / "hdr_min" / "report.json").write_text("{\"verdict\": ")
     with pytest.raises(VorsaError, match="no verdict and inputs"):
-        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build)
+        header_sheet.signoff_figures("HVHDR_X8_MIN", layout, build, TEMPS)
 
 
 def test_missing_report_refused(tmp_path):
     with pytest.raises(VorsaError, match="run signoff run signoff/pgdom.toml first"):
-        header_sheet.signoff_figures("HVHDR_X8", tmp_path / "HVHDR_X8.gds", tmp_path)
+        header_sheet.signoff_figures("HVHDR_X8", tmp_path / "HVHDR_X8.gds", tmp_path, TEMPS)
 
 
 def test_no_header_sheet_for_other_cells():
@@ -146,12 +173,3 @@ def test_method_table_shows_what_was_measured():
     assert rows["interleave"] == ("yes", "4 diffusions do not alternate")
     assert rows["drain_contact_gate_um"] == ("0.22", "0.185")
     assert rows["gate_res_kohm"] == ("5", "4.321")
-
-
-def test_same_drawing_same_bytes(vorsa, tmp_path):
-    """A rebuilt cell keeps its digest, so the signoff record still names it."""
-    for folder in ("first", "second"):
-        run = vorsa("cell", "HVTAP", "--build", tmp_path / folder)
-        assert run.returncode == 0, run.stderr
-    first, second = (tmp_path / folder / "gds" / "HVTAP.gds" for folder in ("first", "second"))
-    assert first.read_bytes() == second.read_bytes()

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 import re
 
-import klayout.db as db
 from liberty.parser import parse_liberty
 
 from vorsa import corners, tech, template
 from vorsa.cells import Cell, Pin, Supply, hvhdr_x8
 from vorsa.views import cdl, lef, liberty, verilog
+
+from conftest import write_gds
 
 CELL = hvhdr_x8.CELL
 
@@ -72,18 +73,14 @@ def test_plain_cell_has_no_switch_form():
 # ----------------------------------------------------------------------
 def test_switched_supply_pin(tmp_path):
     layers = tech.layers()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("PROBE")
-    shapes = [("Metal1", "VSS", (0, -220, 960, 220)), ("Metal1", "VDD", (0, 6500, 960, 6940)),
-              ("Metal2", "VDDV", (200, 3000, 760, 3420))]
-    for metal, net, (x1, y1, x2, y2) in shapes:
-        top.shapes(layout.layer(*layers[metal])).insert(db.Box(x1, y1, x2, y2))
-        top.shapes(layout.layer(*layers[f"{metal}.text"])).insert(db.Text(net, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
-    layout.write(str(tmp_path / "probe.gds"))
+    drawn = [("Metal1", "VSS", (0.0, -0.22, 0.96, 0.22)), ("Metal1", "VDD", (0.0, 6.50, 0.96, 6.94)),
+             ("Metal2", "VDDV", (0.20, 3.00, 0.76, 3.42))]
+    gds = write_gds(tmp_path / "probe.gds", layers, [(metal, *corners) for metal, _, corners in drawn],
+                    [(f"{metal}.text", net, (x1 + x2) / 2, (y1 + y2) / 2) for metal, net, (x1, y1, x2, y2) in drawn],
+                    cell="PROBE")
     probe = Cell("PROBE", "switch probe", [], [Supply("VDD", "primary_power"), Supply("VDDV", "internal_power"),
                                                 Supply("VSS", "primary_ground")])
-    text = lef.macro(probe, tmp_path / "probe.gds", layers, template.load(), 0.96)
+    text = lef.macro(probe, gds, layers, template.load(), 0.96)
     pins = dict(re.findall(r"^  PIN (\w+)\n(.*?)^  END \1", text, re.M | re.S))
     assert "USE POWER ;" in pins["VDDV"] and "SHAPE ABUTMENT" not in pins["VDDV"]
     assert "LAYER Metal2 ;" in pins["VDDV"]

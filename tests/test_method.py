@@ -11,7 +11,7 @@ from vorsa.cells import Cell, Device, Resistor
 from vorsa.cells import hvhdr_x8 as table
 from vorsa.errors import VorsaError
 
-from conftest import agrees, built, one_line, wiring
+from conftest import agrees, built, one_line, wiring, write_gds
 
 SOURCE, DRAIN = "VDD", "VDDV"
 HEIGHT    = 2.0                 # um, Activ strip across the gates
@@ -34,19 +34,6 @@ NMOS_GATE   = 0.013846          # fF/um
 # ----------------------------------------------------------------------
 # Synthetic layouts
 # ----------------------------------------------------------------------
-def write_gds(path, layers, shapes, labels=(), cell="STRIP"):
-    """A one-cell GDS of boxes [(layer, x1, y1, x2, y2)] and labels [(layer, text, x, y)] in um."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(cell)
-    for name, *corners in shapes:
-        top.shapes(layout.layer(*layers[name])).insert(db.DBox(*corners))
-    for name, text, x, y in labels:
-        top.shapes(layout.layer(*layers[name])).insert(db.DText(text, x, y))
-    layout.write(str(path))
-    return path
-
-
 def diffusion_shapes(left, right, net, rows=ROWS, shift=0.0):
     """Contacts, Metal1 and its label over one diffusion from left to right."""
     middle = (left + right) / 2 + shift
@@ -75,7 +62,7 @@ def strip(path, layers, nets, rows=None, shifts=None, labels=None):
 
 
 def measured(path, layers, cell="STRIP"):
-    return method.layout(path, cell, DRAIN, SOURCE, layers)
+    return method.layout(path, cell, DRAIN, (SOURCE,), layers)
 
 
 def test_strip_by_hand(tmp_path, layers):
@@ -91,6 +78,23 @@ def test_strip_by_hand(tmp_path, layers):
     assert found.contact_gate_um == pytest.approx(0.22)
     assert found.sequences == ((SOURCE, DRAIN, SOURCE, DRAIN, SOURCE),)
     assert found.interleaved
+
+
+def test_strip_placed_in_the_cell(tmp_path, layers):
+    # the strip drawn in a child cell and placed 5 um to the right
+    layout = db.Layout()
+    layout.read(str(strip(tmp_path / "child.gds", layers, [SOURCE, DRAIN, SOURCE, DRAIN, SOURCE])))
+    child = layout.cell("STRIP")
+    child.name = "CHILD"
+    layout.create_cell("STRIP").insert(db.DCellInstArray(child.cell_index(), db.DTrans(5.0, 0.0)))
+    path = tmp_path / "placed.gds"
+    layout.write(str(path))
+
+    found = measured(path, layers)
+    assert [drain.x_um for drain in found.drains] == pytest.approx([6.3, 8.3])
+    assert found.area_um2 == pytest.approx(2 * DIFFUSION * HEIGHT)
+    assert found.contact_gate_um == pytest.approx(0.22)
+    assert found.sequences == ((SOURCE, DRAIN, SOURCE, DRAIN, SOURCE),)
 
 
 # ----------------------------------------------------------------------
@@ -253,21 +257,9 @@ def test_no_gate(tmp_path, layers):
 
 
 def test_missing_gds(tmp_path, layers):
-    with pytest.raises(VorsaError, match="not found") as caught:
+    with pytest.raises(VorsaError) as caught:
         measured(tmp_path / "absent.gds", layers)
-    one_line(caught)
-
-
-@pytest.mark.parametrize("cut", [None, 300], ids=["bytes", "cut-short"])
-def test_garbled_gds(tmp_path, layers, cut):
-    path = tmp_path / "garbled.gds"
-    if cut is None:
-        path.write_bytes(bytes(range(7, 250, 3)) * 4)
-    else:
-        path.write_bytes(built("gds", "HVHDR_X8.gds").read_bytes()[:cut])
-    with pytest.raises(VorsaError, match="not a readable GDS") as caught:
-        measured(path, layers)
-    assert str(path) in one_line(caught)
+    assert one_line(caught) == f"GDS {tmp_path / 'absent.gds'} not found"
 
 
 def test_wrong_cell(tmp_path, layers):
@@ -326,7 +318,10 @@ def test_parallel_gate_line_by_hand(cases):
     ("missing_ends.spice", "line 2 has no .ends"),
     ("no_drain.spice", "no drain net VDDV"),
     ("no_path.spice", "no resistive path between G and GI"),
-], ids=["garbled", "unknown-element", "unknown-model", "missing-ends", "no-drain", "no-path"])
+    ("no_area.spice", "line 3: X0 has no ad$"),
+    ("no_length.spice", "line 4: X1 has no l$"),
+], ids=["garbled", "unknown-element", "unknown-model", "missing-ends", "no-drain", "no-path", "no-area",
+        "no-length"])
 def test_netlist_refused(cases, name, message):
     with pytest.raises(VorsaError, match=message) as caught:
         read(cases, name)

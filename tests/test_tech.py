@@ -2,6 +2,7 @@
 # test_tech.py          Kit layers and layout rules
 # ----------------------------------------------------------------------
 import json
+import re
 
 import pytest
 
@@ -22,20 +23,25 @@ def test_garbled_layer_properties(cases):
 def test_empty_layer_properties(tmp_path):
     path = tmp_path / "empty.lyp"
     path.write_text("")
-    with pytest.raises(VorsaError):
+    with pytest.raises(VorsaError, match=r"empty\.lyp: no layers found"):
         tech.layers(path=path)
 
 
 def test_missing_layer_properties(tmp_path):
-    with pytest.raises(VorsaError):
+    with pytest.raises(VorsaError, match=r"none\.lyp not found \(layer properties\)"):
         tech.layers(path=tmp_path / "none.lyp")
 
 
 def test_layer_properties_not_utf8(tmp_path):
     path = tmp_path / "binary.lyp"
     path.write_bytes(b"<layer-properties>\xff\xfe</layer-properties>\n")
-    with pytest.raises(VorsaError):
+    with pytest.raises(VorsaError, match=r"binary\.lyp: not UTF-8 text"):
         tech.layers(path=path)
+
+
+def test_layer_properties_folder(tmp_path):
+    with pytest.raises(VorsaError, match=f"{re.escape(str(tmp_path))}: cannot read"):
+        tech.layers(path=tmp_path)
 
 
 # ----------------------------------------------------------------------

@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 
-import klayout.db as db
 import pytest
 
 from vorsa import tech, template
@@ -15,7 +14,7 @@ from vorsa.char.logic import Function
 from vorsa.errors import VorsaError
 from vorsa.views import lef, verilog
 
-from conftest import one_line
+from conftest import one_line, write_gds
 
 
 def lef_pins(text):
@@ -24,22 +23,12 @@ def lef_pins(text):
 
 @pytest.fixture
 def probe(tmp_path):
-    """Write a one-cell GDS of Metal1 boxes and Metal1 labels; return its path."""
-    layers = tech.layers()
+    """Write a one-cell GDS of Metal1 boxes and Metal1 labels in nm; return its path."""
 
     def write(boxes, labels):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell("PROBE")
-        metal = layout.layer(*layers["Metal1"])
-        text = layout.layer(*layers["Metal1.text"])
-        for x1, y1, x2, y2 in boxes:
-            cell.shapes(metal).insert(db.Box(x1, y1, x2, y2))
-        for label, x, y in labels:
-            cell.shapes(text).insert(db.Text(label, db.Trans(x, y)))
-        path = tmp_path / "probe.gds"
-        layout.write(str(path))
-        return path
+        return write_gds(tmp_path / "probe.gds", tech.layers(),
+                         [("Metal1", *(value / 1000 for value in box)) for box in boxes],
+                         [("Metal1.text", label, x / 1000, y / 1000) for label, x, y in labels], cell="PROBE")
 
     return write
 

@@ -8,7 +8,6 @@ from pathlib import Path
 from . import cells, corners, magic, tech
 from .errors import VorsaError
 from .files import make_folder
-from .layout import edges
 from .layout.base import Canvas
 from .views import cdl, lef, liberty, verilog
 
@@ -35,10 +34,7 @@ def build_layout(name, template, layers, outputs, build=BUILD, kit=tech.KIT, met
     gds = magic.generate(devices, scratch, kit) if devices else {}
     canvas = Canvas(name, module.sites(method, gds, template, layers), template, layers)
     module.draw(canvas, gds, method)
-    faults = edges.canvas_faults(canvas)
-    if faults:
-        raise VorsaError(faults[0])
-    path = canvas.write(outputs.path(build / "gds" / f"{name}.gds"))
+    path = canvas.write(build / "gds" / f"{name}.gds", outputs.path)
     return path, canvas.width
 
 

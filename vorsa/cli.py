@@ -8,7 +8,6 @@ import click
 
 from . import build as builder
 from . import cells
-from . import corners
 from . import datasheet as datasheets
 from . import header_sheet as header_sheets
 from . import template as template_module
@@ -32,6 +31,23 @@ class Group(click.Group):
             path = error.filename2 or error.filename
             click.echo(f"vorsa: {path}: {error.strerror or error}", err=True)
             sys.exit(1)
+
+
+def command_line(context, **defaults):
+    """This run's command as typed, leaving out every option at its default; defaults
+    gives the default of an option that the command works out for itself."""
+    words = ["vorsa", context.info_name]
+    for parameter in context.command.params:
+        value = context.params[parameter.name]
+        if isinstance(parameter, click.Argument):
+            words.append(str(value))
+        elif parameter.is_flag:
+            words += [parameter.opts[-1]] if value else []
+        elif parameter.multiple:
+            words += [f"{parameter.opts[-1]} {each}" for each in value]
+        elif value is not None and value != defaults.get(parameter.name, parameter.default):
+            words.append(f"{parameter.opts[-1]} {value}")
+    return " ".join(words)
 
 
 @click.group(cls=Group)
@@ -108,18 +124,19 @@ def char(context, corner_names, kit_cells, build_dir):
     """Liberty and Verilog delays from ngspice runs on the extracted netlists."""
     kit = context.obj["kit"]
     tech.kit_root(kit)
-    command = " ".join(["vorsa char", *(f"--corner {name}" for name in corner_names), "--kit-cells" * kit_cells]).strip()
+    command = command_line(context)
     if kit_cells:
         if corner_names:
             raise VorsaError("--kit-cells takes the corner of signoff/kitref.toml, so no --corner")
         path, count = characteriser.reference(build_dir, command, kit)
         click.echo(f"liberty: {path} ({count} ngspice runs)")
         return
-    names = corner_names or [corner.name for corner in corners.load("cells")]
-    paths, count = characteriser.library(names, build_dir, command, kit)
-    for path in paths:
+    libraries, verilogs, count = characteriser.library(corner_names, build_dir, command, kit)
+    for path in libraries:
         click.echo(f"liberty: {path}")
-    if characteriser.SPECIFY_CORNER not in names:
+    for path in verilogs:
+        click.echo(f"verilog: {path}")
+    if not verilogs:
         click.echo(f"verilog: left as it was, since its delays come from {characteriser.SPECIFY_CORNER}")
     click.echo(f"{count} ngspice runs")
 
@@ -137,9 +154,7 @@ def block(context, output_dir, build_dir, stages):
     loaded = template_module.load(context.obj["template"])
     kit = context.obj["kit"]
     tech.kit_root(kit)
-    command = " ".join(["vorsa block", f"-o {output_dir}",
-                        *([f"--build {build_dir}"] if build_dir != Path("build") else []),
-                        *([f"--stages {stages}"] if stages != 10 else [])])
+    command = command_line(context)
     record, targets = block_flow.build(loaded, build_dir, output_dir, stages, command, kit)
     for kind in ("odb", "def", "verilog", "gds"):
         click.echo(f"{kind}: {targets[kind]}")
@@ -160,10 +175,9 @@ def datasheet(context, name, build_dir, output_path):
     header finger with its layout method measured."""
     kit = context.obj["kit"]
     tech.kit_root(kit)
-    command = " ".join(["vorsa datasheet", name,
-                        *([f"--build {build_dir}"] if build_dir != Path("build") else []),
-                        *([f"--output {output_path}"] if output_path else [])])
-    output = output_path or Path("doc") / "cells" / f"{name}.md"
+    default = Path("doc") / "cells" / f"{name}.md"
+    output = output_path or default
+    command = command_line(context, output_path=default)
     writer = header_sheets if name in header_sheets.CONFIGS else datasheets
     path = writer.write(name, build_dir, output, command, kit)
     click.echo(f"datasheet: {path}")

@@ -1,18 +1,18 @@
 # ----------------------------------------------------------------------
 # corners.py            Corners of the locked specification
 # ----------------------------------------------------------------------
-import math
 import re
 from dataclasses import dataclass
 
 from .errors import VorsaError
-from .files import read_toml
+from .files import read_toml, table_value
 from .template import ROOT
 
 LIMITS = {
     "cells":  ROOT / "signoff" / "vorsa.limits.toml",
     "analog": ROOT / "signoff" / "pgdom.limits.toml",
 }
+NAME = re.compile(r"[\w.+-]+")
 
 
 @dataclass(frozen=True)
@@ -25,53 +25,47 @@ class Corner:
     cap: str = "typ"
 
 
-def _name(row, key, default=None):
-    value = row[key] if default is None else row.get(key, default)
-    if not isinstance(value, str) or not re.fullmatch(r"[\w.+-]+", value):
-        raise ValueError(f"{key} must be a name, not {value!r}")
+def _name(row, key, where, default=None):
+    value = table_value(row, key, str, where, default)
+    if not NAME.fullmatch(value):
+        raise VorsaError(f"{where}: {key} must be a name, not {value!r}")
     return value
 
 
-def _number(row, key):
-    value = row[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{key} must be a finite number, not {value!r}")
-    return float(value)
-
-
-def from_row(row):
-    """A corner from one [[corner]] table; KeyError, TypeError or ValueError if it is garbled."""
-    if not isinstance(row, dict):
-        raise TypeError(f"a corner must be a table, not {row!r}")
-    return Corner(_name(row, "name"), _name(row, "process"), _number(row, "vdd"), _number(row, "temp"),
-                  _name(row, "res", "typ"), _name(row, "cap", "typ"))
+def from_rows(path, rows):
+    """Corners of the [[corner]] tables of a file."""
+    if not isinstance(rows, list):
+        raise VorsaError(f"{path}: corner must be [[corner]] tables, not {rows!r}")
+    found = []
+    for number, row in enumerate(rows, 1):
+        where = f"{path}: [[corner]] {number}"
+        corner = Corner(_name(row, "name", where), _name(row, "process", where),
+                        table_value(row, "vdd", float, where), table_value(row, "temp", float, where),
+                        _name(row, "res", where, "typ"), _name(row, "cap", where, "typ"))
+        if corner.name in (other.name for other in found):
+            raise VorsaError(f"{path}: corner {corner.name} is given twice")
+        found.append(corner)
+    if not found:
+        raise VorsaError(f"{path}: no corners")
+    return found
 
 
 def load(kind="cells"):
     path = LIMITS[kind]
-    rows = read_toml(path, " (specification of the corners)").get("corner", [])
-    if not isinstance(rows, list):
-        raise VorsaError(f"{path}: corner must be [[corner]] tables, not {rows!r}")
-    corners = []
-    for number, row in enumerate(rows, 1):
-        try:
-            corner = from_row(row)
-        except KeyError as error:
-            raise VorsaError(f"{path}: [[corner]] {number} has no {error.args[0]}") from None
-        except (TypeError, ValueError) as error:
-            raise VorsaError(f"{path}: [[corner]] {number}: {error}") from None
-        if corner.name in (other.name for other in corners):
-            raise VorsaError(f"{path}: corner {corner.name} is given twice")
-        corners.append(corner)
-    if not corners:
-        raise VorsaError(f"{path}: no corners")
-    return corners
+    return from_rows(path, read_toml(path, " (specification of the corners)").get("corner", []))
+
+
+def chosen(names, kind="cells"):
+    """The named corners of the specification, or every one if none is named."""
+    found = load(kind)
+    named = {corner.name: corner for corner in found}
+    for name in names:
+        if name not in named:
+            raise VorsaError(f"{LIMITS[kind]}: unknown corner {name!r} "
+                             f"(it has {', '.join(named)})")
+    return [named[name] for name in dict.fromkeys(names)] or found
 
 
 def get(name, kind="cells"):
-    found = load(kind)
-    for corner in found:
-        if corner.name == name:
-            return corner
-    raise VorsaError(f"{LIMITS[kind]}: unknown corner {name!r} "
-                     f"(it has {', '.join(corner.name for corner in found)})")
+    corner, = chosen([name], kind)
+    return corner

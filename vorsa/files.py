@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # files.py              Outputs written together or not at all
 # ----------------------------------------------------------------------
+import math
 import os
 import tempfile
 import tomllib
@@ -10,6 +11,8 @@ from .errors import VorsaError
 
 UMASK = os.umask(0)
 os.umask(UMASK)
+
+KINDS = {str: "a string", int: "an integer", float: "a finite number"}
 
 
 def reason(error):
@@ -35,6 +38,26 @@ def read_toml(path, hint=""):
         return tomllib.loads(read_text(path, hint))
     except tomllib.TOMLDecodeError as error:
         raise VorsaError(f"{path}: not valid TOML ({error})") from None
+
+
+def table_value(table, key, kind, where, default=None):
+    """table[key] as str, int or float, or one line naming where the table is.
+
+    A float may be written as an integer. A key without a default must be there."""
+    if not isinstance(table, dict):
+        raise VorsaError(f"{where} must be a table, not {table!r}")
+    if key not in table:
+        if default is None:
+            raise VorsaError(f"{where} has no {key}")
+        return default
+    value = table[key]
+    if kind is float:
+        good = isinstance(value, (int, float)) and math.isfinite(value)
+    else:
+        good = isinstance(value, kind)
+    if isinstance(value, bool) or not good:
+        raise VorsaError(f"{where}: {key} must be {KINDS[kind]}, not {value!r}")
+    return float(value) if kind is float else value
 
 
 def make_folder(path):

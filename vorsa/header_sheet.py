@@ -11,7 +11,6 @@ from pathlib import Path
 
 from . import build as builder
 from . import cells, corners, method, tech
-from .char import run as char_run
 from .datasheet import (attribute, characterised, fixed, joined, lef_size, number_words, render,
                         significant, table, write_text)
 from .errors import VorsaError
@@ -47,10 +46,12 @@ class Run:
 
 @dataclass(frozen=True)
 class Spec:
-    """The spec/values.csv of one signoff run: {(row, corner, temp): value}."""
+    """The spec/values.csv of one signoff run, {(row, corner, temp): value},
+    and the netlist that its pex check extracted."""
     run: Run
     values: dict
     path: str
+    netlist: str
 
 
 def file_date(path):
@@ -84,8 +85,20 @@ def read_values(path, corner_temps):
     return values
 
 
-def signoff_figures(name, layout, build):
-    """The spec figures of the configuration that judges name, made from this layout."""
+def pex_netlist(report, report_path, name):
+    """The extracted netlist of name that a signoff report's pex check names."""
+    try:
+        texts = [item["text"] for item in report["checks"]["pex"]["items"] if item["name"] == name]
+    except (KeyError, TypeError):
+        texts = []
+    match = re.fullmatch(r".* of wiring in (\S+)", texts[0]) if len(texts) == 1 else None
+    if not match:
+        raise VorsaError(f"{report_path}: no pex netlist of {name}")
+    return match.group(1)
+
+
+def signoff_figures(name, layout, build, corner_temps):
+    """The spec figures and netlist of the configuration that judges name, made from this layout."""
     config = CONFIGS[name]
     folder = Path(build) / "signoff" / config
     report_path = folder / "report.json"
@@ -99,11 +112,13 @@ def signoff_figures(name, layout, build):
         raise VorsaError(f"{report_path}: the run did not read {shown}")
     if inputs[shown] != digest(layout):
         raise VorsaError(f"{report_path}: the run read another {shown}; run signoff run signoff/{config}.toml again")
-    corner_temps = {corner.name: corner.temp for corner in corners.load("analog")}
+    netlist = pex_netlist(report, report_path, name)
+    if not Path(netlist).is_file():
+        raise VorsaError(f"{netlist} not found; run signoff run signoff/{config}.toml again")
     values_path = folder / "spec" / "values.csv"
     values = read_values(values_path, corner_temps)
     run = Run(f"signoff run signoff/{config}.toml", file_date(report_path), f"SIGNOFF {verdict}")
-    return Spec(run, values, str(values_path))
+    return Spec(run, values, str(values_path), netlist)
 
 
 def figure(spec, row, corner, temp):
@@ -138,20 +153,15 @@ class Set:
     spec: Spec
 
 
-def parameter_set(name, build, layers, kit):
+def parameter_set(name, build, layers, kit, corner_temps):
     cell = cells.get(name)
     folder = builder.folder(name, Path(build))
     gds = folder / "gds" / f"{name}.gds"
     lef_path = folder / "lef" / f"{name}.lef"
     width, height, writer = lef_size(lef_path, name)
-
-    # the netlist of the layout as signoff extracts it
-    config = Path("signoff") / f"{CONFIGS[name]}.toml"
-    scratch = Path(build) / "datasheet"
-    netlist_path = char_run.extract(config, [name], scratch / "extracted", scratch / "extract")[name]
-    layout, netlist = method.measure(cell, gds, netlist_path, layers, kit)
-    return Set(cell, str(gds), str(lef_path), writer, width, height,
-               layout, netlist, signoff_figures(name, gds, build))
+    spec = signoff_figures(name, gds, build, corner_temps)
+    layout, netlist = method.measure(cell, gds, spec.netlist, layers, kit)
+    return Set(cell, str(gds), str(lef_path), writer, width, height, layout, netlist, spec)
 
 
 # ----------------------------------------------------------------------
@@ -163,7 +173,7 @@ class Sheet:
     measured: Run
     characterised: Run
     capacitance: dict              # corner: G capacitance in pF
-    corner_names: list             # of the analog specification
+    corner_temps: dict             # corner: temp of the analog specification
 
 
 def gather(name, build, command, kit=tech.KIT):
@@ -172,8 +182,9 @@ def gather(name, build, command, kit=tech.KIT):
                          f"{', '.join(key for key in CONFIGS if key not in cells.VARIANTS)}")
     build = Path(build)
     layers = tech.layers(kit=kit)
+    corner_temps = {corner.name: corner.temp for corner in corners.load("analog")}
     names = [name, *(variant for variant, (base, _) in cells.VARIANTS.items() if base == name)]
-    sets = [parameter_set(each, build, layers, kit) for each in names]
+    sets = [parameter_set(each, build, layers, kit, corner_temps) for each in names]
 
     # G capacitance of the characterised library cell
     record, libraries = characterised(name, build)
@@ -187,7 +198,7 @@ def gather(name, build, command, kit=tech.KIT):
     made_by = Run(record["command"], record["date"], f"{record['runs']} ngspice runs")
     measured = Run(command, datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
                    "GDS and extracted netlist")
-    return Sheet(sets, measured, made_by, capacitance, [corner.name for corner in corners.load("analog")])
+    return Sheet(sets, measured, made_by, capacitance, corner_temps)
 
 
 # ----------------------------------------------------------------------
@@ -268,8 +279,9 @@ def method_section(sheet):
         f"{first.cell.name} takes the longer drain contact to gate distance, and "
         f"{joined(each.cell.name for each in others)} takes the kit's least (Cnt.f), for the stress study. "
         "The table below gives each parameter as it was set and as it was measured on the built GDS and on the "
-        f"netlist of `signoff extract`, in um, um2 and kohm. The measurement is `{sheet.measured.command}` of "
-        f"{sheet.measured.date}, which reads those two files and not the generator's values.",
+        "netlist extracted from it by the signoff run of section 7, in um, um2 and kohm. The measurement is "
+        f"`{sheet.measured.command}` of {sheet.measured.date}, which reads those two files and not the "
+        "generator's values.",
         "",
         table(headings, rows, 3),
         "",
@@ -313,7 +325,7 @@ def corner_table(sheet, reader, digits):
     spec = sheet.sets[0].spec
     temps = sorted({temp for (row, _, temp) in spec.values if row == "hdr_ron"})
     rows = [[corner, *(significant(reader(spec, corner, temp), digits) for temp in temps)]
-            for corner in sheet.corner_names]
+            for corner in sheet.corner_temps]
     return table(["Corner", *(f"{temp:g} C" for temp in temps)], rows, 1)
 
 
@@ -346,7 +358,7 @@ def gate_section(sheet):
     first = sheet.sets[0]
     rows = [[corner, f"{figure(first.spec, 'hdr_gate_res', corner, temp):.3f}",
              fixed(1000 * sheet.capacitance[corner], 2) if corner in sheet.capacitance else "not characterised"]
-            for corner, temp in ((c.name, c.temp) for c in corners.load("analog"))]
+            for corner, temp in sheet.corner_temps.items()]
     return [
         "## 6. Gate line",
         "",

@@ -84,7 +84,7 @@ def measure(cell, gds_path, netlist_path, layers, kit=tech.KIT, drain_net=None):
         if len(drains) > 1:
             raise VorsaError(f"{cell.name}: transistors drain onto {', '.join(drains)}, so the drain net must be named")
         drain_net = drains[0]
-    sources = sorted({device.source for device in transistors if device.drain == drain_net})
+    sources = tuple(sorted({device.source for device in transistors if device.drain == drain_net}))
     if not sources:
         raise VorsaError(f"{cell.name}: no transistor drains onto {drain_net}")
 
@@ -110,7 +110,7 @@ def read_gds(path, cell_name):
 
 
 def flat(gds, top, pair):
-    return db.Region(top.begin_shapes_rec(gds.layer(*pair)))
+    return db.Region(top.shapes(gds.layer(*pair)))
 
 
 def um(value, dbu):
@@ -203,10 +203,11 @@ def drain_figures(piece, net, contacts, gates, path, dbu):
     # centres along the longer side
     frame = piece.bbox()
     tall = frame.height() >= frame.width()
-    centres = sorted((box.center().y if tall else box.center().x) for box in boxes(inside))
+    contact_boxes = boxes(inside)
+    centres = sorted((box.center().y if tall else box.center().x) for box in contact_boxes)
     spacings = [later - earlier for earlier, later in zip(centres, centres[1:])]
 
-    reach = min(box_distance(contact, gate) for contact in boxes(inside) for gate in gates)
+    reach = min(box_distance(contact, gate) for contact in contact_boxes for gate in gates)
     x, y = centre(piece, dbu)
     return Drain(net=net, x_um=x, y_um=y,
                  area_um2=round(piece.area() * dbu * dbu, 6),
@@ -223,10 +224,9 @@ def alternates(sequence, drain_net, source_nets):
             and all(first != second for first, second in zip(sequence, sequence[1:])))
 
 
-def layout(gds_path, cell_name, drain_net, source_net, layers):
-    """Drain figures of the devices that hold drain_net in a cell's GDS.
-    source_net can be one net or several."""
-    sources = (source_net,) if isinstance(source_net, str) else tuple(source_net)
+def layout(gds_path, cell_name, drain_net, sources, layers):
+    """Drain figures of the devices that hold drain_net in a cell's GDS,
+    whose other diffusions are on the tuple of source nets."""
     if drain_net in sources:
         raise VorsaError(f"{drain_net} is both the drain net and a source net")
     gds, top = read_gds(gds_path, cell_name)
@@ -375,12 +375,16 @@ def elements(path, cell_name):
     return found
 
 
+def require(element, keys, path):
+    missing = [key for key in keys if key not in element.parameters]
+    if missing:
+        raise VorsaError(f"{path}: line {element.line}: {element.name} has no {' or '.join(missing)}")
+
+
 def terminal(element, side, path):
     """(model, area m2, perimeter m, width m) of one diffusion side of a MOS."""
     keys = ("ad", "pd") if side == "d" else ("as", "ps")
-    missing = [key for key in (*keys, "w") if key not in element.parameters]
-    if missing:
-        raise VorsaError(f"{path}: line {element.line}: {element.name} has no {' or '.join(missing)}")
+    require(element, (*keys, "w"), path)
     count = element.parameters.get("m", 1.0)
     return tuple([element.model] + [count * element.parameters[key] for key in (*keys, "w")])
 
@@ -405,12 +409,12 @@ def psp_card(text, model, path):
     return card.group(1)
 
 
-def card_values(text, card, factors, path):
+def card_values(text, card, factors, path, keys=JUNCTION):
     match = re.search(rf"^\.model\s+{re.escape(card)}\s.*?\n((?:\+.*\n?)*)", text, re.I | re.M)
     if not match:
         raise VorsaError(f"{path}: no .model {card}")
     found = {}
-    for key in JUNCTION:
+    for key in keys:
         entry = re.search(rf"(?<![\w.]){key}\s*=\s*('[^']*'|[^\s']+)", match.group(1), re.I)
         if not entry:
             raise VorsaError(f"{path}: .model {card} has no {key}")
@@ -481,9 +485,7 @@ def branches(parts, path):
                 raise VorsaError(f"{path}: line {element.line}: {element.name} is not a positive resistance")
             found.append((*element.nodes, element.value / 1000))
         elif element.model == RPPD_MODEL:
-            missing = [key for key in ("w", "l") if key not in element.parameters]
-            if missing:
-                raise VorsaError(f"{path}: line {element.line}: {element.name} has no {' or '.join(missing)}")
+            require(element, ("w", "l"), path)
             w_um, l_um = (round(element.parameters[key] * 1e6, 9) for key in ("w", "l"))
             count = element.parameters.get("m", 1.0)
             if w_um <= 0 or l_um <= 0 or count <= 0:

@@ -132,12 +132,7 @@ def layer_properties_path(kit=KIT):
 
 def read_layer_properties(path):
     """Map 'Name.purpose' to (layer, datatype) from a KLayout .lyp file."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except OSError as error:
-        raise VorsaError(f"layer properties {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise VorsaError(f"layer properties {path}: not UTF-8 text") from None
+    text = read_text(path, " (layer properties)")
     entries = {}
     blocks = re.findall(r"<properties>(.*?)</properties>", text, re.S)
     for block in blocks:
@@ -167,7 +162,6 @@ def layers(path=None, kit=KIT):
 
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULE_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
-METAL_RULE = re.compile(r"^M[2-5]\.")
 DECK_RULE = re.compile(r'output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)"\)')
 
 

@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------
 # template.py           Row template loader
 # ----------------------------------------------------------------------
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import tech
 from .errors import VorsaError
-from .files import read_toml
+from .files import read_toml, table_value
 
 ROOT = Path(__file__).resolve().parents[1]
+LAYERS = [("rails", "layer"), ("pins", "layer"), ("pins", "track_layer"), ("vddr", "layer")]
 DEFAULT_PATH = ROOT / "template" / "hv.toml"
 
 # key: (section, name, type)
@@ -63,6 +64,10 @@ class Template:
             value = _field(data, section, name, kind, path)
             setattr(self, f"{section}_{name}", value)
         self.bands = _bands(data, path)
+        for section, name in LAYERS:
+            layer = getattr(self, f"{section}_{name}")
+            if layer not in tech.LAYER_NAMES:
+                raise VorsaError(f"{path}: [{section}] {name} {layer} has no number in vorsa/tech.py")
         if self.grid_tracks_per_row <= 0 or self.grid_track_pitch_um <= 0 or self.grid_site_width_um <= 0:
             raise VorsaError(f"{path}: grid values must be positive")
 
@@ -116,21 +121,8 @@ class Template:
         ]
 
 
-def _value(table, name, kind, where, path):
-    if not isinstance(table, dict) or name not in table:
-        raise VorsaError(f"{path}: missing {where}.{name}")
-    value = table[name]
-    if kind is float and isinstance(value, int) and not isinstance(value, bool):
-        value = float(value)
-    if not isinstance(value, kind) or isinstance(value, bool):
-        raise VorsaError(f"{path}: {where}.{name} must be {kind.__name__}, not {value!r}")
-    if kind is float and not math.isfinite(value):
-        raise VorsaError(f"{path}: {where}.{name} must be a finite number, not {value!r}")
-    return value
-
-
 def _field(data, section, name, kind, path):
-    return _value(data.get(section), name, kind, section, path)
+    return table_value(data.get(section, {}), name, kind, f"{path}: [{section}]")
 
 
 def _bands(data, path):
@@ -138,8 +130,8 @@ def _bands(data, path):
     if not isinstance(rows, list) or not rows:
         raise VorsaError(f"{path}: no [[band]] table")
     bands = []
-    for row in rows:
-        values = [_value(row, name, kind, "band", path) for name, kind in
+    for number, row in enumerate(rows, 1):
+        values = [table_value(row, name, kind, f"{path}: [[band]] {number}") for name, kind in
                   (("name", str), ("device", str), ("bottom_um", float), ("top_um", float))]
         band = Band(*values)
         if band.top_um <= band.bottom_um:

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # __init__.py           Circuit tables of the row cells
 # ----------------------------------------------------------------------
+import importlib
 from dataclasses import dataclass, field, replace
 
 from ..errors import VorsaError
@@ -114,19 +115,17 @@ def module_name(name):
 
 
 def get(name):
-    if name in VARIANTS:
-        base, attribute = VARIANTS[name]
-        module = __import__(f"{__name__}.{BUILT[base]}", fromlist=[attribute])
-        method = getattr(module, attribute)
-        return replace(module.CELL, name=name, method=method,
-                       description=f"{module.CELL.description}, {method.description}")
-    if name not in BUILT:
+    if name not in BUILT and name not in VARIANTS:
         if name in PLANNED:
             raise VorsaError(f"cell {name} is planned but not built yet")
         raise VorsaError(f"unknown cell {name!r}; built cells are {', '.join(BUILT)}, "
                          f"variants {', '.join(VARIANTS)}")
-    module = __import__(f"{__name__}.{BUILT[name]}", fromlist=["CELL"])
-    return module.CELL
+    module = importlib.import_module(f"{__name__}.{module_name(name)}")
+    if name not in VARIANTS:
+        return module.CELL
+    method = getattr(module, VARIANTS[name][1])
+    return replace(module.CELL, name=name, method=method,
+                   description=f"{module.CELL.description}, {method.description}")
 
 
 def built():

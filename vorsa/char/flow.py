@@ -42,13 +42,28 @@ def build_variable(config, data, build, paths):
     return f"build={Path(build).resolve()}"
 
 
+def target(cell, netlist, area, slews=None, loads=None):
+    """The characteriser's target of a library cell, on its own index unless told."""
+    return plan.Target(cell.name, netlist, plan.subcircuit_ports(netlist, cell.name),
+                       tuple(pin.name for pin in cell.pins if pin.direction == "input"),
+                       {pin.name: pin.function for pin in cell.pins if pin.direction == "output"},
+                       area, tuple(cell.slews if slews is None else slews),
+                       tuple(cell.loads if loads is None else loads),
+                       bias=tuple(cell.bias), capacitance_bias=tuple(cell.capacitance_bias),
+                       passive=tuple(pin.name for pin in cell.pins if pin.passive),
+                       settle=cell.settle_ns, cell=cell)
+
+
 # ----------------------------------------------------------------------
 # The library
 # ----------------------------------------------------------------------
 def library(corner_names, build, command, kit=tech.KIT):
-    """Characterise every built cell with logic; write Liberty, Verilog and the run's record."""
+    """Characterise every built cell with logic at the named corners, or at every one if none
+    is named; write Liberty, Verilog and the run's record.
+
+    Returns the Liberty paths, the Verilog paths and the count of ngspice runs."""
     build = Path(build)
-    chosen = [corners.get(name) for name in dict.fromkeys(corner_names)]
+    chosen = corners.chosen(corner_names)
     logic_cells = [cell for cell in cells.built() if cell.has_logic]
     others = [cell for cell in cells.built() if not cell.has_logic]
     areas = {}
@@ -61,43 +76,38 @@ def library(corner_names, build, command, kit=tech.KIT):
 
     names = [cell.name for cell in logic_cells]
     data = read_toml(LIBRARY_CONFIG)
-    layout = data.get("library", {}).get("layout") if isinstance(data.get("library"), dict) else None
+    settings = data.get("library")
+    layout = settings.get("layout") if isinstance(settings, dict) else None
     variable = build_variable(LIBRARY_CONFIG, data, build, [layout])
     netlists = run.extract(LIBRARY_CONFIG, names, build / "extracted", build / "char" / "extract", [variable])
-    targets = [plan.Target(cell.name, netlists[cell.name], plan.subcircuit_ports(netlists[cell.name], cell.name),
-                           tuple(pin.name for pin in cell.pins if pin.direction == "input"),
-                           {pin.name: pin.function for pin in cell.pins if pin.direction == "output"},
-                           areas[cell.name], tuple(cell.slews), tuple(cell.loads),
-                           bias=tuple(cell.bias), capacitance_bias=tuple(cell.capacitance_bias),
-                           passive=tuple(pin.name for pin in cell.pins if pin.passive),
-                           settle=cell.settle_ns, cell=cell)
-               for cell in logic_cells]
+    targets = [target(cell, netlists[cell.name], areas[cell.name]) for cell in logic_cells]
     results, count = run.characterise(targets, chosen, build / "char", THRESHOLDS, kit)
 
     with Outputs() as outputs:
-        paths = []
+        libraries = {}
         for corner in chosen:
             name = liberty.library_name(corner)
-            path = build / "lib" / f"{name}.lib"
+            libraries[corner.name] = build / "lib" / f"{name}.lib"
             text = liberty.characterised(name, corner, results[corner.name],
                                          [(cell, areas[cell.name]) for cell in others], THRESHOLDS,
                                          f"{name}.lib  written by vorsa char")
-            outputs.write_text(path, text)
-            paths.append(path)
+            outputs.write_text(libraries[corner.name], text)
 
         # Verilog takes its delays from this run's typical Liberty; a run without
         # that corner leaves the Verilog of the last full run in place
-        if SPECIFY_CORNER in [corner.name for corner in chosen]:
-            typical = build / "lib" / f"{liberty.library_name(corners.get(SPECIFY_CORNER))}.lib"
+        verilogs = []
+        if SPECIFY_CORNER in libraries:
+            typical = libraries[SPECIFY_CORNER]
             delays = specify_delays(outputs.read_text(typical), typical)
             for cell in logic_cells:
                 if cell.name not in delays:
                     raise VorsaError(f"{typical}: no delay table of {cell.name} for its Verilog")
-                outputs.write_text(build / "verilog" / f"{cell.name}.v",
-                                   verilog.write(cell, delays[cell.name], SPECIFY_CORNER))
-        record = stamp(command, count, [corner.name for corner in chosen], names)
+                path = build / "verilog" / f"{cell.name}.v"
+                outputs.write_text(path, verilog.write(cell, delays[cell.name], SPECIFY_CORNER))
+                verilogs.append(path)
+        record = stamp(command, count, list(libraries), names)
         outputs.write_text(build / "char" / "run.json", json.dumps(record, indent=2) + "\n")
-    return paths, count
+    return list(libraries.values()), verilogs, count
 
 
 def specify_delays(text, path):
@@ -126,13 +136,16 @@ def specify_delays(text, path):
 def reference_setup(config=KIT_CONFIG, build=Path("build")):
     """(corner, cell names, Liberty path, -D entry) of the kit-cell configuration."""
     data = read_toml(config)
-    try:
-        entry, = data["corner"]
-        corner = corners.from_row(entry)
-        path, = entry["lib"]
-        names = data["library"]["cells"]
-    except (KeyError, TypeError, ValueError) as error:
-        raise VorsaError(f"{config}: needs one [[corner]] with one lib, and [library] cells ({error})") from None
+    rows = data.get("corner")
+    if not isinstance(rows, list) or len(rows) != 1:
+        raise VorsaError(f"{config}: needs one [[corner]] with one lib")
+    corner, = corners.from_rows(config, rows)
+    libs = rows[0].get("lib")
+    if not isinstance(libs, list) or len(libs) != 1:
+        raise VorsaError(f"{config}: needs one [[corner]] with one lib, not lib = {libs!r}")
+    path, = libs
+    settings = data.get("library")
+    names = settings.get("cells") if isinstance(settings, dict) else None
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
         raise VorsaError(f"{config}: [library] cells must be a list of cell names")
     variable = build_variable(config, data, build, [path])

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from .. import magic, tech
 from ..errors import VorsaError
-from . import access
+from . import access, edges
 
 DBU = 0.001
 
@@ -31,6 +31,13 @@ def table_device(cell, model):
     if len(found) != 1:
         raise VorsaError(f"{cell.name}: {len(found)} {model} devices in the circuit table, not one")
     return found[0]
+
+
+def table_mos(cell, model, gate_contact, **extra):
+    """The Magic call for a cell's one MOSFET of a model, at its table's size."""
+    device = table_device(cell, model)
+    return magic.mos(model, w=device.finger_w_um, l=device.l_um, fingers=device.fingers,
+                     gate_contact=gate_contact, **extra)
 
 
 def read_gds(path):
@@ -95,6 +102,11 @@ class Rect:
     @property
     def cy(self):
         return round((self.y1 + self.y2) / 2, 4)
+
+
+def rects(region):
+    """Bounding rectangle of each piece of a region, left to right."""
+    return sorted((Rect.of(piece.bbox().to_dtype(DBU)) for piece in region.each()), key=lambda r: r.x1)
 
 
 @dataclass
@@ -218,10 +230,8 @@ class Canvas:
         metal = region("Metal1").merged().transformed(shift)
         activ = activ.transformed(shift)
         over = metal.interacting(activ)
-        strips = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in over.each()), key=lambda r: r.x1)
-        pads = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in (metal - over).each()), key=lambda r: r.x1)
-        gates = sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in gates.transformed(shift).each()), key=lambda r: r.x1)
-        return PlacedDevice(Rect.of(activ.bbox().to_dtype(DBU)), gates, strips, pads)
+        return PlacedDevice(Rect.of(activ.bbox().to_dtype(DBU)), rects(gates.transformed(shift)), rects(over),
+                            rects(metal - over))
 
     def place_resistor(self, device, gds, centre_x, centre_y):
         """Flatten a resistor GDS turned to lie along the row, its body centred at
@@ -229,9 +239,10 @@ class Canvas:
         GatPoly, which Magic leaves out."""
         region = device_regions(gds, self.layers)
         # Magic draws the heads on GatPoly and the body on PolyRes
-        poly = (region("GatPoly") + region("PolyRes")).merged()
-        if region("GatPoly").is_empty() or region("PolyRes").is_empty():
+        heads, body = region("GatPoly"), region("PolyRes")
+        if heads.is_empty() or body.is_empty():
             raise VorsaError(f"{gds}: resistor has no GatPoly heads or no PolyRes body")
+        poly = (heads + body).merged()
         turn = db.Trans(db.Trans.R90)
         centre = poly.transformed(turn).bbox().center()
         shift = db.Trans(nm(centre_x) - centre.x, nm(centre_y) - centre.y) * turn
@@ -250,22 +261,28 @@ class Canvas:
         self.copy_layers(region, shift)
         self.cell.shapes(self.index["EXTBlock"]).insert(block)
 
-        heads = region("Metal1").merged().transformed(shift)
-        return sorted((Rect.of(p.bbox().to_dtype(DBU)) for p in heads.each()), key=lambda r: r.x1)
+        return rects(region("Metal1").merged().transformed(shift))
 
     # ------------------------------------------------------------------
     # output
     # ------------------------------------------------------------------
+    def shapes(self, layer):
+        return db.Region(self.cell.shapes(self.index[layer]))
+
     def check(self):
-        """Every signal pin takes an on-track Via1, and no wire but a rail nears a side."""
+        """No wire but a rail nears a side, the template bands meet both sides, and
+        every signal pin takes an on-track Via1."""
         tracks = self.template.site_centres(self.sites)
         for layer, space in (("Metal1", "M1.b"), ("Metal2", "M2.b"), ("Metal3", "M3.b")):
-            metal = db.Region(self.cell.shapes(self.index[layer])).merged()
+            metal = self.shapes(layer).merged()
             rails = [shape for _, rail_layer, shape in self.rails if rail_layer == layer]
             faults = access.side_faults(metal, self.width, self.height, rails, tech.rule(space), DBU)
             if faults:
                 raise VorsaError(f"{self.name}: {layer} at {faults[0]} is within half of {space} of a side edge")
-        metal = db.Region(self.cell.shapes(self.index["Metal1"])).merged()
+        faults = edges.faults(self.name, self.shapes, self.width, self.template, DBU)
+        if faults:
+            raise VorsaError(faults[0])
+        metal = self.shapes("Metal1").merged()
         for net, layer, shape in self.signals:
             if layer != "Metal1":
                 continue
@@ -273,7 +290,9 @@ class Canvas:
             if not access.via_tracks(piece, tracks, DBU):
                 raise VorsaError(f"{self.name}: pin {net} takes no Via1 on a {self.template.pins_track_layer} track")
 
-    def write(self, path):
+    def write(self, target, stage=Path):
+        """Check the cell, then write it to stage(target), so that a refused cell
+        stages no file."""
         self.check()
         for number in self.index.values():
             shapes = self.cell.shapes(number)
@@ -287,7 +306,7 @@ class Canvas:
         # signoff run's record of its input still names this file
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        path = Path(path)
+        path = Path(stage(target))
         try:
             self.layout.write(str(path), options)
         except RuntimeError as error:

@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------
 import klayout.db as db
 
-from ..errors import VorsaError
 from .access import nm
-from .base import read_gds
 
 
 def bands(template):
@@ -71,38 +69,3 @@ def faults(name, shapes, width, template, dbu):
                 found.append(f"{name}: {layer} just past the {side} edge covers {extent(past, dbu)}, "
                              f"not {extent(want, dbu)}")
     return found
-
-
-def layer_number(layers, key):
-    if key not in layers:
-        raise VorsaError(f"layer {key} has no number in vorsa/tech.py")
-    return layers[key]
-
-
-def canvas_faults(canvas):
-    """Edge faults of a drawn canvas before it is written."""
-    def shapes(key):
-        return db.Region(canvas.cell.shapes(layer_number(canvas.index, key)))
-
-    return faults(canvas.name, shapes, canvas.width, canvas.template, canvas.layout.dbu)
-
-
-def gds_faults(path, template, layers):
-    """Edge faults of the top cell of a GDS, whose prBoundary gives its width."""
-    layout = read_gds(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise VorsaError(f"{path}: {len(tops)} top cells, not one")
-    top = tops[0]
-
-    def shapes(key):
-        number = layout.find_layer(*layer_number(layers, key))
-        return db.Region() if number is None else db.Region(top.begin_shapes_rec(number))
-
-    boundary = shapes("prBoundary")
-    if boundary.is_empty():
-        raise VorsaError(f"{path}: no prBoundary")
-    bounds = boundary.bbox()
-    if bounds.left != 0:
-        raise VorsaError(f"{path}: prBoundary starts at x = {bounds.left * layout.dbu:.3f} um, not 0")
-    return faults(top.name, shapes, bounds.right * layout.dbu, template, layout.dbu)

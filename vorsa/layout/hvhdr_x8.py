@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import magic, tech
 from ..cells import hvhdr_x8 as table
 from ..errors import VorsaError
-from .base import DBU, box, device_regions, table_device
+from .base import DBU, box, device_regions, table_device, table_mos
 
 # Diffusion contacts keep the full Cnt.c inside the Activ ends of each
 # strip, as Magic's own do, though DigiBnd would allow less
@@ -39,9 +39,7 @@ def pmos(method):
                          f"({tech.rule('Cnt.f')} um)")
     # Magic measures gate_to_diffcont to the contact centre
     reach = round(method.drain_contact_gate_um + tech.rule("Cnt.a") / 2, 4)
-    switch = table_device(table.CELL, "sg13_hv_pmos")
-    return magic.mos(switch.model, w=switch.finger_w_um, l=switch.l_um, fingers=switch.fingers,
-                     gate_contact="bottom", conn_gates=1, gate_to_diffcont=reach)
+    return table_mos(table.CELL, "sg13_hv_pmos", "bottom", conn_gates=1, gate_to_diffcont=reach)
 
 
 def resistor(method, template):
@@ -142,7 +140,7 @@ def draw(canvas, gds, method):
     device = pmos(method)
     band = t.band("sg13_hv_pmos")
     finger = canvas.place(device, gds[device.name], activ_centre_x=canvas.width / 2, activ_top=band.top_um)
-    strips = table_device(table.CELL, "sg13_hv_pmos").fingers + 1
+    strips = dict(device.params)["nf"] + 1
     if len(finger.strips) != strips or len(finger.pads) != 1:
         raise VorsaError(f"{canvas.name}: expected {strips} diffusion strips and one gate strap, "
                          f"found {len(finger.strips)} and {len(finger.pads)}")

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------
 # hvinv_x1.py           Inverter placement and wiring
 # ----------------------------------------------------------------------
-from .. import magic, tech
+from .. import tech
 from ..cells import hvinv_x1 as table
-from .base import table_device
+from .base import table_mos
 
 SITES = 3
 
@@ -12,14 +12,8 @@ SITES = 3
 GATE_X = 0.70
 
 
-def mos(model, gate_contact):
-    device = table_device(table.CELL, model)
-    return magic.mos(model, w=device.finger_w_um, l=device.l_um, fingers=device.fingers,
-                     gate_contact=gate_contact)
-
-
 def devices(method, template):
-    return [mos("sg13_hv_nmos", "top"), mos("sg13_hv_pmos", "bottom")]
+    return [table_mos(table.CELL, "sg13_hv_nmos", "top"), table_mos(table.CELL, "sg13_hv_pmos", "bottom")]
 
 
 def sites(method, gds, template, layers):

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 from liberty.types import Attribute, EscapedString, Group
 
+from ..cells import Cell, Supply
+
 EDGES = ("rise", "fall")
 
 
@@ -26,9 +28,9 @@ def library_name(corner):
 # ----------------------------------------------------------------------
 # Header
 # ----------------------------------------------------------------------
-def header(name, corner, thresholds=None, grids=(), supplies=()):
+def header(name, corner, thresholds=None, grids=(), cells=()):
     """The library group with units, conditions, thresholds and table templates;
-    supplies [(name, kind)] beyond VDD and VSS get a voltage_map of their own."""
+    the supplies of the cells beyond VDD and VSS get a voltage_map of their own."""
     attributes = [
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", quoted("1ns")),
@@ -57,7 +59,8 @@ def header(name, corner, thresholds=None, grids=(), supplies=()):
     library = Group("library", [name], attributes, groups)
     library.attributes += [Attribute("voltage_map", ["VDD", number(corner.vdd)]),
                            Attribute("voltage_map", ["VSS", 0])]
-    for supply, kind in dict.fromkeys(supplies):
+    kinds = [(supply.name, supply.kind) for cell in cells for supply in cell_supplies(cell)]
+    for supply, kind in dict.fromkeys(kinds):
         if supply not in ("VDD", "VSS"):
             volts = 0 if kind == "primary_ground" else number(corner.vdd)
             library.attributes.append(Attribute("voltage_map", [supply, volts]))
@@ -100,37 +103,31 @@ def text(library, first_line):
 # ----------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------
-def supply_kinds(cell):
-    """[(name, kind)] of a circuit table, or the power and ground of a kit cell."""
-    found = getattr(cell, "supplies", ())
-    if found:
-        return [(supply.name, supply.kind) for supply in found]
-    return [(cell.power, "primary_power"), (cell.ground, "primary_ground")]
+def cell_supplies(cell):
+    """The supplies of a circuit table or of a characterised target's table, or
+    the power and ground of a kit cell, which has no table."""
+    circuit = cell if isinstance(cell, Cell) else cell.cell
+    if circuit is None:
+        return [Supply(cell.power, "primary_power"), Supply(cell.ground, "primary_ground")]
+    return circuit.supplies
 
 
 def supplies(cell):
     """pg_pin groups, in the coarse-grain switch form where a supply is switched inside."""
     groups = []
-    for supply in getattr(cell, "supplies", ()) or ():
+    for supply in cell_supplies(cell):
         attributes = [Attribute("pg_type", supply.kind), Attribute("voltage_name", supply.name)]
         if supply.kind == "internal_power":
             attributes += [Attribute("direction", "output"),
                            Attribute("switch_function", quoted(supply.switch_function)),
                            Attribute("pg_function", quoted(supply.pg_function))]
         groups.append(Group("pg_pin", [supply.name], attributes))
-    if not groups:
-        groups = [Group("pg_pin", [name], [Attribute("pg_type", kind), Attribute("voltage_name", name)])
-                  for name, kind in supply_kinds(cell)]
     return groups
 
 
 def switch_attributes(cell):
-    switched = [supply for supply in getattr(cell, "supplies", ()) or () if supply.kind == "internal_power"]
+    switched = any(supply.kind == "internal_power" for supply in cell_supplies(cell))
     return [Attribute("switch_cell_type", "coarse_grain")] if switched else []
-
-
-def switch_pins(cell):
-    return {pin.name for pin in getattr(cell, "pins", ()) if getattr(pin, "switch", False)}
 
 
 def related(pin_group, power="VDD", ground="VSS"):
@@ -157,7 +154,7 @@ def stub_cell(cell, area):
 def stub(entries, corner):
     """Liberty without timing for [(cell, area_um2), ...] at one corner."""
     name = library_name(corner)
-    library = header(name, corner, supplies=[kind for cell, _ in entries for kind in supply_kinds(cell)])
+    library = header(name, corner, cells=[cell for cell, _ in entries])
     library.groups += [stub_cell(cell, area) for cell, area in entries]
     return text(library, f"{name}.lib  written by vorsa cell (stub without timing)")
 
@@ -174,13 +171,13 @@ def characterised_cell(result, at):
     delay = template_name("lu_table_template", slews, loads, at)
     energy = template_name("power_lut_template", slews, loads, at)
     states = result.leakage
-    table_cell = target.cell or target
+    switch_pins = {pin.name for pin in target.cell.pins if pin.switch} if target.cell else set()
     group = Group("cell", [target.name], [
         Attribute("area", number(target.area)),
-        *switch_attributes(table_cell),
+        *switch_attributes(target),
         Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
     ])
-    group.groups += supplies(table_cell)
+    group.groups += supplies(target)
     for levels, watts in states:
         condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
         group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
@@ -210,7 +207,7 @@ def characterised_cell(result, at):
         rise, fall = result.capacitance[pin]
         group.groups.append(related(Group("pin", [pin], [
             Attribute("direction", "input"),
-            *([Attribute("switch_pin", "true")] if pin in switch_pins(table_cell) else []),
+            *([Attribute("switch_pin", "true")] if pin in switch_pins else []),
             Attribute("max_transition", number(slews[-1])),
             Attribute("capacitance", number((rise + fall) / 2)),
             Attribute("rise_capacitance", number(rise)),
@@ -222,9 +219,8 @@ def characterised_cell(result, at):
 def characterised(name, corner, results, stubs, thresholds, first_line):
     """A whole library: characterised cells, then cells without timing as [(cell, area)]."""
     grids = list(dict.fromkeys((result.target.slews, result.target.loads) for result in results))
-    kinds = [kind for result in results for kind in supply_kinds(result.target.cell or result.target)]
-    kinds += [kind for cell, _ in stubs for kind in supply_kinds(cell)]
-    library = header(name, corner, thresholds, grids, kinds)
+    cells = [result.target for result in results] + [cell for cell, _ in stubs]
+    library = header(name, corner, thresholds, grids, cells)
     for result in results:
         library.groups.append(characterised_cell(result, grids.index((result.target.slews, result.target.loads))))
     library.groups += [stub_cell(cell, area) for cell, area in stubs]

@@ -73,7 +73,7 @@ The generator draws the header from the layout method parameters of the ESD layo
 | `drain_area_um2`        | 9.6     | the least drain Activ (8 drains of 2.0 by 0.6 um); a layout with less is refused |
 | `gate_res_kohm`         | 5.0     | rppd length from R = 260 l / (w + 0.012) + 70 / w at w = 0.5 um (l = 9.57 um); a resistor that does not fit between the side margins is refused |
 
-`vorsa/method.py` measures each parameter on the built GDS and on the netlist that `signoff extract` writes, never on the generator's values. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with no label or two, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
+`vorsa/method.py` measures each parameter on the built GDS and on its extracted netlist, never on the generator's values. The datasheet takes the netlist that the signoff run of its figures extracted, which that run's `report.json` names. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with no label or two, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
 
 | Parameter               | Measured as                                                   | Decided on                                |
 |-------------------------|---------------------------------------------------------------|-------------------------------------------|

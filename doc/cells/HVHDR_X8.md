@@ -23,7 +23,7 @@ The cell contains the two devices below. The nets are drain, gate and source of 
 
 ## 2. Layout method
 
-The finger follows the output-protection rules of the ESD layout notes (CMOS Layout Design Method 4, section 3), each of which is a parameter of the layout generator. HVHDR_X8 takes the longer drain contact to gate distance, and HVHDR_X8_MIN takes the kit's least (Cnt.f), for the stress study. The table below gives each parameter as it was set and as it was measured on the built GDS and on the netlist of `signoff extract`, in um, um2 and kohm. The measurement is `vorsa datasheet HVHDR_X8` of 2026-12-20, which reads those two files and not the generator's values.
+The finger follows the output-protection rules of the ESD layout notes (CMOS Layout Design Method 4, section 3), each of which is a parameter of the layout generator. HVHDR_X8 takes the longer drain contact to gate distance, and HVHDR_X8_MIN takes the kit's least (Cnt.f), for the stress study. The table below gives each parameter as it was set and as it was measured on the built GDS and on the netlist extracted from it by the signoff run of section 7, in um, um2 and kohm. The measurement is `vorsa datasheet HVHDR_X8` of 2026-12-20, which reads those two files and not the generator's values.
 
 | Parameter               | Rule                                    | Measured on                               | HVHDR_X8 set | HVHDR_X8 measured         | HVHDR_X8_MIN set | HVHDR_X8_MIN measured     |
 |-------------------------|-----------------------------------------|-------------------------------------------|-------------:|--------------------------:|-----------------:|--------------------------:|
