@@ -8,7 +8,7 @@ import pytest
 from conftest import built, liberty_cell
 from vorsa import cells, corners
 from vorsa.char import flow, run
-from vorsa.datasheet import bilinear
+from vorsa.sheets.logic import bilinear
 
 
 def between(name, corner_name, related, pin, kind, slew, load, folder):

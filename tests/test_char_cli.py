@@ -288,7 +288,7 @@ def test_command_leaves_out_defaults(monkeypatch, arguments, command):
     monkeypatch.setattr(flow, "reference", record)
     monkeypatch.setattr(cli.block_flow, "build", record)
     monkeypatch.setattr(cli.template_module, "load", lambda path: None)
-    monkeypatch.setattr(cli.datasheets, "write", record)
+    monkeypatch.setattr(cli.sheets, "write", record)
     done = CliRunner().invoke(cli.main, arguments)
     assert isinstance(done.exception, Stop), done.output
     assert found == [command]

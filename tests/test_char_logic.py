@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 from vorsa.char import logic, plan
-from vorsa.char.logic import Arc, Function
+from vorsa.char.logic import Arc
 from vorsa.errors import VorsaError
+from vorsa.function import Function
 
 
 def truth_table(function, pins):

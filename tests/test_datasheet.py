@@ -6,8 +6,9 @@ import shutil
 import pytest
 from liberty.parser import parse_liberty
 
-from vorsa import cells, datasheet
-from vorsa.datasheet import Figures, Sheet, Source, bilinear
+from vorsa import cells, sheets
+from vorsa.sheets import header, logic
+from vorsa.sheets.logic import Figures, Sheet, Source, bilinear
 from vorsa.errors import VorsaError
 
 from conftest import built, one_line
@@ -56,6 +57,17 @@ def test_lookup_outside_the_table(slew, load):
 # ----------------------------------------------------------------------
 # vorsa datasheet
 # ----------------------------------------------------------------------
+@pytest.mark.parametrize("name, module", [("HVINV_X1", logic), ("HVHDR_X8", header), ("HVHDR_X8_MIN", header)])
+def test_sheet_kind_from_circuit_table(name, module):
+    assert sheets.kind(cells.get(name)) is module
+
+
+def test_cell_without_pins_has_no_sheet(vorsa, one_line_failure, tmp_path):
+    line = one_line_failure(vorsa("datasheet", "HVTAP", "--output", tmp_path / "HVTAP.md"))
+    assert "HVTAP has no signal pins, so there is nothing to characterise" in line
+    assert not (tmp_path / "HVTAP.md").exists()
+
+
 def test_datasheet(vorsa, build, tmp_path):
     output = tmp_path / "HVINV_X1.md"
     run = vorsa("datasheet", "HVINV_X1", "--build", build, "--output", output)
@@ -139,7 +151,7 @@ def test_columns_disagree(build, edited_template, name, pattern, replacement, ex
     copy = build / "lib" / name
     edited_template(pattern, replacement, copy, source=copy)
     with pytest.raises(VorsaError) as error:
-        datasheet.gather("HVINV_X1", build)
+        logic.gather("HVINV_X1", build)
     assert one_line(error) == expected.format(build=build)
 
 
@@ -150,7 +162,7 @@ def test_columns_disagree(build, edited_template, name, pattern, replacement, ex
 def test_columns_agree_within_rounding(build, edited_template, name, pattern, replacement):
     copy = build / "lib" / name
     edited_template(pattern, replacement, copy, source=copy)
-    assert len(datasheet.gather("HVINV_X1", build).columns) == 3
+    assert len(logic.gather("HVINV_X1", build).columns) == 3
 
 
 # ----------------------------------------------------------------------
@@ -169,4 +181,4 @@ def test_fanout_from_largest_input(own, kit):
                   [column("tt_27", own), column("sg13g2_inv_1", kit)], 0.1, 0.025)
     largest = max(own, key=own.get)
     assert (f"The load is about four inputs of HVINV_X1, whose {largest} input takes 6.00 fF at tt_27, "
-            "and about eight of `sg13g2_inv_1`.") in datasheet.operating_point(sheet)
+            "and about eight of `sg13g2_inv_1`.") in logic.operating_point(sheet)

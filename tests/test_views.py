@@ -10,8 +10,8 @@ import pytest
 
 from vorsa import tech, template
 from vorsa.cells import Cell, Pin, Supply
-from vorsa.char.logic import Function
 from vorsa.errors import VorsaError
+from vorsa.function import Function
 from vorsa.views import lef, verilog
 
 from conftest import one_line, write_gds

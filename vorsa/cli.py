@@ -8,8 +8,7 @@ import click
 
 from . import build as builder
 from . import cells
-from . import datasheet as datasheets
-from . import header_sheet as header_sheets
+from . import sheets
 from . import template as template_module
 from . import tech
 from .char import flow as characteriser
@@ -178,8 +177,7 @@ def datasheet(context, name, build_dir, output_path):
     default = Path("doc") / "cells" / f"{name}.md"
     output = output_path or default
     command = command_line(context, output_path=default)
-    writer = header_sheets if name in header_sheets.CONFIGS else datasheets
-    path = writer.write(name, build_dir, output, command, kit)
+    path = sheets.write(name, build_dir, output, command, kit)
     click.echo(f"datasheet: {path}")
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 import re
 
-from ..char.logic import Function
+from ..function import Function
 from ..errors import VorsaError
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")

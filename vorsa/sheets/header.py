@@ -1,20 +1,14 @@
 # ----------------------------------------------------------------------
-# header_sheet.py       Header finger datasheet with its layout method
+# header.py             Header finger datasheet with its layout method
 # ----------------------------------------------------------------------
-import csv
-import datetime
-import hashlib
-import json
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build as builder
-from . import cells, corners, method, tech
-from .datasheet import (attribute, characterised, fixed, joined, lef_size, number_words, render,
-                        significant, table, write_text)
-from .errors import VorsaError
-from .files import read_text
+from .. import build as builder
+from .. import cells, corners, method, tech
+from ..errors import VorsaError
+from .common import (Run, attribute, characterised, figure, file_date, fixed, joined, lef_size, number_words,
+                     render, runs_table, signoff_figures, significant, table, today, write_text)
 
 # Configuration whose header_dc rows judge each parameter set
 CONFIGS = {
@@ -37,97 +31,6 @@ RULES = {
 # ----------------------------------------------------------------------
 # Signoff figures
 # ----------------------------------------------------------------------
-@dataclass(frozen=True)
-class Run:
-    command: str
-    date: str
-    detail: str
-
-
-@dataclass(frozen=True)
-class Spec:
-    """The spec/values.csv of one signoff run, {(row, corner, temp): value},
-    and the netlist that its pex check extracted."""
-    run: Run
-    values: dict
-    path: str
-    netlist: str
-
-
-def file_date(path):
-    stamp = Path(path).stat().st_mtime
-    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def read_values(path, corner_temps):
-    """{(row, corner, temp): value} from a spec/values.csv; a row with no temp takes its corner's."""
-    text = read_text(path, "; run signoff first")
-    rows = list(csv.reader(text.splitlines()))
-    if not rows or rows[0][:3] != ["row", "where", "value"]:
-        raise VorsaError(f"{path}: no row,where,value heading")
-    values = {}
-    for number, fields in enumerate(rows[1:], start=2):
-        match = re.fullmatch(r"(\w+)(?: temp=(-?\d+(?:\.\d+)?))?", fields[1] if len(fields) > 2 else "")
-        if not match or match.group(1) not in corner_temps:
-            raise VorsaError(f"{path}: line {number} is not row,corner[ temp=T],value")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise VorsaError(f"{path}: line {number} has no number") from None
-        temp = float(match.group(2)) if match.group(2) else corner_temps[match.group(1)]
-        values[(fields[0], match.group(1), temp)] = value
-    if not values:
-        raise VorsaError(f"{path}: no figures")
-    return values
-
-
-def pex_netlist(report, report_path, name):
-    """The extracted netlist of name that a signoff report's pex check names."""
-    try:
-        texts = [item["text"] for item in report["checks"]["pex"]["items"] if item["name"] == name]
-    except (KeyError, TypeError):
-        texts = []
-    match = re.fullmatch(r".* of wiring in (\S+)", texts[0]) if len(texts) == 1 else None
-    if not match:
-        raise VorsaError(f"{report_path}: no pex netlist of {name}")
-    return match.group(1)
-
-
-def signoff_figures(name, layout, build, corner_temps):
-    """The spec figures and netlist of the configuration that judges name, made from this layout."""
-    config = CONFIGS[name]
-    folder = Path(build) / "signoff" / config
-    report_path = folder / "report.json"
-    try:
-        report = json.loads(read_text(report_path, f"; run signoff run signoff/{config}.toml first"))
-        verdict, inputs = report["verdict"], report["inputs"]
-    except (json.JSONDecodeError, KeyError, TypeError):
-        raise VorsaError(f"{report_path}: no verdict and inputs") from None
-    shown = str(layout)
-    if shown not in inputs:
-        raise VorsaError(f"{report_path}: the run did not read {shown}")
-    if inputs[shown] != digest(layout):
-        raise VorsaError(f"{report_path}: the run read another {shown}; run signoff run signoff/{config}.toml again")
-    netlist = pex_netlist(report, report_path, name)
-    if not Path(netlist).is_file():
-        raise VorsaError(f"{netlist} not found; run signoff run signoff/{config}.toml again")
-    values_path = folder / "spec" / "values.csv"
-    values = read_values(values_path, corner_temps)
-    run = Run(f"signoff run signoff/{config}.toml", file_date(report_path), f"SIGNOFF {verdict}")
-    return Spec(run, values, str(values_path), netlist)
-
-
-def figure(spec, row, corner, temp):
-    try:
-        return spec.values[(row, corner, float(temp))]
-    except KeyError:
-        raise VorsaError(f"{spec.path}: no {row} at {corner}, {temp:g} C") from None
-
-
 def leakage(spec, corner, temp):
     """The header's leakage row at one corner and temperature, whichever row holds it."""
     found = [value for (row, at, held), value in spec.values.items()
@@ -135,6 +38,14 @@ def leakage(spec, corner, temp):
     if len(found) != 1:
         raise VorsaError(f"{spec.path}: {len(found)} hdr_leak rows at {corner}, {temp:g} C")
     return found[0]
+
+
+def greatest(spec, row):
+    """The greatest figure of a row over every corner and temperature."""
+    found = [value for (name, _, _), value in spec.values.items() if name == row]
+    if not found:
+        raise VorsaError(f"{spec.path}: no {row} figures")
+    return max(found)
 
 
 # ----------------------------------------------------------------------
@@ -150,7 +61,7 @@ class Set:
     height: float
     layout: object                 # method.Layout
     netlist: object                # method.Netlist
-    spec: Spec
+    spec: object                   # common.Spec
 
 
 def parameter_set(name, build, layers, kit, corner_temps):
@@ -159,7 +70,7 @@ def parameter_set(name, build, layers, kit, corner_temps):
     gds = folder / "gds" / f"{name}.gds"
     lef_path = folder / "lef" / f"{name}.lef"
     width, height, writer = lef_size(lef_path, name)
-    spec = signoff_figures(name, gds, build, corner_temps)
+    spec = signoff_figures(name, CONFIGS[name], gds, build, corner_temps)
     layout, netlist = method.measure(cell, gds, spec.netlist, layers, kit)
     return Set(cell, str(gds), str(lef_path), writer, width, height, layout, netlist, spec)
 
@@ -196,8 +107,7 @@ def gather(name, build, command, kit=tech.KIT):
             raise VorsaError(f"{path}: no pin G of {name}")
         capacitance[corner.name] = attribute(pins[0], "capacitance", path, f"pin G of {name}")
     made_by = Run(record["command"], record["date"], f"{record['runs']} ngspice runs")
-    measured = Run(command, datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-                   "GDS and extracted netlist")
+    measured = Run(command, today(), "GDS and extracted netlist")
     return Sheet(sets, measured, made_by, capacitance, corner_temps)
 
 
@@ -301,7 +211,7 @@ def compare_section(sheet):
     for each in sheet.sets:
         area = round(each.width * each.height, 4)
         ron = figure(each.spec, "hdr_ron", TYPICAL, 27)
-        worst = max(value for (row, _, _), value in each.spec.values.items() if row == "hdr_ron")
+        worst = greatest(each.spec, "hdr_ron")
         total = each.netlist.junction_fF + each.netlist.wiring_fF
         rows.append([each.cell.name, f"{area:g}", fixed(ron, 1), fixed(worst, 1),
                      fixed(each.netlist.junction_fF, 2), fixed(each.netlist.wiring_fF, 2), fixed(total, 2)])
@@ -324,6 +234,8 @@ def corner_table(sheet, reader, digits):
     """Figures by corner and by each temperature of the hdr_ron rows."""
     spec = sheet.sets[0].spec
     temps = sorted({temp for (row, _, temp) in spec.values if row == "hdr_ron"})
+    if not temps:
+        raise VorsaError(f"{spec.path}: no hdr_ron figures")
     rows = [[corner, *(significant(reader(spec, corner, temp), digits) for temp in temps)]
             for corner in sheet.corner_temps]
     return table(["Corner", *(f"{temp:g} C" for temp in temps)], rows, 1)
@@ -388,7 +300,7 @@ def runs_section(sheet):
         "Every figure above comes from one of the runs below. The date of a signoff run is that of its "
         "report.json.",
         "",
-        table(["Run", "Date", "Figures"], rows, 3),
+        runs_table(rows),
     ]
 
 

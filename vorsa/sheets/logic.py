@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------
-# datasheet.py          Cell datasheets from the characterised Liberty
+# logic.py              Datasheets of logic cells beside the kit's own
 # ----------------------------------------------------------------------
-import json
-import math
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
@@ -10,12 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import build, cells, corners, tech
-from .char import flow as kit_reference
-from .char import kit as kit_library
-from .errors import VorsaError
-from .files import Outputs, read_text
-from .views import liberty
+from .. import cells, tech
+from ..char import flow as kit_reference
+from ..char import kit as kit_library
+from ..errors import VorsaError
+from .common import (attribute, characterised, fixed, joined, lef_size, number_words, read_liberty, render,
+                     significant, table, write_text)
 
 # Operating point of every timing and energy figure
 SLEW = 0.1                     # ns
@@ -27,7 +25,6 @@ KIT_CELLS = {
 }
 KIT_OXIDE = "thin oxide"
 
-UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -98,71 +95,6 @@ class Figures:
     leakage: dict                  # ((pin, level), ...): pW
     mean_leakage: float            # pW
     between: frozenset             # ((slew, slew), (load, load)) around the point, per table off the grid
-
-
-def run_record(build, corner_names, name):
-    """The record of the vorsa char run, which must cover every corner and the cell."""
-    path = Path(build) / "char" / "run.json"
-    text = read_text(path, "; run vorsa char first")
-    try:
-        record = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise VorsaError(f"{path}: not JSON ({error})") from None
-    if not isinstance(record, dict):
-        raise VorsaError(f"{path}: not a run record")
-    for key in ("command", "date", "runs", "corners", "cells"):
-        if key not in record:
-            raise VorsaError(f"{path}: no {key}")
-    for corner_name in corner_names:
-        if corner_name not in record["corners"]:
-            raise VorsaError(f"{path}: the recorded run made no {corner_name} Liberty")
-    if name not in record["cells"]:
-        raise VorsaError(f"{path}: the recorded run did not characterise {name}")
-    return record
-
-
-def lef_size(path, name):
-    """(width, height, writer) of a cell's LEF: the sizes in um from its SIZE, and
-    the command that its first line names, or ''."""
-    text = read_text(path, f"; run vorsa cell {name} first")
-    writer = re.search(r"written by (.+?)\s*$", text.splitlines()[0])
-    return (*build.lef_size(path, text), writer.group(1) if writer else "")
-
-
-def characterised(name, build):
-    """The run record of vorsa char and, for each library corner, (corner, path, parsed Liberty)."""
-    chosen = corners.load("cells")
-    record = run_record(build, [corner.name for corner in chosen], name)
-    libraries = []
-    for corner in chosen:
-        path = Path(build) / "lib" / f"{liberty.library_name(corner)}.lib"
-        libraries.append((corner, path, read_liberty(path, "; run vorsa char first")))
-    return record, libraries
-
-
-def read_liberty(path, hint=""):
-    """A parsed Liberty file in the units that the datasheet converts from."""
-    library = kit_library.read(path, hint)
-    for key, unit in UNITS.items():
-        found = library.get(key)
-        if found is None or str(kit_library.value(found)) != unit:
-            raise VorsaError(f"{path}: {key} is {found if found is not None else 'missing'}, not {unit}")
-    load_unit = library.get_attributes("capacitive_load_unit")
-    try:
-        scale, unit = load_unit[0]
-        if float(scale) != 1 or str(unit).lower() != "pf":
-            raise ValueError
-    except (IndexError, TypeError, ValueError):
-        raise VorsaError(f"{path}: capacitive_load_unit is not (1, pf)") from None
-    return library
-
-
-def attribute(group, key, path, owner):
-    found = group.get(key)
-    try:
-        return float(kit_library.value(found))
-    except (TypeError, ValueError):
-        raise VorsaError(f"{path}: {owner} has no readable {key}") from None
 
 
 def input_state(condition, inputs, path, owner):
@@ -284,7 +216,7 @@ def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
     if not cell.has_logic:
         raise VorsaError(f"{name} has no signal pins, so there is nothing to characterise")
     if name not in KIT_CELLS:
-        raise VorsaError(f"no kit cell is set beside {name}; add it to KIT_CELLS in vorsa/datasheet.py")
+        raise VorsaError(f"no kit cell is set beside {name}; add it to KIT_CELLS in vorsa/sheets/logic.py")
     build = Path(build)
     record, libraries = characterised(name, build)
     lef_path = build / "lef" / f"{name}.lef"
@@ -339,46 +271,8 @@ def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
 # ----------------------------------------------------------------------
 # Rendering
 # ----------------------------------------------------------------------
-def fixed(value, decimals):
-    return f"{value + 0.0:.{decimals}f}"
-
-
-def significant(value, digits=3):
-    """value to digits significant figures, never in exponent form."""
-    if value == 0:
-        return "0"
-    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
-    return fixed(round(value, decimals), decimals)
-
-
-def table(headings, rows, numeric_from):
-    """A Markdown table with aligned columns; columns from numeric_from on are right-aligned."""
-    rows = [[str(entry) for entry in row] for row in rows]
-    widths = [max(len(line[at]) for line in [headings, *rows]) for at in range(len(headings))]
-
-    def line(entries, right=()):
-        padded = [entry.rjust(width) if at in right else entry.ljust(width)
-                  for at, (entry, width) in enumerate(zip(entries, widths))]
-        return "| " + " | ".join(padded) + " |"
-
-    numeric = range(numeric_from, len(headings))
-    rule = "|" + "|".join("-" * (width + 1) + ":" if at in numeric else "-" * (width + 2)
-                          for at, width in enumerate(widths)) + "|"
-    return "\n".join([line(headings), rule, *(line(row, numeric) for row in rows)])
-
-
 def condition(state):
     return ", ".join(f"{pin} = {level}" for pin, level in state)
-
-
-def number_words(count):
-    words = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten"]
-    return words[count] if count < len(words) else str(count)
-
-
-def joined(items):
-    items = list(items)
-    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def thresholds_sentence(values):
@@ -575,19 +469,6 @@ SECTIONS = (design_section, area_section, characterisation_section, timing_secti
             capacitance_section, energy_section, leakage_section)
 
 
-def render(sheet, command, title, sections=SECTIONS):
-    lines = [f"<!-- Generated by {command}. A new run replaces this file. -->", "", f"# {title}", ""]
-    for section in sections:
-        lines += section(sheet) + [""]
-    return "\n".join(lines)
-
-
-def write_text(output, text):
-    with Outputs() as outputs:
-        outputs.write_text(output, text)
-    return Path(output)
-
-
 def write(name, build, output, command, kit=tech.KIT, slew=SLEW, load=LOAD):
     """Write the datasheet of a cell to output; return its path."""
-    return write_text(output, render(gather(name, build, kit, slew, load), command, name))
+    return write_text(output, render(gather(name, build, kit, slew, load), command, name, SECTIONS))
