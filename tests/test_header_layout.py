@@ -12,7 +12,7 @@ from vorsa.cells import hvhdr_x8 as table
 from vorsa.errors import VorsaError
 from vorsa.files import Outputs
 from vorsa.layout import hvhdr_x8
-from vorsa.layout.base import Canvas, Rect
+from vorsa.layout.base import Canvas, Rect, table_device
 
 from conftest import one_line, write_gds
 
@@ -50,6 +50,26 @@ def test_rppd_length_by_hand(kohm, length):
 def test_rppd_below_its_heads():
     with pytest.raises(VorsaError, match="cannot be as low as 0.1 kohm"):
         tech.rppd_length_um(0.1, 0.5, STEP)
+
+
+def gate_resistance(length):
+    # 260 l / (w + 0.012) + 70 / w at w 0.5 um
+    return (260 * length / 0.512 + 140) / 1000
+
+
+def test_rppd_at_least_length(template):
+    assert table_device(table.CELL, "rppd").w_um == 0.5
+    assert template.grid_manufacturing_um == STEP
+    device = hvhdr_x8.resistor(replace(METHOD, gate_res_kohm=gate_resistance(0.50)), template)
+    assert dict(device.params)["l"] == 0.5
+
+
+@pytest.mark.parametrize("kohm, length", [(gate_resistance(0.495), 0.495), (0.2, 0.12), (0.141, 0.0)],
+                         ids=["step-under", "0.2-kohm", "0.141-kohm"])
+def test_rppd_under_least_length(template, kohm, length):
+    with pytest.raises(VorsaError) as caught:
+        hvhdr_x8.resistor(replace(METHOD, gate_res_kohm=kohm), template)
+    assert f"for {kohm} kohm is {length} um long, under Rppd.e (0.5 um)" in one_line(caught)
 
 
 # ----------------------------------------------------------------------

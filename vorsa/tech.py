@@ -46,6 +46,7 @@ RULES = {
     "pSD.j1":        0.40,   # pSD space to HV NFET gate
     "Rppd.b":        0.18,   # pSD enclosure of rppd GatPoly
     "Rppd.d":        0.18,   # EXTBlock enclosure of rppd GatPoly
+    "Rppd.e":        0.50,   # rppd body (SalBlock) length
     "TGO.a":         0.27,   # ThickGateOx extension over Activ
     "V1.a":          0.19,   # Via1 size
     "V1.b":          0.22,   # Via1 space
@@ -104,7 +105,11 @@ def rppd_length_um(kohm, w_um, grid):
     body = 1000 * kohm - RPPD_HEADS_OHM_UM / w_um
     if body <= 0:
         raise VorsaError(f"an rppd {w_um} um wide cannot be as low as {kohm} kohm")
-    return round(round(body * (w_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM / grid) * grid, 6)
+    length = round(round(body * (w_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM / grid) * grid, 6)
+    if length < rule("Rppd.e"):
+        raise VorsaError(f"an rppd {w_um} um wide for {kohm} kohm is {length} um long, "
+                         f"under Rppd.e ({rule('Rppd.e')} um)")
+    return length
 
 
 def kit_root(kit=KIT):
