@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # conftest.py           Shared fixtures of the vorsa tests
 # ----------------------------------------------------------------------
+import contextlib
 import os
 import re
 import subprocess
@@ -14,12 +15,11 @@ from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 # The editable install can point at another checkout, so this one comes first
 sys.path.insert(0, str(ROOT))
 
+from vorsa import corners, method
 from vorsa.char import plan
 from vorsa.corners import Corner
 
@@ -51,9 +51,22 @@ def liberty_cell(corner, name):
 
 
 def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
-    assert match, f"{text!r} is no SPICE number"
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+    """A SPICE number, read as vorsa reads the extracted netlists."""
+    value = method.spice_number(text)
+    assert value is not None, f"{text!r} is no SPICE number"
+    return value
+
+
+def signoff_run(cell="HVHDR_X8"):
+    """The spec figures and pex netlist of the signoff run that judges a header cell, as its datasheet reads them."""
+    from vorsa.sheets import header
+    corner_temps = {corner.name: corner.temp for corner in corners.load("analog")}
+
+    # The report names its inputs and netlists from the project's root
+    with contextlib.chdir(ROOT):
+        spec = header.signoff_figures(cell, header.CONFIGS[cell], Path("build") / "gds" / f"{cell}.gds",
+                                      Path("build"), corner_temps)
+    return spec, ROOT / spec.netlist
 
 
 def subcircuit_lines(path, cell):

@@ -2,14 +2,16 @@
 # test_header_liberty.py  Header leakage and energy against second sources
 # ----------------------------------------------------------------------
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from vorsa import corners
-from vorsa.char import plan, spice
+from vorsa import cells, corners, tech
+from vorsa.char import flow, plan, spice
+from vorsa.sheets import header
 
-from conftest import ac_points, agrees, built, liberty_cell, run_case
+from conftest import ac_points, agrees, built, liberty_cell, run_case, signoff_run
 
 CELL = "HVHDR_X8"
 CORNERS = ("tt_27", "ss_125")
@@ -25,8 +27,8 @@ AC_VOLTS = 1.0                  # V at G in the AC runs
 # ----------------------------------------------------------------------
 # Built views
 # ----------------------------------------------------------------------
-def netlist():
-    path = built("extracted", f"{CELL}.spice")
+def netlist(path=None):
+    path = path or built("extracted", f"{CELL}.spice")
     assert plan.subcircuit_ports(path, CELL) == ("G", "GI", "VDD", "VDDV", "VSS")
     return path
 
@@ -84,6 +86,27 @@ def test_leakage_is_residue(corner):
     assert not leakage_outside(figures), figures
     for wrong in (1.1e-3, -1.1e-3):
         assert leakage_outside(figures | {"when G": wrong}) == ["when G"]
+
+
+def test_off_leakage_against_header_dc(tmp_path):
+    spec, signed = signoff_run(CELL)
+    corner = corners.get(SWEPT)
+    assert corner == corners.get(SWEPT, "analog")
+    leak = header.figure(spec, "hdr_leak_27", SWEPT, corner.temp) * 1e-12
+
+    # The characteriser's own leakage run, on the netlist that header_dc ran on,
+    # with VDDV at 0 V as in a domain that is off, so the finger holds all of VDD
+    target = flow.target(cells.get(CELL), netlist(signed), liberty_cell(SWEPT, CELL)["area"])
+    job = plan.leakage_job(replace(target, bias=(("VDDV", 0.0),)), corner, {"G": 1}, tmp_path, tech.KIT)
+    power = plan.execute(job, tech.KIT)["power"]
+    reference = leak * corner.vdd
+
+    # Both runs count the same channel, junction and gate currents into VDDV,
+    # and agree to 0.01 % here. 5 % is margin, far inside a factor of 2.
+    tolerance = 0.05
+    assert agrees(power, reference, tolerance), f"{power * 1e12:.4g} pW against {reference * 1e12:.4g} pW"
+    for wrong in (0.0, 2 * power, power / 2, -power):
+        assert not agrees(wrong, reference, tolerance)
 
 
 # ----------------------------------------------------------------------
