@@ -202,10 +202,12 @@ of ``signoff/pending`` that stands for that check until it is built.
      - ``tests/test_header_second.py``
        (``test_gate_capacitance_against_gate_area``) and
        ``tests/test_header_liberty.py`` (AC runs over G's bias) on the
-       extracted cell, where G reads 37.8 fF at tt_27 with VDDV at 0 V over
-       3 ns after the edge. The 48 fF bare-device figure is the kit's
-       pre-layout model. signoff's arcs check compares G's charge over swing
-       within 1.35 times (44.8 fF with VDDV at VDD).
+       extracted cell, where G reads 36.84 fF at tt_27 with VDDV at 0 V
+       over 3 ns after the edge, in the Liberty that ``vorsa char`` wrote
+       on 2026-12-20. The 48 fF bare-device figure is the kit's pre-layout
+       model. signoff's arcs check compares G's charge over swing within
+       1.35 times (44.8 fF with VDDV at VDD in ``signoff run
+       signoff/vorsa.toml`` on 2026-12-20).
        ``tests/test_method.py`` compares the drain junction capacitance
        that ``vorsa/method.py`` reads from the extracted netlist (10.53 fF
        at zero bias) with the GDS drain area, perimeter and gate edge times
@@ -247,9 +249,15 @@ of ``signoff/pending`` that stands for that check until it is built.
    * - 18
      - HVTAP with its NWell bottom edge at 3.46 um instead of 3.36 um passed
        every check, because the tap has no device for the NWell to enclose
-       and the abutment array places cells in pairs. Two taps between two
-       inverters, as the block's gap fill places them, leave a notch
-       0.36 um wide and 0.1 um deep in the NWell against NW.b (0.62 um).
+       and the NWell of each cell reaches 0.3 um past its side edges. One
+       tap between two wider cells is covered by their NWell, and three or
+       more leave a notch wider than NW.b (0.62 um). Only two taps between
+       two inverters, as the block's gap fill places them, leave a notch
+       0.36 um wide and 0.1 um deep in the NWell against NW.b. signoff's
+       abutment array holds runs of three and more cells, but not that run.
+       In ``signoff run signoff/vorsa.toml`` on 2026-12-20 it held an
+       inverter, a tap and an inverter, and three and four taps between an
+       inverter and a header, but never two taps between two wider cells.
      - Medium
      - ``vorsa cell`` holds every layer that the template runs over the
        whole width (NWell, both pSD bands, ThickGateOx, DigiBnd, the tie
@@ -263,16 +271,15 @@ of ``signoff/pending`` that stands for that check until it is built.
      - On kit cells with two or three devices in series, a falling output
        at the slowest slews of the kit's index was 7 to 10 % fast between
        entries against a fresh ngspice run while every entry agreed, so
-       signoff's arcs check failed 3 of 159 items.
+       signoff's arcs check failed 3 of 147 items (``signoff run
+       signoff/kitref.toml`` on the five cells listed now and
+       ``sg13g2_nor3_1``, characterised on the kit's own 7 by 7 index).
      - Medium
      - ``signoff/kitref.toml`` lists ``sg13g2_inv_4``, ``sg13g2_nor2_1``
        and ``sg13g2_nand3_1`` beside ``sg13g2_inv_1`` and
        ``sg13g2_nand2_1``. ``vorsa char --kit-cells`` adds geometric
        entries wherever neighbouring kit index entries differ by more than
-       a factor of 3, which gives 8 by 9 tables holding every kit entry. A
-       one-off sweep of ``sg13g2_nor2_1`` and ``sg13g2_nand3_1`` between
-       the entries put the worst interpolation error at 3.7 % on that
-       index, against 16 % on the kit's.
+       a factor of 3, which gives 8 by 9 tables holding every kit entry.
      - ``signoff run signoff/kitref.toml`` on the five cells (SIGNOFF PASS
        on 2026-12-20, every arcs item within 3.2 %, reference median
        4.48 %), and ``tests/test_char_kit.py`` (``test_refined_*``) for the

@@ -28,8 +28,9 @@ def between(name, corner_name, related, pin, kind, slew, load, folder):
     return value, results[corner_name][0].arcs[arc][kind][0][0]
 
 
-# A falling output at a slow input and a light load, in the first load step of the index,
-# where signoff's arcs check draws its one point between entries only by chance
+# A falling output at a slow input and a light load, in the first load step of the index.
+# signoff's arcs check draws points between entries for kind models only, so for this
+# library it simulates no point there.
 @pytest.mark.xfail(strict=True, reason="listed miss: HVINV_X1 at tt_27 reads 16 % fast at 1.5 ns and 2 fF "
                                        "(signoff/pending unmet:index:HVINV_X1)")
 def test_inverter_fall_between_entries(tmp_path):

@@ -82,7 +82,7 @@ def test_leakage_is_residue(corner):
     assert sorted(figures) == ["when !G", "when G"]
     figures["cell_leakage_power"] = cell["cell_leakage_power"]
 
-    # Every terminal is at VDD or VSS with VDDV at VDD, so no device has a voltage across it
+    # Every terminal is at VDD or VSS with VDDV at VDD, and no DC path carries current
     assert not leakage_outside(figures), figures
     for wrong in (1.1e-3, -1.1e-3):
         assert leakage_outside(figures | {"when G": wrong}) == ["when G"]

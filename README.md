@@ -102,7 +102,7 @@ The header's own figures are judged by `signoff/pgdom.toml` (section 8).
 
 ## 5. Template
 
-`template/hv.toml` holds the template, and every generator, the LEF writer and the tests read it. Rows are 16 tracks of 0.42 um (6.72 um), sites are 0.48 um wide, and the rails are Metal1, 0.44 um wide. Every cell ties NWell to its top rail and the substrate to VSS, and its NWell, pSD, ThickGateOx and DigiBnd run over the whole width, so any two cells abut in any flip. signoff's abutment check places cells in pairs only, so `vorsa cell` also refuses, before it writes a cell, any of those layers (and the tie Activ and rails) that does not meet both side edges at exactly the template's extent (`vorsa/layout/edges.py`). Otherwise a tap with its NWell 0.1 um high would be clean in every pair and notch the NWell where two taps sit between two inverters. `vorsa/bands.py` derives the band of each device type from the kit's layout rules, and a test holds the template and every circuit table to those bands. An rppd lies along the row with its GatPoly from 0.82 to 2.78 um, because its own pSD and EXTBlock enclose the GatPoly by Rppd.b and Rppd.d (0.18 um) and keep EXTB.c and pSD.b (0.31 um) from the tie's pSD below and the P+ band above.
+`template/hv.toml` holds the template, and every generator, the LEF writer and the tests read it. Rows are 16 tracks of 0.42 um (6.72 um), sites are 0.48 um wide, and the rails are Metal1, 0.44 um wide. Every cell ties NWell to its top rail and the substrate to VSS, and its NWell, pSD, ThickGateOx and DigiBnd run over the whole width, so any two cells abut in any flip. The NWell of each cell reaches 0.3 um past its side edges. A tap with its NWell bottom 0.1 um high would therefore be covered by the NWell of two wider neighbours, and would leave a notch narrower than NW.b (0.62 um) only where exactly two such taps sit between two wider cells (0.36 um). signoff's abutment array does not hold that sequence, although it holds longer ones. In `signoff run signoff/vorsa.toml` on 2026-12-20 (21 junctions in 6 rows, `build/signoff/vorsa/abutment/placed.gds`) it held an inverter, a tap and an inverter, three and four taps between an inverter and a header, and taps from a header to the end of the row, but never two taps between two wider cells. `vorsa cell` therefore also refuses, before it writes a cell, any of those layers (and the tie Activ and rails) that does not meet both side edges at exactly the template's extent (`vorsa/layout/edges.py`). `vorsa/bands.py` derives the band of each device type from the kit's layout rules, and a test holds the template and every circuit table to those bands. An rppd lies along the row with its GatPoly from 0.82 to 2.78 um, because its own pSD and EXTBlock enclose the GatPoly by Rppd.b and Rppd.d (0.18 um) and keep EXTB.c and pSD.b (0.31 um) from the tie's pSD below and the P+ band above.
 
 Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), because the kit's stream map `sg13g2.map` lists only the metals. The rule values that the generators use are in `vorsa/tech.py` under the kit's rule names, and `tests/test_tech.py` compares every one with the kit's KLayout DRC deck. Most come from the deck's rule table (`sg13g2_tech_default.json`). The Metal2 and Metal3 rules are its `Mn` rules, which the deck applies to Metal2 to Metal5, and the thick-oxide NWell rules inside DigiBnd (`NW.c1.dig`, `NW.d1.dig`, `NW.e1.dig`) are stated only in the messages of `sg13g2_maximal.drc`, from which the value after the last `=` is read.
 
@@ -126,13 +126,13 @@ Where several side states let an input through, each is simulated and the table 
 
 The characteriser is judged on five kit cells as well. `signoff/kitref.toml` lists `sg13g2_inv_1`, `sg13g2_inv_4`, `sg13g2_nand2_1`, `sg13g2_nor2_1` (two PMOS in series) and `sg13g2_nand3_1` (three NMOS in series) at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and at one point between them for each arc.
 
-On the kit's own 7 by 7 index, the arcs check failed 3 of 147 items on these cells and `sg13g2_nor3_1`, each a falling output of `sg13g2_nor2_1` or `sg13g2_nand3_1` at 0.95 ns input slew and 12.2 fF, where the table read 7 to 10 % fast. The kit's first load step (1 to 23.4 fF) is too long there, because at slow input slews the delay bends sharply at light loads. A one-off sweep on 2026-12-20 of `sg13g2_nor2_1` and `sg13g2_nand3_1` through the characteriser's own decks (five slews from 0.64 to 2.51 ns by nine loads from 1 to 23.4 fF, for every arc, not committed) put the worst interpolation error on that index at 16 %. The characteriser therefore adds geometric entries wherever neighbouring kit entries differ by more than a factor of 3 (`INDEX_RATIO` in `vorsa/char/flow.py`). The load index gains 2.86 and 8.18 fF and the slew index gains 0.0424 ns, so each table is 8 by 9 and keeps every kit entry. The same sweep puts the worst error between the refined entries at 3.7 %. signoff's `reference` check takes such a table and reads the kit's tables at the added entries by interpolation.
+With these cells and `sg13g2_nor3_1` characterised on the kit's own 7 by 7 index, `signoff run signoff/kitref.toml` failed 3 of its 147 arcs items, each a falling output of `sg13g2_nor2_1` or `sg13g2_nand3_1` at 0.95 ns input slew and 12.2 fF, where the table read 7 to 10 % fast. The kit's first load step (1 to 23.4 fF) is too long there, because at slow input slews the delay bends sharply at light loads. The characteriser therefore adds geometric entries wherever neighbouring kit entries differ by more than a factor of 3 (`INDEX_RATIO` in `vorsa/char/flow.py`). The load index gains 2.86 and 8.18 fF and the slew index gains 0.0424 ns, so each table is 8 by 9 and keeps every kit entry. signoff's `reference` check takes such a table and reads the kit's tables at the added entries by interpolation.
 
-On 2026-12-20 a run of `vorsa char --kit-cells` under `taskset -c 0,1`, then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. Every arcs item passed, with the largest between-entry error at 3.2 %. The reference median was 4.48 % over 2656 entries, and `sg13g2_inv_4` lay furthest at 7.54 %. Over the 1820 entries that lie on the kit's own index the median is 4.12 %, and 5.14 % over the 836 added ones, where the kit's own interpolation error adds to the comparison. Over all entries every cell reads slightly fast against the kit (median signed error -1.7 to -2.5 %). `.ci/run` prints the median of its own run.
+On 2026-12-20 a run of `vorsa char --kit-cells` under `taskset -c 0,1`, then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. Every arcs item passed, with the largest between-entry error at 3.2 %. The reference median was 4.48 % over 2656 entries, and `sg13g2_inv_4` lay furthest at 7.54 %. `.ci/run` prints the median of its own run.
 
 HVHDR_X8 is characterised like any other cell, with three settings of its circuit table. VDDV is held by a source at VDD, where the Liberty `voltage_map` puts it, in the timing, energy and leakage runs, and at 0 V, as at turn-on, in two runs of its own that give G's capacitance. Each edge is followed by 3 ns (`settle_ns`), which is more than 5 RC of the gate line at every corner, because G's charge arrives through the resistor. GI is a passive output, whose load G charges through the resistor, so its `rise_power` does not subtract the load's C VDD^2. The Liberty gives the cell the coarse-grain switch form: `switch_cell_type`, `switch_pin` on G, and a `pg_pin` VDDV of type `internal_power` with `switch_function : "G"` and `pg_function : "VDD"`. OpenSTA and Yosys read it with no warning.
 
-With VDDV at VDD no device of the header has a voltage across it, and its supplies only exchange the gate line's displacement charge. Its leakage is therefore numerical residue under 1e-3 pW, and its rise and fall energy cancel. signoff compares both within a factor of 1.35 with no absolute floor, so those items stand on `signoff/pending` as `tool:` rows, and `tests/test_header_liberty.py` stands in for them. The header's off current into a collapsed rail is the leakage of section 8.
+With VDDV at VDD no DC path through the header carries current, and its supplies only exchange the gate line's displacement charge. Its devices do hold a voltage (with G low the gate lies a full VDD below source and bulk, and with G high the rppd heads sit at VDD over its VSS body), but neither the gate oxide nor the field oxide under the resistor carries a DC current. Its leakage is therefore numerical residue under 1e-3 pW, and its rise and fall energy cancel. signoff compares both within a factor of 1.35 with no absolute floor, so those items stand on `signoff/pending` as `tool:` rows, and `tests/test_header_liberty.py` stands in for them. The header's off current into a collapsed rail is the leakage of section 8.
 
 The table gives the run counts of `vorsa char` and their times under `taskset -c 0,1` on this machine, to budget later cells against the specification's 10 minutes for both corners of the library on 2 cores.
 
@@ -221,7 +221,7 @@ signoff re-simulates none of the bench figures, and it compares G's capacitance 
 | G's capacitance, VDDV at 0 V    | 36.84 fF         | 67.05 fF      | gate area (12.8 um2) times the oxide capacitance, plus overlap | ratio 0.45 to 0.85 |
 | `rise_power` at 0.02 ns, 1 fF   | -0.4546 pJ       | -0.4546 pJ    | minus VDD times the charge that G couples into VDD and VDDV, from AC runs | 1 % |
 
-G's capacitance is 0.55 of the oxide estimate, because with VDDV at 0 V the channel is pinched off at the drain, so about two thirds of the gate area is seen, and the channel is cut off over the top |Vt| of the swing. A doubled or a halved figure fails each row. The 48 fF that the plan quotes for G came from a bare device with the kit's pre-layout default, and the extracted cell reads 36.8 fF.
+G's capacitance is 0.55 of the oxide estimate, because with VDDV at 0 V the channel is pinched off at the drain, so about two thirds of the gate area is seen, and the channel is cut off over the top |Vt| of the swing. A doubled or a halved figure fails each row. The 48 fF that the plan quotes for G came from a bare device with the kit's pre-layout default, and the extracted cell reads 36.84 fF.
 
 ## 9. Packages
 
