@@ -40,7 +40,7 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | `vorsa cell NAME ...`               | builds the named cells and the Liberty stubs into `build/`, and a variant (HVHDR_X8_MIN) into `build/variants/` with no Liberty |
 | `vorsa char --corner C ...`         | characterises every built cell at the named corners (default both), writing `build/lib/` and the Verilog delays |
 | `vorsa char --kit-cells`            | characterises the kit cells of `signoff/kitref.toml` into the Liberty that it names |
-| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md` from the characterised Liberty, and for HVHDR_X8 from its layout method measured and its signoff figures |
+| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md`: for a logic cell from the characterised Liberty beside the kit's cell, and for a power switch (HVHDR_X8) from its layout method measured and its signoff figures |
 | `vorsa block -o DIR`                | places and routes a chain of the row cells in OpenROAD and streams it to `DIR/BLOCK.gds` |
 
 Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place one after another only when the whole run has succeeded, so a run that fails before then leaves earlier results as they were. A rename can still fail (a full disk, or a target made read-only meanwhile). The command then stops with one line naming that file and deletes the temporary files left, and the files renamed before it stay replaced.
@@ -71,9 +71,9 @@ The generator draws the header from the layout method parameters of the ESD layo
 | `contact_pitch_um`      | 0.34    | diffusion contacts redrawn at this pitch, centred on each strip; under Cnt.a + Cnt.b or off the 5 nm grid is refused |
 | `interleave`            | true    | shared diffusions alternate source and drain; false cannot be drawn and is refused |
 | `drain_area_um2`        | 9.6     | the least drain Activ (8 drains of 2.0 by 0.6 um); a layout with less is refused |
-| `gate_res_kohm`         | 5.0     | rppd length from R = 260 l / (w + 0.012) + 70 / w at w = 0.5 um (l = 9.57 um); a resistor that does not fit between the side margins is refused |
+| `gate_res_kohm`         | 5.0     | rppd length from R = 260 l / (w + 0.012) + 70 / w at w = 0.5 um (l = 9.57 um); a resistor shorter than Rppd.e (0.50 um, 0.394 kohm) or one that does not fit between the side margins is refused |
 
-`vorsa/method.py` measures each parameter on the built GDS and on its extracted netlist, never on the generator's values. The datasheet takes the netlist that the signoff run of its figures extracted, which that run's `report.json` names. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with no label or two, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
+`vorsa/method.py` measures each parameter on the built GDS and on its extracted netlist, never on the generator's values. The datasheet takes the netlist that the signoff run of its figures extracted, which that run's `report.json` names, and reads that run's `spec/values.csv`. A line of it that repeats a row, corner and temperature, gives a unit other than its row's in the configuration, was measured on a netlist other than the layout's, or has a field too few or too many is an error. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with no label or two, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
 
 | Parameter               | Measured as                                                   | Decided on                                |
 |-------------------------|---------------------------------------------------------------|-------------------------------------------|
