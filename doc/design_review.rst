@@ -209,9 +209,13 @@ of ``signoff/pending`` that stands for that check until it is built.
        1.35 times (44.8 fF with VDDV at VDD in ``signoff run
        signoff/vorsa.toml`` on 2026-12-20).
        ``tests/test_method.py`` compares the drain junction capacitance
-       that ``vorsa/method.py`` reads from the extracted netlist (10.53 fF
-       at zero bias) with the GDS drain area, perimeter and gate edge times
-       the kit's cjorbot, cjorsti and cjorgat, within 25 %.
+       that ``vorsa/method.py`` reads from the extracted netlist (9.17 fF
+       at zero bias) with the GDS drain area, perimeter less gate edge and
+       gate edge times the kit's cjorbot, cjorsti and cjorgat, within 2 %.
+       ``tests/test_header_second.py``
+       (``test_drain_capacitance_against_ac``) compares junction, wiring
+       and gate overlap (15.44 fF) with one AC run of the extracted cell
+       (15.62 fF), within 2 %.
    * - 15
      - The plan named three configurations but CI ran two, which would have
        dropped the only check of the characteriser on kit cells. Its cost was

@@ -277,24 +277,50 @@ def read(cases, name, cell="FINGER", drain=DRAIN, gates=("G", "GI")):
 
 
 def test_swapped_sides_counted_once_each(cases):
-    found = read(cases, "swapped.spice")
+    found = read(cases, "swapped_sides.spice")
     # X0 drains with its d (ad, pd), X1 with its s (as, ps)
     assert found.junction_area_um2 == pytest.approx(0.25 + 0.35)
-    assert found.junction_perimeter_um == pytest.approx(1.1 + 1.3)
+    assert found.junction_perimeter_um == pytest.approx(2.5 + 1.3)
     assert found.gate_edge_um == pytest.approx(2.0 + 1.0)
-    assert found.junction_fF == pytest.approx(0.6 * PMOS_BOTTOM + 2.4 * PMOS_STI + 3.0 * PMOS_GATE, rel=1e-4)
+    sti = (2.5 - 2.0) + (1.3 - 1.0)
+    assert found.junction_fF == pytest.approx(0.6 * PMOS_BOTTOM + sti * PMOS_STI + 3.0 * PMOS_GATE, rel=1e-4)
     # C0 and C1 only, as C2 is off VDDV and C3 has both ends on it
     assert found.wiring_fF == pytest.approx(1.0 + 2.5)
 
 
 def test_each_model_its_own_junction(cases):
-    found = read(cases, "mixed.spice", cell="DRIVER", drain="G", gates=None)
-    nmos = 0.5 * NMOS_BOTTOM + 3 * NMOS_STI + 4 * NMOS_GATE
-    pmos = 1.0 * PMOS_BOTTOM + 6 * PMOS_STI + 8 * PMOS_GATE
+    found = read(cases, "two_models.spice", cell="DRIVER", drain="G", gates=None)
+    nmos = 0.5 * NMOS_BOTTOM + (5 - 4) * NMOS_STI + 4 * NMOS_GATE
+    pmos = 1.0 * PMOS_BOTTOM + (10.5 - 8) * PMOS_STI + 8 * PMOS_GATE
     assert found.junction_fF == pytest.approx(nmos + pmos, rel=1e-4)
     assert found.junction_area_um2 == pytest.approx(1.5)
     assert found.wiring_fF == pytest.approx(0.75)
     assert found.gate_res_kohm is None
+
+
+def test_one_finger_junction(cases):
+    # Under swjuncap = 3 the 2.6 um of ps hold 2.0 um of gate edge and 0.6 um of STI edge
+    found = read(cases, "one_finger.spice")
+    reference = 0.6 * PMOS_BOTTOM + (2.6 - 2.0) * PMOS_STI + 2.0 * PMOS_GATE
+    assert found.junction_fF == pytest.approx(reference, rel=1e-4)
+    double_count = 0.6 * PMOS_BOTTOM + 2.6 * PMOS_STI + 2.0 * PMOS_GATE
+    assert double_count != pytest.approx(reference, rel=1e-4)
+
+
+def test_perimeter_at_width_has_no_sti_edge(cases):
+    found = read(cases, "edge_at_width.spice")
+    assert found.junction_fF == pytest.approx(0.5 * PMOS_BOTTOM + 2.0 * PMOS_GATE, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, cell, drain, message", [
+    ("edge_under_width.spice", "FINGER", DRAIN, r"line 3: X0 has ps 1\.99 um, shorter than its gate edge w 2 um$"),
+    ("swapped.spice", "FINGER", DRAIN, r"line 3: X0 has pd 1\.1 um, shorter than its gate edge w 2 um$"),
+    ("mixed.spice", "DRIVER", "G", r"line 3: X0 has pd 3 um, shorter than its gate edge w 4 um$"),
+], ids=["source-side", "drain-side", "nmos"])
+def test_perimeter_under_width_refused(cases, name, cell, drain, message):
+    with pytest.raises(VorsaError, match=message) as caught:
+        read(cases, name, cell=cell, drain=drain, gates=None)
+    assert name in one_line(caught)
 
 
 def test_series_gate_line_by_hand(cases):
@@ -336,7 +362,7 @@ def test_netlist_missing(tmp_path):
 
 def test_netlist_wrong_cell(cases):
     with pytest.raises(VorsaError, match="no .subckt OTHER"):
-        read(cases, "swapped.spice", cell="OTHER")
+        read(cases, "swapped_sides.spice", cell="OTHER")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -346,6 +372,28 @@ def test_netlist_wrong_cell(cases):
 def test_kit_card_refused(text, message):
     with pytest.raises(VorsaError, match=message):
         method.card_values(f".model card psp103va type = -1\n+ {text}\n", "card", {}, "parm.lib")
+
+
+def junction_card(mode):
+    return f".model card psp103va type = -1\n+ cjorbot = 8e-4 cjorsti = 4e-11 cjorgat = 3e-11 {mode}\n"
+
+
+@pytest.mark.parametrize("mode", ["swjuncap = 3", "swjuncap = 3.0"], ids=["3", "3.0"])
+def test_junction_mode_read(mode):
+    values = method.junction_values(junction_card(mode), "card", {}, "parm.lib")
+    assert values == pytest.approx((8e-4, 4e-11, 3e-11))
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("swjuncap = 2", "card has swjuncap = 2, but vorsa reads only swjuncap = 3"),
+    ("swjuncap = 4", "card has swjuncap = 4, but vorsa reads only swjuncap = 3"),
+    ("swjuncap = 2.9", "card has swjuncap = 2.9, but vorsa reads only swjuncap = 3"),
+    ("", "card has no swjuncap"),
+], ids=["2", "4", "2.9", "missing"])
+def test_junction_mode_refused(mode, message):
+    with pytest.raises(VorsaError, match=message) as caught:
+        method.junction_values(junction_card(mode), "card", {}, "parm.lib")
+    assert "parm.lib" in one_line(caught)
 
 
 # ----------------------------------------------------------------------
@@ -424,10 +472,15 @@ def test_header_junction_against_gds(header):
 
 def test_header_junction_capacitance(header):
     drawn, extracted = header
-    reference = drawn.area_um2 * PMOS_BOTTOM + drawn.perimeter_um * PMOS_STI + drawn.gate_edge_um * PMOS_GATE
-    assert agrees(extracted.junction_fF, reference, 0.25), f"{extracted.junction_fF} fF against {reference:.4g} fF"
-    for wrong in (2 * extracted.junction_fF, extracted.junction_fF / 2):
-        assert not agrees(wrong, reference, 0.25)
+    sti = drawn.perimeter_um - drawn.gate_edge_um
+    reference = drawn.area_um2 * PMOS_BOTTOM + sti * PMOS_STI + drawn.gate_edge_um * PMOS_GATE
+    tolerance = 0.02
+    assert agrees(extracted.junction_fF, reference, tolerance), f"{extracted.junction_fF} fF against {reference:.4g} fF"
+
+    # the gate edge counted again against cjorsti
+    double_count = extracted.junction_fF + extracted.gate_edge_um * PMOS_STI
+    for wrong in (2 * extracted.junction_fF, extracted.junction_fF / 2, double_count):
+        assert not agrees(wrong, reference, tolerance)
 
 
 def test_header_wiring(header):

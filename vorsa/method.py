@@ -24,11 +24,15 @@ PSP_CARDS    = "sg13g2_moshv_parm.lib"
 CORNERS      = "cornerMOShv.lib"
 TYPICAL      = "mos_tt"
 JUNCTION     = ("cjorbot", "cjorsti", "cjorgat")
+JUNCAP_MODE  = "swjuncap"
 MOS_MODELS   = ("sg13_hv_pmos", "sg13_hv_nmos")
 RPPD_MODEL   = "rppd"
-SCALES       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+SCALES       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
                 "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER       = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
+
+# ngspice drops the letters after a number or its scale (1.2fF, 10uF, 5v),
+# so meg and mil must be tried before m
+NUMBER       = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
 
 
 @dataclass(frozen=True)
@@ -385,6 +389,10 @@ def terminal(element, side, path):
     """(model, area m2, perimeter m, width m) of one diffusion side of a MOS."""
     keys = ("ad", "pd") if side == "d" else ("as", "ps")
     require(element, (*keys, "w"), path)
+    perimeter, width = element.parameters[keys[1]], element.parameters["w"]
+    if perimeter < width:
+        raise VorsaError(f"{path}: line {element.line}: {element.name} has {keys[1]} {perimeter * 1e6:g} um, "
+                         f"shorter than its gate edge w {width * 1e6:g} um")
     count = element.parameters.get("m", 1.0)
     return tuple([element.model] + [count * element.parameters[key] for key in (*keys, "w")])
 
@@ -429,6 +437,20 @@ def card_values(text, card, factors, path, keys=JUNCTION):
     return found
 
 
+def junction_values(text, card, factors, path):
+    """(cjorbot F/m2, cjorsti F/m, cjorgat F/m) of a PSP card."""
+    values = card_values(text, card, factors, path, keys=(*JUNCTION, JUNCAP_MODE))
+
+    # PSP 103 with swjuncap = 3 takes pd less w as a terminal's STI edge and
+    # w as its gate edge, as PSP103_module.include of the kit's Verilog-A
+    # source reads. Other settings share the perimeter out differently, so
+    # they are refused rather than guessed.
+    if values[JUNCAP_MODE] != 3:
+        raise VorsaError(f"{path}: .model {card} has {JUNCAP_MODE} = {values[JUNCAP_MODE]:g}, "
+                         f"but vorsa reads only {JUNCAP_MODE} = 3")
+    return tuple(values[key] for key in JUNCTION)
+
+
 def junction_cards(models, kit=tech.KIT):
     """{model: (cjorbot F/m2, cjorsti F/m, cjorgat F/m)} at typical."""
     paths = {name: tech.kit_file(f"{spice.MODELS}/{name}", kit) for name in (MOS_CARDS, PSP_CARDS, CORNERS)}
@@ -437,8 +459,7 @@ def junction_cards(models, kit=tech.KIT):
     found = {}
     for model in models:
         card = psp_card(texts[MOS_CARDS], model, paths[MOS_CARDS])
-        values = card_values(texts[PSP_CARDS], card, factors, paths[PSP_CARDS])
-        found[model] = tuple(values[key] for key in JUNCTION)
+        found[model] = junction_values(texts[PSP_CARDS], card, factors, paths[PSP_CARDS])
     return found
 
 
@@ -511,9 +532,14 @@ def netlist(path, cell_name, drain_net, gate_nets, kit=tech.KIT):
     if not terminals:
         raise VorsaError(f"{path}: no drain net {drain_net} (no MOS of {cell_name} has a diffusion on it)")
 
+    # The model's gate edge is its effective width, w less 2 * wot. That is w
+    # for the HV PMOS and 60 nm short per finger for the HV NMOS, which moves
+    # an NMOS junction at w = 2 um by about 0.1 %, so w is taken for both.
     cards_of = junction_cards(sorted({model for model, *_ in terminals}), kit)
-    junction = sum(area * cards_of[model][0] + perimeter * cards_of[model][1] + width * cards_of[model][2]
-                   for model, area, perimeter, width in terminals)
+    junction = 0.0
+    for model, area, perimeter, width in terminals:
+        bottom, sti, gate = cards_of[model]
+        junction += area * bottom + (perimeter - width) * sti + width * gate
     wiring = sum(element.value for element in parts
                  if element.model == "C" and element.nodes.count(drain_net) == 1)
 

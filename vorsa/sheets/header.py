@@ -222,8 +222,9 @@ def compare_section(sheet):
         f"The two parameter sets are compared below. Area is the SIZE of each LEF, in um2. On-resistance is in "
         f"ohm, at {TYPICAL} and 27 C and the greatest over the corners and temperatures of section 4, from "
         f"{runs}. The drain capacitance, in fF, is read from the extracted netlist by `{sheet.measured.command}`. "
-        "Its junction part is the zero-bias capacitance of the drain terminals' ad, pd and gate edge with the "
-        "kit's typical sg13_hv_pmos junction parameters (cjorbot, cjorsti and cjorgat), and its wiring part is "
+        "Its junction part is the zero-bias capacitance of the drain terminals with the kit's typical "
+        "sg13_hv_pmos junction parameters: ad against cjorbot, pd less w against cjorsti and w against cjorgat, "
+        "as the model reads them with its swjuncap = 3. Its wiring part is "
         f"the sum of the extracted capacitors with one end on {sheet.sets[0].layout.drain_net}.",
         "",
         table(["Set", "Area", "Ron typical", "Ron greatest", "Junction", "Wiring", "Drain total"], rows, 1),

@@ -1,4 +1,4 @@
-* Shared drain with d and s swapped between the two fingers
+* Shared drain with d and s swapped, the first finger's pd under its w
 .subckt FINGER G GI VDD VDDV VSS
 X0 VDDV GI VDD VDD sg13_hv_pmos ad=0.25p pd=1.1u as=0.5p ps=2.9u
 + w=2u l=0.4u pre_layout=0

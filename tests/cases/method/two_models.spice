@@ -1,0 +1,6 @@
+* NMOS and PMOS both draining onto G, pd over w
+.subckt DRIVER EN G VDD VSS
+X0 G EN VSS VSS sg13_hv_nmos ad=0.5p pd=5u as=0.5p ps=5u w=4u l=0.45u
+X1 VDD EN G VDD sg13_hv_pmos ad=1p pd=10u as=1p ps=10.5u w=8u l=0.4u
+C0 G VSS 0.75f
+.ends DRIVER

@@ -83,7 +83,7 @@ The generator draws the header from the layout method parameters of the ESD layo
 | `drain_contact_gate_um` | least edge distance from a drain contact to a gate (GatPoly over Activ) | every contact against every gate |
 | `gate_res_kohm`         | the rppd and wire resistors between G and GI in the netlist, solved as a network | no path between them is an error |
 
-From the netlist it also reads the drain junction (ad or as, pd or ps and w of every terminal on the drain net, since Magic swaps drain and source on shared diffusions), which with the kit's typical cjorbot, cjorsti and cjorgat gives the zero-bias drain capacitance, and the extracted wire capacitance on the drain net. `tests/test_method.py` compares each kind of figure once with a hand calculation on the built HVHDR_X8 (8 drains of 2.0 by 0.60 um, the 0.34 um pitch, 0.30 less half of Cnt.a from `gate_to_diffcont`, 260 l / (w + 0.012) + 70 / w, and area and perimeter times the junction capacitances), each within a bound that a factor of 2 breaks.
+From the netlist it also reads the drain junction (ad or as, pd or ps and w of every terminal on the drain net, since Magic swaps drain and source on shared diffusions), which with the kit's typical cjorbot, cjorsti and cjorgat gives the zero-bias drain capacitance, and the extracted wire capacitance on the drain net. The kit's PSP cards set `swjuncap = 3`, under which the model takes pd less w as a terminal's STI edge and w as its gate edge, so the measurement does the same and refuses any other setting and a terminal whose pd is shorter than its w. `tests/test_method.py` compares each kind of figure once with a hand calculation on the built HVHDR_X8 (8 drains of 2.0 by 0.60 um, the 0.34 um pitch, 0.30 less half of Cnt.a from `gate_to_diffcont`, 260 l / (w + 0.012) + 70 / w, and area, perimeter less gate edge and gate edge times the junction capacitances), each within a bound that a factor of 2 breaks. `tests/test_header_second.py` compares junction, wiring and the gate overlap of the drain with one AC run of the extracted cell (G high, VDDV at VDD, tt_27), which reads 15.62 fF against 15.44 fF from the measurement, within 2 %.
 
 The variant HVHDR_X8_MIN is the same circuit drawn with the kit's least drain contact to gate distance (Cnt.f, 0.11 um), so it takes 28 sites. It is no library cell. `vorsa cell HVHDR_X8_MIN` builds it into `build/variants/`, and `signoff/hdr_min.toml` judges it (section 8). `vorsa datasheet HVHDR_X8` measures both sets and writes `doc/cells/HVHDR_X8.md`. The table gives the figures of the run of 2026-12-20 that wrote the committed datasheet.
 
@@ -95,7 +95,7 @@ The variant HVHDR_X8_MIN is the same circuit drawn with the kit's least drain co
 | Drain contact to gate (um)     | 0.220    | 0.110        |
 | Gate resistance (kohm)         | 5.000    | 5.000        |
 | On-resistance, tt_27, 27 C (ohm) | 141.0  | 141.0        |
-| Drain junction, zero bias (fF) | 10.53    | 7.54         |
+| Drain junction, zero bias (fF) | 9.17     | 6.17         |
 | Drain wiring (fF)              | 4.56     | 4.71         |
 
 The header's own figures are judged by `signoff/pgdom.toml` (section 8).

@@ -37,12 +37,12 @@ The figures are measured as follows. The drain area is the Activ outside GatPoly
 
 ## 3. Parameter sets
 
-The two parameter sets are compared below. Area is the SIZE of each LEF, in um2. On-resistance is in ohm, at tt_27 and 27 C and the greatest over the corners and temperatures of section 4, from `signoff run signoff/pgdom.toml` of 2026-12-20 and `signoff run signoff/hdr_min.toml` of 2026-12-20. The drain capacitance, in fF, is read from the extracted netlist by `vorsa datasheet HVHDR_X8`. Its junction part is the zero-bias capacitance of the drain terminals' ad, pd and gate edge with the kit's typical sg13_hv_pmos junction parameters (cjorbot, cjorsti and cjorgat), and its wiring part is the sum of the extracted capacitors with one end on VDDV.
+The two parameter sets are compared below. Area is the SIZE of each LEF, in um2. On-resistance is in ohm, at tt_27 and 27 C and the greatest over the corners and temperatures of section 4, from `signoff run signoff/pgdom.toml` of 2026-12-20 and `signoff run signoff/hdr_min.toml` of 2026-12-20. The drain capacitance, in fF, is read from the extracted netlist by `vorsa datasheet HVHDR_X8`. Its junction part is the zero-bias capacitance of the drain terminals with the kit's typical sg13_hv_pmos junction parameters: ad against cjorbot, pd less w against cjorsti and w against cjorgat, as the model reads them with its swjuncap = 3. Its wiring part is the sum of the extracted capacitors with one end on VDDV.
 
 | Set          | Area    | Ron typical | Ron greatest | Junction | Wiring | Drain total |
 |--------------|--------:|------------:|-------------:|---------:|-------:|------------:|
-| HVHDR_X8     | 112.896 |       141.0 |        240.5 |    10.53 |   4.56 |       15.09 |
-| HVHDR_X8_MIN | 90.3168 |       141.0 |        240.5 |     7.54 |   4.71 |       12.24 |
+| HVHDR_X8     | 112.896 |       141.0 |        240.5 |     9.17 |   4.56 |       13.73 |
+| HVHDR_X8_MIN | 90.3168 |       141.0 |        240.5 |     6.17 |   4.71 |       10.88 |
 
 ## 4. On-resistance
 
@@ -66,7 +66,7 @@ The current from VDD into VDDV of HVHDR_X8 with Vgs = 0 and |Vds| = VDD, in pA, 
 
 ## 6. Gate line
 
-The gate resistance from G to GI, in kohm, is read from `signoff run signoff/pgdom.toml` of 2026-12-20 with G 0.1 V above GI. The capacitance of G, in fF, is the Liberty `capacitance` from `vorsa char --corner tt_27 --corner ss_125` of 2026-12-20, measured with VDDV at 0 V, as at turn-on. The library is characterised at tt_27 and ss_125 only.
+The gate resistance from G to GI, in kohm, is read from `signoff run signoff/pgdom.toml` of 2026-12-20 with G 0.1 V above GI. The capacitance of G, in fF, is the Liberty `capacitance` from `vorsa char` of 2026-12-20, measured with VDDV at 0 V, as at turn-on. The library is characterised at tt_27 and ss_125 only.
 
 | Corner | Gate resistance | G capacitance     |
 |--------|----------------:|------------------:|
@@ -78,11 +78,11 @@ The gate resistance from G to GI, in kohm, is read from `signoff run signoff/pgd
 
 Every figure above comes from one of the runs below. The date of a signoff run is that of its report.json.
 
-| Run                                         | Date       | Figures                                                                         |
-|---------------------------------------------|------------|---------------------------------------------------------------------------------|
-| `vorsa datasheet HVHDR_X8`                  | 2026-12-20 | sections 2 and 3, measured figures                                              |
-| `vorsa char --corner tt_27 --corner ss_125` | 2026-12-20 | section 6, G capacitance (206 ngspice runs)                                     |
-| `signoff run signoff/pgdom.toml`            | 2026-12-20 | HVHDR_X8 figures of sections 3 to 6 (SIGNOFF OPEN)                              |
-| `signoff run signoff/hdr_min.toml`          | 2026-12-20 | HVHDR_X8_MIN figures of section 3 (SIGNOFF PASS)                                |
-| `vorsa cell HVHDR_X8`                       | 2026-12-20 | `build/gds/HVHDR_X8.gds` and `build/lef/HVHDR_X8.lef`                           |
-| `vorsa cell HVHDR_X8_MIN`                   | 2026-12-20 | `build/variants/gds/HVHDR_X8_MIN.gds` and `build/variants/lef/HVHDR_X8_MIN.lef` |
+| Run                                | Date       | Figures                                                                         |
+|------------------------------------|------------|---------------------------------------------------------------------------------|
+| `vorsa datasheet HVHDR_X8`         | 2026-12-20 | sections 2 and 3, measured figures                                              |
+| `vorsa char`                       | 2026-12-20 | section 6, G capacitance (206 ngspice runs)                                     |
+| `signoff run signoff/pgdom.toml`   | 2026-12-20 | HVHDR_X8 figures of sections 3 to 6 (SIGNOFF OPEN)                              |
+| `signoff run signoff/hdr_min.toml` | 2026-12-20 | HVHDR_X8_MIN figures of section 3 (SIGNOFF PASS)                                |
+| `vorsa cell HVHDR_X8`              | 2026-12-20 | `build/gds/HVHDR_X8.gds` and `build/lef/HVHDR_X8.lef`                           |
+| `vorsa cell HVHDR_X8_MIN`          | 2026-12-20 | `build/variants/gds/HVHDR_X8_MIN.gds` and `build/variants/lef/HVHDR_X8_MIN.lef` |
