@@ -11,7 +11,7 @@ from vorsa.cells import Cell, Device, Resistor
 from vorsa.cells import hvhdr_x8 as table
 from vorsa.errors import VorsaError
 
-from conftest import agrees, built, one_line, wiring, write_gds
+from conftest import agrees, built, one_line, spice_value, wiring, write_gds
 
 SOURCE, DRAIN = "VDD", "VDDV"
 HEIGHT    = 2.0                 # um, Activ strip across the gates
@@ -488,3 +488,23 @@ def test_header_wiring(header):
     total = wiring(built("extracted", "HVHDR_X8.spice"), "HVHDR_X8", DRAIN)
     assert extracted.wiring_fF == pytest.approx(total * 1e15, rel=1e-6)
     assert extracted.wiring_fF > 0
+
+
+# ----------------------------------------------------------------------
+# SPICE numbers
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("text, value", [
+    ("2u", 2e-6), ("0.6P", 0.6e-12), ("1.5m", 1.5e-3), ("0.0005meg", 500.0), ("7.29e-18", 7.29e-18),
+    ("1.2fF", 1.2e-15), ("10uF", 1e-5), ("5v", 5.0), ("1kohm", 1e3), ("1megohm", 1e6), ("2.5MEG", 2.5e6),
+    ("1m", 1e-3), ("1mil", 25.4e-6), ("1milohm", 25.4e-6),
+], ids=["micro", "pico", "milli", "mega", "plain", "unit", "micro-unit", "volt", "kilo-unit", "mega-unit",
+        "mega-upper", "milli-not-mega", "mil", "mil-unit"])
+def test_spice_number(text, value):
+    assert spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.5.2f", "f1", "1m5", ""], ids=["two-points", "letter-first", "digit-after", "empty"])
+def test_garbled_spice_number(text):
+    assert method.spice_number(text) is None
+    with pytest.raises(AssertionError, match="is no SPICE number"):
+        spice_value(text)
