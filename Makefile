@@ -88,7 +88,13 @@ signoff: char kitref block variants
 	done; \
 	exit $$status
 
-check: test signoff
+# The header's tests read the figures of its signoff runs, so signoff runs
+# first, and the tests run even when it fails
+check: char kitref block variants
+	status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory test || status=1; \
+	exit $$status
 
 # The signoff configurations, one line, for .ci/run
 configs:

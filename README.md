@@ -9,7 +9,7 @@ Two commands set up a fresh machine and run everything. Both install what they u
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
 | `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the five kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
-| `make check` | does what `make` does if it is out of date, then runs the tests (`python3 -m pytest -q`) and `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml`, `signoff/hdr_min.toml` and `signoff/kitref.toml`, each whole, and fails when any of them fails |
+| `make check` | does what `make` does if it is out of date, then runs `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml`, `signoff/hdr_min.toml` and `signoff/kitref.toml`, each whole, and then the tests (`python3 -m pytest -q`), which read the header's figures from its signoff run, and fails when any of them fails |
 
 `make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. `make datasheets` writes `doc/cells/`, and must follow `make check`, because the header's datasheet reads the figures of its signoff runs (`DOC=folder` writes elsewhere, as CI does into `build/doc`). CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
 
