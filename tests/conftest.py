@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 # The editable install can point at another checkout, so this one comes first
 sys.path.insert(0, str(ROOT))
 
-from vorsa import corners, method
+from vorsa import method
 from vorsa.char import plan
 from vorsa.corners import Corner
 
@@ -60,12 +60,10 @@ def spice_value(text):
 def signoff_run(cell="HVHDR_X8"):
     """The spec figures and pex netlist of the signoff run that judges a header cell, as its datasheet reads them."""
     from vorsa.sheets import header
-    corner_temps = {corner.name: corner.temp for corner in corners.load("analog")}
-
     # The report names its inputs and netlists from the project's root
     with contextlib.chdir(ROOT):
         spec = header.signoff_figures(cell, header.CONFIGS[cell], Path("build") / "gds" / f"{cell}.gds",
-                                      Path("build"), corner_temps)
+                                      Path("build"), header.corner_temps())
     return spec, ROOT / spec.netlist
 
 

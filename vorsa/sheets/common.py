@@ -146,7 +146,7 @@ def spec_units(path):
 def read_values(path, corner_temps, units):
     """{(row, corner, temp): value} from a spec/values.csv; a row with no temp takes its corner's.
 
-    Every line holds a row of units in that row's unit, measured on the layout's netlist."""
+    Every line must give a spec row in that row's unit, measured on the layout's netlist."""
     text = read_text(path, "; run signoff first")
     rows = list(csv.reader(text.splitlines()))
     if not rows or rows[0] != VALUES_HEADING:

@@ -40,6 +40,11 @@ def leakage(spec, corner, temp):
     return found[0]
 
 
+def corner_temps():
+    """{corner: temp} of the analog specification, where a row without temp is read."""
+    return {corner.name: corner.temp for corner in corners.load("analog")}
+
+
 def greatest(spec, row):
     """The greatest figure of a row over every corner and temperature."""
     found = [value for (name, _, _), value in spec.values.items() if name == row]
@@ -93,9 +98,9 @@ def gather(name, build, command, kit=tech.KIT):
                          f"{', '.join(key for key in CONFIGS if key not in cells.VARIANTS)}")
     build = Path(build)
     layers = tech.layers(kit=kit)
-    corner_temps = {corner.name: corner.temp for corner in corners.load("analog")}
+    temps = corner_temps()
     names = [name, *(variant for variant, (base, _) in cells.VARIANTS.items() if base == name)]
-    sets = [parameter_set(each, build, layers, kit, corner_temps) for each in names]
+    sets = [parameter_set(each, build, layers, kit, temps) for each in names]
 
     # G capacitance of the characterised library cell
     record, libraries = characterised(name, build)
@@ -108,7 +113,7 @@ def gather(name, build, command, kit=tech.KIT):
         capacitance[corner.name] = attribute(pins[0], "capacitance", path, f"pin G of {name}")
     made_by = Run(record["command"], record["date"], f"{record['runs']} ngspice runs")
     measured = Run(command, today(), "GDS and extracted netlist")
-    return Sheet(sets, measured, made_by, capacitance, corner_temps)
+    return Sheet(sets, measured, made_by, capacitance, temps)
 
 
 # ----------------------------------------------------------------------
