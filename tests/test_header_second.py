@@ -4,13 +4,14 @@
 import math
 import re
 
+import klayout.db as db
 import pytest
 
 from vorsa import cells, corners, method, tech
 from vorsa.char import spice
 from vorsa.sheets import header
 
-from conftest import agrees, built, liberty_cell, run_case, signoff_run, spice_value, subcircuit_lines
+from conftest import ROOT, agrees, built, liberty_cell, run_case, signoff_run, spice_value, subcircuit_lines
 
 CELL = "HVHDR_X8"
 CORNER = "tt_27"
@@ -116,10 +117,9 @@ def test_on_resistance_against_one_finger(cases, figures, devices, tmp_path):
     current = spice.read_printed(log, ["i(vdrain)"], "one_finger.sp")["i(vdrain)"]
     reference = DROP / current / FINGERS
 
-    # The extracted netlist carries no wire resistance (parasitics "c"), so both
-    # read the same 16 fingers to within rounding. 2% would still hold with the
-    # 1% that wire resistance added in the trial, and is far inside a factor of
-    # 2 or a change of sign.
+    # The run holds the extracted wiring as well, which puts it 1.2 % above the
+    # bare fingers (test_wire_resistance_against_hand_count checks that part).
+    # 2 % holds that and is far inside a factor of 2 or a change of sign.
     ron, tolerance = figures["ron_ohm"], 0.02
     assert agrees(ron, reference, tolerance), f"{ron:.4g} ohm against {reference:.4g} ohm"
     for wrong in (2 * ron, ron / 2, -ron):
@@ -135,11 +135,32 @@ def test_gate_resistance_against_sheet_formula(figures, devices):
 
     # The formula holds the model's own sheet resistance, width gain and heads,
     # and the deck reads the resistor at 0.1 V, where the model's field and
-    # depletion terms move it by far less than 1%.
+    # depletion terms move it by far less than 1%. The extracted wires add
+    # 30 ohm at the heads and the model then drops 18 ohm of head contacts, so
+    # the run reads 0.25 % above the formula.
     rg, tolerance = figures["rg_kohm"], 0.01
     assert agrees(rg, reference, tolerance), f"{rg:.4g} kohm against {reference:.4g} kohm"
     for wrong in (2 * rg, rg / 2, -rg):
         assert not agrees(wrong, reference, tolerance)
+
+
+def test_gate_network_against_bench(signed, figures, devices, layers):
+    _, netlist = signed
+    _, extracted = method.measure(cells.get(CELL), built("gds", f"{CELL}.gds"), netlist, layers)
+    network = extracted.gate_res_kohm
+
+    # The bench reads the same network in ngspice at 0.1 V. The head contacts
+    # that the model drops under postsim (18 ohm) or the wires left out (30 ohm)
+    # would each move the network by more than 0.1 %.
+    resistor, = devices["rppd"]
+    contacts = 2 * method.head_contacts() / resistor["w"] / 1000
+    wires = network - tech.rppd_kohm(resistor["w"], resistor["l"]) + contacts
+    rg, tolerance = figures["rg_kohm"], 0.001
+    print(f"gate network {network:.5f} kohm, bench {rg:.5f} kohm, wires {1000 * wires:.1f} ohm")
+    assert agrees(network, rg, tolerance), f"{network:.6g} kohm against {rg:.6g} kohm"
+    assert wires > 0
+    for wrong in (2 * network, network / 2, network + contacts, network - wires):
+        assert not agrees(wrong, rg, tolerance), f"{wrong:.6g} kohm"
 
 
 # ----------------------------------------------------------------------
@@ -217,3 +238,111 @@ def test_drain_capacitance_against_ac(cases, signed, layers, tmp_path):
     for wrong in (2 * figure, figure / 2, -figure, figure - wiring / 2, figure - overlap, double_count):
         assert not agrees(wrong, reference, tolerance), f"{wrong * 1e15:.4g} fF"
 
+
+# ----------------------------------------------------------------------
+# Wire part of the on-resistance
+# ----------------------------------------------------------------------
+# Inputs of the hand count. The sheet and cut resistances are the targets
+# of the SG13G2 Process Specification, Rev. 1.2, sections 2.13 (Resistances)
+# and 2.14 (Contact & Via Resistances). The layout figures are those of
+# build/gds/HVHDR_X8.gds, whose cut counts test_hand_count_cuts_in_layout
+# holds to these.
+METAL1_OHM     = 0.110          # per square, RSMET1
+METAL2_OHM     = 0.088          # per square, RSMET2
+CONTACT_OHM    = 17.0           # per Cont on pSD-Activ, RCM1PSD
+VIA1_OHM       = 9.0            # per Via1, RVIA1
+SOURCES        = 9              # diffusions on VDD, one at each end of the device
+DRAINS         = 8              # diffusions on VDDV, each shared by two fingers
+CONTACTS       = 5              # Cont on each diffusion, 0.34 um apart
+VIAS           = 4              # Via1 on each drain
+STRIP_PITCH_UM = 2.0            # strap to strap of one net
+RAIL_UM        = 0.44           # VDD rail, template/hv.toml
+SPINE_UM       = 0.42           # VDDV spine, one track
+STRAP_UM       = 0.26           # source strap and drain tooth, wide as the strip's Metal1
+STRAP_UM_ALONG = (0.68, 0.34, 0.34, 0.34, 0.34)    # rail to the top contact, then contact to contact
+TOOTH_UM_ALONG = (0.0, 0.25, 0.52, 0.525)          # top Via1 in the spine, then down the tooth
+# VDD and VDDV are labelled at the middle of the cell, over the middle
+# source strap and between the fourth and fifth drains
+
+
+def line(along_um, width_um, sheet_ohm, taps):
+    """Resistance of a strap fed at one end and tapped in turn along it, each
+    segment weighted by the square of the share of current that it carries."""
+    return sum(sheet_ohm * length / width_um * sum(taps[at:]) ** 2 for at, length in enumerate(along_um))
+
+
+def hand_count():
+    """Wire part of the on-resistance in ohm, by part.
+
+    The wiring is about 1 % of the channel, so the 16 fingers carry equal
+    currents, and each part adds its resistance times the square of the
+    share of the current that it carries.
+    """
+    finger = 1 / FINGERS
+    sources = [finger] + [2 * finger] * (SOURCES - 2) + [finger]
+    drains = [2 * finger] * DRAINS
+    half = DRAINS // 2
+    strap = line(STRAP_UM_ALONG, STRAP_UM, METAL1_OHM, [1 / CONTACTS] * CONTACTS)
+    tooth = line(TOOTH_UM_ALONG, STRAP_UM, METAL2_OHM, [1 / VIAS] * VIAS)
+    return {
+        "VDD rail": 2 * line([STRIP_PITCH_UM] * half, RAIL_UM, METAL1_OHM, sources[half + 1:]),
+        "source straps": sum(strap * share ** 2 for share in sources),
+        "contacts": sum(CONTACT_OHM / CONTACTS * share ** 2 for share in sources + drains),
+        "Via1": sum(VIA1_OHM / VIAS * share ** 2 for share in drains),
+        "drain teeth": sum(tooth * share ** 2 for share in drains),
+        "VDDV spine": 2 * line([STRIP_PITCH_UM / 2] + [STRIP_PITCH_UM] * (half - 1), SPINE_UM, METAL2_OHM,
+                               drains[half:]),
+    }
+
+
+def bench_on(netlist, folder):
+    """ron_ohm of benches/header_dc.sp run on a netlist at tt_27 and 27 C, as signoff runs it."""
+    title, body = (ROOT / "benches" / "header_dc.sp").read_text().split("\n", 1)
+    text = "\n".join([title, *spice.model_lines(corner()), f".temp {spice.number(corner().temp)}",
+                      f".param vdd={spice.number(corner().vdd)}", f'.include "{netlist}"', body])
+    log = spice.run(spice.prepare(folder, text))
+    return spice.read_printed(log, ["ron_ohm"], "header_dc.sp")["ron_ohm"]
+
+
+def test_hand_count_cuts_in_layout(layers):
+    gds = db.Layout()
+    gds.read(str(built("gds", f"{CELL}.gds")))
+    top = gds.cell(CELL)
+    top.flatten(True)
+
+    def region(name):
+        return db.Region(top.shapes(gds.layer(*layers[name])))
+
+    device = region("Activ").interacting(region("GatPoly") & region("Activ"))
+    assert region("Cont").inside(device).count() == (SOURCES + DRAINS) * CONTACTS
+    assert region("Via1").count() == DRAINS * VIAS
+    middle = device.bbox().center().x * gds.dbu
+    labels = {shape.text_string: shape.text_dpos.x for name in ("Metal1.text", "Metal2.text")
+              for shape in top.shapes(gds.layer(*layers[name])).each() if shape.is_text()}
+    assert labels["VDD"] == pytest.approx(middle) and labels["VDDV"] == pytest.approx(middle)
+
+
+def test_wire_resistance_against_hand_count(signed, figures, tmp_path):
+    _, netlist = signed
+    channel_netlist = built("extracted", f"{CELL}.spice")
+
+    # build/extracted holds the capacitance-only netlist of the same layout
+    with_wires, without = (method.netlist(path, CELL, "VDDV", None) for path in (netlist, channel_netlist))
+    assert with_wires.junction_fF == without.junction_fF and with_wires.gate_edge_um == without.gate_edge_um
+    assert not [words for words in subcircuit_lines(channel_netlist, CELL)
+                if words[0][0] in "Rr" and not words[0].lower().startswith("rfloat")]
+
+    channel = bench_on(channel_netlist, tmp_path / "channel")
+    wire = figures["ron_ohm"] - channel
+    parts = hand_count()
+    reference = sum(parts.values())
+    print(f"hdr_ron {figures['ron_ohm']:.4f} ohm, channel {channel:.4f} ohm, wire part {wire:.4f} ohm")
+    print("hand count " + ", ".join(f"{name} {ohm:.3f}" for name, ohm in parts.items()) + f", {reference:.3f} ohm")
+
+    # Magic's network of the drawn shapes reads 2.7 % under the hand count,
+    # which feeds each strap at a point. 10 % holds that and is far inside a
+    # factor of 2, or the contacts, the largest part, left out.
+    tolerance = 0.10
+    assert agrees(wire, reference, tolerance), f"{wire:.4g} ohm against {reference:.4g} ohm"
+    for wrong in (2 * wire, wire / 2, wire - parts["contacts"]):
+        assert not agrees(wrong, reference, tolerance), f"{wrong:.4g} ohm"

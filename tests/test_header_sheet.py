@@ -1,17 +1,21 @@
 # ----------------------------------------------------------------------
 # test_header_sheet.py  Header datasheet inputs
 # ----------------------------------------------------------------------
+import contextlib
 import hashlib
 import json
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from vorsa import cells
+from vorsa import cells, method
+from vorsa.char import run
 from vorsa.errors import VorsaError
 from vorsa.sheets import common, header
 from vorsa.template import ROOT
 
-from conftest import one_line
+from conftest import built, one_line
 
 TEMPS = {"tt_27": 27.0, "ss_125": 125.0, "ff_m40": -40.0}
 UNITS = common.spec_units(ROOT / "signoff" / "pgdom.toml")
@@ -197,6 +201,46 @@ def test_missing_report_refused(tmp_path):
         common.signoff_figures("HVHDR_X8", "pgdom", tmp_path / "HVHDR_X8.gds", tmp_path, TEMPS)
 
 
+# ----------------------------------------------------------------------
+# Wire resistance of the run's netlist
+# ----------------------------------------------------------------------
+def test_netlist_with_wires(cases):
+    assert header.wired(cases / "method" / "pieces.spice", "FINGER", "pgdom") == 8
+
+
+@pytest.mark.parametrize("name, message", [
+    ("series.spice", r"series\.spice: no wire resistance, so the on-resistance leaves out the wiring; "
+                     r'signoff/pgdom\.toml must extract FINGER with parasitics = "rc"$'),
+    ("garbled.spice", r"line 5: '1\.5\.2f' is not a number"),
+    ("absent.spice", "not found"),
+], ids=["no-wires", "garbled", "missing"])
+def test_netlist_without_wires_refused(cases, name, message):
+    with pytest.raises(VorsaError, match=message) as caught:
+        header.wired(cases / "method" / name, "FINGER", "pgdom")
+    one_line(caught)
+
+
+def test_sheet_extracts_nothing(monkeypatch):
+    # build/extracted holds the capacitance-only netlist that vorsa char
+    # simulates, which a second extraction of the header would replace
+    extracted = built("extracted", "HVHDR_X8.spice")
+    before = extracted.read_bytes()
+
+    def refused(*arguments, **options):
+        raise AssertionError(f"the header sheet ran {arguments[:1]}")
+
+    for owner, name in ((subprocess, "run"), (subprocess, "Popen"), (run, "extract")):
+        monkeypatch.setattr(owner, name, refused)
+    with contextlib.chdir(ROOT):
+        sheet = header.gather("HVHDR_X8", Path("build"), "vorsa datasheet HVHDR_X8")
+    assert extracted.read_bytes() == before
+    assert [each.spec.netlist for each in sheet.sets] == [
+        "build/signoff/pgdom/netlists/HVHDR_X8.spice", "build/signoff/hdr_min/netlists/HVHDR_X8_MIN.spice"]
+    assert all(header.wired(ROOT / each.spec.netlist, each.cell.name, header.CONFIGS[each.cell.name])
+               for each in sheet.sets)
+    assert sheet.head_contact_ohm_um == method.head_contacts()
+
+
 def test_no_header_sheet_for_other_cells():
     with pytest.raises(VorsaError, match="has no header datasheet"):
         header.gather("HVINV_X1", "build", "vorsa datasheet HVINV_X1")
@@ -243,7 +287,7 @@ def sheet_of(*specs, capacitance=None):
     sets = [measured_set(spec=each, cell=cells.get(name))
             for each, name in zip(specs, ["HVHDR_X8", "HVHDR_X8_MIN"])]
     measured = common.Run("vorsa datasheet HVHDR_X8", "2026-12-20", "GDS and extracted netlist")
-    return header.Sheet(sets, measured, measured, capacitance or {}, TEMPS)
+    return header.Sheet(sets, measured, measured, capacitance or {}, TEMPS, 4.5)
 
 
 def table_rows(lines):

@@ -11,7 +11,7 @@ from vorsa.cells import Cell, Device, Resistor
 from vorsa.cells import hvhdr_x8 as table
 from vorsa.errors import VorsaError
 
-from conftest import agrees, built, one_line, spice_value, wiring, write_gds
+from conftest import agrees, built, one_line, signoff_run, spice_value, wiring, write_gds
 
 SOURCE, DRAIN = "VDD", "VDDV"
 HEIGHT    = 2.0                 # um, Activ strip across the gates
@@ -337,6 +337,65 @@ def test_parallel_gate_line_by_hand(cases):
     assert read(cases, "parallel.spice").gate_res_kohm == pytest.approx(reference / 1000, rel=1e-6)
 
 
+def test_pieces_of_a_net_by_hand(cases):
+    found = read(cases, "pieces.spice")
+    # X0 drains with its d on one piece of VDDV, X1 with its s on another
+    assert found.junction_area_um2 == pytest.approx(0.6 + 0.4)
+    assert found.junction_perimeter_um == pytest.approx(2.6 + 2.4)
+    assert found.gate_edge_um == pytest.approx(2.0 + 2.0)
+    # Cw0 to Cw2 only, as Cw3 joins two pieces of VDDV and Cw4 lies on VDDVX
+    assert found.wiring_fF == pytest.approx(1.0 + 2.0 + 0.5)
+    # G's and GI's wires around an rppd whose heads lose two contacts of 4.5 ohm um
+    rppd = 260 * 4 / (0.5 + 0.012) + (70 - 2 * 4.5) / 0.5
+    assert found.gate_res_kohm == pytest.approx((10 + rppd + 20) / 1000, rel=1e-6)
+
+
+@pytest.mark.parametrize("postsim, heads", [("postsim=1", 70 - 2 * 4.5), ("postsim=0", 70), ("", 70)],
+                         ids=["postsim", "postsim-0", "none"])
+def test_head_contacts_dropped_only_under_postsim(cases, tmp_path, postsim, heads):
+    path = tmp_path / "pieces.spice"
+    path.write_text((cases / "method" / "pieces.spice").read_text().replace("postsim=1", postsim))
+    reference = 10 + 260 * 4 / (0.5 + 0.012) + heads / 0.5 + 20
+    found = method.netlist(path, "FINGER", DRAIN, ("G", "GI"))
+    assert found.gate_res_kohm == pytest.approx(reference / 1000, rel=1e-6)
+
+
+def rppd_card(body, model="rppd"):
+    return f".subckt {model} 1 2 bn\n.param w=0.5e-6 l=0.5e-6\n{body}\nNR1 1 bn 2 dt res_rppd\n.ends {model}\n"
+
+
+def test_head_contact_of_the_kit():
+    # rqrc = 4.5e-6 in the kit's rppd
+    assert method.head_contacts() == pytest.approx(4.5)
+
+
+def test_head_contact_of_rppd_alone():
+    text = rppd_card("+rqrc=1.5e-6", "rsil") + rppd_card("+postsim=0\n+rqrc=4.5e-6")
+    assert method.head_contact_ohm_um(text, "resistors_mod.lib") == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("text", [
+    rppd_card("+postsim=0"),
+    rppd_card("+rqrc=4.5x-6"),
+    rppd_card("+rqrc=0"),
+    rppd_card("+rqrc=4.5e-6", "rsil"),
+], ids=["missing", "garbled", "zero", "other-resistor"])
+def test_head_contact_refused(text):
+    with pytest.raises(VorsaError, match="resistors_mod.lib: .subckt rppd has no readable rqrc") as caught:
+        method.head_contact_ohm_um(text, "resistors_mod.lib")
+    one_line(caught)
+
+
+def test_head_contact_without_kit_file(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(VorsaError, match="resistors_mod.lib not found") as caught:
+        method.head_contacts()
+    one_line(caught)
+    with pytest.raises(VorsaError, match="kit 'nokit' is not supported"):
+        method.head_contacts("nokit")
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.spice", r"line 5: '1\.5\.2f' is not a number"),
     ("unknown_element.spice", "line 5: element D0"),
@@ -488,6 +547,18 @@ def test_header_wiring(header):
     total = wiring(built("extracted", "HVHDR_X8.spice"), "HVHDR_X8", DRAIN)
     assert extracted.wiring_fF == pytest.approx(total * 1e15, rel=1e-6)
     assert extracted.wiring_fF > 0
+
+
+def test_header_in_pieces(header, layers):
+    # signoff spreads the capacitors of the first extraction over the pieces
+    # of each net, so the netlist with wire resistance holds the same drain
+    _, whole = header
+    _, netlist = signoff_run()
+    assert any(method.PIECE in line for line in netlist.read_text().splitlines() if line.startswith("X"))
+    _, pieces = method.measure(table.CELL, built("gds", "HVHDR_X8.gds"), netlist, layers)
+    assert pieces.junction_fF == pytest.approx(whole.junction_fF, rel=1e-6)
+    assert pieces.gate_edge_um == pytest.approx(whole.gate_edge_um, rel=1e-6)
+    assert pieces.wiring_fF == pytest.approx(whole.wiring_fF, rel=1e-4)
 
 
 # ----------------------------------------------------------------------

@@ -22,11 +22,14 @@ EVEN_SPREAD_UM = 0.005
 MOS_CARDS    = "sg13g2_moshv_mod.lib"
 PSP_CARDS    = "sg13g2_moshv_parm.lib"
 CORNERS      = "cornerMOShv.lib"
+RESISTORS    = "resistors_mod.lib"
 TYPICAL      = "mos_tt"
 JUNCTION     = ("cjorbot", "cjorsti", "cjorgat")
 JUNCAP_MODE  = "swjuncap"
 MOS_MODELS   = ("sg13_hv_pmos", "sg13_hv_nmos")
 RPPD_MODEL   = "rppd"
+HEAD_CONTACT = "rqrc"
+PIECE        = "__"
 SCALES       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
                 "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -379,6 +382,11 @@ def elements(path, cell_name):
     return found
 
 
+def node_net(node):
+    """The net of a node. With wire resistance signoff names a net's other pieces NET__PIECE."""
+    return node.partition(PIECE)[0]
+
+
 def require(element, keys, path):
     missing = [key for key in keys if key not in element.parameters]
     if missing:
@@ -466,6 +474,21 @@ def junction_cards(models, kit=tech.KIT):
 # ----------------------------------------------------------------------
 # Gate line resistance
 # ----------------------------------------------------------------------
+def head_contact_ohm_um(text, path):
+    """Resistance times width of one rppd head contact, which the kit's rppd drops under postsim."""
+    body = re.search(rf"^\.subckt\s+{RPPD_MODEL}\b(.*?)^\.ends\b", text, re.I | re.M | re.S)
+    entry = body and re.search(rf"^\+\s*{HEAD_CONTACT}\s*=\s*(\S+)\s*$", body.group(1), re.I | re.M)
+    found = entry and spice_number(entry.group(1))
+    if not found or found <= 0:
+        raise VorsaError(f"{path}: .subckt {RPPD_MODEL} has no readable {HEAD_CONTACT}")
+    return found * 1e6
+
+
+def head_contacts(kit=tech.KIT):
+    path = tech.kit_file(f"{spice.MODELS}/{RESISTORS}", kit)
+    return head_contact_ohm_um(read_text(path), path)
+
+
 def resistance(branches, start, end, path):
     """Resistance from start to end of a network of (node, node, kohm)."""
     neighbours = {}
@@ -498,8 +521,8 @@ def resistance(branches, start, end, path):
     return float(np.linalg.solve(matrix, current)[index[start]])
 
 
-def branches(parts, path):
-    found = []
+def branches(parts, path, kit=tech.KIT):
+    found, contact = [], None
     for element in parts:
         if element.model == "R":
             if element.value <= 0:
@@ -511,7 +534,14 @@ def branches(parts, path):
             count = element.parameters.get("m", 1.0)
             if w_um <= 0 or l_um <= 0 or count <= 0:
                 raise VorsaError(f"{path}: line {element.line}: {element.name} is not a positive resistor")
-            found.append((*element.nodes[:2], tech.rppd_kohm(w_um, l_um) / count))
+            kohm = tech.rppd_kohm(w_um, l_um)
+
+            # Where both heads sit on extracted wires, signoff sets postsim, and
+            # the model leaves out the head contacts that the wires then hold
+            if element.parameters.get("postsim", 0) > 0:
+                contact = contact or head_contacts(kit)
+                kohm -= 2 * contact / w_um / 1000
+            found.append((*element.nodes[:2], kohm / count))
     return found
 
 
@@ -528,7 +558,7 @@ def netlist(path, cell_name, drain_net, gate_nets, kit=tech.KIT):
         if element.model in MOS_MODELS:
             drain, _, source, _ = element.nodes
             terminals += [terminal(element, side, path) for side, node in (("d", drain), ("s", source))
-                          if node == drain_net]
+                          if node_net(node) == drain_net]
     if not terminals:
         raise VorsaError(f"{path}: no drain net {drain_net} (no MOS of {cell_name} has a diffusion on it)")
 
@@ -541,14 +571,14 @@ def netlist(path, cell_name, drain_net, gate_nets, kit=tech.KIT):
         bottom, sti, gate = cards_of[model]
         junction += area * bottom + (perimeter - width) * sti + width * gate
     wiring = sum(element.value for element in parts
-                 if element.model == "C" and element.nodes.count(drain_net) == 1)
+                 if element.model == "C" and [node_net(node) for node in element.nodes].count(drain_net) == 1)
 
     gate_kohm = None
     if gate_nets is not None:
         plus, minus = gate_nets
         if plus == minus:
             raise VorsaError(f"gate nets {plus} and {minus} are one net")
-        gate_kohm = round(resistance(branches(parts, path), plus, minus, path), 6)
+        gate_kohm = round(resistance(branches(parts, path, kit), plus, minus, path), 6)
 
     return Netlist(
         drain_net=drain_net,

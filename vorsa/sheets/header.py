@@ -53,6 +53,16 @@ def greatest(spec, row):
     return max(found)
 
 
+def wired(netlist, name, config):
+    """Refuse a pex netlist without wire resistance, whose hdr_ron would be the channel alone."""
+    found = [element for element in method.elements(netlist, name)
+             if element.model == "R" and any(method.PIECE in node for node in element.nodes)]
+    if not found:
+        raise VorsaError(f"{netlist}: no wire resistance, so the on-resistance leaves out the wiring; "
+                         f'signoff/{config}.toml must extract {name} with parasitics = "rc"')
+    return len(found)
+
+
 # ----------------------------------------------------------------------
 # One parameter set
 # ----------------------------------------------------------------------
@@ -76,6 +86,7 @@ def parameter_set(name, build, layers, kit, corner_temps):
     lef_path = folder / "lef" / f"{name}.lef"
     width, height, writer = lef_size(lef_path, name)
     spec = signoff_figures(name, CONFIGS[name], gds, build, corner_temps)
+    wired(spec.netlist, name, CONFIGS[name])
     layout, netlist = method.measure(cell, gds, spec.netlist, layers, kit)
     return Set(cell, str(gds), str(lef_path), writer, width, height, layout, netlist, spec)
 
@@ -90,6 +101,7 @@ class Sheet:
     characterised: Run
     capacitance: dict              # corner: G capacitance in pF
     corner_temps: dict             # corner: temp of the analog specification
+    head_contact_ohm_um: float     # one rppd head contact, dropped under postsim
 
 
 def gather(name, build, command, kit=tech.KIT):
@@ -113,7 +125,7 @@ def gather(name, build, command, kit=tech.KIT):
         capacitance[corner.name] = attribute(pins[0], "capacitance", path, f"pin G of {name}")
     made_by = Run(record["command"], record["date"], f"{record['runs']} ngspice runs")
     measured = Run(command, today(), "GDS and extracted netlist")
-    return Sheet(sets, measured, made_by, capacitance, temps)
+    return Sheet(sets, measured, made_by, capacitance, temps, method.head_contacts(kit))
 
 
 # ----------------------------------------------------------------------
@@ -207,7 +219,9 @@ def method_section(sheet):
         "diffusions along the device alternate between the source and drain nets. The distance is the least, "
         "edge to edge, from a drain contact to a gate (GatPoly over Activ). The gate resistance is that of the "
         "network of rppd and wire resistors between G and GI in the extracted netlist, each rppd taken as the "
-        f"kit's {tech.RPPD_SHEET_OHM:g} l / (w + {tech.RPPD_WIDTH_BIAS_UM:g}) + {tech.RPPD_HEADS_OHM_UM:g} / w ohm.",
+        f"kit's {tech.RPPD_SHEET_OHM:g} l / (w + {tech.RPPD_WIDTH_BIAS_UM:g}) + {tech.RPPD_HEADS_OHM_UM:g} / w ohm. "
+        f"Where the extraction sets postsim, the wires hold the resistor's head contacts, so the model drops "
+        f"{2 * sheet.head_contact_ohm_um:g} / w ohm of its heads, and so does the measurement.",
     ]
 
 
@@ -230,7 +244,8 @@ def compare_section(sheet):
         "Its junction part is the zero-bias capacitance of the drain terminals with the kit's typical "
         "sg13_hv_pmos junction parameters: ad against cjorbot, pd less w against cjorsti and w against cjorgat, "
         "as the model reads them with its swjuncap = 3. Its wiring part is "
-        f"the sum of the extracted capacitors with one end on {sheet.sets[0].layout.drain_net}.",
+        f"the sum of the extracted capacitors with one plate on a piece of {sheet.sets[0].layout.drain_net} "
+        "and the other off it.",
         "",
         table(["Set", "Area", "Ron typical", "Ron greatest", "Junction", "Wiring", "Drain total"], rows, 1),
     ]
@@ -257,6 +272,13 @@ def resistance_section(sheet):
         f"{first.spec.run.date} ({first.spec.run.detail}).",
         "",
         corner_table(sheet, lambda spec, corner, temp: figure(spec, "hdr_ron", corner, temp), 4),
+        "",
+        "The on-resistance of sections 3 and 4 holds the channel and the wiring that the signoff runs extract "
+        'with wire resistance (`parasitics = "rc"`): the source straps and the VDD rail, the drain teeth and the '
+        "VDDV spine, and their contacts and vias. The extraction gives the diffusions no resistance of their own. "
+        "It feeds each rail at its pin label, whereas in a row the VDD rail is joined along its whole length, so "
+        "there the rail adds less than these figures hold. The wires take the typical sheet and cut resistances "
+        "at every corner and temperature.",
     ]
 
 
