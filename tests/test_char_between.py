@@ -28,16 +28,14 @@ def between(name, corner_name, related, pin, kind, slew, load, folder):
     return value, results[corner_name][0].arcs[arc][kind][0][0]
 
 
-# A falling output at a slow input and a light load, in the first load step of the index.
-# signoff's arcs check draws points between entries for kind models only, so for this
-# library it simulates no point there.
-@pytest.mark.xfail(strict=True, reason="listed miss: HVINV_X1 at tt_27 reads 16 % fast at 1.5 ns and 2 fF "
-                                       "(signoff/pending unmet:index:HVINV_X1)")
-def test_inverter_fall_between_entries(tmp_path):
-    table, simulated = between("HVINV_X1", "tt_27", "A", "Y", "cell_fall", 1.5, 0.002, tmp_path)
-    assert abs(table - simulated) <= max(0.05 * abs(simulated), 0.002), (table, simulated)
-
-
-def test_inverter_rise_between_entries(tmp_path):
-    table, simulated = between("HVINV_X1", "tt_27", "A", "Y", "cell_rise", 1.5, 0.002, tmp_path)
+# A slow input and light loads, where the delay bends sharply. signoff's arcs check draws
+# points between entries for kind models only, so for this library it simulates none of these.
+@pytest.mark.parametrize("corner", ["tt_27", "ss_125"])
+@pytest.mark.parametrize("kind", ["cell_fall", "cell_rise"])
+@pytest.mark.parametrize("load", [0.0014, 0.002, 0.003, 0.006], ids=lambda load: f"{load * 1e3:g}fF")
+@pytest.mark.parametrize("slew", [1.5, 1.2], ids=lambda slew: f"{slew:g}ns")
+def test_inverter_between_entries(tmp_path, corner, kind, load, slew):
+    table, simulated = between("HVINV_X1", corner, "A", "Y", kind, slew, load, tmp_path)
+    print(f"HVINV_X1 {kind} at {corner}, {slew:g} ns, {load * 1e3:g} fF: table {table * 1e3:.2f} ps, "
+          f"ngspice {simulated * 1e3:.2f} ps")
     assert abs(table - simulated) <= max(0.05 * abs(simulated), 0.002), (table, simulated)

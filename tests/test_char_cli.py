@@ -11,7 +11,7 @@ from click.testing import CliRunner
 
 from conftest import built, inverter, one_line
 from vorsa import cells, cli, corners
-from vorsa.char import flow, kit, measure, plan, run
+from vorsa.char import flow, grid, kit, measure, plan, run
 from vorsa.errors import VorsaError
 from vorsa.views import liberty
 
@@ -127,17 +127,19 @@ def test_kit_cells_written_into_build_folder(root, tmp_path, monkeypatch):
     build = tmp_path / "elsewhere"
     checkout = root / "build" / "kitref" / "vorsa_kitref_typ.lib"
     before = checkout.stat().st_mtime_ns if checkout.exists() else None
-    indices = {}
+    indices, stacks = {}, {}
 
     def characterise(targets, chosen, *rest, **options):
         indices.update({target.name: (target.slews, target.loads) for target in targets})
+        stacks.update({target.name: target.stacked for target in targets})
         return {chosen[0].name: []}, 0
     monkeypatch.setattr(run, "characterise", characterise)
     monkeypatch.setattr(liberty, "characterised", lambda *arguments: "library (kitref) { }\n")
     path, _ = flow.reference(build, "vorsa char --kit-cells")
     corner, names = flow.reference_setup()[:2]
-    assert indices == {name: (flow.refined(cell.slews), flow.refined(cell.loads))
+    assert indices == {name: (grid.refined(cell.slews), grid.refined(cell.loads, loads=True))
                        for name, cell in kit.cells(names, corner).items()}
+    assert stacks == {"sg13g2_inv_1": set(), "sg13g2_nand3_1": {"fall"}, "sg13g2_nor3_1": {"rise"}}
     assert path == build.resolve() / "kitref" / "vorsa_kitref_typ.lib"
     assert path.read_text() == "library (kitref) { }\n"
     assert (build / "kitref" / "run.json").exists()
@@ -190,11 +192,13 @@ def numbered_tables(text):
     return re.sub(r"values \(((?:\s*\\?\s*\"[^\"]*\"\s*,?)+)\s*\\?\s*\);", numbered, text)
 
 
-def test_specify_takes_fourth_of_seven(root):
+@pytest.mark.parametrize("name, pair, entry", [("HVINV_X1", ("A", "Y"), ".44"), ("HVHDR_X8", ("G", "GI"), ".33")])
+def test_specify_takes_middle_entry(root, name, pair, entry):
+    # 9 slews by 8 loads give the fifth of each, counted from one; 7 by 7 the fourth
     text = numbered_tables((root / "lib" / "vorsa_hv_tt_27.lib").read_text())
     delays = flow.specify_delays(text, "numbered.lib")
-    rise, fall = delays["HVINV_X1"][("A", "Y")]
-    assert str(rise).endswith(".33") and str(fall).endswith(".33")
+    rise, fall = delays[name][pair]
+    assert str(rise).endswith(entry) and str(fall).endswith(entry)
     assert float(str(rise).split(".")[0]) != float(str(fall).split(".")[0])
 
 

@@ -83,7 +83,7 @@ def test_reference_setup(root, monkeypatch):
     monkeypatch.chdir(root)
     corner, names, path, variable = flow.reference_setup()
     assert corner == TYPICAL
-    assert names == ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_nand3_1"]
+    assert names == ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor3_1"]
     assert path == root / "build" / "kitref" / "vorsa_kitref_typ.lib"
     assert variable == f"build={root / 'build'}"
 
@@ -112,40 +112,6 @@ def test_reference_setup_garbled(cases):
 def test_reference_setup_missing(tmp_path):
     with pytest.raises(VorsaError, match="none.toml not found"):
         flow.reference_setup(tmp_path / "none.toml")
-
-
-# ----------------------------------------------------------------------
-# Index refined between the kit's entries
-# ----------------------------------------------------------------------
-def test_refined_kit_index():
-    # 23.4 needs two entries at 23.4^(1/3) = 2.86 apart; 5.19 needs one at its square root
-    assert flow.refined(LOADS) == (0.001, 0.00286, 0.008181) + LOADS[1:]
-    assert flow.refined(SLEWS) == (0.0186, 0.042388) + SLEWS[1:]
-
-
-def test_refined_keeps_kit_entries():
-    for index in (LOADS, SLEWS):
-        refined = flow.refined(index)
-        assert set(index) <= set(refined) and list(refined) == sorted(refined)
-        assert max(high / low for low, high in zip(refined, refined[1:])) <= flow.INDEX_RATIO + 1e-6
-
-
-@pytest.mark.parametrize("index, length", [
-    ((1.0, 3.0), 2),          # at the ratio
-    ((1.0, 3.001), 3),        # just past it
-    ((1.0, 2.999), 2),
-    ((1.0, 9.0), 3),
-    ((1.0, 9.01), 4),
-])
-def test_refined_at_and_past_ratio(index, length):
-    assert len(flow.refined(index)) == length
-
-
-@pytest.mark.parametrize("index", [(), (0.0, 1.0), (1.0, 0.5), (1.0, 1.0), (-1.0, 1.0)],
-                         ids=["empty", "zero", "falling", "repeated", "negative"])
-def test_refined_refuses(index):
-    with pytest.raises(VorsaError, match="not rising and positive"):
-        flow.refined(index)
 
 
 # ----------------------------------------------------------------------

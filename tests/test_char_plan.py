@@ -201,7 +201,8 @@ def ran(kind, side, delay=1e-9, charges=(1.2e-15, 1.2e-15), point=(0, 0)):
     edges = []
     for rises, charge in zip((False, True), charges):
         late = delay * (2 if rises else 1)
-        edges.append({"rises": rises, "delay": late, "slew": 2 * late, "energy": late * 1e-3, "input_charge": charge})
+        edges.append({"input_rises": not rises, "rises": rises, "delay": late, "slew": 2 * late,
+                      "energy": late * 1e-3, "input_charge": charge})
     return job, {"edges": edges}
 
 
@@ -244,8 +245,8 @@ CROSSED = {
 def crossed(side, point):
     job = plan.Job("timing", "HVINV_X1", "typ", FOLDER, "", 1.2, (ARC, side, *point))
     rise, fall = CROSSED[side, point]
-    edges = [{"rises": rises, "delay": delay * 1e-9, "slew": slew * 1e-9, "energy": energy * 1e-12,
-              "input_charge": 1.2e-15}
+    edges = [{"input_rises": not rises, "rises": rises, "delay": delay * 1e-9, "slew": slew * 1e-9,
+              "energy": energy * 1e-12, "input_charge": 1.2e-15}
              for rises, (delay, slew, energy) in ((False, fall), (True, rise))]
     return job, {"edges": edges}
 
@@ -281,3 +282,150 @@ def test_input_not_moved(target, pin):
 def test_run_of_unknown_kind():
     with pytest.raises(VorsaError, match="HVINV_X1 at typ: a run of unknown kind noise"):
         assemble(INVERTER, ran("timing", LOW), ran("noise", LOW), LEAKAGE)
+
+
+# ----------------------------------------------------------------------
+# Second start of an edge through a stack
+# ----------------------------------------------------------------------
+NAND = plan.Target("NAND3", Path("nand3.spice"), ("Y", "A", "B", "C", "VDD", "VSS"), ("A", "B", "C"),
+                   {"Y": "!(A&B&C)"}, 5.0, (0.1, 0.2), (0.01, 0.02), stacked=frozenset({"fall"}))
+AND = plan.Target("AND2", Path("and2.spice"), ("A", "B", "X", "VDD", "VSS"), ("A", "B"),
+                  {"X": "A&B"}, 5.0, (0.1,), (0.01,), stacked=frozenset({"rise"}))
+
+
+@pytest.mark.parametrize("target, stacked, expected", [
+    (NAND, set(),             (True, None)),          # no stack: rise then fall, nothing more
+    (NAND, {"fall"},          (False, (True, 1))),    # the output falls as A rises, so A rises second
+    (NAND, {"rise"},          (True, (False, 1))),
+    (AND,  {"rise"},          (False, (True, 1))),    # positive unate: the output rises as A rises
+    (AND,  {"fall"},          (True, (False, 1))),
+    (NAND, {"rise", "fall"},  (True, (False, 2))),    # both: the deck in the other order
+])
+def test_second_start_order(target, stacked, expected):
+    target = replace(target, stacked=frozenset(stacked))
+    assert plan.second_start(target, target.arcs()[0]) == expected
+
+
+def test_stacked_edge_comes_second_in_the_deck():
+    job = next(job for job in plan.jobs(NAND, TYPICAL, FOLDER, Thresholds(), tech.KIT) if job.kind == "timing")
+    assert job.measure["inputs"] == [False, True] and job.measure["rises"] == [True, False]
+    source, = [line for line in job.text.splitlines() if line.startswith("va ")]
+    assert source.startswith("va a 0 pwl(0 1.2 ")
+
+
+def test_second_start_is_one_edge_from_dc():
+    arc = NAND.arcs()[0]
+    job = plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 1, 0, FOLDER, Thresholds(), tech.KIT,
+                          first_rises=True, edges=1)
+    assert job.measure["inputs"] == [True] and job.measure["rises"] == [False]
+    assert len(job.measure["starts"]) == 1 and job.folder.name == "A_Y_B1_C1_s1_l0_dc_rise"
+    source, = [line for line in job.text.splitlines() if line.startswith("va ")]
+    assert len(source.split("pwl(")[1].split()) == 2 * 3 and source.startswith("va a 0 pwl(0 0 ")
+
+
+@pytest.mark.parametrize("target, starts", [(NAND, 3 * 4), (replace(NAND, stacked=frozenset()), 0),
+                                            (replace(NAND, stacked=frozenset({"rise", "fall"})), 3 * 4)])
+def test_second_start_jobs(target, starts):
+    found = plan.jobs(target, TYPICAL, FOLDER, Thresholds(), tech.KIT)
+    assert sum(job.kind == "start" for job in found) == starts
+    assert sum(job.kind == "timing" for job in found) == 3 * 4
+    edges = {len(job.measure["starts"]) for job in found if job.kind == "start"}
+    assert edges == (set() if not starts else {2} if len(target.stacked) == 2 else {1})
+
+
+def write_edge(job, moves=True):
+    """out.txt of a single-edge run whose output follows the input one ramp later."""
+    start, end, vdd = job.measure["starts"][0], job.measure["end"], job.vdd
+    ramp = 2 * (job.measure["middles"][0] - start)
+    low, high = (0.0, vdd) if job.measure["inputs"][0] else (vdd, 0.0)
+    out_low, out_high = (0.0, vdd) if job.measure["rises"][0] else (vdd, 0.0)
+    if not moves:
+        out_high = out_low
+    moments = [0, start, start + ramp, start + 2 * ramp, end]
+    columns = [moments, [low, low, high, high, high], [out_low, out_low, out_low, out_high, out_high],
+               [0.0] * 5, [0.0] * 5]
+    job.folder.mkdir(parents=True)
+    (job.folder / "out.txt").write_text("".join(" ".join(f"{value:.17g}" for value in row) + "\n"
+                                                for row in zip(*columns)))
+    return ramp
+
+
+def test_second_start_figures(tmp_path):
+    arc = NAND.arcs()[0]
+    job = plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 0, 0, tmp_path / "run", Thresholds(), tech.KIT,
+                          first_rises=True, edges=1)
+    ramp = write_edge(job)
+    edge, = plan.timing_figures(job, "deck.sp")["edges"]
+    assert (edge["input_rises"], edge["rises"]) == (True, False)
+    assert edge["delay"] == pytest.approx(ramp, rel=1e-9)
+
+
+def test_second_start_that_never_moves(tmp_path):
+    arc = NAND.arcs()[0]
+    job = plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 0, 0, tmp_path / "run", Thresholds(), tech.KIT,
+                          first_rises=True, edges=1)
+    write_edge(job, moves=False)
+    with pytest.raises(VorsaError, match="input edge 1: output does not fall"):
+        plan.timing_figures(job, "deck.sp")
+
+
+def test_second_start_garbled(tmp_path):
+    arc = NAND.arcs()[0]
+    job = plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 0, 0, tmp_path / "run", Thresholds(), tech.KIT,
+                          first_rises=True, edges=1)
+    job.folder.mkdir(parents=True)
+    (job.folder / "out.txt").write_text("0 0 1.2 0 0\n1e-9 0.6 nan 0 0\n")
+    with pytest.raises(VorsaError, match="out.txt: line 2"):
+        plan.timing_figures(job, "deck.sp")
+
+
+# The deck of a NAND3 arc gives the output rise (A falls first) and the fall after it;
+# its second start gives the fall again from a DC operating point.
+NAND_ARC = NAND.arcs()[0]
+NAND_STACKED = replace(NAND, slews=(0.1,), loads=(0.01,), inputs=("A",))
+
+
+def nand_runs(deck_fall, start_fall, deck_slew=0.2e-9, start_slew=0.1e-9):
+    side = NAND_ARC.sides[0]
+    deck = plan.Job("timing", "NAND3", "typ", FOLDER, "", 1.2, (NAND_ARC, side, 0, 0))
+    start = plan.Job("start", "NAND3", "typ", FOLDER, "", 1.2, (NAND_ARC, side, 0, 0))
+    edges = [{"input_rises": False, "rises": True, "delay": 0.5e-9, "slew": 0.4e-9, "energy": 2e-15,
+              "input_charge": 1.2e-15},
+             {"input_rises": True, "rises": False, "delay": deck_fall, "slew": deck_slew, "energy": 1e-15,
+              "input_charge": 2.4e-15}]
+    second = [{"input_rises": True, "rises": False, "delay": start_fall, "slew": start_slew, "energy": 9e-15,
+               "input_charge": 9.6e-15}]
+    leakage = plan.Job("leakage", "NAND3", "typ", FOLDER, "", 1.2, (("A", 0),))
+    return [(deck, {"edges": edges}), (start, {"edges": second}), (leakage, {"power": 1e-9})]
+
+
+@pytest.mark.parametrize("deck_fall, start_fall", [(146.0e-12, 152.3e-12), (152.3e-12, 146.0e-12)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_slower_of_two_starts(deck_fall, start_fall, order):
+    tables = assemble(NAND_STACKED, *nand_runs(deck_fall, start_fall)[::order]).arcs[NAND_ARC]
+    assert tables["cell_fall"] == [[pytest.approx(0.1523, rel=1e-9)]]
+    assert tables["cell_rise"] == [[pytest.approx(0.5, rel=1e-9)]]
+
+
+@pytest.mark.parametrize("deck_slew, start_slew", [(0.2e-9, 0.3e-9), (0.3e-9, 0.2e-9)])
+def test_slower_slew_of_two_starts(deck_slew, start_slew):
+    tables = assemble(NAND_STACKED, *nand_runs(150e-12, 140e-12, deck_slew, start_slew)).arcs[NAND_ARC]
+    assert tables["fall_transition"] == [[pytest.approx(0.3, rel=1e-9)]]
+
+
+def test_energy_and_charge_stay_the_decks():
+    result = assemble(NAND_STACKED, *nand_runs(146.0e-12, 152.3e-12))
+    assert result.arcs[NAND_ARC]["fall_power"] == [[pytest.approx(1e-3, rel=1e-9)]]
+    assert result.capacitance["A"] == pytest.approx((0.002, 0.001), rel=1e-9)
+
+
+def test_second_start_missing():
+    runs = nand_runs(146.0e-12, 152.3e-12)
+    with pytest.raises(VorsaError, match="NAND3 at typ: A to Y has no second start of its fall at slew 0, load 0"):
+        assemble(NAND_STACKED, runs[0], runs[2])
+
+
+def test_unstacked_edge_takes_no_second_start():
+    runs = nand_runs(146.0e-12, 152.3e-12)
+    tables = assemble(replace(NAND_STACKED, stacked=frozenset()), runs[0], runs[2]).arcs[NAND_ARC]
+    assert tables["cell_fall"] == [[pytest.approx(0.146, rel=1e-9)]]

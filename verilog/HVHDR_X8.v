@@ -6,7 +6,7 @@ module HVHDR_X8 (G, GI);
   output GI;
   assign GI = G;
   specify
-    (G => GI) = (0.2185, 0.1955);
+    (G => GI) = (0.2121, 0.1895);
   endspecify
 endmodule
 `endcelldefine

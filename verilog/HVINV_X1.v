@@ -6,7 +6,7 @@ module HVINV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1725, 0.1491);
+    (A => Y) = (0.1761, 0.1357);
   endspecify
 endmodule
 `endcelldefine

@@ -36,7 +36,7 @@ CELL = Cell(
         Resistor("R1", "rppd", "G", "GI", "VSS", w_um=0.5, l_um=9.57),
     ],
     slews=(0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0),
-    loads=(0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1),
+    loads=(0.001, 0.002, 0.004, 0.008, 0.016, 0.04, 0.1),
     method=METHOD,
     bias=(("VDDV", 1.0),),
     capacitance_bias=(("VDDV", 0.0),),

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 import datetime
 import json
-import math
 from pathlib import Path
 
 from .. import cells, corners, tech
@@ -13,12 +12,11 @@ from ..files import Outputs, read_text, read_toml
 from ..template import ROOT
 from ..views import liberty, verilog
 from . import kit as kit_library
-from . import plan, run
+from . import grid, plan, run, stack
 from .measure import Thresholds
 
 THRESHOLDS = Thresholds(input=0.5, output=0.5, lower=0.2, upper=0.8, derate=1.0)
 SPECIFY_CORNER = "tt_27"
-INDEX_RATIO = 3.0                # largest step between kit index entries
 LIBRARY_CONFIG = ROOT / "signoff" / "vorsa.toml"
 KIT_CONFIG = ROOT / "signoff" / "kitref.toml"
 
@@ -42,16 +40,24 @@ def build_variable(config, data, build, paths):
     return f"build={Path(build).resolve()}"
 
 
+def index_grid(cell):
+    """(slews, loads) of a circuit table, refused where a step is past the rule of grid.py."""
+    if not cell.slews or not cell.loads:
+        raise VorsaError(f"{cell.name} has no index grid in its circuit table")
+    return (grid.check(cell.slews, f"{cell.name} slew index"),
+            grid.check(cell.loads, f"{cell.name} load index", loads=True))
+
+
 def target(cell, netlist, area, slews=None, loads=None):
     """The characteriser's target of a library cell, on its own index unless told."""
-    return plan.Target(cell.name, netlist, plan.subcircuit_ports(netlist, cell.name),
-                       tuple(pin.name for pin in cell.pins if pin.direction == "input"),
+    inputs = tuple(pin.name for pin in cell.pins if pin.direction == "input")
+    return plan.Target(cell.name, netlist, plan.subcircuit_ports(netlist, cell.name), inputs,
                        {pin.name: pin.function for pin in cell.pins if pin.direction == "output"},
                        area, tuple(cell.slews if slews is None else slews),
                        tuple(cell.loads if loads is None else loads),
                        bias=tuple(cell.bias), capacitance_bias=tuple(cell.capacitance_bias),
                        passive=tuple(pin.name for pin in cell.pins if pin.passive),
-                       settle=cell.settle_ns, cell=cell)
+                       settle=cell.settle_ns, cell=cell, stacked=stack.stacked(netlist, cell.name, inputs))
 
 
 # ----------------------------------------------------------------------
@@ -71,8 +77,7 @@ def library(corner_names, build, command, kit=tech.KIT):
         path = build / "lef" / f"{cell.name}.lef"
         areas[cell.name] = lef_area(path, read_text(path, f"; run vorsa cell {cell.name} first"))
     for cell in logic_cells:
-        if not cell.slews or not cell.loads:
-            raise VorsaError(f"{cell.name} has no index grid in its circuit table")
+        index_grid(cell)
 
     names = [cell.name for cell in logic_cells]
     data = read_toml(LIBRARY_CONFIG)
@@ -112,7 +117,7 @@ def library(corner_names, build, command, kit=tech.KIT):
 
 def specify_delays(text, path):
     """{cell: {(related, pin): (rise, fall)}} from the middle entry of each delay table,
-    the fourth of seven on each axis."""
+    at n // 2 of n entries on each axis, counted from zero."""
     library = kit_library.parse(text, path)
     found = {}
     for cell in library.get_groups("cell"):
@@ -152,31 +157,15 @@ def reference_setup(config=KIT_CONFIG, build=Path("build")):
     return corner, names, Path(build).resolve() / path.removeprefix("$build/"), variable
 
 
-def refined(index, ratio=INDEX_RATIO):
-    """The kit's index with geometric entries added wherever neighbours differ by more than ratio.
-
-    Delay and slew bend sharply over the kit's first load step (1 to 23.4 fF)
-    at slow input slews, so linear interpolation there reads up to 16 % fast
-    on cells with series stacks."""
-    if not index or any(value <= 0 for value in index) or list(index) != sorted(set(index)):
-        raise VorsaError(f"index {index} is not rising and positive")
-    entries = [index[0]]
-    for value in index[1:]:
-        steps = math.ceil(math.log(value / entries[-1]) / math.log(ratio) - 1e-9)
-        low = entries[-1]
-        entries += [round(low * (value / low) ** (step / steps), 6) for step in range(1, steps)]
-        entries.append(value)
-    return tuple(entries)
-
-
 def reference(build, command, kit=tech.KIT, config=KIT_CONFIG):
-    """Liberty of the kit cells of the kit-cell configuration, on the kit's index refined by refined()."""
+    """Liberty of the kit cells of the kit-cell configuration, on the kit's index refined by grid.refined()."""
     build = Path(build)
     corner, names, path, variable = reference_setup(config, build)
     found = kit_library.cells(names, corner, kit)
     netlists = run.extract(config, names, build / "kitref" / "extracted", build / "kitref" / "extract", [variable])
     targets = [plan.Target(name, netlists[name], plan.subcircuit_ports(netlists[name], name), cell.inputs,
-                           cell.outputs, cell.area, refined(cell.slews), refined(cell.loads))
+                           cell.outputs, cell.area, grid.refined(cell.slews), grid.refined(cell.loads, loads=True),
+                           stacked=stack.stacked(netlists[name], name, cell.inputs))
                for name, cell in found.items()]
     results, count = run.characterise(targets, [corner], build / "kitref" / "char", THRESHOLDS, kit)
     name = f"vorsa_kitref_{corner.name}"

@@ -16,6 +16,7 @@ NS, PF = 1e-9, 1e-12
 OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13 vntol=1e-7"
 LEAD = 0.1e-9                   # quiet time before the first input edge
 SETTLE_OHMS = 50e3              # settling allowance per farad of load, well above any driver here
+STEP_OHMS = 100                 # largest step per farad of load, well below any driver here
 
 
 @dataclass(frozen=True)
@@ -36,6 +37,7 @@ class Target:
     passive: tuple = ()           # outputs whose load the input charges, not the supplies
     settle: float = 1.0           # ns after an edge for the output and the input charge to settle
     cell: object = None           # the circuit table, for library cells
+    stacked: frozenset = frozenset()  # output edges ("rise", "fall") through a series stack
 
     def arcs(self):
         try:
@@ -50,9 +52,9 @@ class Target:
 
 @dataclass(frozen=True)
 class Job:
-    """One ngspice run: a table point of one arc in one side state, the input charge
-    of one side state under the capacitance bias, or one leakage state."""
-    kind: str                     # timing, charge, leakage
+    """One ngspice run: a table point of one arc in one side state, its second start,
+    the input charge of one side state under the capacitance bias, or one leakage state."""
+    kind: str                     # timing, start, charge, leakage
     cell: str
     corner: str
     folder: Path
@@ -95,17 +97,25 @@ def circuit(target, vdd, levels):
     return lines
 
 
-def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit, load=None):
-    """Input rise then fall at one table point, in one side state; load in pF replaces the point's."""
+def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit, load=None,
+               first_rises=True, edges=2):
+    """Input edges at one table point, in one side state, each from the level the
+    last one left: two edges, or one from a DC operating point. load in pF
+    replaces the point's."""
     slew, vdd = target.slews[slew_at] * NS, corner.vdd
     load = (target.loads[load_at] if load is None else load) * PF
     ramp = thresholds.ramp(slew)
     settle = 2 * ramp + target.settle * NS + SETTLE_OHMS * load
-    starts = [LEAD, LEAD + ramp + settle]
-    end = starts[1] + ramp + settle
-    points = [(0, 0), (starts[0], 0), (starts[0] + ramp, vdd), (starts[1], vdd), (starts[1] + ramp, 0)]
+    starts = [LEAD + at * (ramp + settle) for at in range(edges)]
+    end = starts[-1] + ramp + settle
+    inputs = [first_rises == (at % 2 == 0) for at in range(edges)]
+    level = 0.0 if first_rises else vdd
+    points = [(0, level)]
+    for start, rises in zip(starts, inputs):
+        points += [(start, level), (start + ramp, vdd if rises else 0.0)]
+        level = vdd if rises else 0.0
     pwl = " ".join(f"{spice.number(time)} {spice.number(volts)}" for time, volts in points)
-    step = min(max(ramp / 50, 0.5e-12), 5e-12)
+    step = min(max(ramp / 50, STEP_OHMS * load, 0.5e-12), 5e-12)
     levels = dict(side) | {arc.related: pwl}
     body = circuit(target, vdd, levels) + [f"cload {node(arc.pin)} 0 {spice.number(load)}", OPTIONS]
     supplies = supply_volts(target, vdd)
@@ -114,16 +124,37 @@ def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, 
     control = ["set wr_singlescale", f"tran {spice.number(step)} {spice.number(end)} 0 {spice.number(step)}",
                f"wrdata out.txt {probes}"]
     state = " ".join(f"{pin}={level}" for pin, level in side)
-    title = (f"{target.name} {arc.related} to {arc.pin} {state} at {corner.name}, slew "
+    order = "rise then fall" if edges == 2 and first_rises else "fall then rise" if edges == 2 else \
+            "rise from DC" if first_rises else "fall from DC"
+    title = (f"{target.name} {arc.related} to {arc.pin} {state} at {corner.name}, {order}, slew "
              f"{target.slews[slew_at]:g} ns, load {load / PF:g} pF").replace("  ", " ")
     text = spice.deck(title, corner, target.netlist, body, control, kit)
     tag = "_".join(f"{pin}{level}" for pin, level in side)
-    name = f"{arc.related}_{arc.pin}{'_' + tag if tag else ''}_s{slew_at}_l{load_at}"
+    suffix = "" if (edges, first_rises) == (2, True) else "_fall_first" if edges == 2 else \
+             "_dc_rise" if first_rises else "_dc_fall"
+    name = f"{arc.related}_{arc.pin}{'_' + tag if tag else ''}_s{slew_at}_l{load_at}{suffix}"
     middles = [start + ramp / 2 for start in starts]
     return Job("timing", target.name, corner.name, folder / name, text, vdd, (arc, side, slew_at, load_at),
                {"starts": starts, "middles": middles, "end": end, "supplies": list(supplies.values()),
                 "supplied_load": 0.0 if arc.pin in target.passive else load,
-                "rises": [arc.output_rises(True), arc.output_rises(False)], "thresholds": thresholds})
+                "inputs": inputs, "rises": [arc.output_rises(rises) for rises in inputs],
+                "thresholds": thresholds})
+
+
+def second_start(target, arc):
+    """(first_rises of the two-edge deck, (first_rises, edges) of its second start or None).
+
+    An output edge through a stack comes second in the deck, after the opposite
+    edge, and the second start gives it again from a DC operating point. Where
+    both output edges pass through a stack, the second start is the deck in the
+    other order."""
+    stacked = {rises for rises in (True, False) if ("rise" if arc.output_rises(rises) else "fall") in target.stacked}
+    if not stacked:
+        return True, None
+    if len(stacked) == 2:
+        return True, (False, 2)
+    rises, = stacked
+    return not rises, (rises, 1)
 
 
 def supply_volts(target, vdd):
@@ -150,14 +181,21 @@ def jobs(target, corner, folder, thresholds, kit):
     found = []
     for arc in target.arcs():
         for side in arc.sides:
+            first_rises, start = second_start(target, arc)
             for slew_at in range(len(target.slews)):
                 for load_at in range(len(target.loads)):
-                    found.append(timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit))
+                    found.append(timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit,
+                                            first_rises=first_rises))
+                    if start is not None:
+                        job = timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, kit,
+                                         first_rises=start[0], edges=start[1])
+                        found.append(replace(job, kind="start"))
             if target.capacitance_bias:
                 biased = replace(target, bias=target.capacitance_bias)
                 # the input would charge a passive output's load as well
                 load = 0.0 if arc.pin in target.passive else None
-                job = timing_job(biased, corner, arc, side, 0, 0, folder / "capacitance", thresholds, kit, load)
+                job = timing_job(biased, corner, arc, side, 0, 0, folder / "capacitance", thresholds, kit, load,
+                                 first_rises=first_rises)
                 found.append(replace(job, kind="charge"))
     for levels in states(target.inputs):
         found.append(leakage_job(target, corner, levels, folder, kit))
@@ -193,11 +231,12 @@ def timing_figures(job, deck):
     times, volts_in, volts_out, drive = columns[:4]
     currents = list(zip(columns[4:], settings["supplies"]))
     thresholds = settings["thresholds"]
-    ends = [settings["starts"][1], settings["end"]]
+    ends = settings["starts"][1:] + [settings["end"]]
     edges = []
-    for at, (start, middle, end, rises) in enumerate(zip(settings["starts"], settings["middles"], ends, settings["rises"])):
+    for at, (start, middle, end, input_rises, rises) in enumerate(
+            zip(settings["starts"], settings["middles"], ends, settings["inputs"], settings["rises"])):
         where = f"{deck}, input edge {at + 1}"
-        crossed = measure.crossing(times, volts_in, thresholds.input * vdd, at == 0, start)
+        crossed = measure.crossing(times, volts_in, thresholds.input * vdd, input_rises, start)
         if crossed is None or abs(crossed - middle) > 1e-13 + 1e-3 * (middle - start):
             raise VorsaError(f"{where}: input does not cross its threshold at {middle * 1e9:.4g} ns")
         output_at, slew = measure.output_edge(times, volts_out, (0.0, vdd), rises, start, thresholds, where)
@@ -207,7 +246,7 @@ def timing_figures(job, deck):
             standing = -float(supply[np.searchsorted(times, end) - 1])
             drawn += volts * (-measure.charge(times, supply, start, end)) - volts * standing * (end - start)
         gate = -measure.charge(times, drive, start, end)
-        edges.append({"rises": rises, "delay": output_at - middle, "slew": slew,
+        edges.append({"input_rises": input_rises, "rises": rises, "delay": output_at - middle, "slew": slew,
                       "energy": drawn - (settings["supplied_load"] * vdd ** 2 if rises else 0.0),
                       "input_charge": abs(gate)})
     return {"edges": edges}

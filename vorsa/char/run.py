@@ -81,7 +81,7 @@ def assemble(target, corner, jobs, figures):
     """Tables of a cell from its jobs' figures. A table takes the slowest side state at each point."""
     # input charge of the first table point, or of runs of its own under the capacitance bias
     charging = "charge" if target.capacitance_bias else "timing"
-    points = {}
+    points, starts = {}, {}
     leakage = []
     charges = {pin: ([], []) for pin in target.inputs}
     for job, found in zip(jobs, figures):
@@ -90,14 +90,16 @@ def assemble(target, corner, jobs, figures):
         if job.kind == "leakage":
             leakage.append((job.key, found["power"]))
             continue
-        if job.kind not in ("timing", "charge"):
+        if job.kind not in ("timing", "start", "charge"):
             raise VorsaError(f"{target.name} at {corner.name}: a run of unknown kind {job.kind}")
+        arc, side, slew_at, load_at = job.key
         if job.kind == "timing":
-            arc, side, slew_at, load_at = job.key
             points.setdefault(arc, {}).setdefault((slew_at, load_at), []).append((side, found["edges"]))
-        if job.kind == charging and job.key[2:] == (0, 0):
-            for at, edge in enumerate(found["edges"]):
-                charges[job.key[0].related][at].append(edge["input_charge"] / corner.vdd / PF)
+        if job.kind == "start":
+            starts.setdefault((arc, slew_at, load_at, side), []).extend(found["edges"])
+        if job.kind == charging and (slew_at, load_at) == (0, 0):
+            for edge in found["edges"]:
+                charges[arc.related][0 if edge["input_rises"] else 1].append(edge["input_charge"] / corner.vdd / PF)
     if not leakage:
         raise VorsaError(f"{target.name} at {corner.name}: no leakage run")
 
@@ -105,9 +107,17 @@ def assemble(target, corner, jobs, figures):
     for arc, grid in points.items():
         tables = {name: [[None] * len(target.loads) for _ in target.slews]
                   for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        restarted = target.stacked if plan.second_start(target, arc)[1] else frozenset()
         for (slew_at, load_at), sides in grid.items():
             for edge in ("rise", "fall"):
-                figures_ = [found for _, edges in sides for found in edges if found["rises"] == (edge == "rise")]
+                figures_ = []
+                for side, edges in sides:
+                    second = [found for found in starts.get((arc, slew_at, load_at, side), [])
+                              if found["rises"] == (edge == "rise")]
+                    if edge in restarted and not second:
+                        raise VorsaError(f"{target.name} at {corner.name}: {arc.related} to {arc.pin} has no "
+                                         f"second start of its {edge} at slew {slew_at}, load {load_at}")
+                    figures_ += [slower(found, second) for found in edges if found["rises"] == (edge == "rise")]
                 slowest = worst(figures_, key=lambda found: found["delay"])
                 tables[f"cell_{edge}"][slew_at][load_at] = slowest["delay"] / NS
                 tables[f"{edge}_transition"][slew_at][load_at] = slowest["slew"] / NS
@@ -122,6 +132,17 @@ def assemble(target, corner, jobs, figures):
             raise VorsaError(f"{target.name} at {corner.name}: no run moves input {pin}")
         capacitance[pin] = (worst(rises), worst(falls))
     return Result(target, corner, arcs, capacitance, sorted(leakage))
+
+
+def slower(edge, seconds):
+    """The deck's edge with the larger delay and the larger slew of it and its second starts.
+
+    Energy stays the deck's, whose edges each start from the level the other left."""
+    found = dict(edge)
+    for second in seconds:
+        found["delay"] = max(found["delay"], second["delay"])
+        found["slew"] = max(found["slew"], second["slew"])
+    return found
 
 
 def characterise(targets, corners, folder, thresholds, kit=tech.KIT, label="characterising"):

@@ -366,15 +366,18 @@ def operating_point(sheet):
     if on_grid:
         sentences.append(f"The point is an entry of the {joined(on_grid)} tables, whose figures are therefore "
                          "table values.")
+    # columns with the same entries around the point share a sentence
+    grouped = {}
     for source, figures in sheet.columns:
-        if not figures.between:
-            continue
+        if figures.between:
+            grouped.setdefault(tuple(sorted(figures.between, key=str)), []).append(heading(sheet, source))
+    for around, headings in grouped.items():
         spans = "; ".join(", ".join([
             f"slew {slews[0]:g} to {slews[1]:g} ns" if slews else f"slew {sheet.slew:g} ns",
             f"load {loads[0]:g} to {loads[1]:g} pF" if loads else f"load {sheet.load:g} pF",
-        ]) for slews, loads in sorted(figures.between, key=str))
-        subject = "It" if on_grid else "The point"
-        sentences.append(f"{subject} falls between the entries of the {heading(sheet, source)} tables ({spans}), "
+        ]) for slews, loads in around)
+        subject = "It" if on_grid or len(sentences) > 2 else "The point"
+        sentences.append(f"{subject} falls between the entries of the {joined(headings)} tables ({spans}), "
                          "so those figures are interpolated bilinearly from the four entries around it.")
     return " ".join(sentences)
 
