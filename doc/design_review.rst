@@ -12,9 +12,11 @@ reported, and no requirement was eased.
 
 The table gives findings 1 to 11, a twelfth found while the first cells were
 drawn (release step 1), findings 13 to 17 of a second examination of the
-parts that changed, and findings 18 and 19 of held-out runs on the landed
-cells and characteriser. Each has its fix and the check that covers it, or the row
-of ``signoff/pending`` that stands for that check until it is built.
+parts that changed, findings 18 to 22 of runs made outside the project on the
+landed cells and characteriser, and findings 23 to 26 of a third examination
+of the plan's fixes for them. Each has its fix and the check that covers it,
+or the row of ``signoff/pending`` that stands for that check until it is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -276,15 +278,103 @@ of ``signoff/pending`` that stands for that check until it is built.
        at the slowest slews of the kit's index was 7 to 10 % fast between
        entries against a fresh ngspice run while every entry agreed, so
        signoff's arcs check failed 3 of 147 items (``signoff run
-       signoff/kitref.toml`` on the five cells listed now and
+       signoff/kitref.toml`` on the five cells then listed and
        ``sg13g2_nor3_1``, characterised on the kit's own 7 by 7 index).
      - Medium
-     - ``signoff/kitref.toml`` lists ``sg13g2_inv_4``, ``sg13g2_nor2_1``
+     - ``signoff/kitref.toml`` listed ``sg13g2_inv_4``, ``sg13g2_nor2_1``
        and ``sg13g2_nand3_1`` beside ``sg13g2_inv_1`` and
-       ``sg13g2_nand2_1``. ``vorsa char --kit-cells`` adds geometric
-       entries wherever neighbouring kit index entries differ by more than
-       a factor of 3, which gives 8 by 9 tables holding every kit entry.
-     - ``signoff run signoff/kitref.toml`` on the five cells (SIGNOFF PASS
-       on 2026-12-20, every arcs item within 3.2 %, reference median
-       4.48 %), and ``tests/test_char_kit.py`` (``test_refined_*``) for the
-       refined index.
+       ``sg13g2_nand2_1``, and since finding 23 lists ``sg13g2_inv_1``,
+       ``sg13g2_nand3_1`` and ``sg13g2_nor3_1``, the deepest stacks of each
+       kind. ``vorsa char --kit-cells`` adds geometric entries wherever the
+       kit's index breaks the rule of finding 21, which gives 8 by 11 tables
+       holding every kit entry.
+     - ``signoff run signoff/kitref.toml`` (SIGNOFF PASS on 2026-12-20 on
+       the five cells, every arcs item within 3.2 %, reference median
+       4.48 %, and again on the three cells), and
+       ``tests/test_char_grid.py`` (``test_refined_*``) for the refined
+       index.
+   * - 20
+     - On ``sg13g2_nor3_1``, A to Y rising at 329 ps input slew and
+       2.86 fF read 146.0 ps in the characteriser's table against 152.4 ps
+       in signoff's run (-4.2 %). The deck raised and then lowered A, so
+       the rising output started with the charge that the falling edge left
+       on the PMOS stack's inner nodes, while signoff starts each edge from
+       a DC operating point.
+     - Medium
+     - ``vorsa/char/stack.py`` finds the series stacks in the extracted
+       netlist. An output edge through a stack comes second in the deck,
+       one more run starts it alone from a DC operating point, and its
+       delay and slew entries are the greater of the two.
+     - ``tests/test_char_start.py`` (145.9 ps from the deck and 152.3 ps
+       from DC on 2026-12-20), ``tests/test_char_stack.py``, the second
+       start tests of ``tests/test_char_plan.py``, and ``signoff run
+       signoff/kitref.toml`` with ``sg13g2_nor3_1`` listed (SIGNOFF PASS on
+       2026-12-20).
+   * - 21
+     - HVINV_X1's load index stepped from 1 to 5 fF, and at tt_27 its
+       falling delay at 1.5 ns and 2 fF read 19.9 ps against 23.7 ps from
+       ngspice (-16 %). signoff's ``arcs`` check of a ``cells``
+       configuration draws no point between entries.
+     - Medium
+     - No two neighbouring index entries differ by more than a factor of 3,
+       for the library's cells as for the kit's, and ``vorsa char`` refuses
+       a circuit table that breaks the rule. HVINV_X1 takes loads of 1, 2,
+       4, 8, 16, 40, 100 and 200 fF.
+     - ``tests/test_char_grid.py``, and ``tests/test_char_between.py``,
+       whose case at 1.5 ns and 2 fF now passes (23.67 ps in the table and
+       from ngspice at tt_27 on 2026-12-20).
+   * - 22
+     - ``pgdom.toml`` extracted HVHDR_X8 with capacitance only, so
+       ``hdr_ron`` was the channel alone (141.0 ohm at tt_27 and 27 C).
+     - Low
+     - ``pgdom.toml`` and ``hdr_min.toml`` extract the header with
+       ``parasitics = "rc"``, and the datasheet and README say what the
+       extraction leaves out.
+     - ``signoff run signoff/pgdom.toml`` (142.75 ohm at tt_27 and 27 C on
+       2026-12-20), ``tests/test_header_second.py``
+       (``test_wire_resistance_against_hand_count``: 1.740 ohm extracted
+       against 1.788 ohm by hand, and ``test_gate_network_against_bench``).
+   * - 23
+     - Taking every entry of every stacked kit cell as the slower of two
+       full decks, and giving the retention flip-flop's constraint searches
+       two starts, would bring the two-core CI to 65 to 88 min against the
+       specification's 60.
+     - High
+     - The second start is one single-edge run, taken only for delay and
+       slew entries of an edge through a stack. The kit comparison keeps
+       ``sg13g2_inv_1``, ``sg13g2_nand3_1`` and ``sg13g2_nor3_1``. The
+       largest time step grows with the load, which shortens the quiet time
+       after a fast edge into a heavy load.
+     - The stage times that ``.ci/run`` prints, and the budget row
+       ``unbuilt:budget:two_cores`` of ``signoff/pending``.
+   * - 24
+     - HVINV_X1's falling delay at 1.5 ns grows about as the load to the
+       power 0.45, so a load step of 3 under 10 fF is still read about 7 %
+       low between its entries at tt_27, and more at ss_125.
+     - Low
+     - No load step that starts under 10 fF exceeds a factor of 2. That
+       still left 6.1 % at tt_27 at 1.5 ns and 3 fF, between slew entries
+       at 1.0 and 2.0 ns, so HVINV_X1's slew index also holds 0.35, 0.6 and
+       1.5 ns.
+     - ``tests/test_char_between.py`` at tt_27 and ss_125, on both edges,
+       at 1.2 and 1.5 ns and 1.4, 2, 3 and 6 fF.
+   * - 25
+     - pdngen puts no via stack onto a Metal3 pin inside a core cell, so in
+       the streamed block the VDDR track of a retention cell would have no
+       path to VDD, and the routed check's LVS would fail.
+     - Medium
+     - vorsa's own Tcl places each retention cell under a VDD stripe and
+       draws the Via3 array where the stripe crosses its track, as for the
+       header comb.
+     - Comes with HVRETDFF_X1: pending ``unbuilt:cell:HVRETDFF_X1``.
+   * - 26
+     - ``signoff extract`` names its output by cell alone, so extracting the
+       header with wire resistance to publish its figures would replace the
+       capacitance-only netlist in ``build/extracted`` that ``vorsa char``
+       simulates.
+     - Low
+     - The datasheet reads the header's figures from the values and the
+       netlist of the ``pgdom.toml`` and ``hdr_min.toml`` runs, and never
+       extracts the header.
+     - ``tests/test_header_sheet.py`` (``test_sheet_extracts_nothing``),
+       and the datasheet's runs table, which names those runs.

@@ -81,9 +81,9 @@ The generator draws the header from the layout method parameters of the ESD layo
 | `contact_pitch_um`      | mean spacing of contact centres along each drain              | even where the spread of spacings is at most 5 nm, one grid step |
 | `interleave`            | nets of the diffusions in order along each device             | no two neighbours on one net, and one source net |
 | `drain_contact_gate_um` | least edge distance from a drain contact to a gate (GatPoly over Activ) | every contact against every gate |
-| `gate_res_kohm`         | the rppd and wire resistors between G and GI in the netlist, solved as a network | no path between them is an error |
+| `gate_res_kohm`         | the rppd and wire resistors between G and GI in the netlist, solved as a network, an rppd with postsim less its head contacts | no path between them is an error |
 
-From the netlist it also reads the drain junction (ad or as, pd or ps and w of every terminal on the drain net, since Magic swaps drain and source on shared diffusions), which with the kit's typical cjorbot, cjorsti and cjorgat gives the zero-bias drain capacitance, and the extracted wire capacitance on the drain net. The kit's PSP cards set `swjuncap = 3`, under which the model takes pd less w as a terminal's STI edge and w as its gate edge, so the measurement does the same and refuses any other setting and a terminal whose pd is shorter than its w. `tests/test_method.py` compares each kind of figure once with a hand calculation on the built HVHDR_X8 (8 drains of 2.0 by 0.60 um, the 0.34 um pitch, 0.30 less half of Cnt.a from `gate_to_diffcont`, 260 l / (w + 0.012) + 70 / w, and area, perimeter less gate edge and gate edge times the junction capacitances), each within a bound that a factor of 2 breaks. `tests/test_header_second.py` compares junction, wiring and the gate overlap of the drain with one AC run of the extracted cell (G high, VDDV at VDD, tt_27), which reads 15.62 fF against 15.44 fF from the measurement, within 2 %.
+From the netlist it also reads the drain junction (ad or as, pd or ps and w of every terminal on the drain net, since Magic swaps drain and source on shared diffusions), which with the kit's typical cjorbot, cjorsti and cjorgat gives the zero-bias drain capacitance, and the extracted wire capacitance on the drain net. With wire resistance signoff splits each net into pieces (VDDV and VDDV__PIECE), which the measurement takes as one net, so the wiring is every capacitor with one plate on a piece of VDDV and the other off it. Where both heads of an rppd sit on extracted wires, signoff sets postsim, and the kit's model leaves out the head contacts that the wires then hold (`rqrc`, 4.5 ohm um each, in the kit's `resistors_mod.lib`), so the measurement leaves them out as well. The kit's PSP cards set `swjuncap = 3`, under which the model takes pd less w as a terminal's STI edge and w as its gate edge, so the measurement does the same and refuses any other setting and a terminal whose pd is shorter than its w. `tests/test_method.py` compares each kind of figure once with a hand calculation on the built HVHDR_X8 (8 drains of 2.0 by 0.60 um, the 0.34 um pitch, 0.30 less half of Cnt.a from `gate_to_diffcont`, 260 l / (w + 0.012) + 70 / w, and area, perimeter less gate edge and gate edge times the junction capacitances), each within a bound that a factor of 2 breaks. `tests/test_header_second.py` compares junction, wiring and the gate overlap of the drain with one AC run of the extracted cell (G high, VDDV at VDD, tt_27), which reads 15.62 fF against 15.44 fF from the measurement, within 2 %.
 
 The variant HVHDR_X8_MIN is the same circuit drawn with the kit's least drain contact to gate distance (Cnt.f, 0.11 um), so it takes 28 sites. It is no library cell. `vorsa cell HVHDR_X8_MIN` builds it into `build/variants/`, and `signoff/hdr_min.toml` judges it (section 8). `vorsa datasheet HVHDR_X8` measures both sets and writes `doc/cells/HVHDR_X8.md`. The table gives the figures of the run of 2026-12-20 that wrote the committed datasheet.
 
@@ -93,10 +93,12 @@ The variant HVHDR_X8_MIN is the same circuit drawn with the kit's least drain co
 | Drain area, measured (um2)     | 9.60     | 6.08         |
 | Contact pitch, spread (um)     | 0.340, 0.000 | 0.340, 0.000 |
 | Drain contact to gate (um)     | 0.220    | 0.110        |
-| Gate resistance (kohm)         | 5.000    | 5.000        |
-| On-resistance, tt_27, 27 C (ohm) | 141.0  | 141.0        |
+| Gate resistance (kohm)         | 5.012    | 5.012        |
+| On-resistance, tt_27, 27 C (ohm) | 142.8  | 142.6        |
 | Drain junction, zero bias (fF) | 9.17     | 6.17         |
 | Drain wiring (fF)              | 4.56     | 4.71         |
+
+The on-resistance is that of the channel and of the wiring, because `signoff/pgdom.toml` and `signoff/hdr_min.toml` extract the header with wire resistance (`parasitics = "rc"`). At tt_27 and 27 C `signoff run signoff/pgdom.toml` of 2026-12-20 gave 142.75 ohm for HVHDR_X8, and `signoff run signoff/hdr_min.toml` of the same day 142.64 ohm for HVHDR_X8_MIN. The same `header_dc` deck on the capacitance-only netlist in `build/extracted` gives 141.01 ohm for the channel alone, so the source straps, VDD rail, drain teeth, VDDV spine and their 117 contacts and vias add 1.74 ohm (1.2 %) to HVHDR_X8. They add 1.62 ohm to HVHDR_X8_MIN, whose straps lie 1.56 um apart rather than 2.0 um. The extraction gives the diffusions no resistance of their own, and it feeds each rail at its pin label. In a row the VDD rail is joined along its whole length, so there the rail adds less than these figures hold (0.33 ohm of the hand count in section 8). The extracted wires take the typical sheet and cut resistances with no temperature coefficient, so the wiring adds the same at every corner and temperature. The datasheet reads these figures from the signoff runs and never extracts the header again, because a second extraction would replace the capacitance-only netlist that `vorsa char` simulates.
 
 The header's own figures are judged by `signoff/pgdom.toml` (section 8).
 
@@ -108,7 +110,7 @@ Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), b
 
 ## 6. Characterisation
 
-`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2`, `set num_threads=1` and a fixed largest time step. The input rises and then falls, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
+`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2` and `set num_threads=1`. The largest time step is fixed in the deck at a fiftieth of the input ramp, or at 100 ohm times the load where that is longer, and kept between 0.5 and 5 ps. The longer step only shortens the quiet time after a fast edge into a heavy load. In eight decks of `sg13g2_nand3_1` from the fastest to the slowest slew and up to 0.3 pF, run on 2026-12-20, a largest step of 5 ps moved no delay or slew by more than 0.3 ps against a fiftieth of the ramp, and cut the slowest deck from 52105 time points to 6516. The input moves twice, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
 
 The table gives the definitions, which the Liberty header also states, so signoff re-simulates with the same ones.
 
@@ -117,18 +119,37 @@ The table gives the definitions, which the Liberty header also states, so signof
 | Delay              | input at 50 % to output at 50 % of VDD                               |
 | Slew               | 20 % to 80 % of VDD, derate 1.0                                      |
 | Input waveform     | a straight ramp over slew / 0.6 (`normalized_driver_waveform`)       |
-| Table grid         | 7 by 7; HVINV_X1 takes 0.02 to 2.0 ns and 0.001 to 0.2 pF             |
+| Table grid         | 7 by 7 or larger, by the index rule below                          |
 | Input capacitance  | charge over swing at the first grid point, rise and fall apart       |
 | Internal energy    | energy drawn from VDD over the edge, less C_load VDD^2 when the output rises |
 | Leakage            | power from every source at the DC operating point, at ngspice's default gmin, for each input state; the cell's figure is their mean |
 
-Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries of the tt_27 delay tables, the fourth of seven on each axis counted from one (0.2 ns input slew, and 0.025 pF for HVINV_X1 or 0.01 pF for HVHDR_X8). Only a run that includes tt_27 writes Verilog, and only for the cells it characterised, whose first line then names `vorsa char`. A run of other corners alone leaves the Verilog as it was and says so.
+No two neighbouring entries of an index differ by more than a factor of 3, and no load step that starts under 10 fF by more than a factor of 2. At slow input slews the falling delay bends sharply at light loads, and HVINV_X1's earlier load step from 1 to 5 fF was read 16 % fast between its entries. `vorsa char` refuses a circuit table whose index breaks the rule (`vorsa/char/grid.py`), and adds entries to the kit's index where it does. The table gives the library's grids.
 
-The characteriser is judged on five kit cells as well. `signoff/kitref.toml` lists `sg13g2_inv_1`, `sg13g2_inv_4`, `sg13g2_nand2_1`, `sg13g2_nor2_1` (two PMOS in series) and `sg13g2_nand3_1` (three NMOS in series) at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and at one point between them for each arc.
+| Cell     | Input slew, ns                                   | Load, pF                                          |
+|----------|--------------------------------------------------|---------------------------------------------------|
+| HVINV_X1 | 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5, 2.0   | 0.001, 0.002, 0.004, 0.008, 0.016, 0.04, 0.1, 0.2 |
+| HVHDR_X8 | 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0              | 0.001, 0.002, 0.004, 0.008, 0.016, 0.04, 0.1      |
 
-With these cells and `sg13g2_nor3_1` characterised on the kit's own 7 by 7 index, `signoff run signoff/kitref.toml` failed 3 of its 147 arcs items, each a falling output of `sg13g2_nor2_1` or `sg13g2_nand3_1` at 0.95 ns input slew and 12.2 fF, where the table read 7 to 10 % fast. The kit's first load step (1 to 23.4 fF) is too long there, because at slow input slews the delay bends sharply at light loads. The characteriser therefore adds geometric entries wherever neighbouring kit entries differ by more than a factor of 3 (`INDEX_RATIO` in `vorsa/char/flow.py`). The load index gains 2.86 and 8.18 fF and the slew index gains 0.0424 ns, so each table is 8 by 9 and keeps every kit entry. signoff's `reference` check takes such a table and reads the kit's tables at the added entries by interpolation.
+The rule alone left HVINV_X1's falling delay 6.1 % fast at tt_27 at 1.5 ns and 3 fF, between slew entries at 1.0 and 2.0 ns, so its slow slews are closer than the rule asks. On a grid of every point midway (geometrically) between neighbouring entries, 56 points for each of the four delay and slew tables at tt_27 and ss_125, the worst table value then lay at 0.67 of signoff's bound of 5 % or 2 ps (HVINV_X1) and at 0.62 of it (HVHDR_X8), simulated on 2026-12-20 from the Liberty of that day's `make char`. `tests/test_char_between.py` keeps 32 of those points for HVINV_X1, at 1.2 and 1.5 ns and from 1.4 to 6 fF, at both corners.
 
-On 2026-12-20 a run of `vorsa char --kit-cells` under `taskset -c 0,1`, then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. Every arcs item passed, with the largest between-entry error at 3.2 %. The reference median was 4.48 % over 2656 entries, and `sg13g2_inv_4` lay furthest at 7.54 %. `.ci/run` prints the median of its own run.
+A delay through a series stack depends on the charge that the stack's inner nodes hold as the edge starts. signoff starts each edge from a DC operating point, while the deck's second edge starts with the charge that its first one left. An output edge that passes through a stack therefore comes second in the deck, and one more run starts it alone from a DC operating point. Its delay and slew entries are the greater of the two, and energy and capacitance stay the deck's. `vorsa/char/stack.py` finds the stacks in the extracted netlist: a node between two devices of one kind with no gate and no port on it. A PMOS stack slows rising outputs and an NMOS stack falling ones, and in a cell whose gates are not all on its inputs either stack counts for both edges, with the deck run again in the other order. An edge with no stack in its path, such as every edge of HVINV_X1 and HVHDR_X8, takes no second start. On `sg13g2_nor3_1`, A to Y rising at 329 ps and 2.86 fF, the deck alone gives 145.9 ps and the start from DC 152.3 ps (`tests/test_char_start.py`, 2026-12-20), and signoff's run gave 152.4 ps in the same conditions. The kit-cell Liberty of that day reads 152.2 ps there, between its load entries at 1.88 and 3.53 fF.
+
+Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries of the tt_27 delay tables, at n // 2 of n entries on each axis counted from zero (0.35 ns and 0.016 pF for HVINV_X1, 0.2 ns and 0.008 pF for HVHDR_X8). Only a run that includes tt_27 writes Verilog, and only for the cells it characterised, whose first line then names `vorsa char`. A run of other corners alone leaves the Verilog as it was and says so.
+
+The characteriser is judged on three kit cells as well, one for each kind of circuit in the library. The table gives what each stands for.
+
+| Kit cell         | Stands for                                                          |
+|------------------|---------------------------------------------------------------------|
+| `sg13g2_inv_1`   | an edge through one device each way, as in every inverter and buffer |
+| `sg13g2_nand3_1` | the deepest NMOS stack (three in series), and `sg13g2_nand2_1`       |
+| `sg13g2_nor3_1`  | the deepest PMOS stack (three in series), and `sg13g2_nor2_1`        |
+
+`sg13g2_inv_4`, `sg13g2_nand2_1` and `sg13g2_nor2_1` were listed until 2026-12-20 and passed, and were then left out to keep the kit cells within their budget, since they are a wider inverter and shallower forms of the same stacks. `signoff/kitref.toml` lists the cells at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and at one point between them for each arc.
+
+With the five cells then listed and `sg13g2_nor3_1` characterised on the kit's own 7 by 7 index, `signoff run signoff/kitref.toml` failed 3 of its 147 arcs items, each a falling output of `sg13g2_nor2_1` or `sg13g2_nand3_1` at 0.95 ns input slew and 12.2 fF, where the table read 7 to 10 % fast. The kit's first load step (1 to 23.4 fF) is too long there, because at slow input slews the delay bends sharply at light loads. The characteriser therefore adds geometric entries wherever the index rule above is broken. The kit's load step from 1 to 23.4 fF is cut into five steps of 1.88, the slew index gains 0.0424 ns, and each table is 8 by 11 and keeps every kit entry. signoff's `reference` check takes such a table and reads the kit's tables at the added entries by interpolation.
+
+On 2026-12-20 `vorsa char --kit-cells` (1162 ngspice runs on the three cells), then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. All 77 arcs items passed. The largest error, 3.8 %, is a slew of `sg13g2_nor3_1` rising from A, which the table takes from the deck because it is slower there than the start from DC. The reference median was 4.06 % over 2464 entries, and `sg13g2_inv_1` lay furthest at 6.64 %. The run of the five cells before had every arcs item within 3.2 % and a median of 4.48 %. `.ci/run` prints the median of its own run.
 
 HVHDR_X8 is characterised like any other cell, with three settings of its circuit table. VDDV is held by a source at VDD, where the Liberty `voltage_map` puts it, in the timing, energy and leakage runs, and at 0 V, as at turn-on, in two runs of its own that give G's capacitance. Each edge is followed by 3 ns (`settle_ns`), which is more than 5 RC of the gate line at every corner, because G's charge arrives through the resistor. GI is a passive output, whose load G charges through the resistor, so its `rise_power` does not subtract the load's C VDD^2. The Liberty gives the cell the coarse-grain switch form: `switch_cell_type`, `switch_pin` on G, and a `pg_pin` VDDV of type `internal_power` with `switch_function : "G"` and `pg_function : "VDD"`. OpenSTA and Yosys read it with no warning.
 
@@ -184,7 +205,7 @@ HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this bl
 
 ## 8. Domain specification
 
-`signoff/pgdom.toml` judges the rows of the specification's `pgdom.limits.toml` on the extracted cells. It holds HVHDR_X8 as a row cell (drc, lvs, pex and lef) and the bench `benches/header_dc.sp`, a plain ngspice deck with three copies of the header in one operating point. The table gives its figures.
+`signoff/pgdom.toml` judges the rows of the specification's `pgdom.limits.toml` on the extracted cells. It holds HVHDR_X8 as a row cell (drc, lvs, pex with wire resistance, and lef) and the bench `benches/header_dc.sp`, a plain ngspice deck with three copies of the header in one operating point. The table gives its figures.
 
 | Figure    | Condition                                           |
 |-----------|-----------------------------------------------------|
@@ -196,30 +217,34 @@ signoff runs the bench at tt_27, ss_125 and ff_m40 and at each temperature that 
 
 | Row            | Limit             | Least   | Greatest | Nearest the limit at |
 |----------------|-------------------|---------|----------|----------------------|
-| `hdr_ron_typ`  | at most 220 ohm   | 124.4   | 173.9    | tt_27, 150 C         |
-| `hdr_ron`      | at most 300 ohm   | 92.2    | 240.5    | ss_125, 150 C        |
+| `hdr_ron_typ`  | at most 220 ohm   | 126.1   | 175.7    | tt_27, 150 C         |
+| `hdr_ron`      | at most 300 ohm   | 93.9    | 242.2    | ss_125, 150 C        |
 | `hdr_leak_m40` | at most 150 pA    | 0.049   | 17.5     | ff_m40, -40 C        |
 | `hdr_leak_27`  | at most 400 pA    | 0.63    | 62.4     | ff_m40, 27 C         |
 | `hdr_leak_125` | at most 12000 pA  | 627     | 5847     | ff_m40, 125 C        |
 | `hdr_leak_150` | at most 35000 pA  | 2620    | 18140    | ff_m40, 150 C        |
-| `hdr_gate_res` | 3 to 10 kohm      | 4.48    | 5.58     | ff_m40               |
+| `hdr_gate_res` | 3 to 10 kohm      | 4.49    | 5.60     | ff_m40               |
 
-At tt_27 and 27 C the on-resistance is 141.0 ohm, the off leakage 4.8 pA and the gate resistance 5.00 kohm. The worst leakage, 18.1 nA, is at ff_m40 and 150 C.
+At tt_27 and 27 C the on-resistance is 142.75 ohm, the off leakage 4.8 pA and the gate resistance 5.01 kohm. The worst leakage, 18.1 nA, is at ff_m40 and 150 C.
 
 The other eleven rows (the column and the macro) stand on `signoff/pending` as `pgdom:spec:ROW` until their benches are built, so the run ends SIGNOFF OPEN.
 
-`signoff/hdr_min.toml` judges the variant HVHDR_X8_MIN in the same way (drc, lvs, pex, lef and the header rows). The variant has no locked limits, so the configuration holds the corners and the seven header rows of `pgdom.limits.toml` with the variant's name, and `tests/test_header_min.py` holds the two equal. Its deck is `benches/header_dc.sp` with the variant's name in each instance, written by `make variants` into `build/variants/header_dc.sp`. `signoff run signoff/hdr_min.toml` ended SIGNOFF PASS on 2026-12-20. Its on-resistance and gate resistance equal HVHDR_X8's to eight figures, because the extracted netlist carries capacitance only and the model's channel does not see the contact distance, and its off leakage is up to 0.12 % lower, from the smaller drain junction.
+`signoff/hdr_min.toml` judges the variant HVHDR_X8_MIN in the same way (drc, lvs, pex with wire resistance, lef and the header rows). The variant has no locked limits, so the configuration holds the corners and the seven header rows of `pgdom.limits.toml` with the variant's name, and `tests/test_header_min.py` holds the two equal. Its deck is `benches/header_dc.sp` with the variant's name in each instance, written by `make variants` into `build/variants/header_dc.sp`. `signoff run signoff/hdr_min.toml` ended SIGNOFF PASS on 2026-12-20. The model's channel does not see the contact distance, so the variant's on-resistance differs from HVHDR_X8's only by its wiring, which is 0.116 ohm lower at every corner. Its gate resistance is 0.22 ohm higher, from the wires at the resistor's heads, and its off leakage is up to 0.12 % lower, from the smaller drain junction.
 
 signoff re-simulates none of the bench figures, and it compares G's capacitance and the header's energy only within a factor of 1.35, so `tests/test_header_second.py` and `tests/test_header_liberty.py` compare each at tt_27 and 27 C with a second source. The table gives the figures of the build of 2026-12-20 (`make`, then the two test files).
 
 | Figure                          | Bench or Liberty | Second source | Second source is                                              | Bound |
 |---------------------------------|------------------|---------------|---------------------------------------------------------------|-------|
-| `ron_ohm`                       | 141.01 ohm       | 141.01 ohm    | a DC run of one bare 2.0/0.40 um finger, divided by 16        | 2 %   |
-| `rg_kohm`                       | 5.000 kohm       | 5.000 kohm    | 260 l / (w + 0.012) + 70 / w on the extracted w and l         | 1 %   |
+| `ron_ohm`                       | 142.75 ohm       | 141.01 ohm    | a DC run of one bare 2.0/0.40 um finger, divided by 16        | 2 %   |
+| `ron_ohm` less the channel      | 1.740 ohm        | 1.788 ohm     | squares and cuts counted by hand, with the sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14) | 10 % |
+| `rg_kohm`                       | 5.012 kohm       | 5.000 kohm    | 260 l / (w + 0.012) + 70 / w on the extracted w and l         | 1 %   |
+| `rg_kohm`                       | 5.012 kohm       | 5.012 kohm    | the network of rppd and wire resistors that `vorsa/method.py` reads from the extracted netlist | 0.1 % |
 | `leak_pa`                       | 4.817 pA         | 4.767 pA      | a DC run of the bare 32 um device with its drain at 0 V       | 5 %   |
 | G's capacitance, VDDV at 0 V    | 36.84 fF         | 36.84 fF      | AC runs over G's bias, integrated over the swing               | 1 %   |
 | G's capacitance, VDDV at 0 V    | 36.84 fF         | 67.05 fF      | gate area (12.8 um2) times the oxide capacitance, plus overlap | ratio 0.45 to 0.85 |
 | `rise_power` at 0.02 ns, 1 fF   | -0.4546 pJ       | -0.4546 pJ    | minus VDD times the charge that G couples into VDD and VDDV, from AC runs | 1 % |
+
+The channel alone is `header_dc` run by the test on the capacitance-only netlist in `build/extracted` (141.01 ohm). The hand count takes the 16 fingers as carrying equal currents and weights each part by the square of the share of current that it carries. Its parts are the 85 contacts at 17 ohm (0.823 ohm), the VDD rail (0.328 ohm), the VDDV spine (0.288 ohm), the 32 Via1 at 9 ohm (0.281 ohm), the source straps (0.054 ohm) and the drain teeth (0.013 ohm), and Magic's network of the drawn shapes reads 2.7 % under it. The bare finger reads 1.2 % under `ron_ohm`, which is the wiring. The formula reads 0.25 % under `rg_kohm`, because the wires add 30 ohm at the resistor's heads and the model then leaves out 18 ohm of head contacts, and a network that kept those contacts or left out the wires misses the bench by more than 0.1 %.
 
 G's capacitance is 0.55 of the oxide estimate, because with VDDV at 0 V the channel is pinched off at the drain, so about two thirds of the gate area is seen, and the channel is cut off over the top |Vt| of the swing. A doubled or a halved figure fails each row. The 48 fF that the plan quotes for G came from a bare device with the kit's pre-layout default, and the extracted cell reads 36.84 fF.
 

@@ -31,18 +31,18 @@ The finger follows the output-protection rules of the ESD layout notes (CMOS Lay
 | `contact_pitch_um`      | contacts spaced evenly                  | contact centre spacing on each drain, GDS |         0.34 | 0.340, spread 0.000, even |             0.34 | 0.340, spread 0.000, even |
 | `interleave`            | source and drain contacts interleaved   | nets of the diffusions in order, GDS      |          yes |   17 diffusions alternate |              yes |   17 diffusions alternate |
 | `drain_contact_gate_um` | fixed drain contact to gate distance    | least Cont to gate distance, GDS          |         0.22 |                     0.220 |             0.11 |                     0.110 |
-| `gate_res_kohm`         | series gate resistor of several kilohms | G to GI, extracted netlist                |            5 |                     5.000 |                5 |                     5.000 |
+| `gate_res_kohm`         | series gate resistor of several kilohms | G to GI, extracted netlist                |            5 |                     5.012 |                5 |                     5.012 |
 
-The figures are measured as follows. The drain area is the Activ outside GatPoly on the drain net, whose diffusions are found by following Cont, Metal1, Via1 and Metal2 to the pin labels. The pitch is the mean spacing of contact centres along each drain, and the diffusions count as evenly contacted where the spread of the spacings is at most 5 nm. Interleaving holds where the diffusions along the device alternate between the source and drain nets. The distance is the least, edge to edge, from a drain contact to a gate (GatPoly over Activ). The gate resistance is that of the network of rppd and wire resistors between G and GI in the extracted netlist, each rppd taken as the kit's 260 l / (w + 0.012) + 70 / w ohm.
+The figures are measured as follows. The drain area is the Activ outside GatPoly on the drain net, whose diffusions are found by following Cont, Metal1, Via1 and Metal2 to the pin labels. The pitch is the mean spacing of contact centres along each drain, and the diffusions count as evenly contacted where the spread of the spacings is at most 5 nm. Interleaving holds where the diffusions along the device alternate between the source and drain nets. The distance is the least, edge to edge, from a drain contact to a gate (GatPoly over Activ). The gate resistance is that of the network of rppd and wire resistors between G and GI in the extracted netlist, each rppd taken as the kit's 260 l / (w + 0.012) + 70 / w ohm. Where the extraction sets postsim, the wires hold the resistor's head contacts, so the model drops 9 / w ohm of its heads, and so does the measurement.
 
 ## 3. Parameter sets
 
-The two parameter sets are compared below. Area is the SIZE of each LEF, in um2. On-resistance is in ohm, at tt_27 and 27 C and the greatest over the corners and temperatures of section 4, from `signoff run signoff/pgdom.toml` of 2026-12-20 and `signoff run signoff/hdr_min.toml` of 2026-12-20. The drain capacitance, in fF, is read from the extracted netlist by `vorsa datasheet HVHDR_X8`. Its junction part is the zero-bias capacitance of the drain terminals with the kit's typical sg13_hv_pmos junction parameters: ad against cjorbot, pd less w against cjorsti and w against cjorgat, as the model reads them with its swjuncap = 3. Its wiring part is the sum of the extracted capacitors with one end on VDDV.
+The two parameter sets are compared below. Area is the SIZE of each LEF, in um2. On-resistance is in ohm, at tt_27 and 27 C and the greatest over the corners and temperatures of section 4, from `signoff run signoff/pgdom.toml` of 2026-12-20 and `signoff run signoff/hdr_min.toml` of 2026-12-20. The drain capacitance, in fF, is read from the extracted netlist by `vorsa datasheet HVHDR_X8`. Its junction part is the zero-bias capacitance of the drain terminals with the kit's typical sg13_hv_pmos junction parameters: ad against cjorbot, pd less w against cjorsti and w against cjorgat, as the model reads them with its swjuncap = 3. Its wiring part is the sum of the extracted capacitors with one plate on a piece of VDDV and the other off it.
 
 | Set          | Area    | Ron typical | Ron greatest | Junction | Wiring | Drain total |
 |--------------|--------:|------------:|-------------:|---------:|-------:|------------:|
-| HVHDR_X8     | 112.896 |       141.0 |        240.5 |     9.17 |   4.56 |       13.73 |
-| HVHDR_X8_MIN | 90.3168 |       141.0 |        240.5 |     6.17 |   4.71 |       10.88 |
+| HVHDR_X8     | 112.896 |       142.8 |        242.2 |     9.17 |   4.56 |       13.73 |
+| HVHDR_X8_MIN | 90.3168 |       142.6 |        242.1 |     6.17 |   4.71 |       10.88 |
 
 ## 4. On-resistance
 
@@ -50,9 +50,11 @@ The on-resistance of HVHDR_X8 at |Vgs| = VDD and |Vds| = 0.1 V, in ohm, is liste
 
 | Corner | -40 C | 27 C  | 125 C | 150 C |
 |--------|------:|------:|------:|------:|
-| tt_27  | 124.4 | 141.0 | 167.0 | 173.9 |
-| ss_125 | 176.6 | 198.3 | 231.7 | 240.5 |
-| ff_m40 | 92.19 | 105.5 | 127.0 | 132.7 |
+| tt_27  | 126.1 | 142.8 | 168.8 | 175.7 |
+| ss_125 | 178.3 | 200.0 | 233.5 | 242.2 |
+| ff_m40 | 93.93 | 107.3 | 128.7 | 134.4 |
+
+The on-resistance of sections 3 and 4 holds the channel and the wiring that the signoff runs extract with wire resistance (`parasitics = "rc"`): the source straps and the VDD rail, the drain teeth and the VDDV spine, and their contacts and vias. The extraction gives the diffusions no resistance of their own. It feeds each rail at its pin label, whereas in a row the VDD rail is joined along its whole length, so there the rail adds less than these figures hold. The wires take the typical sheet and cut resistances at every corner and temperature.
 
 ## 5. Off leakage
 
@@ -70,9 +72,9 @@ The gate resistance from G to GI, in kohm, is read from `signoff run signoff/pgd
 
 | Corner | Gate resistance | G capacitance     |
 |--------|----------------:|------------------:|
-| tt_27  |           5.000 |             36.84 |
-| ss_125 |           5.582 |             35.56 |
-| ff_m40 |           4.481 | not characterised |
+| tt_27  |           5.012 |             36.84 |
+| ss_125 |           5.596 |             35.56 |
+| ff_m40 |           4.492 | not characterised |
 
 ## 7. Runs
 
@@ -81,7 +83,7 @@ Every figure above comes from one of the runs below. The date of a signoff run i
 | Run                                | Date       | Figures                                                                         |
 |------------------------------------|------------|---------------------------------------------------------------------------------|
 | `vorsa datasheet HVHDR_X8`         | 2026-12-20 | sections 2 and 3, measured figures                                              |
-| `vorsa char`                       | 2026-12-20 | section 6, G capacitance (206 ngspice runs)                                     |
+| `vorsa char`                       | 2026-12-20 | section 6, G capacitance (252 ngspice runs)                                     |
 | `signoff run signoff/pgdom.toml`   | 2026-12-20 | HVHDR_X8 figures of sections 3 to 6 (SIGNOFF OPEN)                              |
 | `signoff run signoff/hdr_min.toml` | 2026-12-20 | HVHDR_X8_MIN figures of section 3 (SIGNOFF PASS)                                |
 | `vorsa cell HVHDR_X8`              | 2026-12-20 | `build/gds/HVHDR_X8.gds` and `build/lef/HVHDR_X8.lef`                           |

@@ -30,13 +30,13 @@ The figures of sections 4 to 7 are read from the Liberty files below, one for ea
 
 | Column         | Liberty                                                                             | Conditions                   | Made by                                                                                   |
 |----------------|-------------------------------------------------------------------------------------|------------------------------|-------------------------------------------------------------------------------------------|
-| tt_27          | `build/lib/vorsa_hv_tt_27.lib`                                                      | tt, 3.3 V, 27 C              | `vorsa char` on 2026-12-20, 206 ngspice runs                                              |
-| ss_125         | `build/lib/vorsa_hv_ss_125.lib`                                                     | ss, 3.0 V, 125 C             | `vorsa char` on 2026-12-20, 206 ngspice runs                                              |
+| tt_27          | `build/lib/vorsa_hv_tt_27.lib`                                                      | tt, 3.3 V, 27 C              | `vorsa char` on 2026-12-20, 252 ngspice runs                                              |
+| ss_125         | `build/lib/vorsa_hv_ss_125.lib`                                                     | ss, 3.0 V, 125 C             | `vorsa char` on 2026-12-20, 252 ngspice runs                                              |
 | `sg13g2_inv_1` | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` | typ, 1.2 V, 25 C, thin oxide | kit library `sg13g2_stdcell_typ_1p20V_25C`, revision 0.1.4, dated Tue Nov 4 21:19:14 2025 |
 
 The Liberty of every column states a delay threshold of 50 % of the swing at input and output, and slew thresholds of 20 % and 80 %. The characteriser drives the input with a straight ramp whose 20 % to 80 % time is the table's slew. Input capacitance is the charge drawn through the input during an edge divided by the swing, at the first point of the tables (0.02 ns, 0.001 pF). The figure given is the Liberty `capacitance`, the mean of those for a rising and a falling input. Internal energy is the energy drawn from VDD during an edge, less the standing leakage and, when the output rises, less C_load*VDD^2. The rising figure therefore carries the charging of the nodes inside the cell, and the falling figure can be slightly negative at fast edges. Leakage is the power drawn from every source at a DC operating point at ngspice's default gmin, one for each input state. The kit Liberty does not state how its tables were made.
 
-Timing and energy are read at one operating point for every column, an input slew of 0.1 ns and a load of 0.025 pF. The load is about four inputs of HVINV_X1, whose A input takes 5.66 fF at tt_27, and about nine of `sg13g2_inv_1`. The point is an entry of the tt_27 and ss_125 tables, whose figures are therefore table values. It falls between the entries of the `sg13g2_inv_1` tables (slew 0.0966 to 0.174 ns, load 0.0234 to 0.039 pF), so those figures are interpolated bilinearly from the four entries around it.
+Timing and energy are read at one operating point for every column, an input slew of 0.1 ns and a load of 0.025 pF. The load is about four inputs of HVINV_X1, whose A input takes 5.66 fF at tt_27, and about nine of `sg13g2_inv_1`. The point falls between the entries of the tt_27 and ss_125 tables (slew 0.1 ns, load 0.016 to 0.04 pF), so those figures are interpolated bilinearly from the four entries around it. It falls between the entries of the `sg13g2_inv_1` tables (slew 0.0966 to 0.174 ns, load 0.0234 to 0.039 pF), so those figures are interpolated bilinearly from the four entries around it.
 
 ## 4. Timing
 
@@ -44,10 +44,10 @@ Delay and output slew at the operating point are listed below, in ps.
 
 | Arc    | Figure           | tt_27 | ss_125 | `sg13g2_inv_1` |
 |--------|------------------|------:|-------:|---------------:|
-| A to Y | delay, Y rising  | 137.6 |  194.4 |          133.5 |
-| A to Y | delay, Y falling | 122.2 |  166.7 |          123.2 |
-| A to Y | slew, Y rising   | 138.4 |  216.7 |          116.9 |
-| A to Y | slew, Y falling  | 116.5 |  167.2 |           94.1 |
+| A to Y | delay, Y rising  | 137.6 |  194.3 |          133.5 |
+| A to Y | delay, Y falling | 122.2 |  166.6 |          123.2 |
+| A to Y | slew, Y rising   | 140.0 |  216.7 |          116.9 |
+| A to Y | slew, Y falling  | 118.2 |  167.8 |           94.1 |
 
 ## 5. Input capacitance
 
@@ -63,9 +63,9 @@ Internal energy per edge at the operating point is listed below, in fJ. The sum 
 
 | Arc    | Edge           | tt_27 | ss_125 | `sg13g2_inv_1` |
 |--------|----------------|------:|-------:|---------------:|
-| A to Y | Y rising       | 50.35 |  39.73 |           1.72 |
-| A to Y | Y falling      | -8.64 |  -7.14 |           1.76 |
-| A to Y | rise plus fall | 41.71 |  32.59 |           3.47 |
+| A to Y | Y rising       | 50.41 |  39.61 |           1.72 |
+| A to Y | Y falling      | -8.60 |  -7.25 |           1.76 |
+| A to Y | rise plus fall | 41.81 |  32.37 |           3.47 |
 
 ## 7. Leakage
 
