@@ -4,6 +4,7 @@
 import json
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -296,3 +297,13 @@ def test_command_leaves_out_defaults(monkeypatch, arguments, command):
     done = CliRunner().invoke(cli.main, arguments)
     assert isinstance(done.exception, Stop), done.output
     assert found == [command]
+
+
+def test_coarse_index_refused_before_any_run(lef_build, monkeypatch, root):
+    fake_run(monkeypatch, (root / "lib" / "vorsa_hv_tt_27.lib").read_text())
+    coarse = [replace(cell, loads=(0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)) if cell.name == "HVINV_X1" else cell
+              for cell in cells.built()]
+    monkeypatch.setattr(cells, "built", lambda: coarse)
+    monkeypatch.setattr(run, "extract", lambda *arguments: pytest.fail("extracted a cell with a coarse index"))
+    with pytest.raises(VorsaError, match="HVINV_X1 load index: the step from 0.001 to 0.005 is a factor of 5"):
+        flow.library(["tt_27"], lef_build, "vorsa char")

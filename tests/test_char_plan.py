@@ -95,6 +95,22 @@ def test_supplied_load(passive, supplied):
     assert timing(replace(HEADER, passive=passive), load_at=1).measure["supplied_load"] == supplied
 
 
+def tran_step(job):
+    line, = [line for line in job.text.splitlines() if line.startswith("tran ")]
+    return float(line.split()[-1])
+
+
+@pytest.mark.parametrize("slews, loads, step", [
+    ((0.03,), (0.001,), 1e-12),          # a fiftieth of the 50 ps ramp
+    ((0.03,), (0.02,), 2e-12),           # 100 ohm times the load
+    ((0.03,), (0.3,), 5e-12),            # at most 5 ps
+    ((0.003,), (0.001,), 0.5e-12),       # at least 0.5 ps
+    ((0.3,), (0.02,), 5e-12),
+])
+def test_largest_time_step(slews, loads, step):
+    assert tran_step(timing(replace(HEADER, slews=slews, loads=loads))) == pytest.approx(step, rel=1e-9)
+
+
 def test_settle_moves_second_edge():
     short, long = (timing(replace(HEADER, settle=settle)).measure["starts"] for settle in (1.0, 3.5))
     assert long[0] == short[0]
@@ -334,20 +350,33 @@ def test_second_start_jobs(target, starts):
 
 
 def write_edge(job, moves=True):
-    """out.txt of a single-edge run whose output follows the input one ramp later."""
-    start, end, vdd = job.measure["starts"][0], job.measure["end"], job.vdd
-    ramp = 2 * (job.measure["middles"][0] - start)
-    low, high = (0.0, vdd) if job.measure["inputs"][0] else (vdd, 0.0)
-    out_low, out_high = (0.0, vdd) if job.measure["rises"][0] else (vdd, 0.0)
-    if not moves:
-        out_high = out_low
-    moments = [0, start, start + ramp, start + 2 * ramp, end]
-    columns = [moments, [low, low, high, high, high], [out_low, out_low, out_low, out_high, out_high],
-               [0.0] * 5, [0.0] * 5]
+    """out.txt of a run whose output follows each input edge one ramp later."""
+    starts, end, vdd = job.measure["starts"], job.measure["end"], job.vdd
+    ramp = 2 * (job.measure["middles"][0] - starts[0])
+    level = {True: vdd, False: 0.0}
+    first_in, first_out = job.measure["inputs"][0], job.measure["rises"][0]
+    moments, inputs, outputs = [0.0], [level[not first_in]], [level[not first_out]]
+    for start, input_rises, rises in zip(starts, job.measure["inputs"], job.measure["rises"]):
+        moments += [start, start + ramp, start + 2 * ramp]
+        inputs += [inputs[-1], level[input_rises], level[input_rises]]
+        outputs += [outputs[-1], outputs[-1], level[rises] if moves else outputs[-1]]
+    moments.append(end)
+    inputs.append(inputs[-1])
+    outputs.append(outputs[-1])
+    columns = [moments, inputs, outputs, [0.0] * len(moments), [0.0] * len(moments)]
     job.folder.mkdir(parents=True)
     (job.folder / "out.txt").write_text("".join(" ".join(f"{value:.17g}" for value in row) + "\n"
                                                 for row in zip(*columns)))
     return ramp
+
+
+def test_fall_first_deck_figures(tmp_path):
+    job = next(job for job in plan.jobs(replace(NAND, loads=(0.0,)), TYPICAL, tmp_path, Thresholds(), tech.KIT)
+               if job.kind == "timing")
+    ramp = write_edge(job)
+    edges = plan.timing_figures(job, "deck.sp")["edges"]
+    assert [(edge["input_rises"], edge["rises"]) for edge in edges] == [(False, True), (True, False)]
+    assert [edge["delay"] for edge in edges] == [pytest.approx(ramp, rel=1e-9)] * 2
 
 
 def test_second_start_figures(tmp_path):

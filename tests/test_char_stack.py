@@ -58,3 +58,12 @@ def test_garbled_netlist(case, name, message):
 def test_missing_netlist(tmp_path):
     with pytest.raises(VorsaError, match="none.spice"):
         stack.stacked(tmp_path / "none.spice", "none", ("A",))
+
+
+# An inverter whose output is no port: the node holds one NMOS and one PMOS, no stack
+def test_node_of_both_kinds_is_no_stack(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(".subckt pair A Y VDD VSS\n"
+                    "X0 mid A VDD VDD sg13_lv_pmos\nX1 mid A VSS VSS sg13_lv_nmos\n"
+                    "X2 Y A VDD VDD sg13_lv_pmos\nX3 Y A VSS VSS sg13_lv_nmos\n.ends pair\n")
+    assert stack.stacked(path, "pair", ("A",)) == set()
