@@ -343,8 +343,9 @@ built.
      - The second start is one single-edge run, taken only for delay and
        slew entries of an edge through a stack. The kit comparison keeps
        ``sg13g2_inv_1``, ``sg13g2_nand3_1`` and ``sg13g2_nor3_1``. The
-       largest time step grows with the load, which shortens the quiet time
-       after a fast edge into a heavy load.
+       largest time step is 100 ohm times the load where that is longer than
+       a fiftieth of the input ramp, which shortens the quiet time after a
+       fast edge into a heavy load.
      - The stage times that ``.ci/run`` prints, and the budget row
        ``unbuilt:budget:two_cores`` of ``signoff/pending``.
    * - 24

@@ -103,9 +103,9 @@ def tran_step(job):
 @pytest.mark.parametrize("slews, loads, step", [
     ((0.03,), (0.001,), 1e-12),          # a fiftieth of the 50 ps ramp
     ((0.03,), (0.02,), 2e-12),           # 100 ohm times the load
-    ((0.03,), (0.3,), 5e-12),            # at most 5 ps
     ((0.003,), (0.001,), 0.5e-12),       # at least 0.5 ps
-    ((0.3,), (0.02,), 5e-12),
+    ((0.3,), (0.02,), 5e-12),            # a fiftieth of the ramp, at most 5 ps
+    ((0.3,), (0.3,), 30e-12),            # 100 ohm times the load, past 5 ps
 ])
 def test_largest_time_step(slews, loads, step):
     assert tran_step(timing(replace(HEADER, slews=slews, loads=loads))) == pytest.approx(step, rel=1e-9)

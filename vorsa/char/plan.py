@@ -115,7 +115,7 @@ def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, 
         points += [(start, level), (start + ramp, vdd if rises else 0.0)]
         level = vdd if rises else 0.0
     pwl = " ".join(f"{spice.number(time)} {spice.number(volts)}" for time, volts in points)
-    step = min(max(ramp / 50, STEP_OHMS * load, 0.5e-12), 5e-12)
+    step = max(min(max(ramp / 50, 0.5e-12), 5e-12), STEP_OHMS * load)
     levels = dict(side) | {arc.related: pwl}
     body = circuit(target, vdd, levels) + [f"cload {node(arc.pin)} 0 {spice.number(load)}", OPTIONS]
     supplies = supply_volts(target, vdd)

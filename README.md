@@ -110,7 +110,7 @@ Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), b
 
 ## 6. Characterisation
 
-`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2` and `set num_threads=1`. The largest time step is fixed in the deck at a fiftieth of the input ramp, or at 100 ohm times the load where that is longer, and kept between 0.5 and 5 ps. The longer step only shortens the quiet time after a fast edge into a heavy load. In eight decks of `sg13g2_nand3_1` from the fastest to the slowest slew and up to 0.3 pF, run on 2026-12-20, a largest step of 5 ps moved no delay or slew by more than 0.3 ps against a fiftieth of the ramp, and cut the slowest deck from 52105 time points to 6516. The input moves twice, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
+`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2` and `set num_threads=1`. The largest time step is fixed in the deck at a fiftieth of the input ramp, kept between 0.5 and 5 ps, or at 100 ohm times the load where that is longer. The longer step only shortens the quiet time after a fast edge into a heavy load, where the output moves slowly. In eight decks of `sg13g2_nand3_1` from the fastest to the slowest slew, run on 2026-12-20, a largest step of 5 ps moved no delay or slew by more than 0.3 ps against a fiftieth of the ramp, and 20 ps at 0.3 pF moved none by more than 0.01 %. With the load term the tt_27 and ss_125 Liberty of that day moved by at most 0.034 % in any delay or slew entry, and the kit cells took 252 s instead of 280 s on 2 cores. The input moves twice, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
 
 The table gives the definitions, which the Liberty header also states, so signoff re-simulates with the same ones.
 
@@ -149,7 +149,7 @@ The characteriser is judged on three kit cells as well, one for each kind of cir
 
 With the five cells then listed and `sg13g2_nor3_1` characterised on the kit's own 7 by 7 index, `signoff run signoff/kitref.toml` failed 3 of its 147 arcs items, each a falling output of `sg13g2_nor2_1` or `sg13g2_nand3_1` at 0.95 ns input slew and 12.2 fF, where the table read 7 to 10 % fast. The kit's first load step (1 to 23.4 fF) is too long there, because at slow input slews the delay bends sharply at light loads. The characteriser therefore adds geometric entries wherever the index rule above is broken. The kit's load step from 1 to 23.4 fF is cut into five steps of 1.88, the slew index gains 0.0424 ns, and each table is 8 by 11 and keeps every kit entry. signoff's `reference` check takes such a table and reads the kit's tables at the added entries by interpolation.
 
-On 2026-12-20 `vorsa char --kit-cells` (1162 ngspice runs on the three cells), then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. All 77 arcs items passed. The largest error, 3.8 %, is a slew of `sg13g2_nor3_1` rising from A, which the table takes from the deck because it is slower there than the start from DC. The reference median was 4.06 % over 2464 entries, and `sg13g2_inv_1` lay furthest at 6.64 %. The run of the five cells before had every arcs item within 3.2 % and a median of 4.48 %. `.ci/run` prints the median of its own run.
+On 2026-12-20 `vorsa char --kit-cells` (1162 ngspice runs on the three cells), then `signoff run signoff/kitref.toml`, ended SIGNOFF PASS. All 77 arcs items passed. The largest error, 3.8 %, is a slew of `sg13g2_nor3_1` rising from A, which the table takes from the deck because it is slower there than the start from DC. The reference median was 4.07 % over 2464 entries, and `sg13g2_inv_1` lay furthest at 6.65 %. The run of the five cells before had every arcs item within 3.2 % and a median of 4.48 %. `.ci/run` prints the median of its own run.
 
 HVHDR_X8 is characterised like any other cell, with three settings of its circuit table. VDDV is held by a source at VDD, where the Liberty `voltage_map` puts it, in the timing, energy and leakage runs, and at 0 V, as at turn-on, in two runs of its own that give G's capacitance. Each edge is followed by 3 ns (`settle_ns`), which is more than 5 RC of the gate line at every corner, because G's charge arrives through the resistor. GI is a passive output, whose load G charges through the resistor, so its `rise_power` does not subtract the load's C VDD^2. The Liberty gives the cell the coarse-grain switch form: `switch_cell_type`, `switch_pin` on G, and a `pg_pin` VDDV of type `internal_power` with `switch_function : "G"` and `pg_function : "VDD"`. OpenSTA and Yosys read it with no warning.
 
