@@ -333,7 +333,8 @@ built.
      - ``signoff run signoff/pgdom.toml`` (142.75 ohm at tt_27 and 27 C on
        2026-12-20), ``tests/test_header_second.py``
        (``test_wire_resistance_against_hand_count``: 1.740 ohm extracted
-       against 1.788 ohm by hand, and ``test_gate_network_against_bench``).
+       against a count of squares and cuts of 1.788 ohm, and
+       ``test_gate_network_against_bench``).
    * - 23
      - Taking every entry of every stacked kit cell as the slower of two
        full decks, and giving the retention flip-flop's constraint searches

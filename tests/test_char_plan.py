@@ -389,6 +389,22 @@ def test_second_start_figures(tmp_path):
     assert edge["delay"] == pytest.approx(ramp, rel=1e-9)
 
 
+@pytest.mark.parametrize("edges", [0, 3])
+def test_deck_of_other_edge_counts_refused(edges):
+    arc = NAND.arcs()[0]
+    with pytest.raises(VorsaError, match=f"NAND3: a deck of {edges} input edges is no order"):
+        plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 0, 0, FOLDER, Thresholds(), tech.KIT, edges=edges)
+
+
+@pytest.mark.parametrize("edges, first_rises, suffix", [(2, True, ""), (2, False, "_fall_first"),
+                                                         (1, True, "_dc_rise"), (1, False, "_dc_fall")])
+def test_deck_folder_names_its_order(edges, first_rises, suffix):
+    arc = NAND.arcs()[0]
+    job = plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 0, 1, FOLDER, Thresholds(), tech.KIT,
+                          first_rises=first_rises, edges=edges)
+    assert job.folder.name == f"A_Y_B1_C1_s0_l1{suffix}"
+
+
 def test_second_start_that_never_moves(tmp_path):
     arc = NAND.arcs()[0]
     job = plan.timing_job(NAND, TYPICAL, arc, arc.sides[0], 0, 0, tmp_path / "run", Thresholds(), tech.KIT,

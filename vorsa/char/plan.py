@@ -18,6 +18,12 @@ LEAD = 0.1e-9                   # quiet time before the first input edge
 SETTLE_OHMS = 50e3              # settling allowance per farad of load, well above any driver here
 STEP_OHMS = 100                 # largest step per farad of load, well below any driver here
 
+# (edges, first input edge rises): the deck's title and its folder's suffix
+ORDERS = {(2, True):  ("rise then fall", ""),
+          (2, False): ("fall then rise", "_fall_first"),
+          (1, True):  ("rise from DC", "_dc_rise"),
+          (1, False): ("fall from DC", "_dc_fall")}
+
 
 @dataclass(frozen=True)
 class Target:
@@ -102,6 +108,9 @@ def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, 
     """Input edges at one table point, in one side state, each from the level the
     last one left: two edges, or one from a DC operating point. load in pF
     replaces the point's."""
+    if (edges, first_rises) not in ORDERS:
+        raise VorsaError(f"{target.name}: a deck of {edges} input edges is no order the characteriser runs")
+    order, suffix = ORDERS[edges, first_rises]
     slew, vdd = target.slews[slew_at] * NS, corner.vdd
     load = (target.loads[load_at] if load is None else load) * PF
     ramp = thresholds.ramp(slew)
@@ -124,14 +133,10 @@ def timing_job(target, corner, arc, side, slew_at, load_at, folder, thresholds, 
     control = ["set wr_singlescale", f"tran {spice.number(step)} {spice.number(end)} 0 {spice.number(step)}",
                f"wrdata out.txt {probes}"]
     state = " ".join(f"{pin}={level}" for pin, level in side)
-    order = "rise then fall" if edges == 2 and first_rises else "fall then rise" if edges == 2 else \
-            "rise from DC" if first_rises else "fall from DC"
     title = (f"{target.name} {arc.related} to {arc.pin} {state} at {corner.name}, {order}, slew "
              f"{target.slews[slew_at]:g} ns, load {load / PF:g} pF").replace("  ", " ")
     text = spice.deck(title, corner, target.netlist, body, control, kit)
     tag = "_".join(f"{pin}{level}" for pin, level in side)
-    suffix = "" if (edges, first_rises) == (2, True) else "_fall_first" if edges == 2 else \
-             "_dc_rise" if first_rises else "_dc_fall"
     name = f"{arc.related}_{arc.pin}{'_' + tag if tag else ''}_s{slew_at}_l{load_at}{suffix}"
     middles = [start + ramp / 2 for start in starts]
     return Job("timing", target.name, corner.name, folder / name, text, vdd, (arc, side, slew_at, load_at),

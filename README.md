@@ -8,7 +8,7 @@ Two commands set up a fresh machine and run everything. Both install what they u
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the five kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
+| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the three kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
 | `make check` | does what `make` does if it is out of date, then runs `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml`, `signoff/hdr_min.toml` and `signoff/kitref.toml`, each whole, and then the tests (`python3 -m pytest -q`), which read the header's figures from its signoff run, and fails when any of them fails |
 
 `make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. `make datasheets` writes `doc/cells/`, and must follow `make check`, because the header's datasheet reads the figures of its signoff runs (`DOC=folder` writes elsewhere, as CI does into `build/doc`). CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
@@ -110,7 +110,7 @@ Layer numbers are read from the kit's KLayout layer properties (`sg13g2.lyp`), b
 
 ## 6. Characterisation
 
-`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2` and `set num_threads=1`. The largest time step is fixed in the deck at a fiftieth of the input ramp, kept between 0.5 and 5 ps, or at 100 ohm times the load where that is longer. The longer step only shortens the quiet time after a fast edge into a heavy load, where the output moves slowly. In eight decks of `sg13g2_nand3_1` from the fastest to the slowest slew, run on 2026-12-20, a largest step of 5 ps moved no delay or slew by more than 0.3 ps against a fiftieth of the ramp, and 20 ps at 0.3 pF moved none by more than 0.01 %. With the load term the tt_27 and ss_125 Liberty of that day moved by at most 0.034 % in any delay or slew entry, and the kit cells took 252 s instead of 280 s on 2 cores. The input moves twice, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
+`vorsa char` calls `signoff extract` for the cells and simulates the netlists that it writes, which are the ones that signoff's `arcs` check simulates again. Each table point is one ngspice deck in its own folder under `build/char/CELL/CORNER/`, with the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2` and `set num_threads=1`. The largest time step is fixed in the deck at a fiftieth of the input ramp, kept between 0.5 and 5 ps, or at 100 ohm times the load where that is longer. The longer step only shortens the quiet time after a fast edge into a heavy load, where the output moves slowly. In eight decks of `sg13g2_nand3_1` from the fastest to the slowest slew, run on 2026-12-20, a largest step of 5 ps moved no delay or slew by more than 0.3 ps against a fiftieth of the ramp, and 20 ps at 0.3 pF moved none by more than 0.01 %. With the load term the tt_27 and ss_125 Liberty of that day moved by at most 0.034 % in any delay or slew entry, and `vorsa char --kit-cells` under `taskset -c 0,1` took 252 s instead of 280 s. The input moves twice, so one deck gives both edges of an arc, and the output must settle within 1 % of its rail before the next edge or the run fails. A leakage deck takes the DC operating point of each input state. Decks run through a process pool with one worker for each core the process may use.
 
 The table gives the definitions, which the Liberty header also states, so signoff re-simulates with the same ones.
 
@@ -160,8 +160,8 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 | Run                               | ngspice runs | Time on 2 cores |
 |-----------------------------------|--------------|-----------------|
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1, 2026-12-19) | 102 | 39 s |
-| `make char` in a clean-clone `.ci/run` (HVINV_X1 and HVHDR_X8, extraction included, 2026-12-20) | 206 | 110 s |
-| `vorsa char --kit-cells` (five kit cells on the refined index, extraction included, 2026-12-20) | 684 | 402 s |
+| `make char` in a clean-clone `.ci/run` (HVINV_X1 on 9 by 8 and HVHDR_X8 on 7 by 7, extraction included, 2026-12-20) | 252 | 82 s |
+| `vorsa char --kit-cells` in the same run (three kit cells on 8 by 11, 528 of the runs second starts, extraction included) | 1162 | 228 s |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
 
@@ -236,7 +236,7 @@ signoff re-simulates none of the bench figures, and it compares G's capacitance 
 | Figure                          | Bench or Liberty | Second source | Second source is                                              | Bound |
 |---------------------------------|------------------|---------------|---------------------------------------------------------------|-------|
 | `ron_ohm`                       | 142.75 ohm       | 141.01 ohm    | a DC run of one bare 2.0/0.40 um finger, divided by 16        | 2 %   |
-| `ron_ohm` less the channel      | 1.740 ohm        | 1.788 ohm     | squares and cuts counted by hand, with the sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14) | 10 % |
+| `ron_ohm` less the channel      | 1.740 ohm        | 1.788 ohm     | squares and cuts counted from the layout, with the sheet and cut resistances of the SG13G2 Process Specification (sections 2.13 and 2.14) | 10 % |
 | `rg_kohm`                       | 5.012 kohm       | 5.000 kohm    | 260 l / (w + 0.012) + 70 / w on the extracted w and l         | 1 %   |
 | `rg_kohm`                       | 5.012 kohm       | 5.012 kohm    | the network of rppd and wire resistors that `vorsa/method.py` reads from the extracted netlist | 0.1 % |
 | `leak_pa`                       | 4.817 pA         | 4.767 pA      | a DC run of the bare 32 um device with its drain at 0 V       | 5 %   |
