@@ -42,6 +42,11 @@ def macro(name, width, pins, kind="CORE"):
 
 INV = macro("HVINV_X1", 1.44, {"A": "input", "Y": "output"})
 TAP = macro("HVTAP", 0.48, {}, "CORE WELLTAP")
+SWDRV = macro("HVSWDRV", 2.88, {"EN": "input", "FB": "input", "G": "output", "ACK": "output"})
+SPLIT = macro("HVSPLIT", 1.92, {"A": "input", "Y": "output", "YB": "output"})
+NAND = macro("HVNAND2", 1.92, {"A": "input", "B": "input", "Y": "output"})
+SINK = macro("HVSINK", 0.96, {"A": "input"})
+TIE = macro("HVTIEHI", 0.96, {"Y": "output"})
 
 
 # ----------------------------------------------------------------------
@@ -148,19 +153,45 @@ def test_plan_widest_cell_fits(first):
     ([INV], "exactly one CORE WELLTAP cell"),
     ([INV, TAP, macro("HVTAP2", 0.48, {}, "CORE WELLTAP")], "exactly one CORE WELLTAP cell for taps and end caps, found 2"),
     ([TAP], "no logic cell"),
-    ([INV, TAP, macro("HVNAND2", 1.92, {"A": "input", "B": "input", "Y": "output"})],
-     "one input and one output only"),
-    ([INV, TAP, macro("HVTIEHI", 0.96, {"Y": "output"})], "one input and one output only"),
     ([INV, macro("HVFILL", 0.48, {}, "CORE")], "not CORE WELLTAP"),
+    ([INV, TAP, macro("HVBUS", 0.96, {"D[0]": "input", "Y": "output"})],
+     "the block cannot place HVBUS, whose pin D[0] is no plain Verilog name"),
 ])
 def test_plan_library_refused(library, message):
     with pytest.raises(VorsaError, match=re.escape(message)):
         netlist.plan(library, 4, SITE_WIDTH, ROW_HEIGHT)
 
 
+@pytest.mark.parametrize("library", [[TIE, SINK, TAP], [SINK, TIE, TAP], [TIE, TAP], [SINK, TAP]])
+def test_plan_nothing_carries(library):
+    with pytest.raises(VorsaError) as caught:
+        netlist.plan(library, 4, SITE_WIDTH, ROW_HEIGHT)
+    assert "no logic cell of an input and an output to carry the chain from A to Y" in one_line(caught)
+
+
+@pytest.mark.parametrize("pins", [
+    {"A": "input", "Y": "output", "PAD": "inout"},
+    {"PAD": "inout", "A": "input", "Y": "output"},
+    {"PAD": "inout"},
+])
+def test_plan_inout_refused(pins):
+    bidirectional = macro("HVBIDI", 0.96, pins)
+    with pytest.raises(VorsaError) as caught:
+        netlist.plan([INV, bidirectional, TAP], 4, SITE_WIDTH, ROW_HEIGHT)
+    assert one_line(caught) == "HVBIDI.lef: the block cannot place HVBIDI, whose pin PAD is inout"
+
+
+def test_plan_inout_refused_from_lef(tmp_path):
+    text = committed_lef("HVINV_X1").replace("    DIRECTION OUTPUT ;", "    DIRECTION INOUT ;")
+    inverter = lef.read(write_lef(tmp_path, "HVINV_X1", text), "HVINV_X1")
+    with pytest.raises(VorsaError) as caught:
+        netlist.plan([inverter, TAP], 4, SITE_WIDTH, ROW_HEIGHT)
+    assert one_line(caught).endswith("HVINV_X1.lef: the block cannot place HVINV_X1, whose pin Y is inout")
+
+
 def test_verilog_chain():
     plan = netlist.plan([INV, TAP], 3, SITE_WIDTH, ROW_HEIGHT)
-    text = netlist.verilog(plan, [INV, TAP])
+    text = netlist.verilog(plan)
     assert text.startswith("// ")
     assert "module BLOCK (A, Y);" in text
     instances = re.findall(r"^  (\w+) (u\d+) \(\.A\((\w+)\), \.Y\((\w+)\)\);$", text, re.M)
@@ -171,9 +202,177 @@ def test_verilog_chain():
 
 def test_verilog_one_stage():
     plan = netlist.plan([INV, TAP], 1, SITE_WIDTH, ROW_HEIGHT)
-    text = netlist.verilog(plan, [INV, TAP])
+    text = netlist.verilog(plan)
     assert "wire" not in text
     assert "HVINV_X1 u0 (.A(A), .Y(Y));" in text
+
+
+def read_verilog(text):
+    """(ports, kind of each declared net, instances) of a structural module."""
+    body = re.sub(r"//[^\n]*", "", text)
+    module = re.fullmatch(r"\s*module \w+ \(([\w, ]*)\);(.*)endmodule\s*", body, re.S)
+    assert module, text
+    ports = [port.strip() for port in module.group(1).split(",")]
+    declared = {}
+    instances = []
+    for statement in module.group(2).split(";"):
+        words = statement.split(None, 1)
+        if not words:
+            continue
+        if words[0] in ("input", "output", "wire"):
+            for net in words[1].split(","):
+                assert re.fullmatch(r"\w+", net.strip()) and net.strip() not in declared, statement
+                declared[net.strip()] = words[0]
+            continue
+        instance = re.fullmatch(r"(\w+) (\w+) \(((?:\.\w+\(\w+\)(?:, )?)*)\)", statement.strip())
+        assert instance, statement
+        pins = re.findall(r"\.(\w+)\((\w+)\)", instance.group(3))
+        assert len({pin for pin, _ in pins}) == len(pins), statement
+        instances.append((instance.group(1), instance.group(2), dict(pins)))
+    return ports, declared, instances
+
+
+def check_wiring(text, library):
+    """Block pins of a netlist read back, once every pin of every stage is found connected.
+
+    Every input must be driven by A or by an earlier stage, every output must
+    drive a later stage or a block output, and every net has one driver.
+    """
+    ports, declared, instances = read_verilog(text)
+    signals = {cell.name: cell.signals for cell in library}
+    assert sorted(ports) == sorted(net for net, kind in declared.items() if kind != "wire")
+    driven = {net: -1 for net, kind in declared.items() if kind == "input"}
+    loads = Counter()
+    for position, (cell, _, pins) in enumerate(instances):
+        assert list(pins) == list(signals[cell]), (cell, pins)
+        for pin, net in pins.items():
+            assert net in declared, net
+            if signals[cell][pin] == "input":
+                assert driven.get(net, position) < position, f"{cell} pin {pin} on {net} is not driven"
+                loads[net] += 1
+            else:
+                assert net not in driven, f"{net} has two drivers"
+                driven[net] = position
+    for net, kind in declared.items():
+        assert net in driven, f"{net} is not driven"
+        if kind != "output":
+            assert loads[net] > 0, f"{net} drives nothing"
+    return {kind: [net for net in ports if declared[net] == kind] for kind in ("input", "output")}
+
+
+def stage_nets(plan):
+    return [(name, nets) for name, nets in zip(plan.chain, plan.nets)]
+
+
+# Stage nets of each chain, input to output
+WIRED = [
+    ("two outputs", [INV, SPLIT], [
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVSPLIT", {"A": "n1", "Y": "n2", "YB": "u1_YB"}),
+        ("HVINV_X1", {"A": "n2", "Y": "n3"}),
+        ("HVSPLIT", {"A": "n3", "Y": "Y", "YB": "u3_YB"}),
+    ]),
+    ("no output", [INV, SINK], [
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVSINK", {"A": "n1"}),
+        ("HVINV_X1", {"A": "n1", "Y": "Y"}),
+        ("HVSINK", {"A": "Y"}),
+    ]),
+    ("no output first", [SINK, INV], [
+        ("HVSINK", {"A": "A"}),
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVSINK", {"A": "n1"}),
+        ("HVINV_X1", {"A": "n1", "Y": "Y"}),
+    ]),
+    ("no input", [TIE, INV], [
+        ("HVTIEHI", {"Y": "u0_Y"}),
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVTIEHI", {"Y": "u2_Y"}),
+        ("HVINV_X1", {"A": "n1", "Y": "Y"}),
+    ]),
+    ("no input last", [INV, TIE], [
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVTIEHI", {"Y": "u1_Y"}),
+        ("HVINV_X1", {"A": "n1", "Y": "Y"}),
+        ("HVTIEHI", {"Y": "u3_Y"}),
+    ]),
+    ("two inputs", [INV, NAND], [
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVNAND2", {"A": "n1", "B": "n1", "Y": "n2"}),
+        ("HVINV_X1", {"A": "n2", "Y": "n3"}),
+        ("HVNAND2", {"A": "n3", "B": "n3", "Y": "Y"}),
+    ]),
+    ("wider first", [SWDRV, INV], [
+        ("HVSWDRV", {"EN": "A", "FB": "A", "G": "n1", "ACK": "u0_ACK"}),
+        ("HVINV_X1", {"A": "n1", "Y": "n2"}),
+        ("HVSWDRV", {"EN": "n2", "FB": "n2", "G": "n3", "ACK": "u2_ACK"}),
+        ("HVINV_X1", {"A": "n3", "Y": "Y"}),
+    ]),
+    ("wider last", [INV, SWDRV], [
+        ("HVINV_X1", {"A": "A", "Y": "n1"}),
+        ("HVSWDRV", {"EN": "n1", "FB": "n1", "G": "n2", "ACK": "u1_ACK"}),
+        ("HVINV_X1", {"A": "n2", "Y": "n3"}),
+        ("HVSWDRV", {"EN": "n3", "FB": "n3", "G": "Y", "ACK": "u3_ACK"}),
+    ]),
+]
+
+
+@pytest.mark.parametrize("case, library, expected", WIRED, ids=[case for case, _, _ in WIRED])
+def test_verilog_wiring(case, library, expected):
+    plan = netlist.plan(library + [TAP], 4, SITE_WIDTH, ROW_HEIGHT)
+    assert stage_nets(plan) == expected
+    pins = check_wiring(netlist.verilog(plan), library)
+    extra = [net for _, nets in expected for net in nets.values() if net.startswith("u")]
+    assert pins == {"input": ["A"], "output": ["Y"] + extra}
+    assert plan.outputs == extra
+
+
+def test_verilog_every_cell_kind():
+    library = [SINK, TIE, SWDRV, NAND, SPLIT, INV]
+    plan = netlist.plan(library + [TAP], 13, SITE_WIDTH, ROW_HEIGHT)
+    pins = check_wiring(netlist.verilog(plan), library)
+    assert pins["output"] == ["Y", "u1_Y", "u2_ACK", "u4_YB", "u7_Y", "u8_ACK", "u10_YB"]
+
+
+@pytest.mark.parametrize("pins, carrier", [
+    ({"EN": "input", "FB": "input", "G": "output", "ACK": "output"}, "G"),
+    ({"ACK": "output", "EN": "input", "G": "output", "FB": "input"}, "ACK"),
+])
+def test_verilog_first_output_carries(pins, carrier):
+    driver = macro("HVSWDRV", 2.88, pins)
+    plan = netlist.plan([driver, TAP], 1, SITE_WIDTH, ROW_HEIGHT)
+    assert plan.nets[0][carrier] == "Y"
+    text = netlist.verilog(plan)
+    assert list(read_verilog(text)[2][0][2]) == list(pins)
+    check_wiring(text, [driver])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".B(n1)", ".B(n9)", "n9"),
+    (".A(n2), .Y(n3)", ".A(n3), .Y(n2)", "is not driven"),
+    (".Y(n3));", ".Y(n2));", "two drivers"),
+    ("  HVNAND2 u3 (.A(n3), .B(n3), .Y(Y));\n", "", "Y is not driven"),
+    ("  wire n1, n2, n3;", "  wire n1, n2, n3, n4;", "n4 is not driven"),
+    (".A(n2), .Y(n3)", ".A(n1), .Y(n3)", "n2 drives nothing"),
+    (".B(n1), ", "", "HVNAND2"),
+    ("endmodule", "", "module BLOCK"),
+])
+def test_check_wiring_sees_faults(old, new, message):
+    plan = netlist.plan([INV, NAND, TAP], 4, SITE_WIDTH, ROW_HEIGHT)
+    text = netlist.verilog(plan)
+    assert text.count(old) == 1
+    with pytest.raises(AssertionError, match=re.escape(message)):
+        check_wiring(text.replace(old, new), [INV, NAND])
+
+
+def test_verilog_built_library_unchanged():
+    """The chain of the built cells, as the routed block of README section 7 holds it."""
+    library = [lef.read(ROOT / "lef" / f"{name}.lef", name) for name in cells.BUILT]
+    plan = netlist.plan(library, 10, SITE_WIDTH, ROW_HEIGHT)
+    text = netlist.verilog(plan)
+    assert text == (FAKE / "netlist.v").read_text()
+    assert plan.outputs == []
+    assert check_wiring(text, library) == {"input": ["A"], "output": ["Y"]}
 
 
 # ----------------------------------------------------------------------

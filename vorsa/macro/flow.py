@@ -43,7 +43,7 @@ def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
     output = make_folder(output)
     work = make_folder(output / "work")
     netlist_path = work / "netlist.v"
-    netlist_path.write_text(netlist.verilog(plan, macros))
+    netlist_path.write_text(netlist.verilog(plan))
     cell_lefs = [site.resolve()] + [Path(macro.path).resolve() for macro in macros]
 
     with Outputs() as outputs:

@@ -176,7 +176,7 @@ The last bound is 2.2 fJ against a rise_power of 52 fJ, so a zeroed, halved or d
 
 ## 7. Routed block
 
-`vorsa block -o build/block` places and routes a chain of the row cells in OpenROAD, so that signoff's `routed` check judges every row cell in a real block. vorsa writes the structural netlist (`work/netlist.v`, ten stages between pins A and Y unless `--stages N` says otherwise, taking in turn each row cell with one input and one output) and the Tcl script (`work/block.tcl`). The script reads the kit's technology LEF from `$PDK_ROOT`, the site LEF and the cell LEFs, sets the template's values and sources the platform files that the table lists.
+`vorsa block -o build/block` places and routes a chain of the row cells in OpenROAD, so that signoff's `routed` check judges every row cell in a real block. vorsa writes the structural netlist (`work/netlist.v`, ten stages between pins A and Y unless `--stages N` says otherwise, taking the row cells in turn) and the Tcl script (`work/block.tcl`). The script reads the kit's technology LEF from `$PDK_ROOT`, the site LEF and the cell LEFs, sets the template's values and sources the platform files that the table lists.
 
 | File in `platform/` | Holds                                                              |
 |---------------------|--------------------------------------------------------------------|
@@ -200,6 +200,8 @@ The table gives the files that a run leaves in the output folder.
 | `work/`      | the script, the netlist, OpenROAD's log, the routing report and OpenROAD's own ODB, DEF and netlist |
 
 A failed OpenROAD step stops the command with the step's name and the last 15 lines of `work/openroad.log`. Detailed routing that leaves a violation is an error, and so is a DEF that is cut short or places a cell that no GDS holds, because KLayout would otherwise write the block with an empty cell in its place. OpenROAD writes its ODB, DEF and netlist into `work/`, where they stay for inspection when a step fails. The products are copied from there, or streamed, beside their targets and renamed only when the whole run succeeds, so a failed run leaves no part of an ODB or GDS in the output folder and keeps the earlier block.
+
+The chain net drives every input of a stage. The first output of a stage that has an input, in the pin order of its LEF, carries the chain on, and that of the last such stage drives Y. Every further output, and every output of a cell without an input (a tie cell), is led to a block output pin of its own, named after its instance and pin (`u2_ACK`). A cell without an output leaves the chain net as it was. vorsa refuses a cell with an inout signal pin or with a pin name that Verilog cannot take unescaped (`D[0]`), and a library in which no cell has both an input and an output, because nothing could then carry A to Y.
 
 HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. On 2026-12-20 `vorsa block -o build/block` placed 210 instances (5 HVHDR_X8, 5 HVINV_X1 and 200 HVTAP) on 5 rows of 78 sites in 4.9 s on 8 threads. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 20 devices matched in LVS, and all three cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
 
