@@ -68,6 +68,26 @@ library (vorsa_hv_ss_125) {
       "0.001, 0.002, 0.004, 0.008, 0.016, 0.04, 0.1" \
     );
   }
+  lu_table_template (delay_9x8_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+    );
+    index_2 ( \
+      "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+    );
+  }
+  power_lut_template (energy_9x8_3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+    );
+    index_2 ( \
+      "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+    );
+  }
   lu_table_template (driver_ramp) {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -407,6 +427,310 @@ library (vorsa_hv_ss_125) {
       capacitance : 0.0355555;
       rise_capacitance : 0.0355561;
       fall_capacitance : 0.0355549;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+  cell (HVSWDRV) {
+    area : 70.9632;
+    cell_leakage_power : 414.199;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    leakage_power () {
+      value : 170.286;
+      when : "!EN&!FB";
+    }
+    leakage_power () {
+      value : 292.068;
+      when : "!EN&FB";
+    }
+    leakage_power () {
+      value : 536.331;
+      when : "EN&!FB";
+    }
+    leakage_power () {
+      value : 658.113;
+      when : "EN&FB";
+    }
+    pin (G) {
+      direction : output;
+      function : "!EN";
+      max_capacitance : 0.12;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "EN";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.0279341, 0.0312085, 0.0375592, 0.0497104, 0.0700453, 0.0912744, 0.126156, 0.195267", \
+            "0.0365668, 0.0404423, 0.04643, 0.058063, 0.0781962, 0.0994444, 0.134451, 0.203806", \
+            "0.0449575, 0.0497702, 0.0583898, 0.073235, 0.0941366, 0.115036, 0.149779, 0.219042", \
+            "0.0579247, 0.0641099, 0.0750969, 0.0939137, 0.12147, 0.146787, 0.18282, 0.251306", \
+            "0.0732046, 0.0809002, 0.0945712, 0.117754, 0.151358, 0.182198, 0.227009, 0.301932", \
+            "0.0935048, 0.10316, 0.12026, 0.149098, 0.190522, 0.228102, 0.282341, 0.374137", \
+            "0.119987, 0.131965, 0.153204, 0.188991, 0.240159, 0.286259, 0.352136, 0.462389", \
+            "0.148121, 0.162356, 0.187589, 0.230159, 0.290935, 0.345557, 0.423246, 0.552065", \
+            "0.173319, 0.189371, 0.217881, 0.266013, 0.334772, 0.3965, 0.484142, 0.62884" \
+          );
+        }
+        cell_fall (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.025827, 0.028507, 0.0337104, 0.0436966, 0.0604598, 0.0779949, 0.106807, 0.163958", \
+            "0.0330733, 0.0363943, 0.0422221, 0.0518296, 0.0684637, 0.086013, 0.114897, 0.172209", \
+            "0.0390742, 0.0435251, 0.0514339, 0.0647252, 0.0837545, 0.100993, 0.129677, 0.186772", \
+            "0.0460833, 0.0519454, 0.0623587, 0.0800566, 0.105517, 0.12844, 0.161027, 0.217711", \
+            "0.0520621, 0.0594903, 0.0725932, 0.094803, 0.126704, 0.155542, 0.196723, 0.264693", \
+            "0.056939, 0.0662196, 0.0827309, 0.110564, 0.150436, 0.186362, 0.237578, 0.322488", \
+            "0.058739, 0.0703008, 0.0908242, 0.125469, 0.174995, 0.219516, 0.282798, 0.3873", \
+            "0.0562017, 0.0699147, 0.0943071, 0.135521, 0.194449, 0.247383, 0.322495, 0.446218", \
+            "0.0507953, 0.0662673, 0.0937986, 0.140402, 0.207072, 0.266959, 0.351907, 0.491621" \
+          );
+        }
+        rise_transition (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.0188815, 0.0228331, 0.0307497, 0.0466142, 0.0744045, 0.104189, 0.153796, 0.253139", \
+            "0.0242381, 0.0270752, 0.0333424, 0.0471872, 0.0743766, 0.104181, 0.153842, 0.253116", \
+            "0.0339464, 0.0380282, 0.0456693, 0.0568725, 0.0796129, 0.106304, 0.153781, 0.25314", \
+            "0.0469824, 0.0518494, 0.0608126, 0.0767845, 0.100872, 0.123625, 0.165127, 0.255838", \
+            "0.06388, 0.0699739, 0.0806379, 0.0991887, 0.127487, 0.15473, 0.194577, 0.276143", \
+            "0.0884679, 0.0960749, 0.109543, 0.13211, 0.165139, 0.196195, 0.243369, 0.325812", \
+            "0.122546, 0.132272, 0.149312, 0.177628, 0.217836, 0.254304, 0.307979, 0.403033", \
+            "0.160486, 0.172263, 0.193004, 0.227368, 0.275561, 0.31847, 0.37992, 0.485383", \
+            "0.195466, 0.208958, 0.232816, 0.272372, 0.327578, 0.376365, 0.445323, 0.560778" \
+          );
+        }
+        fall_transition (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.013797, 0.0168638, 0.0230006, 0.0353042, 0.0568736, 0.0799895, 0.118531, 0.195619", \
+            "0.0194494, 0.0213996, 0.0260178, 0.0364648, 0.056835, 0.0799876, 0.118523, 0.1956", \
+            "0.0287614, 0.0319699, 0.0378638, 0.0476029, 0.0637927, 0.0835703, 0.119246, 0.195622", \
+            "0.0428813, 0.0473783, 0.0551686, 0.0683691, 0.0875941, 0.104988, 0.134489, 0.201212", \
+            "0.0608673, 0.0665742, 0.0764834, 0.0930359, 0.11673, 0.138448, 0.170238, 0.228098", \
+            "0.086501, 0.0940248, 0.106969, 0.128161, 0.157771, 0.1843, 0.222634, 0.28793", \
+            "0.122214, 0.131967, 0.148819, 0.176207, 0.213882, 0.246918, 0.293529, 0.371455", \
+            "0.162069, 0.1741, 0.194901, 0.228699, 0.274897, 0.315039, 0.370815, 0.4618", \
+            "0.198982, 0.212896, 0.237018, 0.276264, 0.329884, 0.376278, 0.440301, 0.543315" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "EN";
+        rise_power (energy_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.134872, 0.136574, 0.139391, 0.143304, 0.147622, 0.149783, 0.15117, 0.15334", \
+            "0.135678, 0.136174, 0.137283, 0.139502, 0.142626, 0.144951, 0.147423, 0.150044", \
+            "0.145396, 0.144909, 0.144278, 0.143851, 0.144332, 0.145223, 0.146633, 0.148764", \
+            "0.16996, 0.168496, 0.16612, 0.162775, 0.159142, 0.156952, 0.155073, 0.15412", \
+            "0.210258, 0.207987, 0.204083, 0.19797, 0.19047, 0.184885, 0.178567, 0.171858", \
+            "0.280146, 0.277106, 0.271708, 0.262763, 0.250841, 0.241237, 0.229401, 0.213863", \
+            "0.394339, 0.390556, 0.383729, 0.372033, 0.355574, 0.342008, 0.323656, 0.297763", \
+            "0.538615, 0.534761, 0.526258, 0.512355, 0.492177, 0.474805, 0.450527, 0.414505", \
+            "0.683673, 0.67939, 0.67057, 0.655064, 0.632207, 0.611038, 0.582323, 0.538744" \
+          );
+        }
+        fall_power (energy_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "-0.0482179, -0.0467392, -0.0442861, -0.0408269, -0.0374252, -0.0354622, -0.0342485, -0.0327279", \
+            "-0.0484274, -0.0477873, -0.0464867, -0.0441501, -0.0410866, -0.0388842, -0.036606, -0.0342893", \
+            "-0.0394981, -0.0397871, -0.0400696, -0.0405242, -0.0391372, -0.0380564, -0.0365626, -0.0346664", \
+            "-0.0150862, -0.016331, -0.0183951, -0.0213238, -0.0243421, -0.0261104, -0.0275569, -0.028582", \
+            "0.0253726, 0.0234121, 0.0199691, 0.0144417, 0.00747558, 0.00227772, -0.00351193, -0.010001", \
+            "0.0956192, 0.0930044, 0.0882817, 0.0802746, 0.0692383, 0.060098, 0.0486964, 0.0338117", \
+            "0.210286, 0.207064, 0.201155, 0.190842, 0.175914, 0.162787, 0.145212, 0.119894", \
+            "0.35501, 0.351312, 0.344472, 0.33235, 0.314346, 0.298011, 0.275269, 0.240443", \
+            "0.500412, 0.49638, 0.48888, 0.475474, 0.45529, 0.436671, 0.410208, 0.367759" \
+          );
+        }
+      }
+    }
+    pin (ACK) {
+      direction : output;
+      function : "!FB";
+      max_capacitance : 0.12;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "FB";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.822609, 0.844114, 0.881197, 0.944639, 1.04099, 1.13476, 1.28163, 1.56277", \
+            "0.83078, 0.852268, 0.889332, 0.952768, 1.04911, 1.14285, 1.28967, 1.5708", \
+            "0.845587, 0.867065, 0.904111, 0.967532, 1.06388, 1.15763, 1.30444, 1.58547", \
+            "0.876966, 0.898428, 0.935468, 0.998886, 1.09524, 1.18898, 1.33581, 1.61684", \
+            "0.924272, 0.945742, 0.98278, 1.0462, 1.14255, 1.2363, 1.38315, 1.66423", \
+            "0.995463, 1.01693, 1.05397, 1.1174, 1.21376, 1.3075, 1.45435, 1.73548", \
+            "1.08841, 1.10989, 1.14694, 1.21036, 1.3067, 1.40042, 1.54724, 1.82834", \
+            "1.18413, 1.20564, 1.24272, 1.30622, 1.40268, 1.49647, 1.64332, 1.92442", \
+            "1.26942, 1.29093, 1.32802, 1.39148, 1.48786, 1.5816, 1.72844, 2.00964" \
+          );
+        }
+        cell_fall (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.963453, 0.987311, 1.0281, 1.0964, 1.19701, 1.29175, 1.43388, 1.68983", \
+            "0.971313, 0.995171, 1.03596, 1.10427, 1.20488, 1.29959, 1.44167, 1.6976", \
+            "0.985226, 1.00908, 1.04987, 1.11819, 1.21881, 1.31353, 1.4556, 1.71146", \
+            "1.01367, 1.03753, 1.07832, 1.14666, 1.24728, 1.34201, 1.48408, 1.7399", \
+            "1.05416, 1.07803, 1.11884, 1.18718, 1.28782, 1.38254, 1.52462, 1.78047", \
+            "1.11014, 1.13402, 1.17484, 1.24321, 1.34385, 1.43855, 1.58062, 1.83652", \
+            "1.17854, 1.20242, 1.24325, 1.31161, 1.41221, 1.50689, 1.64892, 1.90477", \
+            "1.24517, 1.26907, 1.31, 1.3785, 1.4792, 1.57391, 1.71596, 1.97181", \
+            "1.30156, 1.32545, 1.36628, 1.43464, 1.53525, 1.62994, 1.77207, 2.02813" \
+          );
+        }
+        rise_transition (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.0976112, 0.115938, 0.149736, 0.213222, 0.319121, 0.430873, 0.618625, 1.00215", \
+            "0.0976356, 0.115956, 0.149747, 0.213222, 0.319121, 0.430874, 0.618619, 1.00214", \
+            "0.0977157, 0.11604, 0.149812, 0.213254, 0.319125, 0.430868, 0.618628, 1.00215", \
+            "0.0978767, 0.116143, 0.149888, 0.213318, 0.319161, 0.43088, 0.61862, 1.00215", \
+            "0.0978545, 0.116176, 0.149915, 0.213335, 0.31917, 0.430885, 0.618622, 1.00216", \
+            "0.0979008, 0.116171, 0.149931, 0.21333, 0.319188, 0.430892, 0.618633, 1.00217", \
+            "0.0980154, 0.116308, 0.150047, 0.213454, 0.319279, 0.43098, 0.618696, 1.0022", \
+            "0.0983342, 0.116652, 0.150435, 0.213909, 0.319778, 0.431446, 0.619053, 1.00238", \
+            "0.0985088, 0.116819, 0.150537, 0.213961, 0.319788, 0.431503, 0.619222, 1.0026" \
+          );
+        }
+        fall_transition (delay_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.125239, 0.144765, 0.17852, 0.236843, 0.327901, 0.418937, 0.564573, 0.850852", \
+            "0.125259, 0.144783, 0.178532, 0.236847, 0.327901, 0.418943, 0.564576, 0.850888", \
+            "0.125329, 0.144838, 0.178579, 0.236884, 0.327903, 0.418937, 0.564568, 0.850854", \
+            "0.12543, 0.144914, 0.178663, 0.236939, 0.327948, 0.418949, 0.564569, 0.850856", \
+            "0.1254, 0.144951, 0.178639, 0.236938, 0.327947, 0.418961, 0.564576, 0.850857", \
+            "0.125442, 0.1449, 0.178665, 0.236937, 0.327954, 0.418969, 0.564599, 0.850909", \
+            "0.12546, 0.144913, 0.178684, 0.23696, 0.327987, 0.419008, 0.564639, 0.850933", \
+            "0.125814, 0.145345, 0.179205, 0.237527, 0.328543, 0.419483, 0.565006, 0.851175", \
+            "0.125802, 0.145351, 0.179044, 0.237383, 0.328492, 0.41966, 0.565397, 0.85167" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "FB";
+        rise_power (energy_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.152069, 0.149419, 0.146101, 0.143082, 0.141139, 0.140251, 0.139864, 0.139547", \
+            "0.151501, 0.148849, 0.145528, 0.142513, 0.140564, 0.139776, 0.13929, 0.138863", \
+            "0.15121, 0.148557, 0.145237, 0.142222, 0.140267, 0.139473, 0.138984, 0.138555", \
+            "0.151814, 0.149163, 0.14574, 0.14283, 0.140874, 0.140081, 0.139591, 0.139263", \
+            "0.154089, 0.151439, 0.148121, 0.145107, 0.143151, 0.142355, 0.141757, 0.141547", \
+            "0.159458, 0.156704, 0.153489, 0.150369, 0.148406, 0.147601, 0.147099, 0.146898", \
+            "0.169731, 0.167178, 0.163743, 0.160706, 0.15871, 0.157875, 0.157443, 0.157115", \
+            "0.184439, 0.181758, 0.178499, 0.175417, 0.173372, 0.172498, 0.171914, 0.171534", \
+            "0.200129, 0.197445, 0.194067, 0.191063, 0.188977, 0.188067, 0.187448, 0.187044" \
+          );
+        }
+        fall_power (energy_9x8_3) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1, 1.5, 2" \
+          );
+          index_2 ( \
+            "0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12" \
+          );
+          values ( \
+            "0.157387, 0.154454, 0.150066, 0.144542, 0.139646, 0.137046, 0.134699, 0.132305", \
+            "0.157093, 0.154124, 0.149689, 0.144121, 0.139202, 0.136595, 0.134239, 0.131844", \
+            "0.157139, 0.15413, 0.149644, 0.144028, 0.139089, 0.136473, 0.13411, 0.131706", \
+            "0.158095, 0.155051, 0.150516, 0.144854, 0.139894, 0.137274, 0.134923, 0.132516", \
+            "0.160602, 0.157542, 0.152987, 0.147308, 0.142338, 0.139713, 0.137354, 0.134962", \
+            "0.166296, 0.163234, 0.158675, 0.152991, 0.148013, 0.145377, 0.143011, 0.140634", \
+            "0.177476, 0.174412, 0.16985, 0.164158, 0.159159, 0.156501, 0.154112, 0.151712", \
+            "0.193302, 0.190227, 0.185646, 0.179923, 0.174879, 0.172183, 0.169755, 0.167323", \
+            "0.210009, 0.206829, 0.202242, 0.196504, 0.191428, 0.188705, 0.186249, 0.183801" \
+          );
+        }
+      }
+    }
+    pin (EN) {
+      direction : input;
+      max_transition : 2;
+      capacitance : 0.0211098;
+      rise_capacitance : 0.0211091;
+      fall_capacitance : 0.0211104;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (FB) {
+      direction : input;
+      max_transition : 2;
+      capacitance : 0.00337118;
+      rise_capacitance : 0.00337093;
+      fall_capacitance : 0.00337143;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

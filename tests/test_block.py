@@ -365,14 +365,24 @@ def test_check_wiring_sees_faults(old, new, message):
         check_wiring(text.replace(old, new), [INV, NAND])
 
 
-def test_verilog_built_library_unchanged():
-    """The chain of the built cells, as the routed block of README section 7 holds it."""
-    library = [lef.read(ROOT / "lef" / f"{name}.lef", name) for name in cells.BUILT]
+def test_verilog_first_library_unchanged():
+    """The chain of the three cells built before HVSWDRV, as the old writer wrote it."""
+    library = [lef.read(ROOT / "lef" / f"{name}.lef", name) for name in ("HVINV_X1", "HVTAP", "HVHDR_X8")]
     plan = netlist.plan(library, 10, SITE_WIDTH, ROW_HEIGHT)
     text = netlist.verilog(plan)
     assert text == (FAKE / "netlist.v").read_text()
     assert plan.outputs == []
     assert check_wiring(text, library) == {"input": ["A"], "output": ["Y"]}
+
+
+def test_verilog_built_library():
+    """Every built cell in the chain, HVSWDRV's ACK on block pins."""
+    library = [lef.read(ROOT / "lef" / f"{name}.lef", name) for name in cells.BUILT]
+    plan = netlist.plan(library, 10, SITE_WIDTH, ROW_HEIGHT)
+    text = netlist.verilog(plan)
+    drivers = [index for index, name in enumerate(plan.chain) if name == "HVSWDRV"]
+    assert drivers and plan.outputs == [f"u{index}_ACK" for index in drivers]
+    assert check_wiring(text, library) == {"input": ["A"], "output": ["Y", *plan.outputs]}
 
 
 # ----------------------------------------------------------------------

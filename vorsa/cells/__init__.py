@@ -95,6 +95,7 @@ BUILT = {
     "HVINV_X1": "hvinv_x1",
     "HVTAP":    "hvtap",
     "HVHDR_X8": "hvhdr_x8",
+    "HVSWDRV":  "hvswdrv",
 }
 
 # Variants with another layout method, built on request and judged in a
