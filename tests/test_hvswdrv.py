@@ -67,6 +67,7 @@ def test_stage_at_every_analog_corner(stages):
 
 
 def test_least_stage_delay(stages):
+    assert stage.LEAST_NS == 0.5
     assert min(events["ack"] for events in stages.values()) >= stage.LEAST_NS
     assert stages["ff_m40"]["ack"] == min(events["ack"] for events in stages.values())
 
