@@ -72,6 +72,7 @@ datasheets: char variants
 	mkdir -p $(DOC)
 	$(VORSA) datasheet HVINV_X1 --output $(DOC)/HVINV_X1.md
 	$(VORSA) datasheet HVHDR_X8 --output $(DOC)/HVHDR_X8.md
+	$(VORSA) datasheet HVSWDRV --output $(DOC)/HVSWDRV.md
 
 # ----------------------------------------------------------------------
 # Checks

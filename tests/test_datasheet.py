@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from vorsa import cells, sheets
-from vorsa.sheets import header, logic
+from vorsa.sheets import driver, header, logic
 from vorsa.sheets.logic import Figures, Sheet, Source, bilinear
 from vorsa.errors import VorsaError
 
@@ -57,7 +57,8 @@ def test_lookup_outside_the_table(slew, load):
 # ----------------------------------------------------------------------
 # vorsa datasheet
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("name, module", [("HVINV_X1", logic), ("HVHDR_X8", header), ("HVHDR_X8_MIN", header)])
+@pytest.mark.parametrize("name, module", [("HVINV_X1", logic), ("HVHDR_X8", header), ("HVHDR_X8_MIN", header),
+                                          ("HVSWDRV", driver)])
 def test_sheet_kind_from_circuit_table(name, module):
     assert sheets.kind(cells.get(name)) is module
 

@@ -230,7 +230,8 @@ def test_unattributed_diffusion(tmp_path, layers, nets, labels, message):
     assert str(path) in one_line(caught)
 
 
-def test_unlabelled_diffusion_of_another_device(tmp_path, layers):
+def test_unlabelled_device_off_the_drain_net(tmp_path, layers):
+    # an inner node of a driver carries no label, and its device is not measured
     shapes, labels = [], []
     for left, net in ((0.0, SOURCE), (1.0, DRAIN), (3.0, None), (4.0, None)):
         more, words = diffusion_shapes(left, left + DIFFUSION, net)
@@ -238,8 +239,68 @@ def test_unlabelled_diffusion_of_another_device(tmp_path, layers):
         labels += words
     shapes += [("Activ", 0.0, 0.0, 1.6, HEIGHT), ("Activ", 3.0, 0.0, 4.6, HEIGHT),
                ("GatPoly", 0.6, -0.3, 1.0, 2.3), ("GatPoly", 3.6, -0.3, 4.0, 2.3)]
-    with pytest.raises(VorsaError, match=r"\(3\.300, 1\.000\) um is on no labelled net"):
-        measured(write_gds(tmp_path / "two.gds", layers, shapes, labels), layers)
+    found = measured(write_gds(tmp_path / "two.gds", layers, shapes, labels), layers)
+    assert found.sequences == ((SOURCE, DRAIN),)
+    assert found.area_um2 == pytest.approx(DIFFUSION * HEIGHT)
+    assert found.gate_edge_um == pytest.approx(HEIGHT)
+
+
+# ----------------------------------------------------------------------
+# A driver: two rows onto one drain net beside an inverter
+# ----------------------------------------------------------------------
+DRIVER = Cell("DRIVER", "probe", [], [], devices=[
+    Device("MN1", "sg13_hv_nmos", "G", "EN", "VSS", "VSS", 2 * HEIGHT, 0.4),
+    Device("MP1", "sg13_hv_pmos", "G", "EN", "VDD", "VDD", 4 * HEIGHT, 0.4, fingers=4),
+    Device("MN2", "sg13_hv_nmos", "FBB", "FB", "VSS", "VSS", 0.5, 0.45)])
+
+
+def driver_gds(path, layers, pmos_drain="G"):
+    """An NMOS row VSS G VSS, a PMOS row VDD G VDD G VDD and, above and to the
+    right of both, an inverter whose drain FBB has no label."""
+    shapes, labels = [], []
+    for y, nets in ((0.0, ["VSS", "G", "VSS"]), (3.0, ["VDD", pmos_drain, "VDD", pmos_drain, "VDD"]),
+                    (6.0, ["VSS", None])):
+        for at, net in enumerate(nets):
+            left = at * (DIFFUSION + GATE) + (6.0 if y == 6.0 else 0.0)
+            more, words = diffusion_shapes(left, left + DIFFUSION, net)
+            shapes += [(layer, x1, y1 + y, x2, y2 + y) for layer, x1, y1, x2, y2 in more]
+            labels += [(layer, text, tx, ty + y) for layer, text, tx, ty in words]
+            if at:
+                shapes.append(("GatPoly", left - GATE, y - 0.3, left, y + HEIGHT + 0.3))
+        start = 6.0 if y == 6.0 else 0.0
+        shapes.append(("Activ", start, y, start + len(nets) * (DIFFUSION + GATE) - GATE, y + HEIGHT))
+    return write_gds(path, layers, shapes, labels, cell="DRIVER")
+
+
+def test_driver_rows(tmp_path, layers, cases):
+    drawn, netlist = method.measure(DRIVER, driver_gds(tmp_path / "driver.gds", layers),
+                                    cases / "method" / "two_models.spice", layers, drain_net="G")
+    assert drawn.sequences == (("VSS", "G", "VSS"), ("VDD", "G", "VDD", "G", "VDD"))
+    assert drawn.interleaved and len(drawn.drains) == 3
+    assert drawn.area_um2 == pytest.approx(3 * DIFFUSION * HEIGHT)
+    assert drawn.gate_edge_um == pytest.approx(6 * HEIGHT)
+    assert netlist.drain_net == "G" and netlist.gate_res_kohm is None
+
+
+def test_driver_row_without_label_refused(tmp_path, layers, cases):
+    # the PMOS drains reach no label, so that row would drop out of the figures
+    path = driver_gds(tmp_path / "driver.gds", layers, pmos_drain=None)
+    with pytest.raises(VorsaError, match="4 um of gate edge beside G, but the circuit table has 12 um") as caught:
+        method.measure(DRIVER, path, cases / "method" / "two_models.spice", layers, drain_net="G")
+    assert str(path) in one_line(caught)
+
+
+@pytest.mark.parametrize("edge, refused", [(12.001, False), (11.999, False), (12.002, True), (11.998, True)],
+                         ids=["over-at", "under-at", "over-past", "under-past"])
+def test_gate_edge_against_width(edge, refused):
+    drawn = method.Layout(drain_net="G", drains=(), sequences=(), area_um2=0.0, perimeter_um=0.0, pitch_um=0.0,
+                          spread_um=0.0, even=True, interleaved=True, contact_gate_um=0.0, gate_edge_um=edge)
+    transistors = DRIVER.devices
+    if refused:
+        with pytest.raises(VorsaError, match="gate edge beside G"):
+            method.drawn_width(drawn, transistors, "driver.gds")
+    else:
+        method.drawn_width(drawn, transistors, "driver.gds")
 
 
 def test_drain_with_one_contact(tmp_path, layers):

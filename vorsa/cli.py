@@ -170,8 +170,9 @@ def block(context, output_dir, build_dir, stages):
               help="datasheet (default doc/cells/NAME.md)")
 @click.pass_context
 def datasheet(context, name, build_dir, output_path):
-    """Datasheet of a characterised cell beside the kit's own cell, or of a
-    header finger with its layout method measured."""
+    """Datasheet of a characterised cell beside the kit's own cell, of a
+    header finger with its layout method measured, or of the enable driver
+    with one column stage simulated."""
     kit = context.obj["kit"]
     tech.kit_root(kit)
     default = Path("doc") / "cells" / f"{name}.md"

@@ -19,6 +19,9 @@ from .files import read_text
 # step of spread is all that rounding can leave on an even row
 EVEN_SPREAD_UM = 0.005
 
+# One database unit, for the gate edge against the circuit table's width
+EDGE_UM = 0.001
+
 MOS_CARDS    = "sg13g2_moshv_mod.lib"
 PSP_CARDS    = "sg13g2_moshv_parm.lib"
 CORNERS      = "cornerMOShv.lib"
@@ -100,8 +103,22 @@ def measure(cell, gds_path, netlist_path, layers, kit=tech.KIT, drain_net=None):
         raise VorsaError(f"{cell.name}: {len(resistors)} resistors, so the gate line is not one resistor")
     gate_nets = (resistors[0].plus, resistors[0].minus) if resistors else None
 
-    return (layout(gds_path, cell.name, drain_net, sources, layers),
-            netlist(netlist_path, cell.name, drain_net, gate_nets, kit))
+    drawn = layout(gds_path, cell.name, drain_net, sources, layers)
+    drawn_width(drawn, transistors, gds_path)
+    return drawn, netlist(netlist_path, cell.name, drain_net, gate_nets, kit)
+
+
+def drawn_width(drawn, transistors, path):
+    """Refuse a layout whose gate edge beside the drain net falls short of the circuit table's width.
+
+    Every finger has one gate edge on each side, so the edges on the drain net
+    add up to the width of the devices with a side on it. A device whose drain
+    reaches no label is left out of the measurement, and this is how it shows."""
+    width = sum(device.w_um for device in transistors for net in (device.drain, device.source)
+                if net == drawn.drain_net)
+    if round(abs(drawn.gate_edge_um - width), 6) > EDGE_UM:
+        raise VorsaError(f"{path}: {drawn.gate_edge_um:g} um of gate edge beside {drawn.drain_net}, but the "
+                         f"circuit table has {width:g} um of devices on it; a drain may reach no pin label")
 
 
 # ----------------------------------------------------------------------
@@ -167,13 +184,14 @@ def labelled_nets(gds, top, layers):
 
 
 def net_of(piece, nets, path, dbu):
+    """The labelled net of a diffusion, or None where its net has no label."""
     region = db.Region(piece)
     labels = set()
     for names, shapes in nets:
         if not shapes.overlapping(region).is_empty():
             labels |= names
     if not labels:
-        raise VorsaError(f"{path}: diffusion at {where(piece, dbu)} is on no labelled net")
+        return None
     if len(labels) > 1:
         raise VorsaError(f"{path}: diffusion at {where(piece, dbu)} is on a net labelled {' and '.join(sorted(labels))}")
     return labels.pop()
@@ -233,7 +251,8 @@ def alternates(sequence, drain_net, source_nets):
 
 def layout(gds_path, cell_name, drain_net, sources, layers):
     """Drain figures of the devices that hold drain_net in a cell's GDS,
-    whose other diffusions are on the tuple of source nets."""
+    whose other diffusions are on the tuple of source nets. Devices off the
+    drain net may sit on nets without a label, such as a driver's inner nodes."""
     if drain_net in sources:
         raise VorsaError(f"{drain_net} is both the drain net and a source net")
     gds, top = read_gds(gds_path, cell_name)
@@ -262,6 +281,8 @@ def layout(gds_path, cell_name, drain_net, sources, layers):
         sequence, nets_of = [], dict(inside)
         for piece in ordered(list(nets_of)):
             net = nets_of[piece]
+            if net is None:
+                raise VorsaError(f"{gds_path}: diffusion at {where(piece, dbu)} is on no labelled net")
             if net != drain_net and net not in sources:
                 raise VorsaError(f"{gds_path}: diffusion at {where(piece, dbu)} is on {net}, "
                                  f"neither the drain net {drain_net} nor {' or '.join(sources)}")

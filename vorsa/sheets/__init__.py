@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------
 from .. import cells, tech
 from ..errors import VorsaError
-from . import header, logic
+from . import driver, header, logic
 
 
 def kind(cell):
-    """The sheet module of a circuit table: a power switch or a logic cell."""
+    """The sheet module of a circuit table: the enable driver, a power switch or a logic cell."""
+    if cell.name == driver.NAME:
+        return driver
     if any(supply.pg_function for supply in cell.supplies):
         return header
     if cell.has_logic:

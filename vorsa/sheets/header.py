@@ -170,8 +170,8 @@ def design_section(sheet):
     ]
 
 
-def method_rows(each):
-    method_of, layout, netlist = each.cell.method, each.layout, each.netlist
+def layout_rows(method_of, layout):
+    """(set, measured) of each parameter that the GDS holds."""
     alternation = "alternate" if layout.interleaved else "do not alternate"
     diffusions = sum(len(sequence) for sequence in layout.sequences)
     return {
@@ -181,8 +181,23 @@ def method_rows(each):
                              f"{'even' if layout.even else 'uneven'}"),
         "interleave": ("yes" if method_of.interleave else "no", f"{diffusions} diffusions {alternation}"),
         "drain_contact_gate_um": (f"{method_of.drain_contact_gate_um:g}", um(layout.contact_gate_um)),
-        "gate_res_kohm": (f"{method_of.gate_res_kohm:g}", f"{netlist.gate_res_kohm:.3f}"),
     }
+
+
+def method_rows(each):
+    method_of = each.cell.method
+    return {**layout_rows(method_of, each.layout),
+            "gate_res_kohm": (f"{method_of.gate_res_kohm:g}", f"{each.netlist.gate_res_kohm:.3f}")}
+
+
+def gds_measurement():
+    """How the parameters that the GDS holds are measured."""
+    return ("The drain area is the Activ outside GatPoly on the drain net, whose diffusions are found by following "
+            "Cont, Metal1, Via1 and Metal2 to the pin labels. The pitch is the mean spacing of contact centres "
+            "along each drain, and the diffusions count as evenly contacted where the spread of the spacings is at "
+            f"most {method.EVEN_SPREAD_UM * 1000:g} nm. Interleaving holds where the diffusions along the device "
+            "alternate between the source and drain nets. The distance is the least, edge to edge, from a drain "
+            "contact to a gate (GatPoly over Activ).")
 
 
 def method_section(sheet):
@@ -197,7 +212,6 @@ def method_section(sheet):
     headings = ["Parameter", "Rule", "Measured on"]
     for each in sheet.sets:
         headings += [f"{each.cell.name} set", f"{each.cell.name} measured"]
-    spread = method.EVEN_SPREAD_UM
     return [
         "## 2. Layout method",
         "",
@@ -212,12 +226,7 @@ def method_section(sheet):
         "",
         table(headings, rows, 3),
         "",
-        "The figures are measured as follows. The drain area is the Activ outside GatPoly on the drain net, "
-        "whose diffusions are found by following Cont, Metal1, Via1 and Metal2 to the pin labels. The pitch is "
-        f"the mean spacing of contact centres along each drain, and the diffusions count as evenly contacted "
-        f"where the spread of the spacings is at most {spread * 1000:g} nm. Interleaving holds where the "
-        "diffusions along the device alternate between the source and drain nets. The distance is the least, "
-        "edge to edge, from a drain contact to a gate (GatPoly over Activ). The gate resistance is that of the "
+        f"The figures are measured as follows. {gds_measurement()} The gate resistance is that of the "
         "network of rppd and wire resistors between G and GI in the extracted netlist, each rppd taken as the "
         f"kit's {tech.RPPD_SHEET_OHM:g} l / (w + {tech.RPPD_WIDTH_BIAS_UM:g}) + {tech.RPPD_HEADS_OHM_UM:g} / w ohm. "
         f"Where the extraction sets postsim, the wires hold the resistor's head contacts, so the model drops "

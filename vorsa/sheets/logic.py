@@ -210,6 +210,42 @@ def kit_title(library):
     return f"kit {', '.join(parts)}"
 
 
+def corner_column(library, corner, path, name, area, lef_path, made_by, slew, load):
+    """(Source, Figures) of a cell in the Liberty of one corner, which must agree with its LEF and corner."""
+    figures = cell_figures(library, name, path, slew, load)
+    if abs(figures.area - area) > 1e-6:
+        raise VorsaError(f"{path}: area {figures.area:.10g} of {name} differs from the {area:.10g} um2 of "
+                         f"{lef_path}; run vorsa char again")
+    if abs(figures.vdd - corner.vdd) > 1e-9:
+        raise VorsaError(f"{path}: nom_voltage {figures.vdd:.10g} is not the {corner.vdd:.10g} V of {corner.name}")
+    return Source(corner.name, str(path), f"{corner.process}, {corner.vdd:.1f} V, {corner.temp:g} C",
+                  made_by), figures
+
+
+def kit_setup(kit=tech.KIT):
+    """(corner, path, parsed Liberty) of the kit's cells at the corner of the kit-cell configuration."""
+    corner = kit_reference.reference_setup()[0]
+    path = kit_library.library_path(corner, kit)
+    return corner, path, read_liberty(path)
+
+
+def kit_column(library, corner, path, name, kit, slew, load):
+    figures = cell_figures(library, name, path, slew, load)
+    process = kit_library.PROCESS[corner.process]
+    return Source(name, shown(path, kit), f"{process}, {corner.vdd:.1f} V, {corner.temp:g} C, {KIT_OXIDE}",
+                  kit_title(library)), figures
+
+
+def same_terms(reference, column):
+    """Refuse a column whose Liberty measures delay and slew otherwise than the reference's."""
+    (first_source, first), (source, figures) = reference, column
+    if figures.thresholds != first.thresholds:
+        raise VorsaError(f"{source.shown_path}: thresholds differ from those of {first_source.shown_path}")
+    if figures.derate != first.derate:
+        raise VorsaError(f"{source.shown_path}: slew_derate_from_library {figures.derate:g} differs from the "
+                         f"{first.derate:g} of {first_source.shown_path}")
+
+
 def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
     """Read the circuit table, LEF, run record and Liberty files of a datasheet."""
     cell = cells.get(name)
@@ -225,35 +261,17 @@ def gather(name, build, kit=tech.KIT, slew=SLEW, load=LOAD):
 
     # the library's corners
     made_by = f"`{record['command']}` on {record['date']}, {record['runs']} ngspice runs"
-    columns = []
-    for corner, path, library in libraries:
-        figures = cell_figures(library, name, path, slew, load)
-        if abs(figures.area - area) > 1e-6:
-            raise VorsaError(f"{path}: area {figures.area:.10g} of {name} differs from the {area:.10g} um2 of "
-                             f"{lef_path}; run vorsa char again")
-        if abs(figures.vdd - corner.vdd) > 1e-9:
-            raise VorsaError(f"{path}: nom_voltage {figures.vdd:.10g} is not the {corner.vdd:.10g} V of {corner.name}")
-        columns.append((Source(corner.name, str(path), f"{corner.process}, {corner.vdd:.1f} V, {corner.temp:g} C",
-                               made_by), figures))
+    columns = [corner_column(library, corner, path, name, area, lef_path, made_by, slew, load)
+               for corner, path, library in libraries]
 
     # the kit cell, at the corner of the kit-cell configuration
-    kit_corner = kit_reference.reference_setup()[0]
-    kit_path = kit_library.library_path(kit_corner, kit)
-    kit_liberty = read_liberty(kit_path)
-    kit_figures = cell_figures(kit_liberty, KIT_CELLS[name], kit_path, slew, load)
-    process = kit_library.PROCESS[kit_corner.process]
-    columns.append((Source(KIT_CELLS[name], shown(kit_path, kit),
-                           f"{process}, {kit_corner.vdd:.1f} V, {kit_corner.temp:g} C, {KIT_OXIDE}",
-                           kit_title(kit_liberty)), kit_figures))
+    kit_corner, kit_path, kit_liberty = kit_setup(kit)
+    columns.append(kit_column(kit_liberty, kit_corner, kit_path, KIT_CELLS[name], kit, slew, load))
 
     # the comparison holds only on like terms
     first_source, first = columns[0]
     for source, figures in columns[1:]:
-        if figures.thresholds != first.thresholds:
-            raise VorsaError(f"{source.shown_path}: thresholds differ from those of {first_source.shown_path}")
-        if figures.derate != first.derate:
-            raise VorsaError(f"{source.shown_path}: slew_derate_from_library {figures.derate:g} differs from the "
-                             f"{first.derate:g} of {first_source.shown_path}")
+        same_terms(columns[0], (source, figures))
         for arc in first.arcs:
             if arc not in figures.arcs:
                 raise VorsaError(f"{source.shown_path}: {source.heading} has no arc {arc[0]} to {arc[1]}")

@@ -40,7 +40,7 @@ The command line is `vorsa` (or `python3 -m vorsa`).
 | `vorsa cell NAME ...`               | builds the named cells and the Liberty stubs into `build/`, and a variant (HVHDR_X8_MIN) into `build/variants/` with no Liberty |
 | `vorsa char --corner C ...`         | characterises every built cell at the named corners (default both), writing `build/lib/` and the Verilog delays |
 | `vorsa char --kit-cells`            | characterises the kit cells of `signoff/kitref.toml` into the Liberty that it names |
-| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md`: for a logic cell from the characterised Liberty beside the kit's cell, and for a power switch (HVHDR_X8) from its layout method measured and its signoff figures |
+| `vorsa datasheet NAME`              | writes `doc/cells/NAME.md`: for a logic cell from the characterised Liberty beside the kit's cell, for a power switch (HVHDR_X8) from its layout method measured and its signoff figures, and for the enable driver (HVSWDRV) from its Liberty, its G stage's layout method and one column stage simulated |
 | `vorsa block -o DIR`                | places and routes a chain of the row cells in OpenROAD and streams it to `DIR/BLOCK.gds` |
 
 Bad input (an unknown cell or corner, a missing or garbled template, a missing kit file, no `magic`, `ngspice` or `signoff` on the path, a kit other than `ihp-sg13g2`) gives one line on stderr and exit code 1. A file-system error (a build folder that cannot be made, a plain file where a folder should be, an output path that is a folder) does the same and names the path. A failed or unreadable ngspice run is an error that names its deck. Every output of a run is written to a temporary file beside its target, and the files are renamed into place one after another only when the whole run has succeeded, so a run that fails before then leaves earlier results as they were. A rename can still fail (a full disk, or a target made read-only meanwhile). The command then stops with one line naming that file and deletes the temporary files left, and the files renamed before it stay replaced.
@@ -56,8 +56,11 @@ Before a cell is written, the generator checks that every signal pin takes a Via
 | HVINV_X1   | inverter, NMOS 1.0/0.45 um, PMOS 2.0/0.40 um | 3 | 9.6768 | `sg13g2_inv_1`, 5.44 (1.2 V thin oxide) |
 | HVTAP      | well and substrate tie, row end cap    | 1     | 3.2256     | none                       |
 | HVHDR_X8   | header finger, PMOS 32/0.40 um in 16 fingers, 5.0 kohm rppd gate line | 35 | 112.896 | none (the kit has no power switch) |
+| HVSWDRV    | enable driver with acknowledge, G stage NMOS 4/0.45 um and PMOS 8/0.40 um in 4 fingers each | 22 | 70.963 | none (the kit has no driver with an acknowledge) |
 
 HVINV_X1 is as wide as the kit's inverter (3 sites) and 1.78 times its area, which is the ratio of the row heights (16 tracks against the kit's 9). Its gate sits 20 nm left of the middle track, so that the Y strap clears the NMOS gate contact by M1.b and still holds a Via1 on the last track. The Y strap ends at that Via1's enclosure (1.305 um), which keeps the part of Y over the PMOS drain, wider than 0.30 um, 0.225 um from the next cell's metal against the 0.22 um of M1.e.
+
+HVSWDRV drives one header finger. EN is inverted to G, which falls to turn the finger on, and ACK rises once the finger's GI, taken in at FB, has fallen below half of VDD (G = !EN, ACK = !FB). ACK feeds EN of the next driver, so the fingers of a column turn on one after another. The G stage has an NMOS of at least 4 um and a PMOS of at least 8 um, because a weaker stage would set the finger's gate fall time by itself and a bridged gate resistor could no longer be told from an intact one. It is drawn by the header's layout method, and `doc/cells/HVSWDRV.md` gives its parameters as measured on the GDS. FB reaches ACK through three inverters: a small one, since FB sits on the finger's gate line, a middle one with 2.0 um gates, and the ACK output. The long middle stage holds each stage of a column, from EN rising to ACK rising, to at least the 0.5 ns that the design review asks at the fastest corner. `vorsa datasheet HVSWDRV` of 2026-12-20 simulated one stage on the netlists of `vorsa char` and gave 0.893 ns at tt_27, 1.299 ns at ss_125 and 0.659 ns at ff_m40.
 
 ### 4.1 Header finger
 
@@ -73,7 +76,7 @@ The generator draws the header from the layout method parameters of the ESD layo
 | `drain_area_um2`        | 9.6     | the least drain Activ (8 drains of 2.0 by 0.6 um); a layout with less is refused |
 | `gate_res_kohm`         | 5.0     | rppd length from R = 260 l / (w + 0.012) + 70 / w at w = 0.5 um (l = 9.57 um); a resistor shorter than Rppd.e (0.50 um, 0.394 kohm) or one that does not fit between the side margins is refused |
 
-`vorsa/method.py` measures each parameter on the built GDS and on its extracted netlist, never on the generator's values. The datasheet takes the netlist that the signoff run of its figures extracted, which that run's `report.json` names, and reads that run's `spec/values.csv`. A line of it that repeats a row, corner and temperature, gives a unit other than its row's in the configuration, was measured on a netlist other than the layout's, or has a field too few or too many is an error. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with no label or two, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
+`vorsa/method.py` measures each parameter on the built GDS and on its extracted netlist, never on the generator's values. The datasheet takes the netlist that the signoff run of its figures extracted, which that run's `report.json` names, and reads that run's `spec/values.csv`. A line of it that repeats a row, corner and temperature, gives a unit other than its row's in the configuration, was measured on a netlist other than the layout's, or has a field too few or too many is an error. In the GDS it finds the diffusions beside each gate (Activ outside GatPoly) and gives each a net by following Cont, Metal1, Via1 and Metal2 to the pin labels. A diffusion with two labels, a diffusion of a device on the drain net that reaches no label, a drain with fewer than two contacts, a missing drain net and a garbled file are errors. Devices off the drain net may sit on unlabelled inner nets, such as the ACK path of HVSWDRV, so the gate edge beside the drain net must also add up to the circuit table's width of the devices on it, within 1 nm. The table gives what it reads for each parameter and where the line between a pass and a fault lies.
 
 | Parameter               | Measured as                                                   | Decided on                                |
 |-------------------------|---------------------------------------------------------------|-------------------------------------------|
@@ -130,12 +133,15 @@ No two neighbouring entries of an index differ by more than a factor of 3, and n
 |----------|--------------------------------------------------|---------------------------------------------------|
 | HVINV_X1 | 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5, 2.0   | 0.001, 0.002, 0.004, 0.008, 0.016, 0.04, 0.1, 0.2 |
 | HVHDR_X8 | 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0              | 0.001, 0.002, 0.004, 0.008, 0.016, 0.04, 0.1      |
+| HVSWDRV  | 0.02, 0.05, 0.1, 0.2, 0.35, 0.6, 1.0, 1.5, 2.0   | 0.002, 0.004, 0.008, 0.016, 0.03, 0.045, 0.07, 0.12 |
+
+Both outputs of HVSWDRV drive about 40 fF in the macro: G one HVHDR_X8 G pin (36.8 fF at tt_27 in its Liberty) and the wire to it, and ACK the next driver's EN (22.0 fF) and a column row of wire. One load index therefore serves both, with entries at 30 and 45 fF around that load.
 
 The rule alone left HVINV_X1's falling delay 6.1 % fast at tt_27 at 1.5 ns and 3 fF, between slew entries at 1.0 and 2.0 ns, so its slow slews are closer than the rule asks. On a grid of every point midway (geometrically) between neighbouring entries, 56 points for each of the four delay and slew tables at tt_27 and ss_125, the worst table value then lay at 0.67 of signoff's bound of 5 % or 2 ps (HVINV_X1) and at 0.62 of it (HVHDR_X8), simulated on 2026-12-20 from the Liberty of that day's `make char`. `tests/test_char_between.py` keeps 32 of those points for HVINV_X1, at 1.2 and 1.5 ns and from 1.4 to 6 fF, at both corners.
 
 A delay through a series stack depends on the charge that the stack's inner nodes hold as the edge starts. signoff starts each edge from a DC operating point, while the deck's second edge starts with the charge that its first one left. An output edge that passes through a stack therefore comes second in the deck, and one more run starts it alone from a DC operating point. Its delay and slew entries are the greater of the two, and energy and capacitance stay the deck's. `vorsa/char/stack.py` finds the stacks in the extracted netlist: a node between two devices of one kind with no gate and no port on it. A PMOS stack slows rising outputs and an NMOS stack falling ones, and in a cell whose gates are not all on its inputs either stack counts for both edges, with the deck run again in the other order. An edge with no stack in its path, such as every edge of HVINV_X1 and HVHDR_X8, takes no second start. On `sg13g2_nor3_1`, A to Y rising at 329 ps and 2.86 fF, the deck alone gives 145.9 ps and the start from DC 152.3 ps (`tests/test_char_start.py`, 2026-12-20), and signoff's run gave 152.4 ps in the same conditions. The kit-cell Liberty of that day reads 152.2 ps there, between its load entries at 1.88 and 3.53 fF.
 
-Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries of the tt_27 delay tables, at n // 2 of n entries on each axis counted from zero (0.35 ns and 0.016 pF for HVINV_X1, 0.2 ns and 0.008 pF for HVHDR_X8). Only a run that includes tt_27 writes Verilog, and only for the cells it characterised, whose first line then names `vorsa char`. A run of other corners alone leaves the Verilog as it was and says so.
+Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries of the tt_27 delay tables, at n // 2 of n entries on each axis counted from zero (0.35 ns and 0.016 pF for HVINV_X1, 0.2 ns and 0.008 pF for HVHDR_X8, 0.35 ns and 0.03 pF for HVSWDRV). Only a run that includes tt_27 writes Verilog, and only for the cells it characterised, whose first line then names `vorsa char`. A run of other corners alone leaves the Verilog as it was and says so.
 
 The characteriser is judged on three kit cells as well, one for each kind of circuit in the library. The table gives what each stands for.
 
@@ -203,7 +209,7 @@ A failed OpenROAD step stops the command with the step's name and the last 15 li
 
 The chain net drives every input of a stage. The first output of a stage that has an input, in the pin order of its LEF, carries the chain on, and that of the last such stage drives Y. Every further output, and every output of a cell without an input (a tie cell), is led to a block output pin of its own, named after its instance and pin (`u2_ACK`). A cell without an output leaves the chain net as it was. vorsa refuses a cell with an inout signal pin or with a pin name that Verilog cannot take unescaped (`D[0]`), and a library in which no cell has both an input and an output, because nothing could then carry A to Y.
 
-HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. On 2026-12-20 `vorsa block -o build/block` placed 210 instances (5 HVHDR_X8, 5 HVINV_X1 and 200 HVTAP) on 5 rows of 78 sites in 4.9 s on 8 threads. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 20 devices matched in LVS, and all three cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
+HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. HVSWDRV enters it from EN and FB, both on the chain net, to G, and its ACK is led to a block pin. On 2026-12-20 `vorsa block -o build/block` placed 207 instances (3 HVHDR_X8, 4 HVINV_X1, 3 HVSWDRV and 197 HVTAP) on 5 rows of 76 sites in 3.2 s on 8 threads. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 38 devices matched in LVS, and all four cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
 
 ## 8. Domain specification
 

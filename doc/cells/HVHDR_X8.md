@@ -83,7 +83,7 @@ Every figure above comes from one of the runs below. The date of a signoff run i
 | Run                                | Date       | Figures                                                                         |
 |------------------------------------|------------|---------------------------------------------------------------------------------|
 | `vorsa datasheet HVHDR_X8`         | 2026-12-20 | sections 2 and 3, measured figures                                              |
-| `vorsa char`                       | 2026-12-20 | section 6, G capacitance (252 ngspice runs)                                     |
+| `vorsa char`                       | 2026-12-20 | section 6, G capacitance (836 ngspice runs)                                     |
 | `signoff run signoff/pgdom.toml`   | 2026-12-20 | HVHDR_X8 figures of sections 3 to 6 (SIGNOFF OPEN)                              |
 | `signoff run signoff/hdr_min.toml` | 2026-12-20 | HVHDR_X8_MIN figures of section 3 (SIGNOFF PASS)                                |
 | `vorsa cell HVHDR_X8`              | 2026-12-20 | `build/gds/HVHDR_X8.gds` and `build/lef/HVHDR_X8.lef`                           |

@@ -30,8 +30,8 @@ The figures of sections 4 to 7 are read from the Liberty files below, one for ea
 
 | Column         | Liberty                                                                             | Conditions                   | Made by                                                                                   |
 |----------------|-------------------------------------------------------------------------------------|------------------------------|-------------------------------------------------------------------------------------------|
-| tt_27          | `build/lib/vorsa_hv_tt_27.lib`                                                      | tt, 3.3 V, 27 C              | `vorsa char` on 2026-12-20, 252 ngspice runs                                              |
-| ss_125         | `build/lib/vorsa_hv_ss_125.lib`                                                     | ss, 3.0 V, 125 C             | `vorsa char` on 2026-12-20, 252 ngspice runs                                              |
+| tt_27          | `build/lib/vorsa_hv_tt_27.lib`                                                      | tt, 3.3 V, 27 C              | `vorsa char` on 2026-12-20, 836 ngspice runs                                              |
+| ss_125         | `build/lib/vorsa_hv_ss_125.lib`                                                     | ss, 3.0 V, 125 C             | `vorsa char` on 2026-12-20, 836 ngspice runs                                              |
 | `sg13g2_inv_1` | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` | typ, 1.2 V, 25 C, thin oxide | kit library `sg13g2_stdcell_typ_1p20V_25C`, revision 0.1.4, dated Tue Nov 4 21:19:14 2025 |
 
 The Liberty of every column states a delay threshold of 50 % of the swing at input and output, and slew thresholds of 20 % and 80 %. The characteriser drives the input with a straight ramp whose 20 % to 80 % time is the table's slew. Input capacitance is the charge drawn through the input during an edge divided by the swing, at the first point of the tables (0.02 ns, 0.001 pF). The figure given is the Liberty `capacitance`, the mean of those for a rising and a falling input. Internal energy is the energy drawn from VDD during an edge, less the standing leakage and, when the output rises, less C_load*VDD^2. The rising figure therefore carries the charging of the nodes inside the cell, and the falling figure can be slightly negative at fast edges. Leakage is the power drawn from every source at a DC operating point at ngspice's default gmin, one for each input state. The kit Liberty does not state how its tables were made.
