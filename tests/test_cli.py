@@ -1,7 +1,12 @@
 # ----------------------------------------------------------------------
 # test_cli.py           Failures and rebuilds of vorsa cell
 # ----------------------------------------------------------------------
+import re
+
 import pytest
+
+from conftest import ROOT
+from vorsa import cells
 
 
 def view_files(folder):
@@ -89,3 +94,21 @@ def test_output_is_a_folder(vorsa, one_line_failure, tmp_path, output):
 
     assert str(build / output) in line
     assert view_files(build) == views
+
+
+# ----------------------------------------------------------------------
+# Makefile
+# ----------------------------------------------------------------------
+def make_variable(name):
+    text = (ROOT / "Makefile").read_text()
+    found = re.findall(rf"^{name}\s*:=\s*(.*)$", text, re.M)
+    assert len(found) == 1, f"Makefile sets {name} {len(found)} times"
+    return found[0].split()
+
+
+def test_make_builds_every_library_cell():
+    assert make_variable("CELLS") == list(cells.BUILT)
+
+
+def test_make_builds_every_variant():
+    assert make_variable("VARIANTS") == list(cells.VARIANTS)
