@@ -167,6 +167,7 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 |-----------------------------------|--------------|-----------------|
 | `vorsa char --corner tt_27 --corner ss_125` (HVINV_X1, 2026-12-19) | 102 | 39 s |
 | `make char` in a clean-clone `.ci/run` (HVINV_X1 on 9 by 8 and HVHDR_X8 on 7 by 7, extraction included, 2026-12-20) | 252 | 82 s |
+| `make char` in a clean-clone `.ci/run` (HVSWDRV added on 9 by 8, extraction included, 2026-12-20) | 836 | 455 s |
 | `vorsa char --kit-cells` in the same run (three kit cells on 8 by 11, 528 of the runs second starts, extraction included) | 1162 | 228 s |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
