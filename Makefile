@@ -9,9 +9,9 @@ VARIANTS := HVHDR_X8_MIN
 VIEWS    := lef cdl verilog lib
 CONFIGS  := vorsa pgdom hdr_min kitref
 
-.PHONY: all install cells variants char kitref block views datasheets test signoff check configs clean
+.PHONY: all install cells variants benches char kitref block views datasheets test signoff check configs clean
 
-all: char kitref block variants
+all: char kitref block variants benches
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,15 @@ build/variants/.cells: $(SOURCES) benches/header_dc.sp | install
 	sed 's/ HVHDR_X8$$/ HVHDR_X8_MIN/; 1s/^HVHDR_X8 /HVHDR_X8_MIN /' benches/header_dc.sp > build/variants/header_dc.sp
 	touch $@
 
+# The column bench's 3 kohm control: finger 12's G tied to its GI behind
+# 3 kohm from its driver, in place of the 1 mohm link
+benches: build/benches/column_3k.sp
+
+build/benches/column_3k.sp: benches/column_on.sp
+	mkdir -p build/benches
+	sed 's/^rg12       gd12   g12    1m$$/rg12       gd12   g12    3k\nrtie12     g12    gi12   1m/' $< > $@
+	grep -q '^rtie12 ' $@
+
 # ----------------------------------------------------------------------
 # Routed block of the row cells
 # ----------------------------------------------------------------------
@@ -80,18 +89,20 @@ datasheets: char variants
 test: char block variants
 	$(PYTHON) -m pytest -q
 
-# Every configuration runs whole, and any failure fails the target
-signoff: char kitref block variants
+# Every configuration runs whole, and any failure fails the target. The
+# column bench's currents and VDDV are drawn from the pgdom run.
+signoff: char kitref block variants benches
 	status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml 2>&1 | tee build/signoff.$$config.out; \
 	    [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
+	$(PYTHON) benches/column_plot.py build/signoff/pgdom/spec build/plots/column_on.png || status=1; \
 	exit $$status
 
 # The header's tests read the figures of its signoff runs, so signoff runs
 # first, and the tests run even when it fails
-check: char kitref block variants
+check: char kitref block variants benches
 	status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \

@@ -36,9 +36,10 @@ built.
      - VDDV is a macro pin, and benches start it at 0 V and pull it to VSS
        through a bench switch during the hold. ``vddv_start_v`` and
        ``vddv_hold_max_v`` each have a row limited to 0.1 V.
-     - pending: pgdom:spec:col_start, pgdom:spec:dom_start,
-       pgdom:spec:dom_hold, unbuilt:bench:pgdom_retain_controls,
-       unbuilt:doc:PGDOM
+     - ``col_start`` in ``signoff run signoff/pgdom.toml`` (the column
+       bench starts VDDV at 0 V; at most 1.9e-05 V on 2026-12-20). pending:
+       pgdom:spec:dom_start, pgdom:spec:dom_hold,
+       unbuilt:bench:pgdom_retain_controls, unbuilt:doc:PGDOM
    * - 2
      - NW.c1 leaves at most 2.43 um of Activ in the 3.67 um NWell band, but
        the planned 4.0 um fingers need NWell up to 8.60 um in a 6.72 um cell.
@@ -50,8 +51,8 @@ built.
        template carries its band budget.
      - ``tests/test_bands.py`` for the template band budget, and the drc and
        abutment checks of ``signoff run signoff/vorsa.toml``, which pass on
-       HVHDR_X8 in 35 sites beside HVINV_X1 and HVTAP in every flip.
-       pending: unbuilt:cell:HVSWDRV for the pair with HVSWDRV.
+       HVHDR_X8 in 35 sites beside HVINV_X1, HVTAP and HVSWDRV in every
+       flip.
    * - 3
      - After store 1, SAVE, store 0 and RESTORE with CK low, the transistors
        drive Q to 1 with no clock edge while a plain ``ff`` keeps Q at 0.
@@ -72,9 +73,14 @@ built.
      - Figures come from ``post`` scripts that always print a number
        (``t_ack_ns`` is the 200 ns window end when ACK never rises). Only GI,
        ACK and VDDV are labelled.
-     - pending: unbuilt:fault:ack_cut_finger12,
-       unbuilt:fault:bridge_finger1, unbuilt:fault:bridge_finger20,
-       unbuilt:bench:post_scripts
+     - ``benches/column_on.py``, the column bench's post script, with
+       ``tests/test_column_post.py`` (an ACK that never rises, a GI that
+       stops short, a missing vector, a garbled file), and the three
+       ``[[fault]]`` entries of ``pgdom.toml`` that tie G to GI in the bench
+       and fail ``col_gi_fall`` by value. pending:
+       unbuilt:fault:ack_cut_finger12, unbuilt:fault:bridge_finger1,
+       unbuilt:fault:bridge_finger20, unbuilt:bench:post_scripts (the macro's
+       benches)
    * - 5
      - With a 1 um NMOS pulling G down, a bridged finger's GI falls in
        0.41 ns at tt and 0.57 ns at ss (finger 20), above the 0.35 ns limit.
@@ -83,8 +89,12 @@ built.
      - The G stage of HVSWDRV has an NMOS of at least 4 um and a PMOS of at
        least 8 um. A bridged finger then falls in 0.11 to 0.15 ns against
        about 0.8 ns intact.
-     - pending: unbuilt:bench:column_on_controls,
-       unbuilt:fault:bridge_finger1, unbuilt:fault:bridge_finger20
+     - ``tests/test_hvswdrv.py`` (the G stage at and just under 4 and
+       8 um), and the faults ``tie_finger1``, ``tie_finger12`` and
+       ``tie_finger24`` of ``signoff run signoff/pgdom.toml``, which gave GI
+       falls of 0.07 to 0.21 ns against 0.49 to 0.57 ns intact on
+       2026-12-20. pending: unbuilt:fault:bridge_finger1,
+       unbuilt:fault:bridge_finger20 (the macro's)
    * - 6
      - Four faults that each rebuilt the macro (8 min each), 14 DRC runs of
        34 s, about 2,140 characterisation runs for HVRETDFF_X1 and unpriced
@@ -156,7 +166,9 @@ built.
        0.25 limit.
      - Low
      - Each HVSWDRV stage takes at least 0.5 ns at the fastest corner.
-     - pending: unbuilt:bench:stage_delay, pgdom:spec:col_peak_ratio
+     - ``col_stage`` and ``col_peak_ratio`` in ``signoff run
+       signoff/pgdom.toml`` (least stage 0.62 ns and ratio 0.15 at ff_m40 on
+       2026-12-20), and ``tests/test_hvswdrv.py`` for one stage on its own.
    * - 11d
      - The line ``vorsa sweep --temp -40,27,125,150`` fails under argparse.
      - Low
@@ -251,7 +263,10 @@ built.
      - A second healthy control at the drawn resistor's lowest value (about
        4.4 kohm) is added, and the 3 kohm case states its measured margin or
        stays in as a listed miss.
-     - pending: unbuilt:bench:column_on_controls
+     - The stretch row ``col_gi_fall_3k`` of ``pgdom.toml`` (finger 12 at
+       3 kohm: 0.405 ns at tt_27 and 0.433 ns at ss_125 on 2026-12-20, so
+       0.055 ns of margin at the least), and ``col_gi_fall`` at ff_m40 with
+       bcs resistors for the drawn resistor's lowest value (0.489 ns).
    * - 18
      - HVTAP with its NWell bottom edge at 3.46 um instead of 3.36 um passed
        every check, because the tap has no device for the NWell to enclose

@@ -236,7 +236,35 @@ signoff runs the bench at tt_27, ss_125 and ff_m40 and at each temperature that 
 
 At tt_27 and 27 C the on-resistance is 142.75 ohm, the off leakage 4.8 pA and the gate resistance 5.01 kohm. The worst leakage, 18.1 nA, is at ff_m40 and 150 C.
 
-The other eleven rows (the column and the macro) stand on `signoff/pending` as `pgdom:spec:ROW` until their benches are built, so the run ends SIGNOFF OPEN.
+The eight rows of the macro stand on `signoff/pending` as `pgdom:spec:ROW` until the macro and its benches are built, so the run ends SIGNOFF OPEN.
+
+### 8.1 Column bench
+
+`benches/column_on.sp` turns on two columns of 24 HVSWDRV and HVHDR_X8 pairs, each on its own VDD source and with 5 pF on its VDDV, which starts at 0 V (`.ic` without `uic`, so the operating point holds the rest of the circuit). In the staged column each ACK drives the next EN and each FB sits on its own finger's GI. In the unstaged column every EN rises with the bench's EN. Every node of the 24 unstaged pairs moves with the others, so they are one pair of multiplicity 24 (`m=24`), which ngspice expands into 24 pairs in parallel and runs in half the time. At tt_27, 24 separate pairs gave a peak ratio of 0.1401 against 0.1405 with `m=24`, and the same GI fall and stage delays to 0.2 %. The run lasts 50 ns at a largest step of 50 ps, and only EN, GI, ACK, VDDV and the two supply currents are written. `benches/column_on.py`, the bench's `post` script, reads them and always prints the figures below, so a broken chain fails by value and never voids the run. A missing vector or a garbled file is an error.
+
+| Figure           | Definition                                                                      |
+|------------------|---------------------------------------------------------------------------------|
+| `vddv_start_v`   | staged VDDV when EN crosses half of VDD                                          |
+| `peak_ratio`     | greatest current from the staged column's VDD source over the unstaged one's, after EN rises |
+| `gi_fall_min_ns` | least 90 to 10 % fall of GI over the staged fingers that fell; a GI that stops short of 10 % has not fallen, and 0 when none fell |
+| `fingers_fell`   | staged fingers whose GI fell                                                     |
+| `stage_min_ns`   | least time from a stage's EN rising to its ACK rising, over the stages that completed, or the window's end when none did |
+| `stages_done`    | stages whose ACK rose, in order                                                  |
+| `t_ack_ns`       | EN rising to the last ACK rising, or to the window's end when it never rises     |
+
+Finger 12's G reaches its finger through a 1 mohm link, which `make benches` replaces in `build/benches/column_3k.sp` by 3 kohm with G tied to GI, the 3 kohm lower limit of `hdr_gate_res`. That bench is the healthy control of design review finding 17, judged by the stretch row `col_gi_fall_3k` at tt_27 and ss_125, which prints and gates nothing. The other healthy control, the drawn resistor at its lowest value, is the ff_m40 corner with bcs resistors that `col_gi_fall` itself covers. `col_stage` is the project's own row, at least 0.5 ns, since shorter stages raise the staged inrush peak towards the unstaged one (finding 11). The table gives the figures of `signoff run signoff/pgdom.toml` on 2026-12-20.
+
+| Corner | `vddv_start_v` | `peak_ratio` (at most 0.25) | `gi_fall_min_ns` (at least 0.35) | `stage_min_ns` (at least 0.5) | `t_ack_ns` | `col_gi_fall_3k` |
+|--------|---------------:|----------------------------:|---------------------------------:|------------------------------:|-----------:|-----------------:|
+| tt_27  | 5.8e-06        | 0.140                       | 0.523                            | 0.830                         | 22.5       | 0.405            |
+| ss_125 | 1.9e-05        | 0.127                       | 0.570                            | 1.201                         | 32.7       | 0.433            |
+| ff_m40 | -6.0e-06       | 0.151                       | 0.489                            | 0.621                         | 16.7       | not run          |
+
+The 3 kohm control meets 0.35 ns by 0.055 ns at tt_27 and 0.083 ns at ss_125, and the drawn resistor at its lowest value by 0.139 ns at ff_m40. The least stage is the last one, whose ACK drives no next EN.
+
+The negative controls of finding 5 are `[[fault]]` entries of `pgdom.toml`. Each patch in `tests/faults/` adds to a copy of the bench a 1 mohm resistor from G to GI at finger 1, 12 or 24, which bridges that finger's gate resistor, and must make `col_gi_fall` fail. signoff refuses a fault that shorts two ports of a listed cell in its layout, but it takes one that ties them in a bench, because the cell's netlist is left as extracted. `make signoff` draws the staged and unstaged VDD currents and VDDV of the pgdom run at the three corners into `build/plots/column_on.png`.
+
+signoff re-simulates none of these figures, so `tests/test_column_second.py` compares each kind once with a second source, and `tests/test_column_post.py` tests the post script on made-up vectors.
 
 `signoff/hdr_min.toml` judges the variant HVHDR_X8_MIN in the same way (drc, lvs, pex with wire resistance, lef and the header rows). The variant has no locked limits, so the configuration holds the corners and the seven header rows of `pgdom.limits.toml` with the variant's name, and `tests/test_header_min.py` holds the two equal. Its deck is `benches/header_dc.sp` with the variant's name in each instance, written by `make variants` into `build/variants/header_dc.sp`. `signoff run signoff/hdr_min.toml` ended SIGNOFF PASS on 2026-12-20. The model's channel does not see the contact distance, so the variant's on-resistance differs from HVHDR_X8's only by its wiring, which is 0.116 ohm lower at every corner. Its gate resistance is 0.22 ohm higher, from the wires at the resistor's heads, and its off leakage is up to 0.12 % lower, from the smaller drain junction.
 
