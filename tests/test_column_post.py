@@ -84,6 +84,16 @@ def test_ack_that_never_rises():
     assert found["stage_min_ns"] == pytest.approx(0.8, rel=1e-3)
 
 
+# A stage whose ACK never rises ends the chain: the next stage has no EN
+# edge, so a later ACK that rises anyway is no stage
+def test_later_ack_after_a_missing_one_is_no_stage():
+    vectors = column()
+    vectors["v(ack13)"] = vectors["v(ack13)"] * 0.0
+    found = post.figures(vectors, VDD)
+    assert found["stages_done"] == 12
+    assert found["t_ack_ns"] == pytest.approx((END - EN_AT) / NS, rel=1e-6)
+
+
 def test_chain_broken_at_the_first_stage():
     found = post.figures(column(broken=1), VDD)
     assert found["fingers_fell"] == 0 and found["gi_fall_min_ns"] == 0.0
