@@ -264,9 +264,11 @@ built.
        4.4 kohm) is added, and the 3 kohm case states its measured margin or
        stays in as a listed miss.
      - The stretch row ``col_gi_fall_3k`` of ``pgdom.toml`` (finger 12 at
-       3 kohm: 0.405 ns at tt_27 and 0.433 ns at ss_125 on 2026-12-20, so
-       0.055 ns of margin at the least), and ``col_gi_fall`` at ff_m40 with
-       bcs resistors for the drawn resistor's lowest value (0.489 ns).
+       3 kohm: 0.416 ns at tt_27 and 0.440 ns at ss_125 in the clean-clone
+       ``.ci/run`` of 2026-12-20, and 0.405 ns and 0.433 ns with a 20 ps
+       step, so 0.055 ns of margin at the least), and ``col_gi_fall`` at
+       ff_m40 with bcs resistors for the drawn resistor's lowest value
+       (0.488 ns).
    * - 18
      - HVTAP with its NWell bottom edge at 3.46 um instead of 3.36 um passed
        every check, because the tap has no device for the NWell to enclose

@@ -238,34 +238,6 @@ At tt_27 and 27 C the on-resistance is 142.75 ohm, the off leakage 4.8 pA and th
 
 The eight rows of the macro stand on `signoff/pending` as `pgdom:spec:ROW` until the macro and its benches are built, so the run ends SIGNOFF OPEN.
 
-### 8.1 Column bench
-
-`benches/column_on.sp` turns on two columns of 24 HVSWDRV and HVHDR_X8 pairs, each on its own VDD source and with 5 pF on its VDDV, which starts at 0 V (`.ic` without `uic`, so the operating point holds the rest of the circuit). In the staged column each ACK drives the next EN and each FB sits on its own finger's GI. In the unstaged column every EN rises with the bench's EN. Every node of the 24 unstaged pairs moves with the others, so they are one pair of multiplicity 24 (`m=24`), which ngspice expands into 24 pairs in parallel and runs in half the time. At tt_27, 24 separate pairs gave a peak ratio of 0.1401 against 0.1405 with `m=24`, and the same GI fall and stage delays to 0.2 %. The run lasts 50 ns at a largest step of 50 ps, and only EN, GI, ACK, VDDV and the two supply currents are written. `benches/column_on.py`, the bench's `post` script, reads them and always prints the figures below, so a broken chain fails by value and never voids the run. A missing vector or a garbled file is an error.
-
-| Figure           | Definition                                                                      |
-|------------------|---------------------------------------------------------------------------------|
-| `vddv_start_v`   | staged VDDV when EN crosses half of VDD                                          |
-| `peak_ratio`     | greatest current from the staged column's VDD source over the unstaged one's, after EN rises |
-| `gi_fall_min_ns` | least 90 to 10 % fall of GI over the staged fingers that fell; a GI that stops short of 10 % has not fallen, and 0 when none fell |
-| `fingers_fell`   | staged fingers whose GI fell                                                     |
-| `stage_min_ns`   | least time from a stage's EN rising to its ACK rising, over the stages that completed, or the window's end when none did |
-| `stages_done`    | stages whose ACK rose, in order                                                  |
-| `t_ack_ns`       | EN rising to the last ACK rising, or to the window's end when it never rises     |
-
-Finger 12's G reaches its finger through a 1 mohm link, which `make benches` replaces in `build/benches/column_3k.sp` by 3 kohm with G tied to GI, the 3 kohm lower limit of `hdr_gate_res`. That bench is the healthy control of design review finding 17, judged by the stretch row `col_gi_fall_3k` at tt_27 and ss_125, which prints and gates nothing. The other healthy control, the drawn resistor at its lowest value, is the ff_m40 corner with bcs resistors that `col_gi_fall` itself covers. `col_stage` is the project's own row, at least 0.5 ns, since shorter stages raise the staged inrush peak towards the unstaged one (finding 11). The table gives the figures of `signoff run signoff/pgdom.toml` on 2026-12-20.
-
-| Corner | `vddv_start_v` | `peak_ratio` (at most 0.25) | `gi_fall_min_ns` (at least 0.35) | `stage_min_ns` (at least 0.5) | `t_ack_ns` | `col_gi_fall_3k` |
-|--------|---------------:|----------------------------:|---------------------------------:|------------------------------:|-----------:|-----------------:|
-| tt_27  | 5.8e-06        | 0.140                       | 0.523                            | 0.830                         | 22.5       | 0.405            |
-| ss_125 | 1.9e-05        | 0.127                       | 0.570                            | 1.201                         | 32.7       | 0.433            |
-| ff_m40 | -6.0e-06       | 0.151                       | 0.489                            | 0.621                         | 16.7       | not run          |
-
-The 3 kohm control meets 0.35 ns by 0.055 ns at tt_27 and 0.083 ns at ss_125, and the drawn resistor at its lowest value by 0.139 ns at ff_m40. The least stage is the last one, whose ACK drives no next EN.
-
-The negative controls of finding 5 are `[[fault]]` entries of `pgdom.toml`. Each patch in `tests/faults/` adds to a copy of the bench a 1 mohm resistor from G to GI at finger 1, 12 or 24, which bridges that finger's gate resistor, and must make `col_gi_fall` fail. signoff refuses a fault that shorts two ports of a listed cell in its layout, but it takes one that ties them in a bench, because the cell's netlist is left as extracted. `make signoff` draws the staged and unstaged VDD currents and VDDV of the pgdom run at the three corners into `build/plots/column_on.png`.
-
-signoff re-simulates none of these figures, so `tests/test_column_second.py` compares each kind once with a second source, and `tests/test_column_post.py` tests the post script on made-up vectors.
-
 `signoff/hdr_min.toml` judges the variant HVHDR_X8_MIN in the same way (drc, lvs, pex with wire resistance, lef and the header rows). The variant has no locked limits, so the configuration holds the corners and the seven header rows of `pgdom.limits.toml` with the variant's name, and `tests/test_header_min.py` holds the two equal. Its deck is `benches/header_dc.sp` with the variant's name in each instance, written by `make variants` into `build/variants/header_dc.sp`. `signoff run signoff/hdr_min.toml` ended SIGNOFF PASS on 2026-12-20. The model's channel does not see the contact distance, so the variant's on-resistance differs from HVHDR_X8's only by its wiring, which is 0.116 ohm lower at every corner. Its gate resistance is 0.22 ohm higher, from the wires at the resistor's heads, and its off leakage is up to 0.12 % lower, from the smaller drain junction.
 
 signoff re-simulates none of the bench figures, and it compares G's capacitance and the header's energy only within a factor of 1.35, so `tests/test_header_second.py` and `tests/test_header_liberty.py` compare each at tt_27 and 27 C with a second source. The table gives the figures of the build of 2026-12-20 (`make`, then the two test files).
@@ -285,6 +257,42 @@ The channel alone is `header_dc` run by the test on the capacitance-only netlist
 
 G's capacitance is 0.55 of the oxide estimate, because with VDDV at 0 V the channel is pinched off at the drain, so about two thirds of the gate area is seen, and the channel is cut off over the top |Vt| of the swing. A doubled or a halved figure fails each row. The 48 fF that the plan quotes for G came from a bare device with the kit's pre-layout default, and the extracted cell reads 36.84 fF.
 
+### 8.1 Column bench
+
+`benches/column_on.sp` turns on two columns of 24 HVSWDRV and HVHDR_X8 pairs, each on its own VDD source and with 5 pF on its VDDV, which starts at 0 V (`.ic` without `uic`, so the operating point holds the rest of the circuit). In the staged column each ACK drives the next EN and each FB sits on its own finger's GI. In the unstaged column every EN rises with the bench's EN. Every node of the 24 unstaged pairs moves with the others, so they are one pair of multiplicity 24 (`m=24`), which ngspice expands into 24 pairs in parallel and runs in half the time. At tt_27, 24 separate pairs gave a peak ratio of 0.1401 against 0.1405 with `m=24`, and the same GI fall and stage delays to 0.2 %. The run lasts 50 ns at a largest step of 50 ps, and only EN, GI, ACK, VDDV and the two supply currents are written. `benches/column_on.py`, the bench's `post` script, reads them and always prints the figures below, so a broken chain fails by value and never voids the run. A missing vector or a garbled file is an error.
+
+| Figure           | Definition                                                                      |
+|------------------|---------------------------------------------------------------------------------|
+| `vddv_start_v`   | staged VDDV when EN crosses half of VDD                                          |
+| `peak_ratio`     | greatest current from the staged column's VDD source over the unstaged one's, after EN rises |
+| `gi_fall_min_ns` | least 90 to 10 % fall of GI over the staged fingers that fell; a GI that stops short of 10 % has not fallen, and 0 when none fell |
+| `fingers_fell`   | staged fingers whose GI fell                                                     |
+| `stage_min_ns`   | least time from a stage's EN rising to its ACK rising, over the stages that completed, or the window's end when none did |
+| `stages_done`    | stages whose ACK rose, in order                                                  |
+| `t_ack_ns`       | EN rising to the last ACK rising, or to the window's end when it never rises     |
+
+Finger 12's G reaches its finger through a 1 mohm link, which `make benches` replaces in `build/benches/column_3k.sp` by 3 kohm with G tied to GI, the 3 kohm lower limit of `hdr_gate_res`. That bench is the healthy control of design review finding 17, judged by the stretch row `col_gi_fall_3k` at tt_27 and ss_125, which prints and gates nothing. The other healthy control, the drawn resistor at its lowest value, is the ff_m40 corner with bcs resistors that `col_gi_fall` itself covers. `col_stage` is the project's own row, at least 0.5 ns, since shorter stages raise the staged inrush peak towards the unstaged one (finding 11). The table gives the figures of `signoff run signoff/pgdom.toml` in the clean-clone `.ci/run` of 2026-12-20.
+
+| Corner | `vddv_start_v` | `peak_ratio` (at most 0.25) | `gi_fall_min_ns` (at least 0.35) | `stage_min_ns` (at least 0.5) | `t_ack_ns` | `col_gi_fall_3k` |
+|--------|---------------:|----------------------------:|---------------------------------:|------------------------------:|-----------:|-----------------:|
+| tt_27  | 4.7e-06        | 0.139                       | 0.522                            | 0.832                         | 22.5       | 0.416            |
+| ss_125 | 1.7e-05        | 0.127                       | 0.569                            | 1.201                         | 32.7       | 0.440            |
+| ff_m40 | -7.2e-06       | 0.156                       | 0.488                            | 0.618                         | 16.8       | not run          |
+
+The 3 kohm control meets 0.35 ns by 0.066 ns at tt_27 and 0.090 ns at ss_125, and the drawn resistor at its lowest value by 0.138 ns at ff_m40. The 50 ps step reads the faster fall of the 3 kohm finger long: the same bench at 20 ps gave 0.405 and 0.433 ns, a margin of 0.055 ns at tt_27, while the intact column's figures moved by under 1 %. The least stage is the last one, whose ACK drives no next EN. The bridged fingers of the faults below fell in 0.075 to 0.22 ns.
+
+The negative controls of finding 5 are `[[fault]]` entries of `pgdom.toml`. Each patch in `tests/faults/` adds to a copy of the bench a 1 mohm resistor from G to GI at finger 1, 12 or 24, which bridges that finger's gate resistor, and must make `col_gi_fall` fail. signoff refuses a fault that shorts two ports of a listed cell in its layout, but it takes one that ties them in a bench, because the cell's netlist is left as extracted. `make signoff` draws the staged and unstaged VDD currents and VDDV of the pgdom run at the three corners into `build/plots/column_on.png`.
+
+signoff re-simulates none of these figures, so `tests/test_column_second.py` compares each kind once with a second source at tt_27, and `tests/test_column_post.py` tests the post script on made-up vectors. The table gives what `python3 -m pytest -q -rP tests/test_column_second.py` printed on 2026-12-20 on the pgdom run above.
+
+| Figure           | Bench     | Second source | Second source is                                                          | Bound |
+|------------------|-----------|---------------|---------------------------------------------------------------------------|-------|
+| `peak_ratio`     | 0.1392    | 0.1392        | ngspice's own `meas ... min` of the two supply currents in the same run, at every corner | 1 % |
+| `gi_fall_min_ns` | 0.522 ns  | 0.456 ns      | 2.2 times `rg_kohm` (5.012 kohm) times G's capacitance from the HVHDR_X8 Liberty (36.84 fF), plus the driver's fall_transition into that load (0.049 ns) | 20 % |
+| `stage_min_ns`   | 0.832 ns  | 0.852 ns      | EN to G and FB to ACK of the HVSWDRV Liberty and G to GI of the HVHDR_X8 Liberty in turn, each at the slew the one before gives and the load the next takes, ACK unloaded as in the last stage | 15 % |
+
+The hand value of the GI fall is 13 % under the bench, because the gate charge does not arrive through a single resistor into a lumped capacitance, and a factor of 2 either way fails the bound.
+
 ## 9. Packages
 
-The plan's packages are served as named: click for the command line and klayout for layout. The plan names no Liberty package, so Liberty is written and read through liberty-parser (0.0.29 from PyPI), which is maintained and brings NumPy, SymPy and Lark. pytest runs the tests.
+The plan's packages are served as named: click for the command line and klayout for layout. matplotlib (from PyPI) draws the column bench's plot. The plan names no Liberty package, so Liberty is written and read through liberty-parser (0.0.29 from PyPI), which is maintained and brings NumPy, SymPy and Lark. pytest runs the tests.
