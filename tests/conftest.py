@@ -50,6 +50,20 @@ def liberty_cell(corner, name):
     return library.get_group("cell", name)
 
 
+def liberty_arc(cell, related, pin, kind, slew, load):
+    """A timing table of a parsed Liberty cell at (slew, load), bilinear between its entries."""
+    from vorsa.sheets.logic import bilinear
+    timing, = [group for group in cell.get_group("pin", pin).get_groups("timing")
+               if group["related_pin"].value == related]
+    table = timing.get_group(kind)
+    return bilinear(list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0]),
+                    table.get_array("values"), slew, load)
+
+
+def pin_capacitance(cell, pin):
+    return float(cell.get_group("pin", pin)["capacitance"])
+
+
 def spice_value(text):
     """A SPICE number, read as vorsa reads the extracted netlists."""
     value = method.spice_number(text)

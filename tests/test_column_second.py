@@ -5,10 +5,9 @@ import re
 
 import pytest
 
-from conftest import ROOT, liberty_cell, signoff_run
+from conftest import ROOT, liberty_arc as arc, liberty_cell, pin_capacitance as capacitance, signoff_run
 from vorsa import corners, stage
 from vorsa.sheets.header import corner_temps
-from vorsa.sheets.logic import bilinear
 
 RUNS = ROOT / "build" / "signoff" / "pgdom" / "spec" / "column_on"
 ANALOG = [corner.name for corner in corners.load("analog")]
@@ -29,18 +28,6 @@ def spec():
 
 def figure(spec, row, corner):
     return spec.values[(row, corner, float(corner_temps()[corner]))]
-
-
-def arc(cell, related, pin, kind, slew, load):
-    timing, = [group for group in cell.get_group("pin", pin).get_groups("timing")
-               if group["related_pin"].value == related]
-    table = timing.get_group(kind)
-    return bilinear(list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0]),
-                    table.get_array("values"), slew, load)
-
-
-def capacitance(cell, pin):
-    return float(cell.get_group("pin", pin)["capacitance"])
 
 
 # The post script's ratio against ngspice's own measure of the two supply

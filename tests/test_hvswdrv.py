@@ -5,13 +5,11 @@ from dataclasses import replace
 
 import pytest
 
-from conftest import TYPICAL, built, liberty_cell
-from vorsa import cells, corners, stage, tech
+from conftest import TYPICAL, built, liberty_arc, liberty_cell, pin_capacitance
+from vorsa import cells, corners, stage
 from vorsa.cells import hvswdrv as table
-from vorsa.char import spice
 from vorsa.errors import VorsaError
 from vorsa.layout import hvswdrv as layout
-from vorsa.sheets.logic import bilinear
 
 
 def with_width(monkeypatch, name, width):
@@ -78,23 +76,13 @@ def test_least_stage_delay(stages):
 def test_stage_against_liberty(stages):
     driver, header = liberty_cell("tt_27", "HVSWDRV"), liberty_cell("tt_27", "HVHDR_X8")
 
-    def table_at(cell, related, pin, kind, slew, load):
-        timing, = [group for group in cell.get_group("pin", pin).get_groups("timing")
-                   if group["related_pin"].value == related]
-        found = timing.get_group(kind)
-        return bilinear(list(found.get_array("index_1")[0]), list(found.get_array("index_2")[0]),
-                        found.get_array("values"), slew, load)
-
-    def capacitance(cell, pin):
-        return float(cell.get_group("pin", pin)["capacitance"])
-
     slew = stage.EN_RAMP_NS * 0.6
-    load = capacitance(header, "G")
-    total = table_at(driver, "EN", "G", "cell_fall", slew, load)
-    slew = table_at(driver, "EN", "G", "fall_transition", slew, load)
-    total += table_at(header, "G", "GI", "cell_fall", slew, capacitance(driver, "FB"))
-    slew = table_at(header, "G", "GI", "fall_transition", slew, capacitance(driver, "FB"))
-    total += table_at(driver, "FB", "ACK", "cell_rise", slew, capacitance(driver, "EN"))
+    load = pin_capacitance(header, "G")
+    total = liberty_arc(driver, "EN", "G", "cell_fall", slew, load)
+    slew = liberty_arc(driver, "EN", "G", "fall_transition", slew, load)
+    total += liberty_arc(header, "G", "GI", "cell_fall", slew, pin_capacitance(driver, "FB"))
+    slew = liberty_arc(header, "G", "GI", "fall_transition", slew, pin_capacitance(driver, "FB"))
+    total += liberty_arc(driver, "FB", "ACK", "cell_rise", slew, pin_capacitance(driver, "EN"))
     print(f"stage at tt_27 from the Liberty arcs {total:.3f} ns, from the bench {stages['tt_27']['ack']:.3f} ns")
     assert total == pytest.approx(stages["tt_27"]["ack"], rel=0.15)
 

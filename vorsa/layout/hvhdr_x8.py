@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import magic, tech
 from ..cells import hvhdr_x8 as table
 from ..errors import VorsaError
-from .base import DBU, box, device_regions, table_device, table_mos
+from .base import DBU, box, device_regions, table_device
 
 # Diffusion contacts keep the full Cnt.c inside the Activ ends of each
 # strip, as Magic's own do, though DigiBnd would allow less
@@ -30,16 +30,23 @@ def grid_down(value, grid):
 # ----------------------------------------------------------------------
 # Devices from the method parameters
 # ----------------------------------------------------------------------
-def pmos(method):
+def method_mos(entry, method, gate_contact, what):
+    """A device of several fingers drawn by the layout method: shared diffusions,
+    gates joined, drain contacts the method's distance from the gates."""
     if not method.interleave:
-        raise VorsaError("a header finger is drawn with shared diffusions, so its source and drain "
+        raise VorsaError(f"{what} is drawn with shared diffusions, so its source and drain "
                          "always interleave; interleave = False cannot be drawn")
     if method.drain_contact_gate_um < tech.rule("Cnt.f") - 1e-9:
         raise VorsaError(f"drain contact to gate of {method.drain_contact_gate_um} um is under Cnt.f "
                          f"({tech.rule('Cnt.f')} um)")
     # Magic measures gate_to_diffcont to the contact centre
     reach = round(method.drain_contact_gate_um + tech.rule("Cnt.a") / 2, 4)
-    return table_mos(table.CELL, "sg13_hv_pmos", "bottom", conn_gates=1, gate_to_diffcont=reach)
+    return magic.mos(entry.model, w=entry.finger_w_um, l=entry.l_um, fingers=entry.fingers,
+                     gate_contact=gate_contact, conn_gates=1, gate_to_diffcont=reach)
+
+
+def pmos(method):
+    return method_mos(table_device(table.CELL, "sg13_hv_pmos"), method, "bottom", "a header finger")
 
 
 def resistor(method, template):

@@ -4,7 +4,7 @@
 from .. import magic, tech
 from ..cells import hvswdrv as table
 from ..errors import VorsaError
-from .hvhdr_x8 import drain_area, draw_contacts, via_column
+from .hvhdr_x8 import drain_area, draw_contacts, method_mos, via_column
 
 # Blocks left to right, in sites: the three inverters of the ACK path,
 # then the G stage
@@ -37,17 +37,8 @@ def stage_mos(entry, method):
     if entry.w_um < least - 1e-9:
         raise VorsaError(f"{table.CELL.name}: G stage {entry.name} is {entry.w_um:g} um wide, under the "
                          f"{least:g} um that keeps a bridged gate resistor visible")
-    if not method.interleave:
-        raise VorsaError("the G stage is drawn with shared diffusions, so its source and drain "
-                         "always interleave; interleave = False cannot be drawn")
-    if method.drain_contact_gate_um < tech.rule("Cnt.f") - 1e-9:
-        raise VorsaError(f"drain contact to gate of {method.drain_contact_gate_um} um is under Cnt.f "
-                         f"({tech.rule('Cnt.f')} um)")
-    # Magic measures gate_to_diffcont to the contact centre
-    reach = round(method.drain_contact_gate_um + tech.rule("Cnt.a") / 2, 4)
     contact = "top" if entry.model == "sg13_hv_nmos" else "bottom"
-    return magic.mos(entry.model, w=entry.finger_w_um, l=entry.l_um, fingers=entry.fingers,
-                     gate_contact=contact, conn_gates=1, gate_to_diffcont=reach)
+    return method_mos(entry, method, contact, "the G stage")
 
 
 def devices(method, template):
