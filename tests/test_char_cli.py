@@ -140,7 +140,8 @@ def test_kit_cells_written_into_build_folder(root, tmp_path, monkeypatch):
     corner, names = flow.reference_setup()[:2]
     assert indices == {name: (grid.refined(cell.slews), grid.refined(cell.loads, loads=True))
                        for name, cell in kit.cells(names, corner).items()}
-    assert stacks == {"sg13g2_inv_1": set(), "sg13g2_nand3_1": {"fall"}, "sg13g2_nor3_1": {"rise"}}
+    assert stacks == {"sg13g2_inv_1": set(), "sg13g2_nand3_1": {"fall"}, "sg13g2_nor3_1": {"rise"},
+                      "sg13g2_dfrbpq_1": {"rise", "fall"}}
     assert path == build.resolve() / "kitref" / "vorsa_kitref_typ.lib"
     assert path.read_text() == "library (kitref) { }\n"
     assert (build / "kitref" / "run.json").exists()

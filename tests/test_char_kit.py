@@ -83,7 +83,7 @@ def test_reference_setup(root, monkeypatch):
     monkeypatch.chdir(root)
     corner, names, path, variable = flow.reference_setup()
     assert corner == TYPICAL
-    assert names == ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor3_1"]
+    assert names == ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor3_1", "sg13g2_dfrbpq_1"]
     assert path == root / "build" / "kitref" / "vorsa_kitref_typ.lib"
     assert variable == f"build={root / 'build'}"
 
@@ -118,8 +118,9 @@ def test_reference_setup_missing(tmp_path):
 # Kit cells the characteriser cannot take
 # ----------------------------------------------------------------------
 @pytest.mark.parametrize("name, message", [
-    ("sg13g2_dfrbpq_1", "sg13g2_dfrbpq_1: function of Q names IQ, which are no inputs (a state of the cell"),
-    ("sg13g2_dlhq_1", "sg13g2_dlhq_1: function of Q names IQ, which are no inputs (a state of the cell"),
+    ("sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_1: next_state"),
+    ("sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1: its ff has clear_preset_var1, which the characteriser does not handle yet"),
+    ("sg13g2_dlhq_1", "sg13g2_dlhq_1: has a latch group, which the characteriser does not handle yet"),
     ("sg13g2_xor2_1", "sg13g2_xor2_1: A to X is not unate"),
     ("sg13g2_mux2_1", "sg13g2_mux2_1: S to X is not unate"),
     ("sg13g2_ebufn_2", "sg13g2_ebufn_2: output Z is three-state"),

@@ -80,6 +80,11 @@ class Cell:
     bias: tuple = ()               # ((supply, share of VDD), ...) held by a source in characterisation
     capacitance_bias: tuple = ()   # the same for input capacitance, where it differs
     settle_ns: float = 1.0         # after an edge, for the output and the input charge to settle
+    clocked_on: str = ""           # a flip-flop's clock, as in a Liberty ff group
+    next_state: str = ""           # the data it stores
+    clear: str = ""                # its asynchronous pin and active level that force the state to 0
+    preset: str = ""               # the same, forcing it to 1
+    constraint_slews: tuple = ()   # ns, index of its constraint and pulse width tables
 
     @property
     def ports(self):

@@ -5,6 +5,8 @@ import datetime
 import json
 from pathlib import Path
 
+import click
+
 from .. import cells, corners, tech
 from ..build import lef_area
 from ..errors import VorsaError
@@ -12,7 +14,7 @@ from ..files import Outputs, read_text, read_toml
 from ..template import ROOT
 from ..views import liberty, verilog
 from . import kit as kit_library
-from . import grid, plan, run, stack
+from . import grid, plan, run, seq, stack
 from .measure import Thresholds
 
 THRESHOLDS = Thresholds(input=0.5, output=0.5, lower=0.2, upper=0.8, derate=1.0)
@@ -51,13 +53,19 @@ def index_grid(cell):
 def target(cell, netlist, area, slews=None, loads=None):
     """The characteriser's target of a library cell, on its own index unless told."""
     inputs = tuple(pin.name for pin in cell.pins if pin.direction == "input")
-    return plan.Target(cell.name, netlist, plan.subcircuit_ports(netlist, cell.name), inputs,
-                       {pin.name: pin.function for pin in cell.pins if pin.direction == "output"},
+    outputs = {pin.name: pin.function for pin in cell.pins if pin.direction == "output"}
+    state, constraint_slews = None, ()
+    if cell.clocked_on:
+        state = seq.state(cell.name, ("IQ", "IQN"), cell.clocked_on, cell.next_state, cell.clear, cell.preset,
+                          inputs, outputs)
+        constraint_slews = grid.check(cell.constraint_slews, f"{cell.name} constraint index")
+    return plan.Target(cell.name, netlist, plan.subcircuit_ports(netlist, cell.name), inputs, outputs,
                        area, tuple(cell.slews if slews is None else slews),
                        tuple(cell.loads if loads is None else loads),
                        bias=tuple(cell.bias), capacitance_bias=tuple(cell.capacitance_bias),
                        passive=tuple(pin.name for pin in cell.pins if pin.passive),
-                       settle=cell.settle_ns, cell=cell, stacked=stack.stacked(netlist, cell.name, inputs))
+                       settle=cell.settle_ns, cell=cell, stacked=stack.stacked(netlist, cell.name, inputs),
+                       state=state, constraint_slews=constraint_slews)
 
 
 # ----------------------------------------------------------------------
@@ -165,13 +173,19 @@ def reference(build, command, kit=tech.KIT, config=KIT_CONFIG):
     netlists = run.extract(config, names, build / "kitref" / "extracted", build / "kitref" / "extract", [variable])
     targets = [plan.Target(name, netlists[name], plan.subcircuit_ports(netlists[name], name), cell.inputs,
                            cell.outputs, cell.area, grid.refined(cell.slews), grid.refined(cell.loads, loads=True),
-                           stacked=stack.stacked(netlists[name], name, cell.inputs))
+                           stacked=stack.stacked(netlists[name], name, cell.inputs), state=cell.state,
+                           constraint_slews=cell.constraint_slews)
                for name, cell in found.items()]
     results, count = run.characterise(targets, [corner], build / "kitref" / "char", THRESHOLDS, kit)
+    for result in results[corner.name]:
+        if result.sequential is not None:
+            counts = ", ".join(f"{kind} {runs}" for kind, runs in result.sequential.runs.items())
+            click.echo(f"{result.target.name}: ngspice runs by table kind: {counts}")
     name = f"vorsa_kitref_{corner.name}"
     with Outputs() as outputs:
         outputs.write_text(path, liberty.characterised(name, corner, results[corner.name], [], THRESHOLDS,
-                                                       f"{path.name}  written by vorsa char --kit-cells"))
+                                                       f"{path.name}  written by vorsa char --kit-cells",
+                                                       seq.PUSH_OUT))
         outputs.write_text(build / "kitref" / "run.json",
                            json.dumps(stamp(command, count, [corner.name], names), indent=2) + "\n")
     return path, count

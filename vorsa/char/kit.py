@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 from .. import tech
 from ..errors import VorsaError
 from ..files import read_text
+from . import seq
 
 LIBRARY = "libs.ref/sg13g2_stdcell/lib"
 PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
@@ -22,6 +23,8 @@ class KitCell:
     slews: tuple                  # ns, the index of its first delay table
     loads: tuple                  # pF
     group: object                 # the parsed cell group
+    state: object = None          # seq.State of a flip-flop
+    constraint_slews: tuple = ()  # ns, the index of its first setup or hold table
 
 
 def library_path(corner, kit=tech.KIT):
@@ -88,6 +91,39 @@ def cells(names, corner, kit=tech.KIT, path=None):
             area = float(value(group.get("area")))
         except (TypeError, ValueError):
             raise VorsaError(f"{path}: {name} has no readable area") from None
+        state, constraint_slews = flip_flop(group, inputs, outputs, path)
         found[name] = KitCell(name, area, tuple(inputs), outputs,
-                              numbers(tables[0], "index_1", path), numbers(tables[0], "index_2", path), group)
+                              numbers(tables[0], "index_1", path), numbers(tables[0], "index_2", path), group,
+                              state, constraint_slews)
     return found
+
+
+def flip_flop(group, inputs, outputs, path):
+    """(seq.State, constraint index) of a cell with an ff group, or (None, ()) of a cell with no state.
+    Only the ff group is read, never the kit's constraint values."""
+    name = group.args[0]
+    for kind in ("latch", "statetable", "ff_bank", "latch_bank"):
+        if group.get_groups(kind):
+            raise VorsaError(f"{name}: has a {kind} group, which the characteriser does not handle yet")
+    groups = group.get_groups("ff")
+    if not groups:
+        return None, ()
+    if len(groups) > 1:
+        raise VorsaError(f"{name}: has {len(groups)} ff groups, which the characteriser does not handle yet")
+    ff = groups[0]
+    for key in ("clear_preset_var1", "clear_preset_var2", "clocked_on_also"):
+        if ff.get(key) is not None:
+            raise VorsaError(f"{name}: its ff has {key}, which the characteriser does not handle yet")
+    text = {key: str(value(ff.get(key))) if ff.get(key) is not None else ""
+            for key in ("clocked_on", "next_state", "clear", "preset")}
+    for key in ("clocked_on", "next_state"):
+        if not text[key]:
+            raise VorsaError(f"{path}: the ff of {name} has no {key}")
+    state = seq.state(name, [str(arg) for arg in ff.args], text["clocked_on"], text["next_state"],
+                      text["clear"], text["preset"], tuple(inputs), outputs)
+    tables = [table for pin in group.get_groups("pin") for timing in pin.get_groups("timing")
+              if str(value(timing.get("timing_type", ""))).startswith(("setup_", "hold_"))
+              for table in timing.get_groups("rise_constraint") + timing.get_groups("fall_constraint")]
+    if not tables:
+        raise VorsaError(f"{path}: {name} has no setup or hold table to take a constraint index from")
+    return state, numbers(tables[0], "index_1", path)

@@ -44,6 +44,8 @@ class Target:
     settle: float = 1.0           # ns after an edge for the output and the input charge to settle
     cell: object = None           # the circuit table, for library cells
     stacked: frozenset = frozenset()  # output edges ("rise", "fall") through a series stack
+    state: object = None          # the seq.State of a flip-flop
+    constraint_slews: tuple = ()  # ns, index of a flip-flop's constraint tables
 
     def arcs(self):
         try:

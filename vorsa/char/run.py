@@ -14,7 +14,7 @@ import click
 from .. import tech
 from ..errors import VorsaError
 from ..template import ROOT
-from . import plan
+from . import plan, seq
 from .measure import worst
 from .plan import NS, PF
 
@@ -29,6 +29,7 @@ class Result:
     arcs: dict                    # Arc: {table name: [[value per load] per slew]}
     capacitance: dict             # input pin: (rise, fall)
     leakage: list                 # [(((pin, level), ...), watts)]
+    sequential: object = None     # seq.Tables of a flip-flop
 
 
 def workers():
@@ -56,11 +57,15 @@ def extract(config, names, to, out, variables=()):
     return paths
 
 
+def execute(job, kit):
+    return seq.execute(job, kit) if job.kind in seq.KINDS else plan.execute(job, kit)
+
+
 def run_jobs(jobs, kit=tech.KIT, count=None, label="ngspice"):
     """Figures of every job, in order. The first failure stops the pool."""
     figures = [None] * len(jobs)
     with ProcessPoolExecutor(max_workers=count or workers()) as pool:
-        pending = {pool.submit(plan.execute, job, kit): at for at, job in enumerate(jobs)}
+        pending = {pool.submit(execute, job, kit): at for at, job in enumerate(jobs)}
         with click.progressbar(length=len(jobs), label=label, file=sys.stderr) as bar:
             while pending:
                 done, _ = wait(pending, return_when=FIRST_EXCEPTION)
@@ -79,6 +84,10 @@ def run_jobs(jobs, kit=tech.KIT, count=None, label="ngspice"):
 
 def assemble(target, corner, jobs, figures):
     """Tables of a cell from its jobs' figures. A table takes the slowest side state at each point."""
+    if target.state is not None:
+        tables, capacitance, leakage = seq.assemble(target, corner, jobs, figures)
+        return Result(target, corner, {}, capacitance, leakage, tables)
+
     # input charge of the first table point, or of runs of its own under the capacitance bias
     charging = "charge" if target.capacitance_bias else "timing"
     points, starts = {}, {}
@@ -150,6 +159,8 @@ def characterise(targets, corners, folder, thresholds, kit=tech.KIT, label="char
     jobs = []
     for corner in corners:
         for target in targets:
-            jobs += plan.jobs(target, corner, Path(folder) / target.name / corner.name, thresholds, kit)
+            planner = plan.jobs if target.state is None else seq.jobs
+            jobs += planner(target, corner, Path(folder) / target.name / corner.name, thresholds, kit)
     figures = run_jobs(jobs, kit, label=label)
-    return {corner.name: [assemble(target, corner, jobs, figures) for target in targets] for corner in corners}, len(jobs)
+    count = sum(found.get("runs", 1) for found in figures)
+    return {corner.name: [assemble(target, corner, jobs, figures) for target in targets] for corner in corners}, count

@@ -166,6 +166,8 @@ def table(kind, template, slews, loads, values):
 
 def characterised_cell(result, at):
     """A cell group from a Result of the characteriser; at is its grid's template number."""
+    if result.sequential is not None:
+        return sequential_cell(result, at)
     target = result.target
     slews, loads = target.slews, target.loads
     delay = template_name("lu_table_template", slews, loads, at)
@@ -216,11 +218,126 @@ def characterised_cell(result, at):
     return group
 
 
-def characterised(name, corner, results, stubs, thresholds, first_line):
+# ----------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------
+def sequential_templates(target, at):
+    """Templates of a flip-flop's constraint, pulse width and input energy tables."""
+    slews, constraint = target.slews, target.constraint_slews
+    n = len(constraint)
+    return [
+        Group("lu_table_template", [f"constraint_{n}x{n}_{at + 1}"], [
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("variable_2", "related_pin_transition"),
+            Attribute("index_1", [row(constraint)]),
+            Attribute("index_2", [row(constraint)]),
+        ]),
+        Group("lu_table_template", [f"pulse_{n}_{at + 1}"], [
+            Attribute("variable_1", "related_pin_transition"),
+            Attribute("index_1", [row(constraint)]),
+        ]),
+        Group("power_lut_template", [f"passive_{len(slews)}_{at + 1}"], [
+            Attribute("variable_1", "input_transition_time"),
+            Attribute("index_1", [row(slews)]),
+        ]),
+    ]
+
+
+def push_out_note(push_out):
+    return (f"constraints: the output reaches its new state within {100 * push_out:g} % more than the "
+            f"unhindered clock-to-output delay, removal: the output keeps its asynchronous state")
+
+
+def sequential_cell(result, at):
+    """A flip-flop's cell group: its ff group, clock and asynchronous arcs, constraints and energies."""
+    target, tables = result.target, result.sequential
+    state = target.state
+    slews, loads, constraint = target.slews, target.loads, target.constraint_slews
+    n = len(constraint)
+    delay = template_name("lu_table_template", slews, loads, at)
+    energy = template_name("power_lut_template", slews, loads, at)
+    states = result.leakage
+    group = Group("cell", [target.name], [
+        Attribute("area", number(target.area)),
+        Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
+    ])
+    group.groups += supplies(target)
+    for levels, watts in states:
+        condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
+        group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
+                                                        Attribute("when", quoted(condition))]))
+    ff = Group("ff", list(state.variables), [
+        Attribute("clocked_on", quoted(state.clock if state.rising else f"!{state.clock}")),
+        Attribute("next_state", quoted(state.data)),
+    ])
+    for pin, active, forced in state.asynchronous:
+        ff.attributes.append(Attribute("clear" if forced == 0 else "preset", quoted(pin if active else f"!{pin}")))
+
+    for pin, function in target.outputs.items():
+        pin_group = related(Group("pin", [pin], [Attribute("direction", "output"),
+                                                 Attribute("function", quoted(function)),
+                                                 Attribute("max_capacitance", number(loads[-1]))]),
+                            target.power, target.ground)
+        for output, related_pin, timing_type, sense, found in tables.delays:
+            if output != pin:
+                continue
+            pin_group.groups.append(Group("timing", [], [
+                Attribute("related_pin", quoted(related_pin)),
+                Attribute("timing_sense", sense),
+                Attribute("timing_type", timing_type),
+            ], [table(name, delay, slews, loads, values) for name, values in found.items()]))
+        for output, related_pin, found in tables.energies:
+            if output != pin:
+                continue
+            pin_group.groups.append(Group("internal_power", [], [Attribute("related_pin", quoted(related_pin))],
+                                          [table(name, energy, slews, loads, values) for name, values in found.items()]))
+        group.groups.append(pin_group)
+
+    for pin in target.inputs:
+        rise, fall = result.capacitance[pin]
+        pin_group = related(Group("pin", [pin], [
+            Attribute("direction", "input"),
+            *([Attribute("clock", "true")] if pin == state.clock else []),
+            Attribute("max_transition", number(slews[-1])),
+            Attribute("capacitance", number((rise + fall) / 2)),
+            Attribute("rise_capacitance", number(rise)),
+            Attribute("fall_capacitance", number(fall)),
+        ]), target.power, target.ground)
+        kinds = {}
+        for item, values in tables.constraints:
+            if item.pin == pin:
+                kinds.setdefault((item.related, item.timing_type), []).append(
+                    Group(item.table, [f"constraint_{n}x{n}_{at + 1}"], [
+                        Attribute("index_1", [row(constraint)]), Attribute("index_2", [row(constraint)]),
+                        Attribute("values", [row(line) for line in values])]))
+        for item, values in tables.pulses:
+            if item.pin == pin:
+                kinds.setdefault((item.related, item.timing_type), []).append(
+                    Group(item.table, [f"pulse_{n}_{at + 1}"], [
+                        Attribute("index_1", [row(constraint)]), Attribute("values", [row(values)])]))
+        for (related_pin, timing_type), groups in kinds.items():
+            pin_group.groups.append(Group("timing", [], [Attribute("related_pin", quoted(related_pin)),
+                                                         Attribute("timing_type", timing_type)], groups))
+        pin_group.groups.append(Group("internal_power", [], [], [
+            Group(name, [f"passive_{len(slews)}_{at + 1}"], [Attribute("index_1", [row(slews)]),
+                                                             Attribute("values", [row(values)])])
+            for name, values in tables.passive[pin].items()]))
+        group.groups.append(pin_group)
+    group.groups.append(ff)
+    return group
+
+
+def characterised(name, corner, results, stubs, thresholds, first_line, push_out=None):
     """A whole library: characterised cells, then cells without timing as [(cell, area)]."""
     grids = list(dict.fromkeys((result.target.slews, result.target.loads) for result in results))
     cells = [result.target for result in results] + [cell for cell, _ in stubs]
     library = header(name, corner, thresholds, grids, cells)
+    for result in results:
+        if result.sequential is not None:
+            library.groups += sequential_templates(result.target, grids.index((result.target.slews,
+                                                                              result.target.loads)))
+    if push_out is not None and any(result.sequential is not None for result in results):
+        library.attributes.append(Attribute("comment", quoted(push_out_note(push_out))))
     for result in results:
         library.groups.append(characterised_cell(result, grids.index((result.target.slews, result.target.loads))))
     library.groups += [stub_cell(cell, area) for cell, area in stubs]
