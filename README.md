@@ -8,7 +8,7 @@ Two commands set up a fresh machine and run everything. Both install what they u
 
 | Command      | Does                                                                  |
 |--------------|-----------------------------------------------------------------------|
-| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the three kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
+| `make`       | builds every cell (GDS, CDL, LEF, Verilog, Liberty stub) into `build/` and the variant HVHDR_X8_MIN into `build/variants/`, characterises the library at both corners and the four kit cells of `signoff/kitref.toml`, and places and routes the block of section 7 |
 | `make check` | does what `make` does if it is out of date, then runs `signoff run` on `signoff/vorsa.toml`, `signoff/pgdom.toml`, `signoff/hdr_min.toml` and `signoff/kitref.toml`, each whole, and then the tests (`python3 -m pytest -q`), which read the header's figures from its signoff run, and fails when any of them fails |
 
 `make views` copies the built views over the committed ones in `lef/`, `cdl/`, `verilog/` and `lib/`, after a change that moves them. `make datasheets` writes `doc/cells/`, and must follow `make check`, because the header's datasheet reads the figures of its signoff runs (`DOC=folder` writes elsewhere, as CI does into `build/doc`). CI runs `.ci/run`, which calls the same targets, prints each configuration's verdict, the kit comparison's median error, the block's cell count and build time, `signoff/pending` and the time of each stage.
@@ -143,13 +143,14 @@ A delay through a series stack depends on the charge that the stack's inner node
 
 Where several side states let an input through, each is simulated and the table takes the slowest. The Verilog `specify` delays are the middle entries of the tt_27 delay tables, at n // 2 of n entries on each axis counted from zero (0.35 ns and 0.016 pF for HVINV_X1, 0.2 ns and 0.008 pF for HVHDR_X8, 0.35 ns and 0.03 pF for HVSWDRV). Only a run that includes tt_27 writes Verilog, and only for the cells it characterised, whose first line then names `vorsa char`. A run of other corners alone leaves the Verilog as it was and says so.
 
-The characteriser is judged on three kit cells as well, one for each kind of circuit in the library. The table gives what each stands for.
+The characteriser is judged on four kit cells as well, one for each kind of circuit in the library. The table gives what each stands for.
 
 | Kit cell         | Stands for                                                          |
 |------------------|---------------------------------------------------------------------|
 | `sg13g2_inv_1`   | an edge through one device each way, as in every inverter and buffer |
 | `sg13g2_nand3_1` | the deepest NMOS stack (three in series), and `sg13g2_nand2_1`       |
 | `sg13g2_nor3_1`  | the deepest PMOS stack (three in series), and `sg13g2_nor2_1`        |
+| `sg13g2_dfrbpq_1` | a flip-flop with an active-low clear, as HVRETDFF_X1 will be (section 6.1) |
 
 `sg13g2_inv_4`, `sg13g2_nand2_1` and `sg13g2_nor2_1` were listed until 2026-12-20 and passed, and were then left out to keep the kit cells within their budget, since they are a wider inverter and shallower forms of the same stacks. `signoff/kitref.toml` lists the cells at the kit's typical conditions (tt, 1.20 V, 25 C) with `parasitics = "c"`, and `vorsa char --kit-cells` characterises them. signoff's `reference` check holds the median error against the kit's tables to 10 %, and its `arcs` check re-simulates the tables at grid points and at one point between them for each arc.
 
@@ -169,6 +170,7 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 | `make char` in a clean-clone `.ci/run` (HVINV_X1 on 9 by 8 and HVHDR_X8 on 7 by 7, extraction included, 2026-12-20) | 252 | 82 s |
 | `make char` in a clean-clone `.ci/run` (HVSWDRV added on 9 by 8, extraction included, 2026-12-20) | 836 | 455 s |
 | `vorsa char --kit-cells` in the same run (three kit cells on 8 by 11, 528 of the runs second starts, extraction included) | 1162 | 228 s |
+| `vorsa char --kit-cells` with `sg13g2_dfrbpq_1` added (its 633 runs in section 6.1, under `taskset -c 4,5`, 2026-12-20) | 1795 | 643 s |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
 
@@ -180,6 +182,44 @@ signoff compares capacitance, leakage and energy only within a factor of 1.35, s
 | rise_power and fall_power at that point  | 0.0520, -0.0083 pJ | 0.0522, -0.0078 pJ | the change of charge on Y and VDD, from AC runs | 5 % of V Q_Y |
 
 The last bound is 2.2 fJ against a rise_power of 52 fJ, so a zeroed, halved or doubled rise_power or fall_power fails it (`test_scaled_energy_refused`), and swapped edges fail the last two rows. The third row alone could not see a zeroed rise_power, because 4 % of the switched energy is 87 fJ. Figures of HVINV_X1 beside the kit's inverter are in the HVINV_X1 datasheet, sections 4 to 7.
+
+### 6.1 Flip-flops
+
+A cell with state is characterised from a description of its state element: the clock pin and its storing edge, the next-state function, and each asynchronous pin with its active level and the state that it forces. A library cell gives them in its circuit table (`clocked_on`, `next_state`, `clear`, `preset`, written as in a Liberty `ff` group, and `constraint_slews`), and a kit cell in the `ff` group of the kit's Liberty, whose tables are not read. `vorsa/char/seq.py` takes a flip-flop with one clock, one data pin stored as it is, and asynchronous pins that each force one state. Any other cell with state (a latch, a scan flip-flop, a clear beside a preset) is refused with its name and the reason.
+
+One delay deck for each table point moves the clock and each asynchronous pin at the table's slew into the table's load. Every edge that changes the output starts from the state that makes it change: the deck clocks a 1 in and then a 0, and asserts the clear once from each level of CLK and D, each time after a 1 was clocked in. The clear's table takes the slowest of the four, because signoff simulates the slowest side state. CLK high with D low was the slowest, 16 to 18 % slower than CLK low, in three decks from the fastest to the slowest table point on 2026-12-20. Edges that leave the output alone move at the table's slew in the decks of the first load, which give the input capacitance and the energy of each input pin, and with a 0.25 ns ramp and 0.5 ns of quiet time in the other decks. The table gives the tables and how each is found.
+
+| Table                                           | Liberty                                           | Found by            |
+|-------------------------------------------------|---------------------------------------------------|---------------------|
+| CLK to Q, delay and slew of both edges          | `rising_edge`, `non_unate`                         | delay deck          |
+| RESET_B to Q, delay and slew                    | `clear`, `positive_unate`, `cell_fall`             | delay deck          |
+| Setup and hold of D, rising and falling         | `setup_rising`, `hold_rising`                      | search              |
+| Recovery and removal of RESET_B                 | `recovery_rising`, `removal_rising`                | search              |
+| Pulse width of CLK high and low, RESET_B low    | `min_pulse_width`                                  | search              |
+| Energy of Q's edges                             | `internal_power` of Q, related to CLK and RESET_B  | delay deck          |
+| Energy of inputs that leave Q alone             | `internal_power` of each input, by slew            | delay deck          |
+| Leakage of each input and stored state          | `leakage_power` with Q in its `when`               | DC operating point  |
+
+A constraint passes where the output reaches its new state (50 % of VDD) no later than 10 % past its unhindered delay and is still there at the end of the run. The unhindered delay is taken from the same edge in one run for each row of a table (each entry of a pulse width table) with 1 ns plus a ramp to spare. Removal passes where the output keeps its cleared state (below 50 %) to the end of the run. The Liberty header states the rule in its `comment`. Each search starts from the neighbouring entry's result, moved on by the slope of the last two, brackets the value with steps that double, and then takes 2 steps of regula falsi (the Illinois form). It returns the least value that passed. A search whose outcome does not change across its bracket fails, naming the table point. Search runs take a time step of 10 ps, because they only ask whether the output has crossed its threshold by a deadline.
+
+A leakage deck loads the state through the clock, holds the inputs for 10 ns and prints every inner node. A DC operating point at ngspice's default gmin then starts from those voltages (`.nodeset`). A transient alone does not serve, because a node between two off devices settles slowly. In a first trial of `sg13g2_dfrbpq_1` such a node still lay 99 mV below ground 100 ns after RESET_B fell, and the transient read 858 pW in a state whose DC leakage is 395 pW.
+
+ngspice stopped a trial deck with a time step too small where a corner of a PWL source lay halfway between two time steps. Every corner of the flip-flop decks therefore lies on a fifth of the deck's time step.
+
+`sg13g2_dfrbpq_1` stands in the kit-cell configuration for HVRETDFF_X1. Its delay tables lie on the kit's index refined by the rule above (8 by 11), and its constraint and pulse width tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both axes), with 1 fF on Q. The table gives the ngspice runs of each table kind that `vorsa char --kit-cells` printed on 2026-12-20.
+
+| Table kind | Delay | Setup | Hold | Recovery | Removal | Pulse width | Leakage | Total |
+|------------|-------|-------|------|----------|---------|-------------|---------|-------|
+| Runs       | 88    | 155   | 146  | 79       | 71      | 70          | 24      | 633   |
+
+The whole run of the four kit cells (1795 runs) took 643 s under `taskset -c 4,5`, against 228 s for the three combinational cells in the run table above, so the flip-flop takes about 415 s of it and is past its budget of 5 minutes. `signoff run signoff/kitref.toml` on that Liberty ended SIGNOFF PASS. All 109 arcs items passed, and the flip-flop's largest delay or slew error was 0.83 % (CLK to Q rising, between entries). Each of its setup, hold, recovery, removal and pulse width items worked at its table value and was disturbed 30 % short of it. The reference median was 3.44 % over 2992 entries, 1.34 % over the flip-flop's 528. signoff compares the constraint tables with the kit's apart and does not judge them, and their median error was 29.2 % over 108 entries, since the kit's pass criterion is not the one above.
+
+The second sources of the flip-flop are in `tests/test_char_seq_second.py`, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_seq_second.py` printed on 2026-12-20 on the Liberty of that run.
+
+| Figure                                 | Liberty   | Second source | Second source is                                       | Bound |
+|----------------------------------------|-----------|---------------|--------------------------------------------------------|-------|
+| capacitance of CLK                     | 3.347 fF  | 3.317 fF      | AC runs over CLK's bias, D low and RESET_B high         | 2 %   |
+| leakage with `!CLK&!D&RESET_B&!Q`      | 424.73 pW | 424.73 pW     | a DC run of the devices with each node held at its rail, so only the off devices conduct | 1 %   |
 
 ## 7. Routed block
 
