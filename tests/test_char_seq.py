@@ -110,6 +110,13 @@ def test_search_stops_at_its_step_count(steps):
     assert value >= 0.123 * NS and margin(value) >= 0
 
 
+def test_search_takes_two_steps_unless_told():
+    # a guess that fails and one step up that passes make the bracket, then two steps
+    margin, asked = linear(0.01 * NS)
+    _, runs = seq.search(margin, 0.0, 0.025 * NS, WHERE)
+    assert seq.STEPS == 2 and runs == len(asked) == 2 + 2
+
+
 @pytest.mark.parametrize("edge, within", [(0.05, 0.001), (-0.2, 0.001), (0.6, 0.05), (3.0, 0.2)])
 def test_search_finds_the_least_passing_value(edge, within):
     # a far start leaves a wide bracket, which the fixed step count narrows only so far
@@ -156,6 +163,31 @@ def test_removal_keeps_the_forced_state(peak, passes):
     waves = {"time": times, "v(Q)": np.array([0.0, 0.0, peak, 0.0, 0.0])}
     found = seq.margin(FLOP, waves, 1.2, 1 * NS, 0, False, None, 3 * NS, 0.5, "deck.sp")
     assert (found >= 0) == passes
+
+
+# Q and QN of a two-output flip-flop, one in time and one late: the late one decides
+@pytest.mark.parametrize("late_output", ["Q", "QN"])
+def test_latest_output_decides(late_output):
+    flop = replace(FLOP, outputs={"Q": "IQ", "QN": "IQN"}, ports=FLOP.ports + ("QN",))
+    delay, reference = 0.2 * NS, 1 * NS
+    deadline = reference + (1 + seq.PUSH_OUT) * delay
+    early, late = output_waves(deadline - 50e-12, True), output_waves(deadline + 50e-12, True)
+    times = np.union1d(early["time"], late["time"])
+    waves = {"time": times}
+    for output, rises in (("Q", True), ("QN", False)):
+        source = late if output == late_output else early
+        rising = np.interp(times, source["time"], source["v(Q)"])
+        waves[f"v({output})"] = rising if rises else 1.2 - rising
+    found = seq.margin(flop, waves, 1.2, reference, 1, True, deadline, 3 * NS, 0.5, "deck.sp")
+    assert found < 0
+
+
+@pytest.mark.parametrize("guess", [0.0, -0.025 * NS])
+def test_zero_margin_passes(guess):
+    # the guess, or the first step from it, sits exactly on the edge, so it passes and is kept
+    margin, _ = linear(0.0)
+    value, _ = seq.search(margin, guess, 0.025 * NS, WHERE)
+    assert value == 0.0
 
 
 def test_output_not_at_its_old_level_refused():
