@@ -5,6 +5,7 @@ import json
 import re
 import shutil
 from dataclasses import replace
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -308,3 +309,25 @@ def test_coarse_index_refused_before_any_run(lef_build, monkeypatch, root):
     monkeypatch.setattr(run, "extract", lambda *arguments: pytest.fail("extracted a cell with a coarse index"))
     with pytest.raises(VorsaError, match="HVINV_X1 load index: the step from 0.001 to 0.005 is a factor of 5"):
         flow.library(["tt_27"], lef_build, "vorsa char")
+
+
+def test_kit_flip_flop_in_a_pool_of_its_own(root, tmp_path, monkeypatch, capsys):
+    calls, written = [], []
+
+    def characterise(targets, chosen, *rest, **options):
+        calls.append([target.name for target in targets])
+        return {chosen[0].name: [SimpleNamespace(target=target, sequential=None) for target in targets[::-1]]}, \
+            10 * len(targets)
+
+    def characterised(name, corner, results, *rest):
+        written.extend(result.target.name for result in results)
+        return "library (kitref) { }\n"
+    monkeypatch.setattr(run, "characterise", characterise)
+    monkeypatch.setattr(liberty, "characterised", characterised)
+    _, count = flow.reference(tmp_path / "elsewhere", "vorsa char --kit-cells")
+    assert calls == [["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor3_1"], ["sg13g2_dfrbpq_1"]]
+    assert written == ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor3_1", "sg13g2_dfrbpq_1"]
+    assert count == 40
+    printed = capsys.readouterr().out
+    assert "sg13g2_inv_1, sg13g2_nand3_1, sg13g2_nor3_1: 30 ngspice runs in " in printed
+    assert "sg13g2_dfrbpq_1: 10 ngspice runs in " in printed

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import datetime
 import json
+import time
 from pathlib import Path
 
 import click
@@ -176,7 +177,20 @@ def reference(build, command, kit=tech.KIT, config=KIT_CONFIG):
                            stacked=stack.stacked(netlists[name], name, cell.inputs), state=cell.state,
                            constraint_slews=cell.constraint_slews)
                for name, cell in found.items()]
-    results, count = run.characterise(targets, [corner], build / "kitref" / "char", THRESHOLDS, kit)
+    # flip-flops run in a pool of their own, so each part prints its own time
+    results, count = {corner.name: []}, 0
+    for group in ([target for target in targets if target.state is None],
+                  [target for target in targets if target.state is not None]):
+        if not group:
+            continue
+        started = time.monotonic()
+        found, runs = run.characterise(group, [corner], build / "kitref" / "char", THRESHOLDS, kit)
+        click.echo(f"{', '.join(target.name for target in group)}: {runs} ngspice runs in "
+                   f"{time.monotonic() - started:.0f} s on {run.workers()} workers")
+        results[corner.name] += found[corner.name]
+        count += runs
+    order = {name: at for at, name in enumerate(names)}
+    results[corner.name].sort(key=lambda result: order[result.target.name])
     for result in results[corner.name]:
         if result.sequential is not None:
             counts = ", ".join(f"{kind} {runs}" for kind, runs in result.sequential.runs.items())
