@@ -170,6 +170,7 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 | `make char` in a clean-clone `.ci/run` (HVINV_X1 on 9 by 8 and HVHDR_X8 on 7 by 7, extraction included, 2026-12-20) | 252 | 82 s |
 | `make char` in a clean-clone `.ci/run` (HVSWDRV added on 9 by 8, extraction included, 2026-12-20) | 836 | 455 s |
 | `vorsa char --kit-cells` in the same run (three kit cells on 8 by 11, 528 of the runs second starts, extraction included) | 1162 | 228 s |
+| `vorsa char --kit-cells` in a clean-clone `.ci/run` (three combinational kit cells, then `sg13g2_dfrbpq_1` in a pool of its own, extraction included, 2026-12-20) | 1162 and 633 | 221 s and 463 s |
 | `vorsa char --kit-cells` with `sg13g2_dfrbpq_1` added (its 633 runs in section 6.1, under `taskset -c 4,5`, 2026-12-20) | 1795 | 643 s |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
@@ -212,7 +213,7 @@ ngspice stopped a trial deck with a time step too small where a corner of a PWL 
 |------------|-------|-------|------|----------|---------|-------------|---------|-------|
 | Runs       | 88    | 155   | 146  | 79       | 71      | 70          | 24      | 633   |
 
-The whole run of the four kit cells (1795 runs) took 643 s under `taskset -c 4,5`, against 228 s for the three combinational cells in the run table above, so the flip-flop takes about 415 s of it and is past its budget of 5 minutes. `signoff run signoff/kitref.toml` on that Liberty ended SIGNOFF PASS. All 109 arcs items passed, and the flip-flop's largest delay or slew error was 0.83 % (CLK to Q rising, between entries). Each of its setup, hold, recovery, removal and pulse width items worked at its table value and was disturbed 30 % short of it. The reference median was 3.44 % over 2992 entries, 1.34 % over the flip-flop's 528. signoff compares the constraint tables with the kit's apart and does not judge them, and their median error was 29.2 % over 108 entries, since the kit's pass criterion is not the one above.
+`vorsa char --kit-cells` characterises the flip-flop in a pool of its own after the three combinational cells, and prints each part's time. In the clean-clone `.ci/run` under `taskset -c 0,1` on 2026-12-20 the combinational cells took 221 s for 1162 runs and the flip-flop 463 s for 633, past its budget of 5 minutes, which `signoff/pending` records. `signoff run signoff/kitref.toml` on that Liberty ended SIGNOFF PASS. All 109 arcs items passed, and the flip-flop's largest delay or slew error was 0.83 % (CLK to Q rising, between entries). Each of its setup, hold, recovery, removal and pulse width items worked at its table value and was disturbed 30 % short of it. The reference median was 3.44 % over 2992 entries, 1.34 % over the flip-flop's 528. signoff compares the constraint tables with the kit's apart and does not judge them, and their median error was 29.2 % over 108 entries, since the kit's pass criterion is not the one above.
 
 The second sources of the flip-flop are in `tests/test_char_seq_second.py`, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_seq_second.py` printed on 2026-12-20 on the Liberty of that run.
 
