@@ -172,18 +172,8 @@ def characterised_cell(result, at):
     slews, loads = target.slews, target.loads
     delay = template_name("lu_table_template", slews, loads, at)
     energy = template_name("power_lut_template", slews, loads, at)
-    states = result.leakage
     switch_pins = {pin.name for pin in target.cell.pins if pin.switch} if target.cell else set()
-    group = Group("cell", [target.name], [
-        Attribute("area", number(target.area)),
-        *switch_attributes(target),
-        Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
-    ])
-    group.groups += supplies(target)
-    for levels, watts in states:
-        condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
-        group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
-                                                        Attribute("when", quoted(condition))]))
+    group = cell_head(target, result.leakage, switch_attributes(target))
     for pin, function in target.outputs.items():
         pin_group = related(Group("pin", [pin], [Attribute("direction", "output"),
                                                  Attribute("function", quoted(function)),
@@ -248,6 +238,21 @@ def push_out_note(push_out):
             f"unhindered clock-to-output delay, removal: the output keeps its asynchronous state")
 
 
+def cell_head(target, states, extra=()):
+    """A cell group with its area, leakage of each state and supplies, before its pins."""
+    group = Group("cell", [target.name], [
+        Attribute("area", number(target.area)),
+        *extra,
+        Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
+    ])
+    group.groups += supplies(target)
+    for levels, watts in states:
+        condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
+        group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
+                                                        Attribute("when", quoted(condition))]))
+    return group
+
+
 def sequential_cell(result, at):
     """A flip-flop's cell group: its ff group, clock and asynchronous arcs, constraints and energies."""
     target, tables = result.target, result.sequential
@@ -256,16 +261,7 @@ def sequential_cell(result, at):
     n = len(constraint)
     delay = template_name("lu_table_template", slews, loads, at)
     energy = template_name("power_lut_template", slews, loads, at)
-    states = result.leakage
-    group = Group("cell", [target.name], [
-        Attribute("area", number(target.area)),
-        Attribute("cell_leakage_power", number(1e12 * sum(watts for _, watts in states) / len(states))),
-    ])
-    group.groups += supplies(target)
-    for levels, watts in states:
-        condition = "&".join(pin if level else f"!{pin}" for pin, level in levels)
-        group.groups.append(Group("leakage_power", [], [Attribute("value", number(1e12 * watts)),
-                                                        Attribute("when", quoted(condition))]))
+    group = cell_head(target, result.leakage)
     ff = Group("ff", list(state.variables), [
         Attribute("clocked_on", quoted(state.clock if state.rising else f"!{state.clock}")),
         Attribute("next_state", quoted(state.data)),
