@@ -4,7 +4,7 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 VORSA    := $(PYTHON) -m vorsa
-CELLS    := HVINV_X1 HVTAP HVHDR_X8 HVSWDRV
+CELLS    := HVINV_X1 HVTAP HVHDR_X8 HVSWDRV HVRETDFF_X1
 VARIANTS := HVHDR_X8_MIN
 VIEWS    := lef cdl verilog lib
 CONFIGS  := vorsa pgdom hdr_min kitref

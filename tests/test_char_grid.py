@@ -52,7 +52,9 @@ def test_garbled_index(call, index):
 # ----------------------------------------------------------------------
 # The library's own cells
 # ----------------------------------------------------------------------
-@pytest.mark.parametrize("cell", [cell for cell in cells.built() if cell.has_logic], ids=lambda cell: cell.name)
+# The retention flip-flop takes its index with its timing tables
+@pytest.mark.parametrize("cell", [cell for cell in cells.built() if cell.has_logic and cell.retention is None],
+                         ids=lambda cell: cell.name)
 def test_circuit_table_index(cell):
     assert flow.index_grid(cell) == (tuple(cell.slews), tuple(cell.loads))
     assert len(cell.slews) >= 7 and len(cell.loads) >= 7

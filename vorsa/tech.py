@@ -30,11 +30,16 @@ RULES = {
     "LU.a":          20.0,   # P+Activ in NWell to an NWell tie, max
     "M1.a":          0.16,   # Metal1 width
     "M1.b":          0.18,   # Metal1 space
+    "M1.c1":         0.05,   # Metal1 endcap enclosure of Cont
     "M1.d":          0.09,   # Metal1 area, um2
     "M2.a":          0.20,   # Metal2 width
     "M2.b":          0.21,   # Metal2 space
     "M2.c1":         0.05,   # Metal2 endcap enclosure of Via1
+    "M2.d":          0.144,  # Metal2 area, um2
+    "M3.a":          0.20,   # Metal3 width
     "M3.b":          0.21,   # Metal3 space
+    "M3.d":          0.144,  # Metal3 area, um2
+    "NW.a":          0.62,   # NWell width
     "NW.b1":         1.80,   # PWell between NWells of different nets
     "NW.c1.dig":     0.31,   # NWell enclosure of HV P+Activ
     "NW.d1.dig":     0.31,   # NWell space to HV N+Activ

@@ -68,6 +68,15 @@ class Supply:
 
 
 @dataclass(frozen=True)
+class Retention:
+    """The balloon latch of a retention flip-flop and its controls."""
+    save: str                      # while high, the balloon latch copies the slave
+    restore: str                   # while high with the clock low, the slave takes the balloon's value
+    supply: str                    # the backup supply that keeps the balloon latch alive
+    island: tuple = ()             # PMOS whose body is the backup supply's NWell island
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     description: str
@@ -85,6 +94,7 @@ class Cell:
     clear: str = ""                # its asynchronous pin and active level that force the state to 0
     preset: str = ""               # the same, forcing it to 1
     constraint_slews: tuple = ()   # ns, index of its constraint and pulse width tables
+    retention: Retention = None    # a retention flip-flop's balloon latch
 
     @property
     def ports(self):
@@ -101,6 +111,7 @@ BUILT = {
     "HVTAP":    "hvtap",
     "HVHDR_X8": "hvhdr_x8",
     "HVSWDRV":  "hvswdrv",
+    "HVRETDFF_X1": "hvretdff_x1",
 }
 
 # Variants with another layout method, built on request and judged in a

@@ -189,9 +189,9 @@ class Canvas:
     # ------------------------------------------------------------------
     # devices
     # ------------------------------------------------------------------
-    def check_band(self, device, layer, placed):
+    def check_band(self, device, layer, placed, band=None):
         """The placed extent of a device's layer lies inside its band."""
-        band = self.template.band(device.generator)
+        band = band or self.template.band(device.generator)
         if placed.bottom < nm(band.bottom_um) or placed.top > nm(band.top_um):
             raise VorsaError(f"{self.name}: {device.generator} {layer} {placed.bottom * DBU:.3f} to "
                              f"{placed.top * DBU:.3f} um leaves the {band.name} band")
@@ -205,9 +205,10 @@ class Canvas:
             if not shapes.is_empty():
                 self.cell.shapes(self.index[key]).insert(shapes.transformed(shift))
 
-    def place(self, device, gds, gate_x=None, activ_bottom=None, activ_top=None, activ_centre_x=None):
+    def place(self, device, gds, gate_x=None, activ_bottom=None, activ_top=None, activ_centre_x=None, band=None):
         """Flatten a device GDS so its first gate is at gate_x, or its Activ centred on
-        activ_centre_x, and its Activ at the given edge."""
+        activ_centre_x, and its Activ at the given edge, inside the template's band of
+        its type or the band given."""
         region = device_regions(gds, self.layers)
         activ = region("Activ").merged()
         gates = (region("GatPoly") & activ).merged()
@@ -224,7 +225,7 @@ class Canvas:
         shift = db.Trans(x, y)
 
         # the band replaces the device's own wells and implants
-        self.check_band(device, "Activ", bounds.moved(shift.disp))
+        self.check_band(device, "Activ", bounds.moved(shift.disp), band)
         self.copy_layers(region, shift, DEVICE_LAYERS_DROPPED)
 
         metal = region("Metal1").merged().transformed(shift)
