@@ -23,6 +23,7 @@ library (vorsa_hv_ss_125) {
   voltage_map (VDD, 3);
   voltage_map (VSS, 0);
   voltage_map (VDDV, 3);
+  voltage_map (VDDR, 3);
   operating_conditions (ss_125) {
     process : 1;
     voltage : 3;
@@ -746,6 +747,66 @@ library (vorsa_hv_ss_125) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : VSS;
+    }
+  }
+  cell (HVRETDFF_X1) {
+    area : 183.859;
+    retention_cell : "balloon";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDR) {
+      pg_type : backup_power;
+      voltage_name : VDDR;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+    }
+    pin (SAVE) {
+      direction : input;
+      related_power_pin : VDDR;
+      related_ground_pin : VSS;
+      retention_pin (save, 0);
+    }
+    pin (RESTORE) {
+      direction : input;
+      related_power_pin : VDDR;
+      related_ground_pin : VSS;
+      retention_pin (restore, 0);
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      power_down_function : "!VDD + VSS";
+    }
+    pin (BALLOON) {
+      direction : internal;
+      function : "BQ";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+      clear : "RESTORE & !BALLOON";
+      preset : "RESTORE & BALLOON";
+    }
+    latch (BQ, BQN) {
+      enable : "SAVE";
+      data_in : "IQ";
     }
   }
 }

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import click
 
-from .. import cells, corners, tech
+from .. import cells, corners, tech, wells
 from ..build import lef_area
 from ..errors import VorsaError
 from ..files import Outputs, read_text, read_toml
@@ -80,21 +80,32 @@ def library(corner_names, build, command, kit=tech.KIT):
     build = Path(build)
     chosen = corners.chosen(corner_names)
     logic_cells = [cell for cell in cells.built() if cell.has_logic]
-    others = [cell for cell in cells.built() if not cell.has_logic]
+
+    # The retention flip-flop has no timing tables yet. Its netlist is still
+    # extracted, because a project test simulates it, while Liberty carries
+    # it as a stub and its Verilog model has no delays.
+    timed = [cell for cell in logic_cells if cell.retention is None]
+    others = [cell for cell in cells.built() if not cell.has_logic or cell.retention]
     areas = {}
     for cell in cells.built():
         path = build / "lef" / f"{cell.name}.lef"
         areas[cell.name] = lef_area(path, read_text(path, f"; run vorsa cell {cell.name} first"))
-    for cell in logic_cells:
+    for cell in timed:
         index_grid(cell)
 
-    names = [cell.name for cell in logic_cells]
+    names = [cell.name for cell in timed]
     data = read_toml(LIBRARY_CONFIG)
     settings = data.get("library")
     layout = settings.get("layout") if isinstance(settings, dict) else None
     variable = build_variable(LIBRARY_CONFIG, data, build, [layout])
-    netlists = run.extract(LIBRARY_CONFIG, names, build / "extracted", build / "char" / "extract", [variable])
-    targets = [target(cell, netlists[cell.name], areas[cell.name]) for cell in logic_cells]
+    netlists = run.extract(LIBRARY_CONFIG, [cell.name for cell in logic_cells], build / "extracted",
+                           build / "char" / "extract", [variable])
+
+    # NW.b1 between wells of different nets, which the kit's deck does not judge
+    for cell in logic_cells:
+        if len(wells.body_nets(cell)) > 1:
+            wells.check(cell.name, build / "gds" / f"{cell.name}.gds", netlists[cell.name], tech.layers())
+    targets = [target(cell, netlists[cell.name], areas[cell.name]) for cell in timed]
     results, count = run.characterise(targets, chosen, build / "char", THRESHOLDS, kit)
 
     with Outputs() as outputs:
@@ -114,10 +125,10 @@ def library(corner_names, build, command, kit=tech.KIT):
             typical = libraries[SPECIFY_CORNER]
             delays = specify_delays(outputs.read_text(typical), typical)
             for cell in logic_cells:
-                if cell.name not in delays:
+                if cell.retention is None and cell.name not in delays:
                     raise VorsaError(f"{typical}: no delay table of {cell.name} for its Verilog")
                 path = build / "verilog" / f"{cell.name}.v"
-                outputs.write_text(path, verilog.write(cell, delays[cell.name], SPECIFY_CORNER))
+                outputs.write_text(path, verilog.write(cell, delays.get(cell.name), SPECIFY_CORNER))
                 verilogs.append(path)
         record = stamp(command, count, list(libraries), names)
         outputs.write_text(build / "char" / "run.json", json.dumps(record, indent=2) + "\n")

@@ -4,8 +4,14 @@
 from liberty.types import Attribute, EscapedString, Group
 
 from ..cells import Cell, Supply
+from ..errors import VorsaError
+from ..function import Function
 
 EDGES = ("rise", "fall")
+STATE = ("IQ", "IQN")              # the flip-flop's variables
+BALLOON = ("BQ", "BQN")            # the balloon latch's variables
+BALLOON_PIN = "BALLOON"            # internal pin that carries BQ to the flip-flop
+RETENTION_STYLE = "balloon"
 
 
 def number(value, digits=6):
@@ -140,15 +146,99 @@ def stub_cell(cell, area):
     group = Group("cell", [cell.name], [Attribute("area", number(area)), *switch_attributes(cell)])
     if not cell.has_logic:
         group.attributes += [Attribute("dont_touch", "true"), Attribute("dont_use", "true")]
+    retention = retention_attributes(cell) if cell.retention else {}
+    if retention:
+        group.attributes.append(Attribute("retention_cell", quoted(RETENTION_STYLE)))
     group.groups += supplies(cell)
     for pin in cell.pins:
-        pin_group = related(Group("pin", [pin.name], [Attribute("direction", pin.direction)]))
+        power, extra = retention.get(pin.name, ("VDD", []))
+        pin_group = related(Group("pin", [pin.name], [Attribute("direction", pin.direction)]), power)
         if pin.switch:
             pin_group.attributes.append(Attribute("switch_pin", "true"))
         if pin.function:
             pin_group.attributes.append(Attribute("function", quoted(pin.function)))
+        pin_group.attributes += extra
         group.groups.append(pin_group)
+    if retention:
+        group.groups += retention_groups(cell)
     return group
+
+
+# ----------------------------------------------------------------------
+# Retention flip-flops
+# ----------------------------------------------------------------------
+def retention_pins(cell):
+    """(clock, data, save, restore, backup supply) of a retention flip-flop, refused
+    where its circuit table does not name them as its own pins and supplies.
+
+    The clock and data are CK and D unless the table's clocked_on and next_state say otherwise."""
+    retention = cell.retention
+    clock, data = cell.clocked_on or "CK", cell.next_state or "D"
+    inputs = {pin.name for pin in cell.pins if pin.direction == "input"}
+    roles = {"clock": clock, "data": data, "save": retention.save, "restore": retention.restore}
+    for role, name in roles.items():
+        if name not in inputs:
+            raise VorsaError(f"{cell.name}: the retention {role} pin {name!r} is not an input of the cell")
+    if len(set(roles.values())) != len(roles):
+        raise VorsaError(f"{cell.name}: clock, data, save and restore must be four pins, not "
+                         f"{', '.join(roles.values())}")
+    kinds = {supply.name: supply.kind for supply in cell.supplies}
+    if kinds.get(retention.supply) != "backup_power":
+        raise VorsaError(f"{cell.name}: the retention supply {retention.supply!r} is not a backup_power supply "
+                         f"of the cell")
+    rails = list(kinds.values())
+    if rails.count("primary_power") != 1 or rails.count("primary_ground") != 1:
+        raise VorsaError(f"{cell.name}: a retention flip-flop needs one primary_power and one primary_ground "
+                         f"supply")
+    if BALLOON_PIN in cell.ports:
+        raise VorsaError(f"{cell.name}: a port is named {BALLOON_PIN}, the balloon latch's internal pin")
+    for pin in cell.pins:
+        if pin.direction == "output":
+            try:
+                names = Function(pin.function).names
+            except VorsaError as error:
+                raise VorsaError(f"{cell.name}: output {pin.name}: {error}") from None
+            if not names or not set(names) <= set(STATE):
+                raise VorsaError(f"{cell.name}: output {pin.name} has function {pin.function!r}, which must "
+                                 f"name only {' and '.join(STATE)}")
+    return clock, data, retention.save, retention.restore, retention.supply
+
+
+def retention_attributes(cell):
+    """{pin: (related power, [attributes])} of a retention flip-flop's clock, controls and outputs.
+
+    SAVE and RESTORE drive gates on the backup supply, which stays up while VDD is down."""
+    clock, _, save, restore, backup = retention_pins(cell)
+    power, ground = (next(supply.name for supply in cell.supplies if supply.kind == kind)
+                     for kind in ("primary_power", "primary_ground"))
+    found = {clock: ("VDD", [Attribute("clock", "true")]),
+             save: (backup, [Attribute("retention_pin", ["save", 0])]),
+             restore: (backup, [Attribute("retention_pin", ["restore", 0])])}
+    for pin in cell.pins:
+        if pin.direction == "output":
+            found[pin.name] = ("VDD", [Attribute("power_down_function", quoted(f"!{power} + {ground}"))])
+    return found
+
+
+def retention_groups(cell):
+    """The internal pin, flip-flop and balloon latch of a retention flip-flop.
+
+    The flip-flop's clear and preset reach the latch's variable through the internal
+    pin, because OpenSTA reads a variable of another group as an unknown port."""
+    clock, data, save, restore, _ = retention_pins(cell)
+    return [
+        Group("pin", [BALLOON_PIN], [Attribute("direction", "internal"), Attribute("function", quoted(BALLOON[0]))]),
+        Group("ff", list(STATE), [
+            Attribute("clocked_on", quoted(clock)),
+            Attribute("next_state", quoted(data)),
+            Attribute("clear", quoted(f"{restore} & !{BALLOON_PIN}")),
+            Attribute("preset", quoted(f"{restore} & {BALLOON_PIN}")),
+        ]),
+        Group("latch", list(BALLOON), [
+            Attribute("enable", quoted(save)),
+            Attribute("data_in", quoted(STATE[0])),
+        ]),
+    ]
 
 
 def stub(entries, corner):
