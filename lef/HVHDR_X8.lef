@@ -79,6 +79,39 @@ MACRO HVHDR_X8
       RECT 11.27 4.21 11.53 6.07 ;
       RECT 13.27 4.21 13.53 6.07 ;
       RECT 15.27 4.21 15.53 6.07 ;
+    LAYER Via1 ;
+      RECT 1.305 4.26 1.495 4.45 ;
+      RECT 3.305 4.26 3.495 4.45 ;
+      RECT 5.305 4.26 5.495 4.45 ;
+      RECT 7.305 4.26 7.495 4.45 ;
+      RECT 9.305 4.26 9.495 4.45 ;
+      RECT 11.305 4.26 11.495 4.45 ;
+      RECT 13.305 4.26 13.495 4.45 ;
+      RECT 15.305 4.26 15.495 4.45 ;
+      RECT 1.305 4.785 1.495 4.975 ;
+      RECT 3.305 4.785 3.495 4.975 ;
+      RECT 5.305 4.785 5.495 4.975 ;
+      RECT 7.305 4.785 7.495 4.975 ;
+      RECT 9.305 4.785 9.495 4.975 ;
+      RECT 11.305 4.785 11.495 4.975 ;
+      RECT 13.305 4.785 13.495 4.975 ;
+      RECT 15.305 4.785 15.495 4.975 ;
+      RECT 1.305 5.305 1.495 5.495 ;
+      RECT 3.305 5.305 3.495 5.495 ;
+      RECT 5.305 5.305 5.495 5.495 ;
+      RECT 7.305 5.305 7.495 5.495 ;
+      RECT 9.305 5.305 9.495 5.495 ;
+      RECT 11.305 5.305 11.495 5.495 ;
+      RECT 13.305 5.305 13.495 5.495 ;
+      RECT 15.305 5.305 15.495 5.495 ;
+      RECT 1.305 5.83 1.495 6.02 ;
+      RECT 3.305 5.83 3.495 6.02 ;
+      RECT 5.305 5.83 5.495 6.02 ;
+      RECT 7.305 5.83 7.495 6.02 ;
+      RECT 9.305 5.83 9.495 6.02 ;
+      RECT 11.305 5.83 11.495 6.02 ;
+      RECT 13.305 5.83 13.495 6.02 ;
+      RECT 15.305 5.83 15.495 6.02 ;
   END
 END HVHDR_X8
 END LIBRARY

@@ -102,6 +102,21 @@ MACRO HVSWDRV
     LAYER Metal2 ;
       RECT 6.98 0.8 7.29 5.6 ;
       RECT 9.03 0.8 9.34 5.6 ;
+    LAYER Via1 ;
+      RECT 7.015 0.85 7.205 1.04 ;
+      RECT 9.115 0.85 9.305 1.04 ;
+      RECT 7.015 1.42 7.205 1.61 ;
+      RECT 9.115 1.42 9.305 1.61 ;
+      RECT 7.04 2.605 7.23 2.795 ;
+      RECT 9.09 2.605 9.28 2.795 ;
+      RECT 7.065 3.79 7.255 3.98 ;
+      RECT 9.065 3.79 9.255 3.98 ;
+      RECT 7.065 4.315 7.255 4.505 ;
+      RECT 9.065 4.315 9.255 4.505 ;
+      RECT 7.065 4.835 7.255 5.025 ;
+      RECT 9.065 4.835 9.255 5.025 ;
+      RECT 7.065 5.36 7.255 5.55 ;
+      RECT 9.065 5.36 9.255 5.55 ;
   END
 END HVSWDRV
 END LIBRARY

@@ -248,3 +248,12 @@ def test_vddr_pin_on_its_track():
     assert "USE POWER" in pin and "LAYER Metal3" in pin
     width = float(text.split("SIZE ")[1].split()[0])
     assert f"RECT 0 3.15 {width:g} 3.57 ;" in pin
+
+
+def test_pins_take_their_own_metal2():
+    text = built("lef", "HVRETDFF_X1.lef").read_text()
+    for name in ("SAVE", "RESTORE"):
+        pin = text.split(f"PIN {name}\n")[1].split(f"END {name}")[0]
+        assert "LAYER Metal1" in pin and "LAYER Metal2" in pin, name
+    obstruction = text.split("  OBS")[1]
+    assert "LAYER Via1" in obstruction and "LAYER Via2" in obstruction

@@ -301,6 +301,7 @@ class Terminal:
     low: float                     # Via1 centres may lie from low to high
     high: float
     side: str                      # strap, nmos or pmos
+    pin: bool = False              # the strap is its net's pin
 
 
 def draw(canvas, gds, method):
@@ -379,7 +380,8 @@ def wire_block(canvas, item, nmos, pmos):
             canvas.pin(pins[name], x1, y1, x2, y2)
         else:
             canvas.rect("Metal1", x1, y1, x2, y2)
-        terminals.append(Terminal(net, snap((x1 + x2) / 2), snap(y1 + reach), snap(y2 - reach), "strap"))
+        terminals.append(Terminal(net, snap((x1 + x2) / 2), snap(y1 + reach), snap(y2 - reach), "strap",
+                                  name in pins))
 
     def beside(pads, outward):
         """A strap clear of the gate contacts on one side: (x1, x2)."""
@@ -565,7 +567,12 @@ def route(canvas, terminals):
             x = terminal.x
             columns.append((x, low, high, terminal.net))
             canvas.rect("Via1", x - via, at - via, x + via, at + via)
-            canvas.rect("Metal2", x - wide, low, x + wide, high)
+            if terminal.pin:
+                # a pin's own Metal2 over its strap is part of the pin, where
+                # the router can land on it
+                canvas.pin(terminal.net, x - wide, low, x + wide, high, "Metal2")
+            else:
+                canvas.rect("Metal2", x - wide, low, x + wide, high)
             canvas.rect("Via2", x - via, track - via, x + via, track + via)
             spans.setdefault((terminal.net, track), []).append(x)
 

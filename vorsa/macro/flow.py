@@ -28,6 +28,18 @@ def inputs(build):
     return macros, site, gds
 
 
+def tracks(macros, placed):
+    """(cell, pin) of the power tracks of the placed cells, each backup supply of a circuit table among them."""
+    used = [macro for macro in macros if macro.name in placed]
+    found = openroad.track_pins(used)
+    for macro in used:
+        for supply in cells.get(macro.name).supplies:
+            if supply.kind == "backup_power" and (macro.name, supply.name) not in found:
+                raise VorsaError(f"{macro.path}: {macro.name} has no {openroad.TRACK_LAYER} power pin "
+                                 f"{supply.name} for its backup supply")
+    return found
+
+
 def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
     """Run the block flow into output; return the run record."""
     started = time.monotonic()
@@ -39,6 +51,7 @@ def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
     tech_lef = tech.kit_file(TECH_LEF, kit)
     stream_map = tech.kit_file(STREAM_MAP, kit)
     plan = netlist.plan(macros, stages, template.site_width_um, template.row_height_um)
+    joined = tracks(macros, {*plan.chain, plan.tap})
 
     output = make_folder(output)
     work = make_folder(output / "work")
@@ -58,7 +71,7 @@ def build(template, build, output, stages, command, kit=tech.KIT, cores=None):
 
         script_path = work / "block.tcl"
         script_path.write_text(openroad.script(plan, template, tech_lef, cell_lefs, netlist_path.resolve(),
-                                               written, tech.rule("LU.a")))
+                                               written, tech.rule("LU.a"), tracks=joined))
         used = openroad.run(script_path, work / "openroad.log", written["drc"], cores)
         placed = Counter(stream.stream(written["def"], [tech_lef, *cell_lefs], gds, stream_map,
                                        outputs.path(targets["gds"])).values())

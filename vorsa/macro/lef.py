@@ -19,6 +19,7 @@ class Macro:
     height_um: float = 0.0
     site: str = ""
     pins: dict = field(default_factory=dict)     # name: (direction, use)
+    shapes: dict = field(default_factory=dict)   # pin name: [(layer, (x0, y0, x1, y1)), ...]
 
     @property
     def signals(self):
@@ -31,11 +32,25 @@ class Macro:
         return round(count)
 
 
+def outline(words, where, pin):
+    """The bounding box of a RECT or POLYGON line."""
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        values = []
+    wanted = len(values) == 4 if words[0] == "RECT" else len(values) >= 6 and len(values) % 2 == 0
+    if not wanted:
+        raise VorsaError(f"{where}: unreadable {words[0]} of pin {pin}")
+    xs, ys = values[0::2], values[1::2]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
 def read(path, name):
     """The MACRO name of a cell LEF, with its class, size, site and pins."""
     text = read_text(path, f" (vorsa cell {name} builds it)")
     macro = None
     pin = None
+    layer = None
     ended = False
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
@@ -60,9 +75,19 @@ def read(path, name):
                 if len(words) != 2:
                     raise VorsaError(f"{where}: unreadable USE of pin {pin}")
                 macro.pins[pin] = (macro.pins[pin][0], words[1])
+            elif words[0] == "LAYER":
+                if len(words) != 2:
+                    raise VorsaError(f"{where}: unreadable LAYER of pin {pin}")
+                layer = words[1]
+            elif words[0] in ("RECT", "POLYGON"):
+                if layer is None:
+                    raise VorsaError(f"{where}: {words[0]} of pin {pin} before any LAYER")
+                macro.shapes[pin].append((layer, outline(words, where, pin)))
             elif words == ["END", pin]:
                 if not macro.pins[pin][0]:
                     raise VorsaError(f"{where}: pin {pin} has no DIRECTION")
+                if not macro.shapes[pin]:
+                    raise VorsaError(f"{where}: pin {pin} has no shape")
                 pin = None
         elif words[0] == "CLASS":
             macro.kind = " ".join(words[1:])
@@ -72,7 +97,9 @@ def read(path, name):
             if len(words) != 2 or words[1] in macro.pins:
                 raise VorsaError(f"{where}: unexpected PIN line")
             pin = words[1]
+            layer = None
             macro.pins[pin] = ("", "SIGNAL")
+            macro.shapes[pin] = []
         elif words == ["END", name]:
             ended = True
     if macro is None:

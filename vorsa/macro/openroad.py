@@ -14,6 +14,8 @@ PLATFORM = Path(__file__).resolve().parents[2] / "platform"
 SEED = 1
 TAIL = 15
 STEP = "vorsa step:"
+SUPPLIES = ("VDD", "VSS")
+TRACK_LAYER = "Metal3"
 
 
 def quote(value):
@@ -24,9 +26,21 @@ def quote(value):
     return text
 
 
-def script(plan, template, tech_lef, cell_lefs, netlist, outputs, tap_distance_um, platform=PLATFORM):
-    """The OpenROAD Tcl of one block; outputs maps odb, def, verilog and drc to paths."""
-    for name in ("config", "floorplan", "tracks", "tapcell", "pdn"):
+def track_pins(macros):
+    """(cell, pin) of each power pin other than the block's supplies with a shape on the track layer."""
+    found = []
+    for macro in macros:
+        for pin, (_, use) in macro.pins.items():
+            layers = {layer for layer, _ in macro.shapes.get(pin, ())}
+            if use == "POWER" and pin not in SUPPLIES and TRACK_LAYER in layers:
+                found.append((macro.name, pin))
+    return found
+
+
+def script(plan, template, tech_lef, cell_lefs, netlist, outputs, tap_distance_um, platform=PLATFORM, tracks=()):
+    """The OpenROAD Tcl of one block; outputs maps odb, def, verilog and drc to paths,
+    and tracks lists the (cell, pin) power tracks joined to VDD after placement."""
+    for name in ("config", "floorplan", "tracks", "tapcell", "pdn", "track_vias"):
         if not (Path(platform) / f"{name}.tcl").is_file():
             raise VorsaError(f"{Path(platform) / name}.tcl not found")
     settings = [
@@ -44,6 +58,11 @@ def script(plan, template, tech_lef, cell_lefs, netlist, outputs, tap_distance_u
         ("tap_distance", tap_distance_um),
         ("seed",         SEED),
     ]
+    if tracks:
+        settings += [
+            ("track_layer",  quote(TRACK_LAYER)),
+            ("track_pins",   "{" + " ".join(f"{quote(cell)} {quote(pin)}" for cell, pin in tracks) + "}"),
+        ]
     width = max(len(name) for name, _ in settings)
     lines = [f"# block.tcl  written by vorsa block for {plan.top}", ""]
     lines += [f"set vorsa({name}){' ' * (width - len(name))} {value}" for name, value in settings]
@@ -80,6 +99,7 @@ def script(plan, template, tech_lef, cell_lefs, netlist, outputs, tap_distance_u
         "filler_placement $vorsa(tap)",
         "check_placement",
         "",
+        *(["step vias", "source $vorsa(platform)/track_vias.tcl", ""] if tracks else []),
         "step route",
         "global_route",
         f"detailed_route -output_drc {quote(outputs['drc'])} -or_seed $vorsa(seed) -verbose 0",

@@ -11,6 +11,10 @@ RAILS = ("primary_power", "primary_ground")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 METALS = ("Metal1", "Metal2", "Metal3")
 
+# Cuts inside a cell are obstructions too, or the router lands its own
+# Via1 within V1.b of them
+CUTS = ("Via1", "Via2")
+
 
 def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
@@ -68,6 +72,9 @@ def shapes(gds, cell_name, layers):
                 pins.setdefault(shape.text.string, []).append((metal, touched))
                 used += touched
         rest[metal] = region - used
+    for cut in CUTS:
+        number = layout.find_layer(*layers[cut])
+        rest[cut] = db.Region(cell.begin_shapes_rec(number)).merged() if number is not None else db.Region()
     return layout.dbu, pins, rest
 
 
