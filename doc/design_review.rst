@@ -385,7 +385,10 @@ built.
      - vorsa's own Tcl places each retention cell under a VDD stripe and
        draws the Via3 array where the stripe crosses its track, as for the
        header comb.
-     - Comes with HVRETDFF_X1: pending ``unbuilt:cell:HVRETDFF_X1``.
+     - ``signoff run signoff/vorsa.toml --only routed`` of 2026-12-20 on
+       ``vorsa block -o build/block``, with two HVRETDFF_X1 whose VDDR
+       tracks four Via3 arrays join to VDD; the same block without the
+       arrays fails LVS on the islands. ``tests/test_block_vddr.py``.
    * - 26
      - ``signoff extract`` names its output by cell alone, so extracting the
        header with wire resistance to publish its figures would replace the

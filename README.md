@@ -57,6 +57,7 @@ Before a cell is written, the generator checks that every signal pin takes a Via
 | HVTAP      | well and substrate tie, row end cap    | 1     | 3.2256     | none                       |
 | HVHDR_X8   | header finger, PMOS 32/0.40 um in 16 fingers, 5.0 kohm rppd gate line | 35 | 112.896 | none (the kit has no power switch) |
 | HVSWDRV    | enable driver with acknowledge, G stage NMOS 4/0.45 um and PMOS 8/0.40 um in 4 fingers each | 22 | 70.963 | none (the kit has no driver with an acknowledge) |
+| HVRETDFF_X1 | rising-edge D flip-flop with a balloon retention latch on VDDR, 42 devices | 57 | 183.86 | `sg13g2_dfrbp_1`, 52.6176 (1.2 V thin oxide, no retention) |
 
 HVINV_X1 is as wide as the kit's inverter (3 sites) and 1.78 times its area, which is the ratio of the row heights (16 tracks against the kit's 9). Its gate sits 20 nm left of the middle track, so that the Y strap clears the NMOS gate contact by M1.b and still holds a Via1 on the last track. The Y strap ends at that Via1's enclosure (1.305 um), which keeps the part of Y over the PMOS drain, wider than 0.30 um, 0.225 um from the next cell's metal against the 0.22 um of M1.e.
 
@@ -104,6 +105,30 @@ The variant HVHDR_X8_MIN is the same circuit drawn with the kit's least drain co
 The on-resistance is that of the channel and of the wiring, because `signoff/pgdom.toml` and `signoff/hdr_min.toml` extract the header with wire resistance (`parasitics = "rc"`). At tt_27 and 27 C `signoff run signoff/pgdom.toml` of 2026-12-20 gave 142.75 ohm for HVHDR_X8, and `signoff run signoff/hdr_min.toml` of the same day 142.64 ohm for HVHDR_X8_MIN. The same `header_dc` deck on the capacitance-only netlist in `build/extracted` gives 141.01 ohm for the channel alone, so the source straps, VDD rail, drain teeth, VDDV spine and their 117 contacts and vias add 1.74 ohm (1.2 %) to HVHDR_X8. They add 1.62 ohm to HVHDR_X8_MIN, whose straps lie 1.56 um apart rather than 2.0 um. The extraction gives the diffusions no resistance of their own, and it feeds each rail at its pin label. In a row the VDD rail is joined along its whole length, so there the rail adds less than these figures hold (0.33 ohm of the hand count in section 8). The extracted wires take the typical sheet and cut resistances with no temperature coefficient, so the wiring adds the same at every corner and temperature. The datasheet reads these figures from the signoff runs and never extracts the header again, because a second extraction would replace the capacitance-only netlist that `vorsa char` simulates.
 
 The header's own figures are judged by `signoff/pgdom.toml` (section 8).
+
+### 4.2 Retention flip-flop
+
+HVRETDFF_X1 keeps one bit while its VDD rail is down. A master-slave flip-flop of transmission gates and clocked keepers runs on the row's VDD, and a balloon latch runs on VDDR, the always-on retention supply, which enters on the Metal3 track 8 (y = 3.15 to 3.57 um) over the whole width of the cell (LEF `USE POWER`), so abutted cells join it into one line. The controls work as the table shows.
+
+| SAVE | RESTORE | CK   | Behaviour                                                   |
+|------|---------|------|-------------------------------------------------------------|
+| 0    | 0       | any  | flip-flop, the balloon latch holds                          |
+| 1    | 0       | any  | the balloon latch copies the slave, and holds when SAVE falls |
+| 0    | 1       | low  | the slave takes the balloon latch's value, and Q follows    |
+| 1    | 1       | any  | not allowed                                                 |
+| 0    | 1       | high | not allowed                                                 |
+
+The save driver, the balloon latch's inverter and keeper, the restore driver and the inverters that make SAVEB and RESTOREB run on VDDR, and their nine PMOS sit in an NWell island tied to VDDR. These are the PMOS whose source or drain can sit at VDDR while VDD is off, because with every input low the two inverters on VDDR hold SAVEB and RESTOREB high and keep the save and restore drivers off. A drain at VDDR in the row's NWell would forward-bias into it. The slave's keeper has RESTORE and RESTOREB in its stacks, so it is off while RESTORE drives the slave. The circuit table is `vorsa/cells/hvretdff_x1.py`.
+
+The layout is a row of blocks: an inverter, a transmission gate, or a clocked inverter drawn as one Magic device of two or three fingers with its inner contacts taken out. Two blocks that share a rail sit mirrored against each other on one diffusion. The flip-flop's blocks sit in the row's NWell on the left. The island holds the balloon side's PMOS, with their Activ from 3.22 to 4.22 um, so that its NWell keeps NW.b1 (1.8 um of PWell) from the row's NWell above, which reaches down to 6.33 um under the top rail's tie, and from the row's NWell on either side. A tie at the island's left end takes the VDDR track through Via1 and Via2, and a Metal1 bus over the PMOS sources joins them to the tie. The NMOS of every block stay in the NMOS band. Nets between blocks run on Metal3 tracks reached through Metal2. A net with gates on both the NMOS and the PMOS side of a split column takes a low track for the NMOS gates and a high one for the PMOS gates, joined on its driver's strap, so that in every column the two gates' Metal2 stay apart. The order and mirroring of the blocks give the fewest sites once each pin strap sits on its Metal2 track, 57 sites (183.86 um2), which is 3.49 times the kit's `sg13g2_dfrbp_1`. A first version with one block per column took 67 sites (216.12 um2).
+
+The kit's DRC deck does not part the island from the row's NWell. It keeps Activ whole under each gate, so every channel joins its two sides, and VDD and VDDR count as one net. On 2026-12-20 `signoff run signoff/vorsa.toml --only drc` passed a test copy with the island 1.2 um from the row's NWell, and flagged a 0.5 um gap only as NW.b (same net). `vorsa/wells.py` therefore traces the tie of each NWell to its pin label through Cont, Metal1, Via1, Metal2, Via2 and Metal3 with the channels cut, checks that these nets agree with the PMOS bodies of the extracted netlist, and `vorsa char` fails on two NWells of different nets with less than NW.b1 between them. The generator also refuses an island within NW.b1 of the row's NWell. The `tool:` row `wells:nw_b1` of `signoff/pending` says what the deck missed.
+
+The Liberty stub gives the function as an `ff` on (IQ, IQN) and a `latch` on (BQ, BQN) joined through the internal pin BALLOON, because OpenSTA reads a variable of another group in `clear` or `preset` as an unknown port. RESTORE with BALLOON high presets the flip-flop, and with BALLOON low clears it. The cell carries `retention_cell`, `retention_pin` on SAVE and RESTORE, whose related power pin is VDDR, `pg_pin (VDDR)` as `backup_power`, and `power_down_function : "!VDD + VSS"` on Q. The Verilog model has the balloon latch as its own register. signoff's logic check walks the sequences that `legal = "!(SAVE & RESTORE) & !(RESTORE & CK)"` allows, with VDDR at VDD. The timing tables come with the next release step, so the cell's `liberty` and `arcs` items stand on `signoff/pending` until then.
+
+`tests/test_retention.py` runs `tests/cases/retention.sp` on the extracted netlist. The balloon latch first saves the opposite level, then the flip-flop stores the level, SAVE is pulsed, VDD is held at 0 V for 200 ns while VDDR stays on, VDD returns, the opposite level is clocked into the flip-flop so that the slave holds it for certain, and RESTORE is pulsed with CK low. Q must then lie within 10 % of VDD of the stored level, for both levels at tt (3.3 V, 27 C) and at ss (3.0 V, 150 C). The same deck with RESTORE held low is the control, whose Q must stay at the opposite level. The test of 2026-12-20 passed all eight runs. The current from VDDR at ss and 150 C averaged 13.1 nA with a 0 stored and -8.1 nA (flowing back into VDDR) with a 1 over the 200 ns hold, and 1.65 nA and -1.25 nA over its last 20 ns. Most of it is the charge of the collapsed side's nodes settling, not the latch's leakage, because a fast fall of VDD pulls the slave's nodes below ground.
+
+The bench cannot tell VDDR from VDD as the balloon latch's supply. With the balloon side moved onto VDD in a copy of the extracted netlist, the latch rebuilds its level from the charge left on its nodes when VDD returns, after 200 ns and after 2 us. `test_balloon_on_vdd_loses_level` keeps that case as a listed miss. LVS catches the fault: `retention_from_vdd` in `signoff/vorsa.toml` feeds the balloon latch from the VDD rail and must fail `lvs`.
 
 ## 5. Template
 
@@ -233,6 +258,7 @@ The second sources of the flip-flop are in `tests/test_char_seq_second.py`, and 
 | `tracks.tcl`        | tracks on Metal1 to Metal5 at x = 0.24 + 0.48 k and y = 0.21 + 0.42 k um, which meet the cells' pin tracks |
 | `tapcell.tcl`       | HVTAP at both ends of each row and at the LU.a distance (20 um)     |
 | `pdn.tcl`           | VDD and VSS: Metal1 followpins on the rails, Metal4 stripes, a Metal4 and Metal5 ring with Metal5 pins |
+| `track_vias.tcl`    | the VDDR track of each retention cell joined to VDD by Via3 arrays where the VDD stripes cross it |
 
 The stripes join the rails of every row, because without them each rail extracts as a net of its own and LVS of the block fails. After detailed placement every gap is filled with HVTAP, since a gap of two sites leaves the NWells on either side 0.36 um apart against the 0.62 um of NW.b. HVTAP stands in for HVFILL_1 and HVFILL_4 until they are built. OpenROAD runs with one seed (`-or_seed 1`) and as many threads as `nproc` gives. klayout.db then streams the DEF with the cells' GDS into `BLOCK.gds` through the kit's `sg13g2.map`, which puts the pin labels on the text layers of their metals.
 
@@ -251,7 +277,11 @@ A failed OpenROAD step stops the command with the step's name and the last 15 li
 
 The chain net drives every input of a stage. The first output of a stage that has an input, in the pin order of its LEF, carries the chain on, and that of the last such stage drives Y. Every further output, and every output of a cell without an input (a tie cell), is led to a block output pin of its own, named after its instance and pin (`u2_ACK`). A cell without an output leaves the chain net as it was. vorsa refuses a cell with an inout signal pin or with a pin name that Verilog cannot take unescaped (`D[0]`), and a library in which no cell has both an input and an output, because nothing could then carry A to Y.
 
-HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. HVSWDRV enters it from EN and FB, both on the chain net, to G, and its ACK is led to a block pin. On 2026-12-20 `vorsa block -o build/block` placed 207 instances (3 HVHDR_X8, 4 HVINV_X1, 3 HVSWDRV and 197 HVTAP) on 5 rows of 76 sites in 3.2 s on 8 threads. `signoff run signoff/vorsa.toml` passed `routed` on it: DRC clean, 38 devices matched in LVS, and all four cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
+HVHDR_X8 enters the chain from G to GI, and its VDDV pin is left open in this block, because the block has no switched rail. The macro joins it to the switched grid. HVSWDRV enters it from EN and FB, both on the chain net, to G, and its ACK is led to a block pin. HVRETDFF_X1 enters it from D, CK, SAVE and RESTORE, all on the chain net, to Q, so its logic does nothing useful here, but its layout and its supplies are those of any block.
+
+The block has one always-on domain, so each retention cell's VDDR track is joined to VDD. pdngen puts no via onto a power pin inside a core cell, so after placement `track_vias.tcl` connects every power pin other than VDD and VSS that has a Metal3 shape (read from the cell LEFs) to VDD in the database, and draws a Via3 array of the kit's via rule wherever a VDD stripe on Metal4 crosses such a track, as VDD special wiring, so the DEF and the streamed GDS carry it. The Metal4 stripes lie 19.2 um apart, so a VDD stripe crosses every retention cell, and a cell that no stripe crosses with room for one cut stops the run. A cell whose circuit table has a backup supply but whose LEF has no Metal3 power pin for it stops the run too. Without the vias the streamed block's VDDR islands extract as nets of their own and LVS fails. The cell LEFs list the Via1 and Via2 cuts as obstructions, because the router otherwise put its own Via1 on RESTORE's Metal2 within V1.b of the cell's.
+
+On 2026-12-20 `vorsa block -o build/block` placed 296 instances (3 HVHDR_X8, 3 HVINV_X1, 2 HVRETDFF_X1, 2 HVSWDRV and 286 HVTAP) on 6 rows of 93 sites in 8.2 s on 6 threads, and joined the two VDDR tracks to VDD by four Via3 arrays. `signoff run signoff/vorsa.toml --only routed` passed on it: DRC clean, LVS matched, and all five cells placed as now drawn. `tests/test_block.py` compares the cell count with one worked out from the floorplan, in which HVTAP fills every site of every row that the chain leaves. The block's timing, antennas and density are not checked, by signoff or by the project.
 
 ## 8. Domain specification
 
