@@ -109,13 +109,13 @@ def test_device_without_activ_is_refused(tmp_path, layers):
     empty = write_gds(tmp_path / "empty.gds", layers, [("Metal1", 0, 0, 1, 1)])
     device = layout.call("C1", layout.N)
     with pytest.raises(VorsaError, match="device has no Activ"):
-        layout.activ_width({device.name: empty}, layers, device)
+        layout.shape({device.name: empty}, layers, device)
 
 
 def test_missing_device_gds_is_refused(tmp_path, layers):
     device = layout.call("C1", layout.N)
     with pytest.raises(VorsaError, match="not found"):
-        layout.activ_width({device.name: tmp_path / "none.gds"}, layers, device)
+        layout.shape({device.name: tmp_path / "none.gds"}, layers, device)
 
 
 # ----------------------------------------------------------------------

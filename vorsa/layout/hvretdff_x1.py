@@ -93,17 +93,14 @@ def via_reach():
     return round(tech.rule("V1.a") / 2 + tech.rule("V1.c1"), 6)
 
 
-GRID = 0.005
+def snap(value, grid):
+    return round(round(value / grid) * grid, 4)
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def least_length(width, area):
+def least_length(width, area, grid):
     """Length of metal of a width that holds a via and keeps the least area, even
     on the grid, so that its half lies on the grid too."""
-    return round(2 * snap(max(area / width, 2 * via_reach()) / 2 + GRID), 4)
+    return round(2 * snap(max(area / width, 2 * via_reach()) / 2 + grid, grid), 4)
 
 
 def island_band(template):
@@ -144,14 +141,6 @@ def devices(method, template):
     return [call(block.name, kind) for _, units in ZONES for unit in units for block in unit for kind in (N, P)]
 
 
-def activ_width(gds, layers, device):
-    region = device_regions(gds[device.name], layers)
-    bounds = region("Activ").bbox()
-    if bounds.empty():
-        raise VorsaError(f"{gds[device.name]}: device has no Activ")
-    return round(bounds.width() / 1000, 6)
-
-
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
@@ -180,10 +169,6 @@ def shape(gds, layers, device):
         raise VorsaError(f"{gds[device.name]}: device has no gate contact")
     reach = max(pads.bbox().right - middle, middle - pads.bbox().left)
     return Shape(round(bounds.width() / 2000, 6), round((centres[-1] - middle) / 1000, 6), round(reach / 1000, 6))
-
-
-def activ_width(gds, layers, device):
-    return round(2 * shape(gds, layers, device).half, 6)
 
 
 @dataclass
@@ -237,6 +222,7 @@ def floorplan(gds, template, layers):
     UNIT_GAP of Activ between them, or NW.b1 between the island and the
     row's NWell, and each pin strap lies on a Metal2 track."""
     pitch = template.site_width_um
+    grid = template.grid_manufacturing_um
     tracks_offset = pitch / 2
     shapes = {}
     for _, units in ZONES:
@@ -265,16 +251,16 @@ def floorplan(gds, template, layers):
                         start = max(tech.rule("Act.b"), p - shapes[block.name][1].half - metal_left(block, n, p, shapes)
                                     + tech.rule("M1.b")) + tie + tech.rule("NW.e1.dig")
                     reference = max(reference, last_pmos + well + space + start - left_pmos)
-            reference = snap(reference)
+            reference = snap(reference, grid)
 
             # a pin strap moves the unit right onto the next track
             for block, n, p in offsets:
                 centre = pin_strap(block, reference + n, reference + p, shapes)
                 if centre is not None:
                     track = math.ceil(round((centre - tracks_offset) / pitch, 6)) * pitch + tracks_offset
-                    reference = snap(reference + track - centre)
+                    reference = snap(reference + track - centre, grid)
             for block, n, p in offsets:
-                placed.append(Placed(block, zone, snap(reference + n), snap(reference + p)))
+                placed.append(Placed(block, zone, snap(reference + n, grid), snap(reference + p, grid)))
             last = max(max(reference + n + shapes[b.name][0].half, reference + p + shapes[b.name][1].half)
                        for b, n, p in offsets)
             last_pmos = max(reference + p + shapes[b.name][1].half for b, n, p in offsets)
@@ -371,6 +357,7 @@ def wire_block(canvas, item, nmos, pmos):
     space = tech.rule("M1.b")
     width = strap()
     reach = via_reach()
+    grid = canvas.template.grid_manufacturing_um
     pins = {strap_name: pin for pin, (stem, strap_name) in PINS.items() if stem == block.name}
     ns, ps = entries(block.name, N), entries(block.name, P)
     terminals = []
@@ -380,8 +367,8 @@ def wire_block(canvas, item, nmos, pmos):
             canvas.pin(pins[name], x1, y1, x2, y2)
         else:
             canvas.rect("Metal1", x1, y1, x2, y2)
-        terminals.append(Terminal(net, snap((x1 + x2) / 2), snap(y1 + reach), snap(y2 - reach), "strap",
-                                  name in pins))
+        terminals.append(Terminal(net, snap((x1 + x2) / 2, grid), snap(y1 + reach, grid), snap(y2 - reach, grid),
+                                  "strap", name in pins))
 
     def beside(pads, outward):
         """A strap clear of the gate contacts on one side: (x1, x2)."""
@@ -410,19 +397,19 @@ def wire_block(canvas, item, nmos, pmos):
     else:
         # data gate: both pads joined on one strap
         pad_low, pad_high = nmos.pads[0], pmos.pads[0]
-        centre = snap((pad_low.cx + pad_high.cx) / 2)
+        centre = snap((pad_low.cx + pad_high.cx) / 2, grid)
         if "input" in pins:
             centre = nearest_track(canvas, centre)
         drawn("input", ns[0].gate, centre - width / 2, pad_low.y1, centre + width / 2, pad_high.y2)
         gates = [(nmos.pads[k], ns[k].gate, pmos.pads[k], ps[k].gate) for k in range(1, len(ns))]
 
     # split gates: a stub on each pad that holds a Via1 and the least area
-    stub = least_length(width, tech.rule("M1.d"))
+    stub = least_length(width, tech.rule("M1.d"), grid)
     for pad_low, net_low, pad_high, net_high in gates:
-        x = snap(pad_low.cx)
+        x = snap(pad_low.cx, grid)
         canvas.rect("Metal1", x - width / 2, pad_low.y1, x + width / 2, pad_low.y1 + stub)
         terminals.append(Terminal(net_low, x, pad_low.y1 + reach, pad_low.y1 + reach, "nmos"))
-        x = snap(pad_high.cx)
+        x = snap(pad_high.cx, grid)
         canvas.rect("Metal1", x - width / 2, pad_high.y2 - stub, x + width / 2, pad_high.y2)
         terminals.append(Terminal(net_high, x, pad_high.y2 - reach, pad_high.y2 - reach, "pmos"))
     return terminals
@@ -438,7 +425,7 @@ def joined(low, high):
 def nearest_track(canvas, x):
     """The Metal2 track of a pin strap that the floorplan put within a grid step of it."""
     track = min(canvas.template.site_centres(canvas.sites), key=lambda centre: abs(centre - x))
-    if abs(track - x) > GRID + 1e-6:
+    if abs(track - x) > canvas.template.grid_manufacturing_um + 1e-6:
         raise VorsaError(f"{canvas.name}: a pin strap at x = {x:.3f} um lies off its Metal2 track")
     return track
 
@@ -455,6 +442,7 @@ def replace(canvas, layer, boxes):
 
 def wells(canvas, row_pmos, island_pmos, sources, island):
     t = canvas.template
+    grid = t.grid_manufacturing_um
     width, height = canvas.width, canvas.height
     tie = t.ties_activ_height_um / 2
     side = t.nwell_side_overhang_um
@@ -477,7 +465,7 @@ def wells(canvas, row_pmos, island_pmos, sources, island):
     # the first block's Metal1
     nearby = canvas.shapes("Metal1") & db.Region(box(first - 1.0, bottom, first + 1.0, top))
     metal = nearby.bbox().left / 1000 if not nearby.is_empty() else first
-    tie_right = snap(min(first - tech.rule("Act.b"), metal - tech.rule("M1.b")))
+    tie_right = snap(min(first - tech.rule("Act.b"), metal - tech.rule("M1.b")), grid)
     tie_left = round(tie_right - activ, 6)
     island_left, island_right = round(tie_left - enclosure, 6), round(last + well, 6)
     replace(canvas, "NWell", [
@@ -521,7 +509,7 @@ def wells(canvas, row_pmos, island_pmos, sources, island):
     via = tech.rule("V1.a") / 2
     if not (rows[0] - tech.rule("M1.c1") + reach <= y <= bus_high - reach):
         raise VorsaError(f"{canvas.name}: the VDDR track misses the island tie's Metal1")
-    length = least_length(tech.rule("M2.a"), tech.rule("M2.d"))
+    length = least_length(tech.rule("M2.a"), tech.rule("M2.d"), grid)
     canvas.rect("Via1", centre - via, y - via, centre + via, y + via)
     canvas.rect("Metal2", centre - tech.rule("M2.a") / 2, y - length / 2, centre + tech.rule("M2.a") / 2, y + length / 2)
     canvas.rect("Via2", centre - via, y - via, centre + via, y + via)
@@ -545,10 +533,11 @@ def check_island(canvas):
 # Metal2 and Metal3 between blocks
 # ----------------------------------------------------------------------
 def route(canvas, terminals):
+    grid = canvas.template.grid_manufacturing_um
     via = tech.rule("V1.a") / 2
     reach = via_reach()
     wide = tech.rule("M2.a") / 2
-    length = least_length(tech.rule("M2.a"), tech.rule("M2.d"))
+    length = least_length(tech.rule("M2.a"), tech.rule("M2.d"), grid)
     spans = {}
     columns = []
     for terminal in terminals:
@@ -557,10 +546,10 @@ def route(canvas, terminals):
         tracks = TRACKS[terminal.net]
         chosen = {"nmos": tracks[:1], "pmos": tracks[-1:], "strap": tracks}[terminal.side]
         for track in chosen:
-            at = snap(min(max(track, terminal.low), terminal.high))
+            at = snap(min(max(track, terminal.low), terminal.high), grid)
             low, high = min(at, track) - reach, max(at, track) + reach
             if high - low < length:
-                middle = snap((low + high) / 2)
+                middle = snap((low + high) / 2, grid)
                 edge = length / 2 + tech.rule("M2.b") / 2
                 middle = min(max(middle, edge), canvas.height - edge)
                 low, high = middle - length / 2, middle + length / 2
@@ -587,13 +576,13 @@ def route(canvas, terminals):
                 raise VorsaError(f"{canvas.name}: Metal2 of {net} and {other_net} meet at x = {x:.3f} um")
 
     half = tech.rule("M3.a") / 2
-    least = least_length(tech.rule("M3.a"), tech.rule("M3.d"))
+    least = least_length(tech.rule("M3.a"), tech.rule("M3.d"), grid)
     space = tech.rule("M3.b")
     segments = []
     for (net, track), xs in spans.items():
         left, right = min(xs) - reach, max(xs) + reach
         if right - left < least:
-            middle = snap((left + right) / 2)
+            middle = snap((left + right) / 2, grid)
             middle = min(max(middle, least / 2 + space / 2), canvas.width - least / 2 - space / 2)
             left, right = middle - least / 2, middle + least / 2
         canvas.rect("Metal3", left, track - half, right, track + half)
