@@ -211,6 +211,8 @@ def fake_run(monkeypatch, text):
     monkeypatch.setattr(run, "characterise", lambda targets, chosen, *rest, **options:
                         ({corner.name: [] for corner in chosen}, 0))
     monkeypatch.setattr(liberty, "characterised", lambda *arguments: text)
+    # the build folder holds no layout for the well check
+    monkeypatch.setattr(flow.wells, "check", lambda *arguments: None)
 
 
 def test_slow_corner_alone_keeps_verilog(lef_build, monkeypatch, root):

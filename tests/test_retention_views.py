@@ -190,7 +190,7 @@ def char_build(tmp_path, monkeypatch, cases, root):
     (build / "lef").mkdir(parents=True)
     shutil.copy(cases / "retention_views" / "HVRETDFF_X1.lef", build / "lef")
     shutil.copy(root / "lef" / "HVTAP.lef", build / "lef")
-    calls = {"extracted": [], "characterised": []}
+    calls = {"extracted": [], "characterised": [], "wells": []}
 
     def extract(config, names, to, *rest):
         calls["extracted"].extend(names)
@@ -199,6 +199,9 @@ def char_build(tmp_path, monkeypatch, cases, root):
     def characterise(targets, chosen, *rest, **options):
         calls["characterised"].extend(target.name for target in targets)
         return {corner.name: [] for corner in chosen}, 0
+    def check(name, gds, netlist, layers):
+        calls["wells"].append(name)
+    monkeypatch.setattr(flow.wells, "check", check)
     monkeypatch.setattr(cells, "built", lambda: [cells.get("HVTAP"), CELL])
     monkeypatch.setattr(run, "extract", extract)
     monkeypatch.setattr(run, "characterise", characterise)
@@ -208,7 +211,7 @@ def char_build(tmp_path, monkeypatch, cases, root):
 def test_char_writes_a_stub(char_build):
     build, calls = char_build
     libraries, verilogs, _ = flow.library(["tt_27"], build, "vorsa char --corner tt_27")
-    assert calls == {"extracted": ["HVRETDFF_X1"], "characterised": []}
+    assert calls == {"extracted": ["HVRETDFF_X1"], "characterised": [], "wells": ["HVRETDFF_X1"]}
     written = parse_liberty(libraries[0].read_text()).get_group("cell", CELL.name)
     assert float(written["area"]) == pytest.approx(12.0 * 6.72)
     assert written["retention_cell"].value == liberty.RETENTION_STYLE
@@ -226,4 +229,15 @@ def test_char_needs_the_retention_outline(char_build):
     (build / "lef" / "HVRETDFF_X1.lef").unlink()
     with pytest.raises(VorsaError, match="HVRETDFF_X1.lef not found; run vorsa cell HVRETDFF_X1 first"):
         flow.library(["tt_27"], build, "vorsa char --corner tt_27")
-    assert calls == {"extracted": [], "characterised": []}
+    assert calls == {"extracted": [], "characterised": [], "wells": []}
+
+
+def test_char_stops_on_a_well_gap(char_build, monkeypatch):
+    build, calls = char_build
+
+    def check(name, gds, netlist, layers):
+        raise VorsaError(f"{gds}: NWells of VDD and VDDR lie 1.795 um apart")
+    monkeypatch.setattr(flow.wells, "check", check)
+    with pytest.raises(VorsaError, match="NWells of VDD and VDDR lie 1.795 um apart"):
+        flow.library(["tt_27"], build, "vorsa char --corner tt_27")
+    assert calls["characterised"] == [] and not (build / "lib").exists()
