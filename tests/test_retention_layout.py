@@ -257,3 +257,32 @@ def test_pins_take_their_own_metal2():
         assert "LAYER Metal1" in pin and "LAYER Metal2" in pin, name
     obstruction = text.split("  OBS")[1]
     assert "LAYER Via1" in obstruction and "LAYER Via2" in obstruction
+
+
+# ----------------------------------------------------------------------
+# Well check of vorsa cell
+# ----------------------------------------------------------------------
+def test_cell_build_checks_the_wells(monkeypatch, layers, tmp_path):
+    from vorsa import build, wells
+    from vorsa.files import Outputs
+    seen = []
+    monkeypatch.setattr(build, "build_layout", lambda name, *arguments: (built("gds", f"{name}.gds"), 1.0))
+    monkeypatch.setattr(wells, "check", lambda name, gds, netlist, layers: seen.append((name, netlist)))
+    with Outputs() as outputs:
+        build.build_cell("HVRETDFF_X1", template.load(), layers, outputs, tmp_path)
+        build.build_cell("HVINV_X1", template.load(), layers, outputs, tmp_path)
+    assert seen == [("HVRETDFF_X1", None)]
+
+
+def test_cell_build_stops_on_a_well_gap(monkeypatch, layers, tmp_path):
+    from vorsa import build, wells
+    from vorsa.files import Outputs
+
+    def check(name, gds, netlist, layers):
+        raise VorsaError(f"{gds}: NWells of VDD and VDDR lie 1.795 um apart")
+    monkeypatch.setattr(build, "build_layout", lambda *arguments: (built("gds", "HVRETDFF_X1.gds"), 27.36))
+    monkeypatch.setattr(wells, "check", check)
+    with pytest.raises(VorsaError, match="1.795 um apart"):
+        with Outputs() as outputs:
+            build.build_cell("HVRETDFF_X1", template.load(), layers, outputs, tmp_path)
+    assert not (tmp_path / "lef").exists()

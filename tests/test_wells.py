@@ -75,6 +75,20 @@ def test_gap_at_rule(tmp_path, layers, gap, failing, axis):
     assert fault.gap_um == pytest.approx(RULE - STEP, abs=1e-4)
 
 
+@pytest.mark.parametrize("gap, failing", [(RULE, False), (RULE - STEP, True)], ids=["at-rule", "one-step-under"])
+def test_gap_from_labels_alone(tmp_path, layers, gap, failing):
+    # vorsa cell checks before any netlist exists
+    path = layout(tmp_path / "gap.gds", layers, well("VDD", 0, 0), well("VDDR", WIDTH + gap, 0.0))
+    assert bool(faults(path, layers, None)) == failing
+
+
+def test_labels_alone_still_need_a_net_for_each_well(tmp_path, layers):
+    bare = ([("NWell", WIDTH + 3.0, 0.0, 2 * WIDTH + 3.0, TALL)], [])
+    path = layout(tmp_path / "bare.gds", layers, well("VDD", 0, 0), bare)
+    with pytest.raises(VorsaError, match="reaches no pin label"):
+        faults(path, layers, None)
+
+
 @pytest.mark.parametrize("offset, failing", [(1.28, False), (1.27, True)], ids=["1.810-um", "1.796-um"])
 def test_gap_across_corners(tmp_path, layers, offset, failing):
     path = layout(tmp_path / "corner.gds", layers, well("VDD", 0, 0), well("VDDR", WIDTH + offset, TALL + offset))

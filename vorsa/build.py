@@ -5,7 +5,7 @@ import importlib
 import re
 from pathlib import Path
 
-from . import cells, corners, magic, tech
+from . import cells, corners, magic, tech, wells
 from .errors import VorsaError
 from .files import make_folder
 from .layout.base import Canvas
@@ -42,6 +42,8 @@ def build_cell(name, template, layers, outputs, build=BUILD, kit=tech.KIT):
     """Stage the GDS, LEF, CDL and Verilog of one cell in outputs."""
     cell = cells.get(name)
     gds, width = build_layout(name, template, layers, outputs, build, kit)
+    if len(wells.body_nets(cell)) > 1:
+        wells.check(name, gds, None, layers)
     site_class = "CORE WELLTAP" if not cell.has_logic else "CORE"
     abstract = lef.macro(cell, gds, layers, template, width, site_class)
     outputs.write_text(build / "lef" / f"{name}.lef", abstract)

@@ -57,10 +57,13 @@ def check(cell_name, gds_path, netlist_path, layers):
 def gap_faults(gds_path, cell_name, netlist_path, layers):
     """Each pair of NWells on different nets with less than NW.b1 of PWell between
     them, least gap first. A well's net is the pin label that its tie reaches, and
-    the PMOS bodies of the extracted netlist must agree with it."""
+    the PMOS bodies of the extracted netlist must agree with it. vorsa cell runs
+    before any extraction, so there netlist_path is None and the labels alone
+    give the nets."""
     gds, top = read_gds(gds_path, cell_name)
     found = wells(gds, top, gds_path, layers)
-    agree(found, body_nets_of(netlist_path, cell_name), gds_path, netlist_path)
+    if netlist_path is not None:
+        agree(found, body_nets_of(netlist_path, cell_name), gds_path, netlist_path)
 
     limit = tech.rule(RULE) / gds.dbu
     faults = []
