@@ -139,8 +139,9 @@ def test_vddr_current_over_hold(bench):
 
 # A listed miss: with the balloon side moved from VDDR onto VDD, the
 # latch still rebuilds its level from the charge left on its nodes when
-# VDD returns, at 200 ns and at 2 us, so this bench cannot tell the two
-# supplies apart. LVS catches that fault (retention_from_vdd).
+# VDD returns after the 200 ns hold (and on the schematic after 2 us), so
+# this bench cannot tell the two supplies apart. LVS catches that fault
+# (retention_from_vdd).
 @pytest.mark.xfail(reason="listed miss: a balloon latch on VDD keeps its level through the hold on charge alone")
 @pytest.mark.parametrize("stored", [0, 1])
 def test_balloon_on_vdd_loses_level(cases, tmp_path, stored):
