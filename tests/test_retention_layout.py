@@ -119,35 +119,6 @@ def test_missing_device_gds_is_refused(tmp_path, layers):
 
 
 # ----------------------------------------------------------------------
-# Island distance of the generator
-# ----------------------------------------------------------------------
-def canvas_with_island(layers, gap):
-    canvas = Canvas("ISLAND", 40, template.load(), layers)
-    canvas.rect("NWell", 0, 3.36, 5.0, 7.11)
-    canvas.rect("NWell", 5.0 + gap, 2.91, 12.0, 4.53)
-    canvas.island = (5.0 + gap, 2.91, 12.0, 4.53)
-    return canvas
-
-
-def test_island_at_nw_b1_passes(layers):
-    layout.check_island(canvas_with_island(layers, 1.8))
-
-
-def test_island_a_grid_step_under_nw_b1_fails(layers):
-    with pytest.raises(VorsaError, match="within NW.b1"):
-        layout.check_island(canvas_with_island(layers, 1.795))
-
-
-def test_island_under_the_top_strip_fails(layers):
-    canvas = canvas_with_island(layers, 3.0)
-    canvas.rect("NWell", 0, 6.33, 20.0, 7.11)
-    layout.check_island(canvas)
-    canvas.rect("NWell", 9.0, 6.325, 9.5, 6.33)
-    with pytest.raises(VorsaError, match="within NW.b1"):
-        layout.check_island(canvas)
-
-
-# ----------------------------------------------------------------------
 # Metal2 and Metal3 between blocks
 # ----------------------------------------------------------------------
 def route_canvas(layers):

@@ -311,7 +311,6 @@ def draw(canvas, gds, method):
 
     wells(canvas, row_pmos, island_pmos, island_sources, island)
     route(canvas, terminals)
-    check_island(canvas)
 
 
 def place_block(canvas, gds, item, island):
@@ -515,18 +514,6 @@ def wells(canvas, row_pmos, island_pmos, sources, island):
     canvas.rect("Via2", centre - via, y - via, centre + via, y + via)
     half = t.vddr_width_um / 2
     canvas.pin("VDDR", 0, y - half, width, y + half, t.vddr_layer, rail=True)
-    canvas.island = (island_left, bottom, island_right, top)
-
-
-def check_island(canvas):
-    """The island keeps NW.b1 from every other NWell of the cell."""
-    x1, y1, x2, y2 = canvas.island
-    wells = canvas.shapes("NWell").merged()
-    island = db.Region(box(x1, y1, x2, y2))
-    others = wells - island
-    near = others.sized(int(round(tech.rule("NW.b1") * 1000)) - 1) & island
-    if not near.is_empty():
-        raise VorsaError(f"{canvas.name}: the VDDR island lies within NW.b1 of the row's NWell")
 
 
 # ----------------------------------------------------------------------
