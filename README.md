@@ -122,7 +122,7 @@ The save driver, the balloon latch's inverter and keeper, the restore driver and
 
 The layout is a row of blocks: an inverter, a transmission gate, or a clocked inverter drawn as one Magic device of two or three fingers with its inner contacts taken out. Two blocks that share a rail sit mirrored against each other on one diffusion. The flip-flop's blocks sit in the row's NWell on the left. The island holds the balloon side's PMOS, with their Activ from 3.22 to 4.22 um, so that its NWell keeps NW.b1 (1.8 um of PWell) from the row's NWell above, which reaches down to 6.33 um under the top rail's tie, and from the row's NWell on either side. A tie at the island's left end takes the VDDR track through Via1 and Via2, and a Metal1 bus over the PMOS sources joins them to the tie. The NMOS of every block stay in the NMOS band. Nets between blocks run on Metal3 tracks reached through Metal2. A net with gates on both the NMOS and the PMOS side of a split column takes a low track for the NMOS gates and a high one for the PMOS gates, joined on its driver's strap, so that in every column the two gates' Metal2 stay apart. The order and mirroring of the blocks give the fewest sites once each pin strap sits on its Metal2 track, 57 sites (183.86 um2), which is 3.49 times the kit's `sg13g2_dfrbp_1`. A first version with one block per column took 67 sites (216.12 um2).
 
-The kit's DRC deck does not apply NW.b1 between the island and the row's NWell. It keeps Activ whole under each gate, so every channel joins its two sides, and VDD and VDDR count as one net. On 2026-12-20 `signoff run signoff/vorsa.toml --only drc` passed a test copy with the island 1.2 um from the row's NWell, and flagged a 0.5 um gap only as NW.b (same net). `vorsa/wells.py` therefore traces the tie of each NWell to its pin label through Cont, Metal1, Via1, Metal2, Via2 and Metal3 with the channels cut, and fails on two NWells of different nets with less than NW.b1 between them. `vorsa cell` runs it on each cell whose PMOS bodies lie on more than one net, and `vorsa char` runs it again once it has checked these nets against the PMOS bodies of the extracted netlist. The generator also refuses an island within NW.b1 of the row's NWell. The `tool:` row `wells:nw_b1` of `signoff/pending` says what the deck missed.
+The kit's DRC deck does not apply NW.b1 between the island and the row's NWell. It keeps Activ whole under each gate, so every channel joins its two sides, and VDD and VDDR count as one net. On 2026-12-20 `signoff run signoff/vorsa.toml --only drc` passed a test copy with the island 1.2 um from the row's NWell, and flagged a 0.5 um gap only as NW.b (same net). `vorsa/wells.py` therefore traces the tie of each NWell to its pin label through Cont, Metal1, Via1, Metal2, Via2 and Metal3 with the channels cut, and fails on two NWells of different nets with less than NW.b1 between them. `vorsa cell` runs it on each cell whose PMOS bodies lie on more than one net, and `vorsa char` runs it again once it has checked these nets against the PMOS bodies of the extracted netlist. The `tool:` row `wells:nw_b1` of `signoff/pending` says what the deck missed.
 
 The Liberty stub gives the function as an `ff` on (IQ, IQN) and a `latch` on (BQ, BQN) joined through the internal pin BALLOON, because OpenSTA reads a variable of another group in `clear` or `preset` as an unknown port. RESTORE with BALLOON high presets the flip-flop, and with BALLOON low clears it. The cell carries `retention_cell`, `retention_pin` on SAVE and RESTORE, whose related power pin is VDDR, `pg_pin (VDDR)` as `backup_power`, and `power_down_function : "!VDD + VSS"` on Q. The Verilog model has the balloon latch as its own register. signoff's logic check walks the sequences that `legal = "!(SAVE & RESTORE) & !(RESTORE & CK)"` allows, with VDDR at VDD. The timing tables come with the next release step, so the cell's `liberty` and `arcs` items stand on `signoff/pending` until then.
 
