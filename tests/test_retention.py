@@ -137,6 +137,22 @@ def test_vddr_current_over_hold(bench):
             assert math.isclose(row[f"{name}_na"], value * 1e9)
 
 
+def test_vddr_current_against_a_known_load(bench, cases, tmp_path):
+    # A second source of the current's scale and sense: 1 Mohm more from
+    # VDDR to ground draws VDD / 1 Mohm more from the source
+    text = (cases / "retention.sp").read_text()
+    line = "vvddr vddr 0 {vdd}\n"
+    assert text.count(line) == 1
+    deck = tmp_path / "retention_load.sp"
+    deck.write_text(text.replace(line, line + "rload vddr 0 1meg\n"))
+    corner = conditions()["ss_150"]
+    loaded = simulate(deck, tmp_path, netlist(), corner, 1, True)
+    base = bench["ss_150", 1, True]
+    for name in retention.CURRENTS:
+        added = loaded.currents[name] - base.currents[name]
+        assert added == pytest.approx(corner.vdd / 1e6, rel=0.01), name
+
+
 # A listed miss: with the balloon side moved from VDDR onto VDD, the
 # latch still rebuilds its level from the charge left on its nodes when
 # VDD returns after the 200 ns hold (and on the schematic after 2 us), so

@@ -126,7 +126,7 @@ The kit's DRC deck does not apply NW.b1 between the island and the row's NWell. 
 
 The Liberty stub gives the function as an `ff` on (IQ, IQN) and a `latch` on (BQ, BQN) joined through the internal pin BALLOON, because OpenSTA reads a variable of another group in `clear` or `preset` as an unknown port. RESTORE with BALLOON high presets the flip-flop, and with BALLOON low clears it. The cell carries `retention_cell`, `retention_pin` on SAVE and RESTORE, whose related power pin is VDDR, `pg_pin (VDDR)` as `backup_power`, and `power_down_function : "!VDD + VSS"` on Q. The Verilog model has the balloon latch as its own register. signoff's logic check walks the sequences that `legal = "!(SAVE & RESTORE) & !(RESTORE & CK)"` allows, with VDDR at VDD. The timing tables come with the next release step, so the cell's `liberty` and `arcs` items stand on `signoff/pending` until then.
 
-`tests/test_retention.py` runs `tests/cases/retention.sp` on the extracted netlist. The balloon latch first saves the opposite level, then the flip-flop stores the level, SAVE is pulsed, VDD is held at 0 V for 200 ns while VDDR stays on, VDD returns, the opposite level is clocked into the flip-flop so that the slave holds it for certain, and RESTORE is pulsed with CK low. Q must then lie within 10 % of VDD of the stored level, for both levels at tt (3.3 V, 27 C) and at ss (3.0 V, 150 C). The same deck with RESTORE held low is the control, whose Q must stay at the opposite level. The test of 2026-12-20 passed all eight runs. The current from VDDR at ss and 150 C averaged 13.1 nA with a 0 stored and -8.1 nA (flowing back into VDDR) with a 1 over the 200 ns hold, and 1.65 nA and -1.25 nA over its last 20 ns. Most of it is the charge of the collapsed side's nodes settling, not the latch's leakage, because a fast fall of VDD pulls the slave's nodes below ground.
+`tests/test_retention.py` runs `tests/cases/retention.sp` on the extracted netlist. The balloon latch first saves the opposite level, then the flip-flop stores the level, SAVE is pulsed, VDD is held at 0 V for 200 ns while VDDR stays on, VDD returns, the opposite level is clocked into the flip-flop so that the slave holds it for certain, and RESTORE is pulsed with CK low. Q must then lie within 10 % of VDD of the stored level, for both levels at tt (3.3 V, 27 C) and at ss (3.0 V, 150 C). The same deck with RESTORE held low is the control, whose Q must stay at the opposite level. The test of 2026-12-20 passed all eight runs. The current from VDDR at ss and 150 C averaged 13.1 nA with a 0 stored and -8.1 nA (flowing back into VDDR) with a 1 over the 200 ns hold, and 1.65 nA and -1.25 nA over its last 20 ns. Most of it is the charge of the collapsed side's nodes settling, not the latch's leakage, because a fast fall of VDD pulls the slave's nodes below ground. The reading's scale and sense are checked once with 1 Mohm more from VDDR to ground, which must add VDD / 1 Mohm to both averages within 1 %.
 
 The bench cannot tell VDDR from VDD as the balloon latch's supply. With the balloon side moved onto VDD in a copy of the extracted netlist, the latch rebuilds its level from the charge left on its nodes when VDD returns after the 200 ns hold, and a run on the schematic did the same after a 2 us hold. `test_balloon_on_vdd_loses_level` keeps that case as a listed miss. LVS catches the fault: `retention_from_vdd` in `signoff/vorsa.toml` feeds the balloon latch from the VDD rail and must fail `lvs`.
 
