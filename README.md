@@ -197,6 +197,7 @@ The table gives the run counts of `vorsa char` and their times under `taskset -c
 | `vorsa char --kit-cells` in the same run (three kit cells on 8 by 11, 528 of the runs second starts, extraction included) | 1162 | 228 s |
 | `vorsa char --kit-cells` in a clean-clone `.ci/run` (three combinational kit cells, then `sg13g2_dfrbpq_1` in a pool of its own, extraction included, 2026-12-20) | 1162 and 633 | 221 s and 463 s |
 | `vorsa char --kit-cells` with `sg13g2_dfrbpq_1` added (its 633 runs in section 6.1, under `taskset -c 4,5`, 2026-12-20) | 1795 | 643 s |
+| `make char` and `vorsa char --kit-cells` in a clean-clone `.ci/run` (HVRETDFF_X1 added, extracted and well-checked but not characterised, 2026-12-20) | 836, and 1162 and 633 | 408 s, and 250 s and 497 s |
 
 signoff compares capacitance, leakage and energy only within a factor of 1.35, so the project compares each with a second source at one point, in `tests/test_char_second.py`. Each test prints its figures, and the table gives the lines that `python3 -m pytest -q -rP tests/test_char_second.py` printed on 2026-12-20 for HVINV_X1 at tt_27, on the Liberty of that day's `make char`.
 
