@@ -161,25 +161,34 @@ def labelled_nets(gds, top, layers):
     diffusion = original("Activ") - original("GatPoly")
     extractor.register(diffusion, "diffusion")
     conductors = [diffusion, original("Cont"), original("Metal1"), original("Via1"), original("Metal2")]
+    joins = list(zip(conductors, conductors[1:]))
+    labels = [(conductors[2], "Metal1.text"), (conductors[4], "Metal2.text")]
+    return traced(extractor, gds, top, layers, conductors, joins, labels, diffusion)
+
+
+def traced(extractor, gds, top, layers, conductors, joins, labels, target):
+    """The pin labels and the target layer's polygons of each net that reaches the
+    target, as [(labels, region)], once each conductor is joined to itself, each
+    pair of joins to each other, and each (metal, text layer) of labels."""
     for layer in conductors:
         extractor.connect(layer)
-    for lower, upper in zip(conductors, conductors[1:]):
+    for lower, upper in joins:
         extractor.connect(lower, upper)
     texts = []
-    for metal, name in ((conductors[2], "Metal1.text"), (conductors[4], "Metal2.text")):
+    for metal, name in labels:
         texts.append(extractor.make_text_layer(gds.layer(*layers[name]), name))
         extractor.connect(metal, texts[-1])
     extractor.extract_netlist()
 
     found = []
     circuit = extractor.netlist().circuit_by_name(top.name)
-    for net in circuit.each_net():
-        shapes = extractor.polygons_of_net(net, extractor.layer_of(diffusion), True)
+    for net in circuit.each_net() if circuit else ():
+        shapes = extractor.polygons_of_net(net, extractor.layer_of(target), True)
         if shapes.is_empty():
             continue
-        labels = {text.string for layer in texts
-                  for text in extractor.texts_of_net(net, extractor.layer_of(layer), True).each()}
-        found.append((labels, shapes))
+        names = {text.string for layer in texts
+                 for text in extractor.texts_of_net(net, extractor.layer_of(layer), True).each()}
+        found.append((names, shapes))
     return found
 
 

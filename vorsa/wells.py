@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import tech
 from .errors import VorsaError
-from .method import read_gds, subcircuit
+from .method import read_gds, subcircuit, traced
 
 RULE = "NW.b1"
 
@@ -119,29 +119,11 @@ def wells(gds, top, path, layers):
     for name, region in (("diffusion", diffusion), ("tie", tie), ("wire", wire)):
         extractor.register(region, name)
 
-    for region in (nwell, diffusion, wire, *stack):
-        extractor.connect(region)
-    extractor.connect(nwell, tie)
-    extractor.connect(tie, diffusion)
-    extractor.connect(stack[0], diffusion)
-    extractor.connect(stack[0], wire)
-    for lower, upper in zip(stack, stack[1:]):
-        extractor.connect(lower, upper)
-    texts = []
-    for metal, label in LABELS.items():
-        texts.append(extractor.make_text_layer(index(label), label))
-        extractor.connect(stack[STACK.index(metal)], texts[-1])
-    extractor.extract_netlist()
-
+    joins = [(nwell, tie), (tie, diffusion), (stack[0], diffusion), (stack[0], wire), *zip(stack, stack[1:])]
+    labels = [(stack[STACK.index(metal)], label) for metal, label in LABELS.items() if index(label) is not None]
     found = []
-    circuit = extractor.netlist().circuit_by_name(top.name)
-    for net in circuit.each_net() if circuit else ():
-        shapes = extractor.polygons_of_net(net, extractor.layer_of(nwell), True).merged()
-        if shapes.is_empty():
-            continue
-        names = {text.string for layer in texts
-                 for text in extractor.texts_of_net(net, extractor.layer_of(layer), True).each()}
-        for polygon in shapes.each():
+    for names, shapes in traced(extractor, gds, top, layers, [nwell, diffusion, wire, *stack], joins, labels, nwell):
+        for polygon in shapes.merged().each():
             if len(names) != 1:
                 reason = "reaches no pin label" if not names else f"joins {' and '.join(sorted(names))}"
                 raise VorsaError(f"{path}: NWell at {span(polygon, gds.dbu)} {reason}, so its net cannot be told")
